@@ -1,0 +1,1 @@
+"""mirquad: bench, measurement and model code of the mirquad clock IP."""
