@@ -5,6 +5,9 @@ A development deck is a plain ngspice deck without models or cells: its first li
 title, and its control block ends with `echo MIRQUAD_DECK_DONE`. This script puts the corner's
 models, the wire loads and the cells in front of it and runs it in a folder of its own.
 
+Kit cells for loads and drivers (INVx1/2/4 and BUFx2/4 of asap7sc7p5t_28_R, ports VSS VDD A Y)
+are copied into the run folder as kitcells.sp: a deck that uses them says `.include kitcells.sp`.
+
 Usage: python3 tools/rundeck.py DECK [--corner tt] [--dir build/dev/NAME] [-P name=value ...]
 """
 import argparse
@@ -12,7 +15,10 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from mirquad import spice  # noqa: E402
+from mirquad import kit, spice  # noqa: E402
+
+KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R",
+             "BUFx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
 
 
 def main():
@@ -32,8 +38,9 @@ def main():
     workdir = a.dir or os.path.join(spice.ROOT, "build", "dev", f"{name}.{a.corner}")
     deck = spice.assemble("\n".join(body), a.corner, wires, title=lines[0])
     try:
+        kit.write(KIT_CELLS, os.path.abspath(workdir))
         out = spice.run(deck, os.path.abspath(workdir), name=name)
-    except spice.SimError as e:
+    except (spice.SimError, kit.KitError) as e:
         raise SystemExit(f"rundeck: {e}")
     sys.stdout.write(out)
 
