@@ -114,7 +114,7 @@ def run(deck, workdir, name="deck", timeout=3600):
         f.write(p.stderr)
     if p.returncode != 0:
         raise SimError(f"{name}: ngspice exited with {p.returncode}; see {workdir}/{name}.log")
-    check_output(p.stdout, f"{workdir}/{name}.log")
+    check_output(p.stdout + "\n" + p.stderr, f"{workdir}/{name}.log")
     return p.stdout
 
 

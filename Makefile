@@ -1,0 +1,48 @@
+# mirquad: make targets. `make loop` is the main job (the whole transistor loop at tt, with its
+# plot); `make test` runs the tests and the sign-off. Everything else is a step of those or a
+# longer sweep whose results are recorded.
+SHELL := /bin/bash
+PY := .venv/bin/python
+CORNER ?= tt
+export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
+export PIP_CACHE_DIR := $(CURDIR)/build/pipcache
+
+.PHONY: all loop loop-behavioural ring test pytest signoff tables plots clean
+
+all: test
+
+.venv/ok: requirements.txt
+	/usr/bin/python3 -m venv .venv
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# the closed loop at one corner (default tt): preset start, 50 ps phase step, lock figures
+loop: .venv/ok
+	$(PY) benches/loop.py --corner $(CORNER) --dir build/loop/$(CORNER)
+	mkdir -p docs/img && cp build/loop/$(CORNER)/lock.png docs/img/lock_$(CORNER).png
+
+# the development loop with behavioural PFD, pump, ring and divider
+loop-behavioural: .venv/ok
+	$(PY) benches/loop_behavioural.py
+
+# tuning curves of every band at one corner, with their plot
+ring: .venv/ok
+	$(PY) benches/ring.py --corner $(CORNER) --dir build/ring/$(CORNER)
+	mkdir -p docs/img && cp build/ring/$(CORNER)/tuning.png docs/img/tuning_$(CORNER).png
+
+# sizing tables (generated files, committed): gm/ID and FO4 delay at tt
+tables:
+	python3 tools/sweep.py --corner tt --temp 25 --out tables
+
+pytest: .venv/ok
+	$(PY) -m pytest -q -p no:cacheprovider tests
+
+signoff: .venv/ok
+	@echo "signoff/pending (rows not met yet, and parts not built yet):"
+	@cat signoff/pending
+	signoff run signoff/mirquad.toml
+
+test: pytest signoff
+
+clean:
+	rm -rf build .venv

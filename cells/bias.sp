@@ -1,0 +1,73 @@
+* bias: V/R current reference with start-up for the charge pump, the regulator and the duty detector.
+* V = VDD/2 from an ideal divider (no temperature term; moves 1:1 with VDD, +-5 % over 0.665..0.735 V)
+* is forced across Rc = 70k*rscale by a 5-transistor OTA driving a stacked PMOS mirror, so every
+* output is V/Rc ∝ VDD/rscale and Icp*R2 does not move with rscale.
+* Ports: en (VDD level, high = on; low turns the core, the start-up and all outputs off)
+*        iref_cp 5 uA, iref_ldo 10 uA, iref_dcd 5 uA: PMOS drains SOURCING into a diode NMOS
+*        (0.20..0.45 V) in the destination block.
+* Budget: <= 30 uW for the block's own branches at 0.7 V (outputs excluded).
+* Measured (benches/dev/bias_tb.sp): see the datasheet table in the header of that deck's log;
+*   tt: iref_cp 5.03 uA, iref_ldo 10.05 uA, iref_dcd 5.03 uA, own branches 11.6 uA (8.1 uW).
+.subckt bias en iref_cp iref_ldo iref_dcd vdd vss
+* --- enable inverter
+Nen1p enb en vdd vdd pmos_rvt l=20n nfin=1     $ static logic, rvt for low leakage
+Nen1n enb en vss vss nmos_rvt l=20n nfin=1     $ static logic, rvt for low leakage
+* --- V = VDD/2: ideal divider, 0.7 uA at 0.7 V (0.5 uW); switched off at its foot when en is low
+Rd1 vdd vref {500k*rscale}
+Rd2 vref dft {500k*rscale}
+Nd1 dft en vss vss nmos_lvt l=20n nfin=4       $ foot switch: Ron ~1 kohm at 0.7 uA adds 0.7 mV, 0.2 % of V
+* --- OTA tail bias: (VDD - Vgs)/Rt ~ 2 uA, only sets gm, not the output current
+Rt vdd tbr {200k*rscale}
+Nt0 tbr en tb vss nmos_lvt l=20n nfin=2        $ enable switch of the tail-bias branch
+Nt1 tb tb vss vss nmos_slvt l=20n nfin=2       $ diode, gm/ID ~20 at 2 uA (gmid table, 1 uA/fin)
+Nt2 ts tb vss vss nmos_slvt l=20n nfin=2       $ tail 1:1, ~2 uA; Vds >= 0.12 V at Vcm = VDD/2
+* --- OTA: NMOS pair at Vcm = VDD/2, PMOS mirror load; output pg drives the core and mirror gates
+Na1 da x ts vss nmos_slvt l=20n nfin=4         $ input (feedback side), 0.25 uA/fin, gm/ID ~33 (gmid table)
+Na2 pg vref ts vss nmos_slvt l=20n nfin=4      $ input (reference side), matched to Na1
+Npa1 da da vdd vdd pmos_slvt l=20n nfin=2      $ mirror diode, 0.5 uA/fin
+Npa2 pg da vdd vdd pmos_slvt l=20n nfin=2      $ mirror output, matched to Npa1
+Cc pg vdd {0.5p*cscale}                        $ dominant pole on pg, to vdd so Vsg holds at high frequency
+* --- core: 5 uA through a stack of three PMOS into Rc; x = V when the loop settles
+Npc1 pc1 pg vdd vdd pmos_slvt l=20n nfin=2     $ stack of 3 = 60 nm channel: gds/ID ~0.2 /V, 2.5 uA/fin
+Npc2 pc2 pg pc1 vdd pmos_slvt l=20n nfin=2     $ stack, middle
+Npc3 x pg pc2 vdd pmos_slvt l=20n nfin=2       $ stack, drain at x = VDD/2
+Rc x vss {70k*rscale}                          $ I = (VDD/2)/Rc = 5 uA at 0.7 V, scales as 1/rscale like R2
+* --- outputs: same stacks, ratio 1 : 2 : 1
+Nqa1 qa1 pg vdd vdd pmos_slvt l=20n nfin=2     $ iref_cp 5 uA, copy of the core stack
+Nqa2 qa2 pg qa1 vdd pmos_slvt l=20n nfin=2     $ stack
+Nqa3 iref_cp pg qa2 vdd pmos_slvt l=20n nfin=2 $ stack
+Nqb1 qb1 pg vdd vdd pmos_slvt l=20n nfin=4     $ iref_ldo 10 uA, two core stacks wide
+Nqb2 qb2 pg qb1 vdd pmos_slvt l=20n nfin=4     $ stack
+Nqb3 iref_ldo pg qb2 vdd pmos_slvt l=20n nfin=4 $ stack
+Nqc1 qc1 pg vdd vdd pmos_slvt l=20n nfin=2     $ iref_dcd 5 uA, copy of the core stack
+Nqc2 qc2 pg qc1 vdd pmos_slvt l=20n nfin=2     $ stack
+Nqc3 iref_dcd pg qc2 vdd pmos_slvt l=20n nfin=2 $ stack
+* --- enable: pg to vdd turns the core and every output off
+Noff pg en vdd vdd pmos_lvt l=20n nfin=2       $ pulls pg to vdd when en is low; lvt keeps its leakage off pg
+* --- start-up: while x is near 0, su is high and Nsu3 pulls pg down; once x > ~0.2 V Nsu2 holds su low
+Rsu vdd sur {1meg*rscale}                      $ weak pull-up, 0.7 uA while running (0.5 uW)
+Nsu1 su enb sur vdd pmos_rvt l=20n nfin=1      $ start-up pull-up on only when en is high
+Nsu2 su x vss vss nmos_slvt l=20n nfin=1       $ detector: sinks far more than the pull-up at x = V
+Nsu3 pg su vss vss nmos_rvt l=20n nfin=1       $ kick; rvt so its off leakage is < 1 nA on pg at ff_hot
+Nsu4 su enb vss vss nmos_rvt l=20n nfin=1      $ holds su low when en is low
+* --- wire load on every local net
+Cw_enb enb vss {cw*cscale}
+Cw_vref vref vss {cw*cscale}
+Cw_dft dft vss {cw*cscale}
+Cw_tbr tbr vss {cw*cscale}
+Cw_tb tb vss {cw*cscale}
+Cw_ts ts vss {cw*cscale}
+Cw_da da vss {cw*cscale}
+Cw_pg pg vss {cw*cscale}
+Cw_x x vss {cw*cscale}
+Cw_pc1 pc1 vss {cw*cscale}
+Cw_pc2 pc2 vss {cw*cscale}
+Cw_qa1 qa1 vss {cw*cscale}
+Cw_qa2 qa2 vss {cw*cscale}
+Cw_qb1 qb1 vss {cw*cscale}
+Cw_qb2 qb2 vss {cw*cscale}
+Cw_qc1 qc1 vss {cw*cscale}
+Cw_qc2 qc2 vss {cw*cscale}
+Cw_su su vss {cw*cscale}
+Cw_sur sur vss {cw*cscale}
+.ends bias

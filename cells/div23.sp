@@ -1,0 +1,79 @@
+* div23: 2/3 cell of the modular divider chain, true single-phase clock (TSPC) logic.
+* Ports: ck (input clock, full rail), p (program bit, 1 = may divide by 3), modin (from the next
+*   cell's modout; tie high in the last cell), modout (to the previous cell's modin), out (Q1,
+*   buffered: clocks the next cell), vdd, vss.
+* Function, on rising ck edges. State Q1 (out) and M (modout):
+*   Q1' = NOR(Q1, M & p)     (FF1)      M' = Q1 & modin     (FFm)
+*   A cycle is Q1 = 1 for one ck period, then 0 for one (divide by 2) or, when modin was high at
+*   the end of the Q1 = 1 period and p = 1, for two (divide by 3). modout is high for exactly one
+*   ck period per output cycle when modin is, so the previous cell swallows once per chain cycle.
+*   Both flip-flop outputs (z1 = Q1, zm = M) are never high on two edges in a row, so the TSPC
+*   third stage's dip (both pull-down devices on while y is still precharged) never occurs on a
+*   high output: the cell makes no glitch on out or modout.
+* Flip-flop (positive edge, 9 devices plus the logic in its first stage):
+*   stage 1 x = !f(inputs) while ck = 0 (pull-ups in series with a ck PMOS), stage 2 y = !x
+*   evaluated while ck = 1 (precharged high while ck = 0), stage 3 z = !y while ck = 1.
+* Devices: lvt throughout. Leakage per fin at |Vgs| = 0.05 V, tt 25 C (gmid table): slvt 7 nA,
+*   lvt 0.7 nA, rvt 0.05 nA. The dynamic nodes (x, y, z: about 0.4 fF) must hold for a whole
+*   phase of the slowest cell's clock (about 3 ns at 1 GHz in, N = 13) at ff_hot; slvt would
+*   lose them in well under 1 ns. FO4 delay at 0.70 V (delay table): slvt 8.5 ps, lvt 9.7 ps,
+*   rvt 11.6 ps. lvt keeps the speed for 5.5 GHz at ss_cold.
+* Budget: chain of three cells <= 0.6 mW at 3 GHz, tt (architecture power budget).
+* Measured (development deck div_tb, see cells/div.sp for the chain figures).
+.subckt div23 ck p modin modout out vdd vss
+* --- FF1: x1 = !(Q1 | M & p) while ck = 0; z1 = Q1 after the edge -------------------------
+N1a  t1a ck   vdd vdd pmos_lvt l=20n nfin=3 $ clock gate of the 3-high pull-up stack: 3 fins so x1 rises in one phase at 5.5 GHz
+N1b  t1b out  t1a vdd pmos_lvt l=20n nfin=3 $ Q1 pull-up, 3 fins: stack of three
+N1c  x1  modout t1b vdd pmos_lvt l=20n nfin=3 $ M pull-up (parallel with p), 3 fins: stack of three
+N1d  x1  p    t1b vdd pmos_lvt l=20n nfin=3 $ p pull-up, same as M
+N1e  x1  out  vss vss nmos_lvt l=20n nfin=1 $ Q1 pull-down: one fin is quick enough, keeps the ck load low
+N1f  x1  modout t1f vss nmos_lvt l=20n nfin=2 $ M & p pull-down, stack of two: 2 fins
+N1g  t1f p    vss vss nmos_lvt l=20n nfin=2 $ p of the same stack
+N1h  y1  ck   vdd vdd pmos_lvt l=20n nfin=1 $ precharge of y1: a whole half period to do it, 1 fin
+N1i  y1  x1   t1i vss nmos_lvt l=20n nfin=2 $ evaluation, stack of two: 2 fins (critical: y1 must fall before z1's pull-down acts)
+N1j  t1i ck   vss vss nmos_lvt l=20n nfin=2 $ clocked foot of the evaluation
+N1k  z1  y1   vdd vdd pmos_lvt l=20n nfin=2 $ z1 pull-up: drives the output inverter, 2 fins
+N1l  z1  y1   t1l vss nmos_lvt l=20n nfin=2 $ z1 pull-down, stack of two: 2 fins
+N1m  t1l ck   vss vss nmos_lvt l=20n nfin=2 $ clocked foot
+N1n  q1b z1   vdd vdd pmos_lvt l=20n nfin=1 $ static copy of Q1 (inverted), 1+1 fins: loads z1 lightly
+N1o  q1b z1   vss vss nmos_lvt l=20n nfin=1 $ as above
+N1p  out q1b  vdd vdd pmos_lvt l=20n nfin=3 $ out driver: next cell's clock (8 gates) or 3 fF of div_clk load, 3+3 fins
+N1q  out q1b  vss vss nmos_lvt l=20n nfin=3 $ as above
+* --- FFm: xm = !(Q1 & modin) = q1b | !modin while ck = 0; zm = M after the edge --------------
+N2a  mib modin vdd vdd pmos_lvt l=20n nfin=1 $ modin inverter: static, off the critical path, 1+1 fins
+N2b  mib modin vss vss nmos_lvt l=20n nfin=1 $ as above
+N2c  t2a ck   vdd vdd pmos_lvt l=20n nfin=3 $ clock gate of the 3-high pull-up stack (NOR of q1b and !modin): 3 fins
+N2d  t2b q1b  t2a vdd pmos_lvt l=20n nfin=3 $ q1b pull-up, stack of three
+N2e  xm  mib  t2b vdd pmos_lvt l=20n nfin=3 $ !modin pull-up, stack of three
+N2f  xm  q1b  vss vss nmos_lvt l=20n nfin=1 $ pull-downs in parallel: 1 fin each
+N2g  xm  mib  vss vss nmos_lvt l=20n nfin=1 $ as above
+N2h  ym  ck   vdd vdd pmos_lvt l=20n nfin=1 $ precharge of ym, 1 fin
+N2i  ym  xm   t2i vss nmos_lvt l=20n nfin=2 $ evaluation, stack of two: 2 fins
+N2j  t2i ck   vss vss nmos_lvt l=20n nfin=2 $ clocked foot
+N2k  zm  ym   vdd vdd pmos_lvt l=20n nfin=1 $ zm pull-up: one inverter load, 1 fin
+N2l  zm  ym   t2l vss nmos_lvt l=20n nfin=1 $ zm pull-down, stack of two: 1 fin (light load)
+N2m  t2l ck   vss vss nmos_lvt l=20n nfin=1 $ clocked foot
+N2n  mob zm   vdd vdd pmos_lvt l=20n nfin=1 $ buffer of M: keeps the dynamic zm off the wire, 1+1 fins
+N2o  mob zm   vss vss nmos_lvt l=20n nfin=1 $ as above
+N2p  modout mob vdd vdd pmos_lvt l=20n nfin=2 $ modout driver: this cell's FF1 and the previous cell's FFm input, 2+2 fins
+N2q  modout mob vss vss nmos_lvt l=20n nfin=2 $ as above
+* --- wire loads of the local nets ---------------------------------------------------------
+Cw_t1a t1a vss {cw*cscale}
+Cw_t1b t1b vss {cw*cscale}
+Cw_t1f t1f vss {cw*cscale}
+Cw_x1  x1  vss {cw*cscale}
+Cw_y1  y1  vss {cw*cscale}
+Cw_t1i t1i vss {cw*cscale}
+Cw_z1  z1  vss {cw*cscale}
+Cw_t1l t1l vss {cw*cscale}
+Cw_q1b q1b vss {cw*cscale}
+Cw_mib mib vss {cw*cscale}
+Cw_t2a t2a vss {cw*cscale}
+Cw_t2b t2b vss {cw*cscale}
+Cw_xm  xm  vss {cw*cscale}
+Cw_ym  ym  vss {cw*cscale}
+Cw_t2i t2i vss {cw*cscale}
+Cw_zm  zm  vss {cw*cscale}
+Cw_t2l t2l vss {cw*cscale}
+Cw_mob mob vss {cw*cscale}
+.ends div23
