@@ -39,10 +39,16 @@ N = 12
 F_OUT = N * F_REF
 STEP_PS = 50.0
 SETTLE_NS = 230.0
-OPEN_NS = 20.0
+OPEN_NS = 32.0
+OPEN_MEAS_NS = 18.0   # the open-loop frequency is measured from here to the run's end
 FREQ_TOL = 5e-5
 FIRST_REF_NS = 1.0
-LF_C2_NODE = "xdut.xlf.n2"
+# max time step: 111 steps a 3 GHz cycle; a 12 ns open-loop run at 1.5 ps and at 3 ps gave
+# periods 0.03 % apart (the closed loop is judged against its own reference, not absolutely)
+STEP_SIM_PS = 3.0
+LF_C2_NODE = "xdut.xlf.vz"
+# R10: the whole loop at tt takes over 30 minutes, so the two-run form stands in elsewhere
+WHOLE_LOOP_CORNERS = ("tt",)
 
 
 def ref_pwl(edges, t_end, tr=15e-12):
@@ -67,8 +73,8 @@ def regular_edges(t_end):
     return [FIRST_REF_NS * 1e-9 + k / F_REF for k in range(n)]
 
 
-def deck(corner, band, code, v_preset, ref_edges, t_end, t_en, step_ps=1.5, extra=()):
-    lines = ["Vvdd vdd 0 {vdd}", "Vddb vddb 0 {vdd}", ".include kitcells.sp",
+def deck(corner, band, code, v_preset, ref_edges, t_end, t_en, step_ps=STEP_SIM_PS, extra=()):
+    lines = tuning.supplies() + [".include kitcells.sp",
              "Vref ref_s 0 " + ref_pwl(ref_edges, t_end),
              "Xd_ref 0 vddb ref_s refclk INVx2_ASAP7_75t_R",
              "Cw_ref refclk 0 {cw*cscale}"]
@@ -84,7 +90,7 @@ def deck(corner, band, code, v_preset, ref_edges, t_end, t_en, step_ps=1.5, extr
     lines += tuning.drive("hsel0", "hsel0", 0) + tuning.drive("hsel1", "hsel1", 0)
     lines += tuning.drive("close", "close", 1)
     lines += tuning.drive("dcd_chop", "dcd_chop", 0)
-    lines += tuning.pulse_drive("ring_rst", "ring_rst", "pwl(0 0 1n 0 1.02n {vdd})")
+    lines += tuning.pulse_drive("ring_rst", "ring_rst", "pwl(0 0 3n 0 3.02n {vdd})")
     if t_en is None:
         lines += tuning.drive("cp_en", "cp_en", 0)
     else:
@@ -100,7 +106,7 @@ def deck(corner, band, code, v_preset, ref_edges, t_end, t_en, step_ps=1.5, extr
     lines += [f".ic v(xdut.vf)={v_preset:.6f} v(xdut.vc)={v_preset:.6f} "
               f"v({LF_C2_NODE})={v_preset:.6f}"]
     lines += list(extra)
-    lines += [f".tran {step_ps}p {t_end * 1e9:.4f}n", ".control", "set filetype=binary", "run",
+    lines += [f".tran {step_ps}p {t_end * 1e9:.4f}n uic", ".control", "set filetype=binary", "run",
               "write loop.raw v(refclk) v(div_clk) v(ck_wr) v(ph0) v(xdut.vc) v(xdut.vf) "
               "v(xdut.vreg) i(vvdd)",
               f"echo {spice.SENTINEL}", ".endc"]
@@ -146,6 +152,8 @@ def main():
     ap.add_argument("--dir", default=None)
     ap.add_argument("--settle-ns", type=float, default=SETTLE_NS)
     ap.add_argument("--step-ps", type=float, default=STEP_PS)
+    ap.add_argument("--any-corner", action="store_true",
+                    help="run the whole loop at a corner other than tt (a recorded make target)")
     a = ap.parse_args()
     corner = a.corner or spice.current_corner()
     workdir = os.path.abspath(a.dir or os.environ.get("SIGNOFF_DIR") or
@@ -159,6 +167,11 @@ def main():
         print("loop: " + msg, file=sys.stderr)
 
     t_start = time.time()
+    if corner not in WHOLE_LOOP_CORNERS and not a.any_corner:
+        log(f"corner {corner}: the whole transistor loop runs at tt only. Its tt run takes over "
+            "30 minutes, so by the review's R10 the specification's two-run form (the settle "
+            "and cycles benches) stands in at the other corners, and it is not built yet")
+        return 1
     vdd = spice.corner_values(corner)["vdd"]
     try:
         # 1. band and first lock voltage from the ring group's tuning
@@ -184,7 +197,7 @@ def main():
                          os.path.join(workdir, f"open{i}"), f"open{i}")
             t = d["time"]
             e = measure.crossings(t, d["v(ph0)"], vdd / 2, "rise")
-            e = e[e >= 8e-9]
+            e = e[e >= OPEN_MEAS_NS * 1e-9]
             f = measure.frequency(e)
             hist.append((v, f))
             log(f"open loop {i}: preset {v:.6f} V -> {f / 1e9:.6f} GHz "
@@ -203,7 +216,7 @@ def main():
         step = a.step_ps * 1e-12
         t_d1 = None
         for td in div_e:
-            if td < 12e-9 or td > t_open - 1e-9:
+            if td < (OPEN_MEAS_NS + 4) * 1e-9 or td > t_open - 1e-9:
                 continue
             prev = [r for r in ref_open if r < td - 2e-9]
             if prev and (td - step) - prev[-1] >= 2.5e-9:

@@ -13,7 +13,8 @@ window and the reach-check taps. Prints, as `name = value`:
   monotonic       1 if frequency rises with vc in every band and with the band at every vc
   f_tap_lo_ghz    band 0 at the lower reach tap 0.31*VDD (project row reach_tap_low)
   f_tap_hi_ghz    band 7 at the upper reach tap 0.68*VDD (project row reach_tap_high)
-  fring_lo_ghz    band 0 at vc = 0 (the ring's lowest, R9; 0 if the ring stops there)
+  fring_lo_ghz    band 0 at vc = 0.20 V, the lowest level run (R9: below the window the ring
+                  slows towards a stop at vc = 0, where the divider sees no edge at all)
   fring_hi_ghz    band 7 at vc = VDD, the regulator's top (the ring's highest, R9)
   reach           1 if every target N*250 MHz, N = 8..13, lies inside the window of the band
                   that the search picks, with 20 mV to spare (R6)
@@ -37,12 +38,10 @@ WINDOW = (0.20, 0.50)
 
 
 def levels_for(vdd, band):
-    """vc levels of a band's run: the window, VDD/2 and the reach taps; the ends for R9."""
-    lv = {0.20, 0.25, 0.30, 0.40, 0.45, 0.50, round(vdd / 2, 4), round(0.31 * vdd, 4),
-          round(0.68 * vdd, 4)}
-    lv = sorted(lv)
-    if band == 0:
-        lv.append(0.0)
+    """vc levels of a band's run, rising: the window's ends, VDD/2, the reach taps and points
+    between; band 7 ends at vc = VDD, the regulator's top (R9)."""
+    lv = sorted({0.20, 0.30, 0.40, 0.50, round(vdd / 2, 4), round(0.31 * vdd, 4),
+                 round(0.68 * vdd, 4)})
     if band == 7:
         lv.append(round(vdd, 4))
     return lv

@@ -6,8 +6,9 @@
 *        iref_cp 5 uA, iref_ldo 10 uA, iref_dcd 5 uA: PMOS drains SOURCING into a diode NMOS
 *        (0.20..0.45 V) in the destination block.
 * Budget: <= 30 uW for the block's own branches at 0.7 V (outputs excluded).
-* Measured (benches/dev/bias_tb.sp): see the datasheet table in the header of that deck's log;
-*   tt: iref_cp 5.03 uA, iref_ldo 10.05 uA, iref_dcd 5.03 uA, own branches 11.6 uA (8.1 uW).
+* Measured (benches/dev/bias_tb.sp, tt): iref_cp 5.00 uA, iref_ldo 9.99 uA, iref_dcd 5.00 uA into
+*   diode loads at 0.237 V; own branches 10.9 uA (7.6 uW); 4.73/5.00/5.26 uA at VDD 0.665/0.70/0.735;
+*   en low: < 1.5 nA an output; start-up from a 100 ns VDD ramp reaches 4.5 uA at 107 ns.
 .subckt bias en iref_cp iref_ldo iref_dcd vdd vss
 * --- enable inverter
 Nen1p enb en vdd vdd pmos_rvt l=20n nfin=1     $ static logic, rvt for low leakage

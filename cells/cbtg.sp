@@ -23,21 +23,44 @@
 *   gn). NMOS whose terminals sit below 0 V (lp*, sp*, gp, always while in use) have their body
 *   on the negative node: on silicon these need an isolated p-well (deep n-well). The model
 *   cards have no junction diodes, so simulation shows no junction leakage at any node below
-*   0 V or above VDD; this is a schematic-level result.
+*   0 V or above VDD; this is a schematic-level result. These excursions are not short: gp and
+*   the in-use P-half bottom plates sit at vf - VDD for as long as the gate conducts.
 * close = 0: cbtg_clk holds pa = pb = 0 (both capacitors of each half in use, no recharge), a
 *   stack pulls gn to vss and another pulls gp to vdd; both top switches of each half then see
 *   Vsg = 0 (Vgs = 0) and stay off, so the boosted capacitors do not fight the pulls.
 * Sizes: Ron per fin at |Vgs| 0.92 VDD (own op sweep, slvt): N 5119 / 6941 / 4128 ohm and
-*   P 6911 / 10274 / 5242 ohm at tt / ss_hot / ff_cold. N 5 fins and P 4 fins give about 650 ohm
-*   at tt, 900 at ss_hot (with C3 1.62 pF: 109 MHz) and 510 at ff_cold (1.32 pF: 236 MHz).
+*   P 6911 / 10274 / 5242 ohm at tt / ss_hot / ff_cold. N 4 fins plus a 2-stack trim leg and
+*   P 4 fins give about 660 ohm at tt, 930 at ss_hot (with C3 1.62 pF: 106 MHz) and 520 at
+*   ff_cold (1.32 pF: 232 MHz): the Ron spread ss_hot / ff_cold is 1.8 against 2.04 allowed, so tt is
+*   set near the geometric middle.
 *   slvt has the lowest threshold, hence the least Ron spread over corners. Bootstrap capacitors
-*   100 fF: the gate, status and wire nodes they charge (about 3 fF) cost about 3 % of VDD.
+*   100 fF: the gate, status and wire nodes they charge (a few fF) cost under 1 % of VDD
+*   (gn - vf = 0.695 to 0.697 V at tt).
 *   Leakage at the boosted nodes is kept down with rvt (0.04 nA a fin at 25 C, gmid table).
-* Budget: part of the 0.2 mW of PFD/CP/gate/hold/bias; measured figures in cbtg_tb (dev deck).
+* Budget: part of the 0.2 mW of PFD/CP/gate/hold/bias.
+* Devices: 66 transistors, 4 ideal bootstrap capacitors.
+* Measured (cbtg_tb development deck: vf held at V, vc at V -/+ 5 mV in two copies, Ron sampled
+*   at every 1 ps instant over two reference cycles, V = 0.15 to 0.55 V, refresh running):
+*   tt      Ron mean 656.7 to 656.9 ohm (flat within 0.02 %), every instant 643 to 666 ohm
+*           (3.5 %), third pole 163 to 168 MHz (C3 1.47 pF)
+*   ss_hot  mean 915.0 to 915.1 ohm, every instant 893 to 945 ohm (5.8 %), pole 104 to 110 MHz
+*   ss_cold mean 779.5 to 779.6 ohm, every instant 762 to 794 ohm (4.1 %), pole 124 to 129 MHz
+*   ff_cold mean 521.9 to 522.1 ohm, every instant 513 to 528 ohm (2.9 %), pole 228 to 235 MHz
+*   ff_hot  mean 597.4 to 597.6 ohm, every instant 585 to 605 ohm (3.4 %), pole 199 to 206 MHz
+*   close low (8 ns, V = 0.35 V): off resistance above 10 Gohm at tt and ss_cold, 0.5 Mohm at
+*   ff_hot (slvt leakage); gn within 35 uV of vss and gp within 20 uV of vdd; back within 5 %
+*   of Ron 0.10 to 0.16 ns after close rises. Not run: a close-low as long as the search
+*   (about 0.8 us), during which the capacitors are not refreshed and droop by leakage, so the first cycle after close may
+*   conduct less. The third pole uses C3 alone; the regulator's input (tens of fF) adds ~2 %.
+*   The excursions are the swap, once a cycle, for some 50 ps (coupling of the status edges into
+*   gn and gp, -2 to +3 %). gn - vf = 0.69 to 0.70 V and vf - gp = 0.69 to 0.70 V at tt.
+*   Supply of two gates and one cbtg_clk: 3.7 to 4.0 uA at tt (about 2.7 uW).
 .subckt cbtg vf vc close pa pb vdd vss
 * ---- the switches (R3) -------------------------------------------------------------------
-NMN  vf gn vc vss nmos_slvt l=20n nfin=5    $ R3 N half: 5 fins, 1024 ohm at Vgs 0.92 VDD, tt
-NMP  vf gp vc vdd pmos_slvt l=20n nfin=4    $ R3 P half: 4 fins, 1728 ohm; with N about 650 ohm
+NMN  vf gn vc vss nmos_slvt l=20n nfin=4    $ R3 N half: 4 fins, 1280 ohm at Vgs 0.92 VDD, tt
+NMT1 vf gn nt vss nmos_slvt l=20n nfin=1    $ trim leg, stack of two 1-fin devices (10 kohm): sets R3 between 4 and 5 fins
+NMT2 nt gn vc vss nmos_slvt l=20n nfin=1    $ second of the trim stack
+NMP  vf gp vc vdd pmos_slvt l=20n nfin=4    $ R3 P half: 4 fins, 1728 ohm; with the N half about 660 ohm
 * ---- close: pull the gates off ------------------------------------------------------------
 NCI1 closeb close vss vss nmos_lvt l=20n nfin=1 $ close inverter, minimum size (static signal)
 NCI2 closeb close vdd vdd pmos_lvt l=20n nfin=1 $ close inverter
@@ -68,7 +91,7 @@ NSIAp sna pa4 tna tna pmos_rvt l=20n nfin=1 $ status inverter pull-up from the c
 NSIAn sna pa4 vss vss nmos_rvt l=20n nfin=2 $ status pull-down: 2 fins overcome the pull-up while tna still sits at VDD+vf
 NBOTA bna sna vf vss nmos_rvt l=20n nfin=2  $ bottom to vf, Vgs = VDD when in use; 2 fins settle bna in ~50 ps
 NCTA tna sna vdd tna pmos_rvt l=20n nfin=2  $ top recharge to vdd while idle (gate low); off at Vsg 0 in use
-NTOPA tna snb gn gn pmos_rvt l=20n nfin=2   $ top to gn while B is idle (snb low); Vsg 0 and off while B is in use
+NTOPA tna snb gn gn pmos_rvt l=20n nfin=1   $ top to gn while B is idle (snb low); Vsg 0 and off while B is in use. 1 fin: moves only gn's charge, and less gate coupling into gn
 NCBA bna cna vss vss nmos_lvt l=20n nfin=2  $ bottom discharge while idle: 2 fins empty 100 fF x vf in < 0.3 ns
 NRAa cna pa1 nra vdd pmos_lvt l=20n nfin=1  $ cna = NOR(!pa, sna): rises only when pa is high and sna is low
 NRAb nra sna vdd vdd pmos_lvt l=20n nfin=1  $ NOR series pull-up (gate up to VDD+vf: off)
@@ -80,7 +103,7 @@ NSIBp snb pb4 tnb tnb pmos_rvt l=20n nfin=1 $ as NSIAp
 NSIBn snb pb4 vss vss nmos_rvt l=20n nfin=2 $ as NSIAn
 NBOTB bnb snb vf vss nmos_rvt l=20n nfin=2  $ as NBOTA
 NCTB tnb snb vdd tnb pmos_rvt l=20n nfin=2  $ as NCTA
-NTOPB tnb sna gn gn pmos_rvt l=20n nfin=2   $ as NTOPA, gated by A's status
+NTOPB tnb sna gn gn pmos_rvt l=20n nfin=1   $ as NTOPA, gated by A's status
 NCBB bnb cnb vss vss nmos_lvt l=20n nfin=2  $ as NCBA
 NRBa cnb pb1 nrb vdd pmos_lvt l=20n nfin=1  $ as NRAa
 NRBb nrb snb vdd vdd pmos_lvt l=20n nfin=1  $ as NRAb
@@ -94,7 +117,7 @@ NSJAp spa pa3 vdd vdd pmos_rvt l=20n nfin=1 $ status pull-up to VDD while idle (
 NSJAn spa pa3 lpa lpa nmos_rvt l=20n nfin=2 $ status pull-down to the capacitor bottom in use: 2 fins win the transition
 NTPA tpa spa vf vdd pmos_rvt l=20n nfin=2   $ top to vf in use, Vsg = VDD; off while idle (gate VDD, tpa at VDD)
 NCLA lpa spa vss lpa nmos_rvt l=20n nfin=2  $ bottom recharge to vss while idle; Vgs 0 and off in use
-NBTA lpa spb gp gp nmos_rvt l=20n nfin=2    $ bottom to gp while B is idle (spb high); Vgs 0 and off while B is in use
+NBTA lpa spb gp gp nmos_rvt l=20n nfin=1    $ bottom to gp while B is idle (spb high); Vgs 0 and off while B is in use. 1 fin, as NTOPA
 NCHA tpa cpa vdd vdd pmos_lvt l=20n nfin=2  $ top recharge to vdd while idle: 2 fins
 NDAa cpa pa nda vss nmos_lvt l=20n nfin=1   $ cpa = NAND(pa, spa): falls only when pa is high and spa is high
 NDAb nda spa vss vss nmos_lvt l=20n nfin=1  $ NAND series pull-down (gate down to vf-VDD: off)
@@ -106,7 +129,7 @@ NSJBp spb pb3 vdd vdd pmos_rvt l=20n nfin=1 $ as NSJAp
 NSJBn spb pb3 lpb lpb nmos_rvt l=20n nfin=2 $ as NSJAn
 NTPB tpb spb vf vdd pmos_rvt l=20n nfin=2   $ as NTPA
 NCLB lpb spb vss lpb nmos_rvt l=20n nfin=2  $ as NCLA
-NBTB lpb spa gp gp nmos_rvt l=20n nfin=2    $ as NBTA, gated by A's status
+NBTB lpb spa gp gp nmos_rvt l=20n nfin=1    $ as NBTA, gated by A's status
 NCHB tpb cpb vdd vdd pmos_lvt l=20n nfin=2  $ as NCHA
 NDBa cpb pb ndb vss nmos_lvt l=20n nfin=1   $ as NDAa
 NDBb ndb spb vss vss nmos_lvt l=20n nfin=1  $ as NDAb
@@ -114,6 +137,7 @@ NDBc cpb pb vdd vdd pmos_lvt l=20n nfin=1   $ as NDAc
 NDBd cpb spb vdd vdd pmos_lvt l=20n nfin=1  $ as NDAd
 * ---- wire loads of the gate's nets -------------------------------------------------------
 Cw_gn gn vss {cw*wgate*cscale}
+Cw_nt nt vss {cw*wgate*cscale}
 Cw_gp gp vss {cw*wgate*cscale}
 Cw_closeb closeb vss {cw*wgate*cscale}
 Cw_cn1 cn1 vss {cw*wgate*cscale}

@@ -7,11 +7,16 @@
 *   the A / B capacitors are idle and recharge), vdd, vss.
 * Flip-flop: static master-slave of transmission gates, clocked by ck = !ref (captures when ref
 *   falls), its own inverted output fed back (toggle). Non-overlap: pa = NOR3(qb, pbd, closeb),
-*   pb = NOR3(q, pad, closeb), each output buffered by two inverters that also form the
-*   cross-coupled dead time (NOR3 + 2 inverters, about 3 gate delays, 30 to 50 ps).
+*   pb = NOR3(q, pad, closeb), each output buffered by two inverters; pad and pbd are pa and pb
+*   through two loaded inverters, so the dead time (both low) is about 100 ps at tt.
 * Sizes: lvt 1-fin logic (FO4 9.7 ps at 0.70 V, delay table) except the NOR3 pull-up stack
 *   (3 fins, three in series) and the output inverters (2 fins: each drives about 1 fF in cbtg).
-* Budget: a few uW (about 60 fF switched at 250 MHz); measured in cbtg_tb (dev deck).
+* Budget: a few uW (about 60 fF switched at 250 MHz).
+* Devices: 50 transistors, 4 ideal delay-load capacitors.
+* Measured (cbtg_tb development deck, tt, driving two cbtg): pa/pb change 65 to 70 ps after ref
+*   falls, i.e. 2.07 ns after the rising edge where the pump pulses sit; dead time (both low)
+*   about 130 ps; the swap in cbtg is over by 2.25 ns after the rising edge. close low holds
+*   pa = pb = 0.
 .subckt cbtg_clk ref close pa pb vdd vss
 * ---- clock phases -----------------------------------------------------------------------
 NK1n ck ref vss vss nmos_lvt l=20n nfin=1    $ ck = !ref: drives 4 TG gates, 1 fin
@@ -37,27 +42,42 @@ NI4n qb q vss vss nmos_lvt l=20n nfin=1      $ slave keeper inverter: qb, also t
 NI4p qb q vdd vdd pmos_lvt l=20n nfin=1      $ slave keeper inverter
 NT4n qb ckb s vss nmos_lvt l=20n nfin=1      $ slave keeper TG, closed while ck low
 NT4p qb ck s vdd pmos_lvt l=20n nfin=1       $ slave keeper TG
-* ---- non-overlap: pa = NOR3(qb, pb, closeb), pb = NOR3(q, pa, closeb) --------------------
+* ---- non-overlap: pa = NOR3(qb, pbd, closeb), pb = NOR3(q, pad, closeb) --------------------
 NXa1 xa1 qb vdd vdd pmos_lvt l=20n nfin=3    $ NOR3 pull-up stack, 3 fins for three in series
-NXa2 xa2 pb xa1 vdd pmos_lvt l=20n nfin=3   $ NOR3 pull-up stack
+NXa2 xa2 pbd xa1 vdd pmos_lvt l=20n nfin=3  $ NOR3 pull-up stack (pb, delayed)
 NXa3 na closeb xa2 vdd pmos_lvt l=20n nfin=3 $ NOR3 pull-up stack
 NXa4 na qb vss vss nmos_lvt l=20n nfin=1     $ NOR3 pull-down
-NXa5 na pb vss vss nmos_lvt l=20n nfin=1    $ NOR3 pull-down
+NXa5 na pbd vss vss nmos_lvt l=20n nfin=1   $ NOR3 pull-down
 NXa6 na closeb vss vss nmos_lvt l=20n nfin=1 $ NOR3 pull-down
 NOa1n nab na vss vss nmos_lvt l=20n nfin=1   $ buffer 1: dead-time delay
 NOa1p nab na vdd vdd pmos_lvt l=20n nfin=1   $ buffer 1
 NOa2n pa nab vss vss nmos_lvt l=20n nfin=2  $ output inverter, 2 fins: about 1 fF of cbtg gates
 NOa2p pa nab vdd vdd pmos_lvt l=20n nfin=2  $ output inverter
 NXb1 xb1 q vdd vdd pmos_lvt l=20n nfin=3     $ as NXa1
-NXb2 xb2 pa xb1 vdd pmos_lvt l=20n nfin=3   $ as NXa2
+NXb2 xb2 pad xb1 vdd pmos_lvt l=20n nfin=3  $ as NXa2 (pa, delayed)
 NXb3 nb closeb xb2 vdd pmos_lvt l=20n nfin=3 $ as NXa3
 NXb4 nb q vss vss nmos_lvt l=20n nfin=1      $ as NXa4
-NXb5 nb pa vss vss nmos_lvt l=20n nfin=1    $ as NXa5
+NXb5 nb pad vss vss nmos_lvt l=20n nfin=1   $ as NXa5
 NXb6 nb closeb vss vss nmos_lvt l=20n nfin=1 $ as NXa6
 NOb1n nbb nb vss vss nmos_lvt l=20n nfin=1   $ as NOa1n
 NOb1p nbb nb vdd vdd pmos_lvt l=20n nfin=1   $ as NOa1p
 NOb2n pb nbb vss vss nmos_lvt l=20n nfin=2  $ as NOa2n
 NOb2p pb nbb vdd vdd pmos_lvt l=20n nfin=2  $ as NOa2p
+* ---- dead time: pa and pb reach the other NOR through two loaded rvt inverters ------------
+* A capacitor coming into use needs about 40 ps (tt) to lift its bottom plate to vf; the one
+* going idle must not release the gate before that (cbtg), so the dead time is about 100 ps.
+NDa1n pa1 pa vss vss nmos_rvt l=20n nfin=1   $ delay inverter, rvt 1 fin: about 40 ps into 3 fF
+NDa1p pa1 pa vdd vdd pmos_rvt l=20n nfin=1   $ delay inverter
+NDa2n pad pa1 vss vss nmos_rvt l=20n nfin=1  $ delay inverter
+NDa2p pad pa1 vdd vdd pmos_rvt l=20n nfin=1  $ delay inverter
+CDa1 pa1 vss {3f*cscale}                     $ delay load: 3 fF sets about 40 ps a stage
+CDa2 pad vss {3f*cscale}                     $ delay load
+NDb1n pb1 pb vss vss nmos_rvt l=20n nfin=1   $ as NDa1n
+NDb1p pb1 pb vdd vdd pmos_rvt l=20n nfin=1   $ as NDa1p
+NDb2n pbd pb1 vss vss nmos_rvt l=20n nfin=1  $ as NDa2n
+NDb2p pbd pb1 vdd vdd pmos_rvt l=20n nfin=1  $ as NDa2p
+CDb1 pb1 vss {3f*cscale}                     $ as CDa1
+CDb2 pbd vss {3f*cscale}                     $ as CDa2
 * ---- wire loads -----------------------------------------------------------------------
 Cw_ck ck vss {cw*cscale}
 Cw_ckb ckb vss {cw*cscale}
@@ -76,4 +96,8 @@ Cw_xb1 xb1 vss {cw*cscale}
 Cw_xb2 xb2 vss {cw*cscale}
 Cw_nb nb vss {cw*cscale}
 Cw_nbb nbb vss {cw*cscale}
+Cw_pa1 pa1 vss {cw*cscale}
+Cw_pad pad vss {cw*cscale}
+Cw_pb1 pb1 vss {cw*cscale}
+Cw_pbd pbd vss {cw*cscale}
 .ends cbtg_clk

@@ -10,8 +10,10 @@ R2 = 856.0
 FC = 5.5e6
 N = 12
 LSB = 5e-6
-# band: code (tt Kvco at 3.0 GHz of the band, GHz/V, in the comment)
-TABLE = {0: 8, 1: 8, 2: 8, 3: 8, 4: 8, 5: 8, 6: 8, 7: 8}
+# band: code. Kvco at 3.0 GHz of each band at tt, GHz/V, from the ring's development sweep
+# (ring with its eight buffers, vreg from a source; the ring cell's header): 13.0, 14.6, 16.2,
+# 16.8, 19.0, 19.4, 20.6, 21.2, giving 37, 33, 30, 29, 25, 25, 24, 23 uA.
+TABLE = {0: 7, 1: 7, 2: 6, 3: 6, 4: 5, 5: 5, 6: 5, 7: 5}
 
 
 def code_for(kvco_hz_per_v, n=N, fc=FC, r2=R2):

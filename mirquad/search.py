@@ -135,7 +135,7 @@ def figures(curves, vdd, window):
            "monotonic": monotonic(curves, window),
            "f_tap_lo_ghz": f_at(curves[0], round(0.31 * vdd, 4)) / 1e9,
            "f_tap_hi_ghz": f_at(curves[7], round(0.68 * vdd, 4)) / 1e9,
-           "fring_lo_ghz": min(f for v, f, *_ in curves[0]) / 1e9,
+           "fring_lo_ghz": min(f for v, f, *_ in curves[0] if v >= lo - 1e-9) / 1e9,
            "fring_hi_ghz": max(f for v, f, *_ in curves[7]) / 1e9}
     ok, margin = reach(curves, vdd, window)
     fig["reach"] = ok

@@ -21,6 +21,7 @@ KIT_CELLS = ["INVx1_ASAP7_75t_R", "BUFx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
 RAMP_NS = 1.0      # supply ramp
 RST_NS = 2.0       # ring reset held until here
 FIRST_NS = 3.0     # first vc level starts here
+START_NS = 6.0     # extra hold of the first level: bias start-up and the regulator's first slew
 
 
 def drive(name, node, high, supply="vddb"):
@@ -85,22 +86,37 @@ def ring_group(band, nsel=(0, 0, 1), trim=64):
     return lines
 
 
+def hold_for(v, hold_ns):
+    """Hold time of a level: longer at the bottom of the window, where the ring is slowest
+    (0.4 to 0.8 GHz at 0.20 V), so that its window holds at least two rising edges."""
+    if v < 0.235:
+        return max(hold_ns, 8.0)
+    if v < 0.305:
+        return max(hold_ns, 4.0)
+    return hold_ns
+
+
 def staircase(levels, hold_ns):
-    """PWL of vc: 0 until FIRST_NS - 1, a 1 ns ramp to the first level, then steps of 20 ps."""
+    """PWL of vc: 0 until FIRST_NS - 1, a 1 ns ramp to the first level, held START_NS longer
+    than the others, then steps of 20 ps. Returns the PWL and the end time in ns."""
     pts = [(0.0, 0.0), (FIRST_NS - 1.0, 0.0), (FIRST_NS, levels[0])]
-    t = FIRST_NS
+    t = FIRST_NS + START_NS
     for i, v in enumerate(levels):
         if i:
             pts.append((t + 0.02, v))
-        t += hold_ns
+        t += hold_for(v, hold_ns)
         pts.append((t, v))
     return "pwl(" + " ".join(f"{a:.3f}n {b:.5f}" for a, b in pts) + ")", t
 
 
 def windows(levels, hold_ns):
-    """Measurement window of each level: the second half of its hold time."""
-    return [(FIRST_NS + (i + 0.5) * hold_ns, FIRST_NS + (i + 1) * hold_ns)
-            for i in range(len(levels))]
+    """Measurement window of each level in ns: the last 60 % of its hold time."""
+    out, t = [], FIRST_NS + START_NS
+    for v in levels:
+        h = hold_for(v, hold_ns)
+        out.append((t + 0.4 * h, t + h))
+        t += h
+    return out
 
 
 def run_band(corner, band, levels, workdir, hold_ns=3.0, step_ps=2.0, name=None, wires=None):

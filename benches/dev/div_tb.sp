@@ -1,6 +1,7 @@
 mirquad div_tb: divider chain, N = 8 and 13 at 1.0, 3.0 and 5.5 GHz input
-* The input clock starts high (the DC point of a TSPC chain with ck low has floating outputs
-* and does not converge) and comes from a 15 ps-edge pulse through two kit inverters (INVx1 then INVx2, so
+* The transient starts from zero (uic): the chain's DC point has nodes held by leakage alone and
+* does not converge at every corner. The first output periods are left out of the checks. The
+* input clock comes from a 15 ps-edge pulse through two kit inverters (INVx1 then INVx2, so
 * the chain sees a full-rail edge of about 20 ps as from the phase buffer). The program bits come
 * from DC sources through kit inverters. out carries the PFD's input (about 1 fF, here a kit INVx1)
 * plus 2 fF of wire. The chain has its own supply (Vddd) for the current.
@@ -42,30 +43,32 @@ foreach nn 8 13
     let fv = $ff
     let tp = nd/fv
     let tstop = 7*tp
-    let tmax = 0.02/fv
-    tran $&tmax $&tstop 0 $&tmax
-    let vh = v(vhalf)[0]
+    let tmax = 1e-12
+    tran $&tmax $&tstop 0 $&tmax uic
+    let vh = v(vhalf)[length(v(vhalf))-1]
     meas tran r2 when v(out)=$&vh rise=2
     meas tran r3 when v(out)=$&vh rise=3
     meas tran r4 when v(out)=$&vh rise=4
     meas tran r5 when v(out)=$&vh rise=5
     meas tran r6 when v(out)=$&vh rise=6
-    meas tran f2 when v(out)=$&vh fall=2
+    let r2v = r2
+    meas tran f2 when v(out)=$&vh fall=1 td=$&r2v
     let p1 = (r3-r2)/tp
     let p2 = (r4-r3)/tp
     let p3 = (r5-r4)/tp
     let p4 = (r6-r5)/tp
     let tol = 0.25/nd
-    let ok = abs(p1-1) < tol & abs(p2-1) < tol & abs(p3-1) < tol & abs(p4-1) < tol
+    let ok = abs(p1-1) lt tol and abs(p2-1) lt tol and abs(p3-1) lt tol and abs(p4-1) lt tol
     let duty = (f2-r2)/(r3-r2)
-    if ok = 0
+    if ok eq 0
       let nfail = nfail + 1
     end
     echo DIV N=$nn fck=$ff ok=$&ok periods/(N*Tin)= $&p1 $&p2 $&p3 $&p4 duty=$&duty
     if $ff = 3e9
       meas tran iavg avg i(vddd) from=r2 to=r6
-      let pw = -iavg*v(vddd)[0]*1e3
-      echo DIV N=$nn fck=3e9 supply_current_uA= $&iavg power_mW= $&pw
+      let iua = -iavg*1e6
+      let pw = -iavg*v(vddd)[length(v(vddd))-1]*1e3
+      echo DIV N=$nn fck=3e9 supply_current_uA= $&iua power_mW= $&pw
     end
   end
 end

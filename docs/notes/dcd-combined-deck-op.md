@@ -1,0 +1,14 @@
+# dcd: the deck with the whole chain and the detector does not start
+
+**Failure.** A development deck with the input driver, dcc, outbuf, the ck_wr load and the dcd on
+ck_wr either failed its operating point ("Transient op failed, timestep too small", trouble at the
+input kit buffer's internal node) or, with `rshunt` or gmin stepping that did converge, ran a 3.4 ns
+transient for over 10 minutes. The chain without the dcd runs 3.4 ns in about 5 s, and the dcd alone
+on an ideal clock through a kit BUFx4 runs 3 ns in about 8 s.
+
+**Cause.** Not found. Tried: `.ic` on the averagers, `.nodeset` on the SR latch, `uic`, gear
+integration, raised iteration limits; none helped.
+
+**Fix (for now).** The corrector deck loads ck_wr with the detector's input devices (its complement
+inverter) and the detector has a deck of its own on an ideal clock through a kit BUFx4. Open: a
+single deck with the detector on ck_wr.
