@@ -7,7 +7,7 @@ Steps, all through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner (schematic
     3.0 GHz, which gives a first lock voltage and the oscillator gain.
  2. Open-loop runs of the whole deck (cp_en low, PFD cleared, gate closed, hold off) with every
     filter node preset by .ic: each measures the output frequency and moves the preset by the
-    secant, until the frequency is 3.0 GHz within 5e-5 (a preset well within 2 mV of the lock
+    secant, until the frequency is 3.0 GHz within 1e-4 (a preset well within 2 mV of the lock
     voltage). The last one gives the divider's edge times.
  3. The closed-loop run: the same deck, identical up to the enable, with the reference stepped
     by STEP_PS ahead of the divider's next edge, cp_en raised 2 ns before it, and run for
@@ -38,10 +38,10 @@ F_REF = 250e6
 N = 12
 F_OUT = N * F_REF
 STEP_PS = 50.0
-SETTLE_NS = 230.0
+SETTLE_NS = 290.0
 OPEN_NS = 32.0
 OPEN_MEAS_NS = 18.0   # the open-loop frequency is measured from here to the run's end
-FREQ_TOL = 5e-5
+FREQ_TOL = 1e-4
 FIRST_REF_NS = 1.0
 # max time step: 111 steps a 3 GHz cycle; a 12 ns open-loop run at 1.5 ps and at 3 ps gave
 # periods 0.03 % apart (the closed loop is judged against its own reference, not absolutely)

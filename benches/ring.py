@@ -40,8 +40,14 @@ WINDOW = (0.20, 0.50)
 def levels_for(vdd, band):
     """vc levels of a band's run, rising: the window's ends, VDD/2, the reach taps and points
     between; band 7 ends at vc = VDD, the regulator's top (R9)."""
-    lv = sorted({0.20, 0.30, 0.40, 0.50, round(vdd / 2, 4), round(0.31 * vdd, 4),
-                 round(0.68 * vdd, 4)})
+    lv = [0.20, 0.25, 0.30, 0.40, 0.45, 0.50]
+    # the taps and VDD/2, unless within 5 mV of a level already run (0.68*VDD is 0.4998 V at ff):
+    # they are then read off the curve; levels rise by 50 mV at most, so the regulator's
+    # overshoot on a step (up to 14 %) has died out inside each window
+    for extra in (round(vdd / 2, 4), round(0.31 * vdd, 4), round(0.68 * vdd, 4)):
+        if all(abs(extra - v) > 0.005 for v in lv):
+            lv.append(extra)
+    lv.sort()
     if band == 7:
         lv.append(round(vdd, 4))
     return lv

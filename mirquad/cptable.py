@@ -10,10 +10,13 @@ R2 = 856.0
 FC = 5.5e6
 N = 12
 LSB = 5e-6
-# band: code. Kvco at 3.0 GHz of each band at tt, GHz/V, from the ring's development sweep
-# (ring with its eight buffers, vreg from a source; the ring cell's header): 13.0, 14.6, 16.2,
-# 16.8, 19.0, 19.4, 20.6, 21.2, giving 37, 33, 30, 29, 25, 25, 24, 23 uA.
-TABLE = {0: 7, 1: 7, 2: 6, 3: 6, 4: 5, 5: 5, 6: 5, 7: 5}
+# band: code. Bands that a corner selects for N = 12 take the Kvco that the ring bench measured
+# there at 3.0 GHz (schematic): band 4 at tt, 19.1 GHz/V -> 25 uA; band 7 at ss_hot 14.1 and at
+# ss_cold 18.5 GHz/V -> 34 and 26 uA, 30 uA between them; band 0 at ff_hot 15.6 and at ff_cold
+# 20.1 GHz/V -> 31 and 24 uA, 28 uA between them. The others take the Kvco of the ring's
+# development sweep at tt (ring with its buffers, vreg from a source): 14.6, 16.2, 16.8, 19.4
+# and 20.6 GHz/V for bands 1, 2, 3, 5, 6 -> 33, 30, 29, 25, 24 uA.
+TABLE = {0: 6, 1: 7, 2: 6, 3: 6, 4: 5, 5: 5, 6: 5, 7: 6}
 
 
 def code_for(kvco_hz_per_v, n=N, fc=FC, r2=R2):

@@ -21,7 +21,8 @@ KIT_CELLS = ["INVx1_ASAP7_75t_R", "BUFx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
 RAMP_NS = 1.0      # supply ramp
 RST_NS = 2.0       # ring reset held until here
 FIRST_NS = 3.0     # first vc level starts here
-START_NS = 6.0     # extra hold of the first level: bias start-up and the regulator's first slew
+START_NS = 25.0    # extra hold of the first level: the bias block's start-up (its current reaches
+                   # 90 % 18 ns after the ramp at tt, 33 ns at ss_hot) and the regulator's settling
 
 
 def drive(name, node, high, supply="vddb"):
@@ -88,12 +89,12 @@ def ring_group(band, nsel=(0, 0, 1), trim=64):
 
 def hold_for(v, hold_ns):
     """Hold time of a level: longer at the bottom of the window, where the ring is slowest
-    (0.4 to 0.8 GHz at 0.20 V), so that its window holds at least two rising edges."""
+    (0.2 GHz at 0.20 V at ss_cold), so that its window holds at least two rising edges."""
     if v < 0.235:
-        return max(hold_ns, 8.0)
+        return max(hold_ns, 14.0)
     if v < 0.305:
         return max(hold_ns, 4.0)
-    return hold_ns
+    return max(hold_ns, 3.5)
 
 
 def staircase(levels, hold_ns):
@@ -110,16 +111,19 @@ def staircase(levels, hold_ns):
 
 
 def windows(levels, hold_ns):
-    """Measurement window of each level in ns: the last 60 % of its hold time."""
+    """Measurement window of each level in ns: the last 60 % of its hold time; the first
+    level's window also takes the second half of the start-up time, by when the regulator is
+    within a millivolt (the slowest ring, 0.2 GHz, needs 10 ns for two periods)."""
     out, t = [], FIRST_NS + START_NS
-    for v in levels:
+    for i, v in enumerate(levels):
         h = hold_for(v, hold_ns)
-        out.append((t + 0.4 * h, t + h))
+        a = t + 0.4 * h if i else FIRST_NS + 0.5 * START_NS + 0.4 * h
+        out.append((a, t + h))
         t += h
     return out
 
 
-def run_band(corner, band, levels, workdir, hold_ns=3.0, step_ps=2.0, name=None, wires=None):
+def run_band(corner, band, levels, workdir, hold_ns=3.0, step_ps=3.0, name=None, wires=None):
     """Tuning of one band over the vc levels: list of (vc, f_hz, vreg) tuples.
 
     f_hz is 0 where ph0 shows fewer than two rising edges in the window (a stopped ring)."""

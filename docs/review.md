@@ -18,7 +18,7 @@ prints the figure; "not built yet" names the bench that will answer it (listed i
 | R8 per-window count match claims lock on a slip | free-running counters compared in Gray code, +-1 over 1024 cycles | logic bench with the model detuned 0.1 % and 0.3 % | not built yet (`rtl-controller`, `bench-logic`) |
 | R9 divider qualified near the window only | chain sized for the ring's lowest to highest frequency plus 10 % | `ring` bench prints `fring_lo_ghz` and `fring_hi_ghz`; a divider bench prints the range it divides right | ring figures answered; divider bench not built yet (`bench-divider`) |
 | R10 CI time of the transistor loop | preset start within 2 mV of lock, 50 ps phase step | `loop` bench prints `sim_ns` and `wall_s` | answered |
-| R11 hold must settle the filter before the first count | hold from power-up; low source impedance (`cells/vhold.sp`) | `cbtg` bench with `vhold` and the filter: distance of vf and vc from the hold voltage at the first count | built in; bench not built yet (`bench-cbtg`) |
+| R11 hold must settle the filter before the first count | hold from power-up; low source impedance (`cells/vhold.sp`) | `cbtg` bench with `vhold` and the filter: distance of vf and vc from the hold voltage at the first count | built in; bench not built yet (`bench-cbtg`). The hold's development deck (schematic, tt, ss_hot, ff_hot, ff_cold) puts vc within 2 mV of its tap in 33 to 78 ns, but vf only within 21 to 71 mV at 150 ns: C2 sits behind R2 (171 ns), whatever drives vf; vf is within 1 to 9 mV at 768 ns, when the loop closes after a cold start (the note on vf's settling), a step that the model's cold start must carry |
 
 ## Second review of the plan (cases read from the plan, nothing simulated by that review)
 
