@@ -89,9 +89,9 @@ def ring_group(band, nsel=(0, 0, 1), trim=64):
 
 def hold_for(v, hold_ns):
     """Hold time of a level: longer at the bottom of the window, where the ring is slowest
-    (0.2 GHz at 0.20 V at ss_cold), so that its window holds at least two rising edges."""
+    (0.2 GHz at 0.20 V at ss_cold: its 10.8 ns window holds at least two rising edges)."""
     if v < 0.235:
-        return max(hold_ns, 14.0)
+        return max(hold_ns, 18.0)
     if v < 0.305:
         return max(hold_ns, 4.0)
     return max(hold_ns, 3.5)
