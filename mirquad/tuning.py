@@ -93,7 +93,7 @@ def hold_for(v, hold_ns):
     if v < 0.235:
         return max(hold_ns, 18.0)
     if v < 0.305:
-        return max(hold_ns, 4.0)
+        return max(hold_ns, 8.0)   # 0.59 GHz at 0.25 V at ss_cold: 4.8 ns is 2.8 periods
     return max(hold_ns, 3.5)
 
 

@@ -30,7 +30,7 @@ def test_each_window_sits_inside_its_level_and_after_its_step():
 
 def test_slow_levels_are_held_longer_and_windows_do_not_overlap():
     assert tuning.hold_for(0.20, 3.0) == 18.0
-    assert tuning.hold_for(0.30, 3.0) == 4.0
+    assert tuning.hold_for(0.30, 3.0) == 8.0
     assert tuning.hold_for(0.45, 3.0) == 3.5
     wins = tuning.windows([0.20, 0.35, 0.50], 3.0)
     assert all(w1[0] >= w0[1] for w0, w1 in zip(wins, wins[1:]))

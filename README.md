@@ -37,11 +37,14 @@ and no jitter or phase noise has been estimated yet.
 | reference_spur | <= -32 dBc | -70.9 dBc at tt (2nd harmonic of 250 MHz, from ck_wr's edge phase modulation) | same run |
 | power | <= 16 mW | 0.80 mW at tt, every block with the corrector and the loaded output buffer | same run |
 | lock_corners, reference_spur at ss and ff | | not run: the tt run took 72 min (47 min of it the closed-loop run of 252 ns), past R10's 30 min, so the two-run form stands in there and is not built yet | `loop` bench |
-| range_low: band 0 at 0.20 V | <= 2.0 GHz | 0.40 (tt), 0.56 (ss_hot), 0.41 (ff_cold), 1.08 GHz (ff_hot) | `ring` bench, schematic, development runs |
-| range_high: band 7 at 0.50 V | >= 3.25 GHz | 6.41 (tt), 4.79 (ss_hot), 5.09 (ss_cold), 8.20 (ff_cold), 7.76 GHz (ff_hot) | same runs |
-| band_overlap | >= 15 % | 87.7 to 90.3 % | same runs |
-| reach_tap_high / reach_tap_low (project rows) | >= 3.36 / <= 1.93 GHz | 4.27 GHz at ss_hot (worst) / 1.45 GHz at ff_hot (worst) | same runs |
-| search_reach (R6, project row) | 1 | 1 at every corner, least margin 64 mV (ff_hot) | same runs |
+| range_low: band 0 at 0.20 V | <= 2.0 GHz | 0.40 (tt), 0.55 (ss_hot), 0.20 (ss_cold), 0.41 (ff_cold), 1.08 GHz (ff_hot) | `ring` bench, schematic, signoff run on a clean clone (2026-12-20) |
+| range_high: band 7 at 0.50 V | >= 3.25 GHz | 6.39 (tt), 4.80 (ss_hot), 5.09 (ss_cold), 8.22 (ff_cold), 7.79 GHz (ff_hot) | same run |
+| band_overlap | >= 15 % | 88.0 to 90.3 % | same run |
+| tuning_monotonic, ring_starts (R7) | 1 | 1 at tt, ss_hot, ff_cold, ff_hot; 0 at ss_cold in that run, where the bench's 2.4 ns window at vc = 0.25 V held one edge of the 0.59 GHz ring (a bench flaw, fixed after it: the note on the ss_cold window) | same run |
+| reach_tap_high / reach_tap_low (project rows) | >= 3.36 / <= 1.93 GHz | worst 4.27 GHz (ss_hot) / worst 1.44 GHz (ff_hot) | same run |
+| search_reach (R6, project row) | 1 | 1 at every corner, least margin 64 mV (ff_hot) | same run |
+| Kvco at 3.0 GHz in the band picked for N = 12 | (8 to 20 GHz/V planned) | 19.3 (tt, band 4), 14.1 (ss_hot, 7), 18.4 (ss_cold, 7), 20.0 (ff_cold, 0) GHz/V | same run |
+| ring's highest frequency (R9: band 7, vc = VDD) | | 8.1 (tt) to 11.0 GHz (ff_cold); the divider was run to 5.5 to 10 GHz only in its development deck | same run |
 
 The signoff run of CI remakes every figure above; `signoff run signoff/mirquad.toml` leaves them
 in `spec/table.md` of its folder. Every other row of the specification is pending, with its
