@@ -112,8 +112,9 @@ def staircase(levels, hold_ns):
 
 def windows(levels, hold_ns):
     """Measurement window of each level in ns: the last 60 % of its hold time; the first
-    level's window also takes the second half of the start-up time, by when the regulator is
-    within a millivolt (the slowest ring, 0.2 GHz, needs 10 ns for two periods)."""
+    level's window also takes the second half of the start-up time, so that the slowest ring
+    (0.2 GHz) shows two periods. The bias block may still be settling then, so the first
+    level's reading can carry about 2 % of start-up error (the note on the first window)."""
     out, t = [], FIRST_NS + START_NS
     for i, v in enumerate(levels):
         h = hold_for(v, hold_ns)
