@@ -30,9 +30,11 @@ ring: .venv/ok
 	$(PY) benches/ring.py --corner $(CORNER) --dir build/ring/$(CORNER)
 	mkdir -p docs/img && cp build/ring/$(CORNER)/tuning.png docs/img/tuning_$(CORNER).png
 
-# sizing tables (generated files, committed): gm/ID and FO4 delay at tt
+# sizing tables (generated files, committed): gm/ID and FO4 delay at tt, ss_hot and ff_cold
 tables:
 	python3 tools/sweep.py --corner tt --temp 25 --out tables
+	python3 tools/sweep.py --corner ss --temp 105 --out tables --tag ss_hot
+	python3 tools/sweep.py --corner ff --temp 0 --out tables --tag ff_cold
 
 pytest: .venv/ok
 	$(PY) -m pytest -q -p no:cacheprovider tests

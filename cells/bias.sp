@@ -11,46 +11,46 @@
 *   en low: < 1.5 nA an output; start-up from a 100 ns VDD ramp reaches 4.5 uA at 107 ns.
 .subckt bias en iref_cp iref_ldo iref_dcd vdd vss
 * --- enable inverter
-Nen1p enb en vdd vdd pmos_rvt l=20n nfin=1     $ static logic, rvt for low leakage
-Nen1n enb en vss vss nmos_rvt l=20n nfin=1     $ static logic, rvt for low leakage
+Nen1p enb en vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static logic, rvt for low leakage
+Nen1n enb en vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static logic, rvt for low leakage
 * --- V = VDD/2: ideal divider, 0.7 uA at 0.7 V (0.5 uW); switched off at its foot when en is low
 Rd1 vdd vref {500k*rscale}
 Rd2 vref dft {500k*rscale}
-Nd1 dft en vss vss nmos_lvt l=20n nfin=4       $ foot switch: Ron ~1 kohm at 0.7 uA adds 0.7 mV, 0.2 % of V
+Nd1 dft en vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ foot switch: Ron ~1 kohm at 0.7 uA adds 0.7 mV, 0.2 % of V
 * --- OTA tail bias: (VDD - Vgs)/Rt ~ 2 uA, only sets gm, not the output current
 Rt vdd tbr {200k*rscale}
-Nt0 tbr en tb vss nmos_lvt l=20n nfin=2        $ enable switch of the tail-bias branch
-Nt1 tb tb vss vss nmos_slvt l=20n nfin=2       $ diode, gm/ID ~20 at 2 uA (gmid table, 1 uA/fin)
-Nt2 ts tb vss vss nmos_slvt l=20n nfin=2       $ tail 1:1, ~2 uA; Vds >= 0.12 V at Vcm = VDD/2
+Nt0 tbr en tb vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ enable switch of the tail-bias branch
+Nt1 tb tb vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ diode, gm/ID ~20 at 2 uA (gmid table, 1 uA/fin)
+Nt2 ts tb vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ tail 1:1, ~2 uA; Vds >= 0.12 V at Vcm = VDD/2
 * --- OTA: NMOS pair at Vcm = VDD/2, PMOS mirror load; output pg drives the core and mirror gates
-Na1 da x ts vss nmos_slvt l=20n nfin=4         $ input (feedback side), 0.25 uA/fin, gm/ID ~33 (gmid table)
-Na2 pg vref ts vss nmos_slvt l=20n nfin=4      $ input (reference side), matched to Na1
-Npa1 da da vdd vdd pmos_slvt l=20n nfin=2      $ mirror diode, 0.5 uA/fin
-Npa2 pg da vdd vdd pmos_slvt l=20n nfin=2      $ mirror output, matched to Npa1
+Na1 da x ts vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ input (feedback side), 0.25 uA/fin, gm/ID ~33 (gmid table)
+Na2 pg vref ts vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ input (reference side), matched to Na1
+Npa1 da da vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ mirror diode, 0.5 uA/fin
+Npa2 pg da vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ mirror output, matched to Npa1
 Cc pg vdd {0.5p*cscale}                        $ dominant pole on pg, to vdd so Vsg holds at high frequency
 * --- core: 5 uA through a stack of three PMOS into Rc; x = V when the loop settles
-Npc1 pc1 pg vdd vdd pmos_slvt l=20n nfin=2     $ stack of 3 = 60 nm channel: gds/ID ~0.2 /V, 2.5 uA/fin
-Npc2 pc2 pg pc1 vdd pmos_slvt l=20n nfin=2     $ stack, middle
-Npc3 x pg pc2 vdd pmos_slvt l=20n nfin=2       $ stack, drain at x = VDD/2
+Npc1 pc1 pg vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ stack of 3 = 60 nm channel: gds/ID ~0.2 /V, 2.5 uA/fin
+Npc2 pc2 pg pc1 vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ stack, middle
+Npc3 x pg pc2 vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ stack, drain at x = VDD/2
 Rc x vss {70k*rscale}                          $ I = (VDD/2)/Rc = 5 uA at 0.7 V, scales as 1/rscale like R2
 * --- outputs: same stacks, ratio 1 : 2 : 1
-Nqa1 qa1 pg vdd vdd pmos_slvt l=20n nfin=2     $ iref_cp 5 uA, copy of the core stack
-Nqa2 qa2 pg qa1 vdd pmos_slvt l=20n nfin=2     $ stack
-Nqa3 iref_cp pg qa2 vdd pmos_slvt l=20n nfin=2 $ stack
-Nqb1 qb1 pg vdd vdd pmos_slvt l=20n nfin=4     $ iref_ldo 10 uA, two core stacks wide
-Nqb2 qb2 pg qb1 vdd pmos_slvt l=20n nfin=4     $ stack
-Nqb3 iref_ldo pg qb2 vdd pmos_slvt l=20n nfin=4 $ stack
-Nqc1 qc1 pg vdd vdd pmos_slvt l=20n nfin=2     $ iref_dcd 5 uA, copy of the core stack
-Nqc2 qc2 pg qc1 vdd pmos_slvt l=20n nfin=2     $ stack
-Nqc3 iref_dcd pg qc2 vdd pmos_slvt l=20n nfin=2 $ stack
+Nqa1 qa1 pg vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ iref_cp 5 uA, copy of the core stack
+Nqa2 qa2 pg qa1 vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ stack
+Nqa3 iref_cp pg qa2 vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ stack
+Nqb1 qb1 pg vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ iref_ldo 10 uA, two core stacks wide
+Nqb2 qb2 pg qb1 vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ stack
+Nqb3 iref_ldo pg qb2 vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ stack
+Nqc1 qc1 pg vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ iref_dcd 5 uA, copy of the core stack
+Nqc2 qc2 pg qc1 vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ stack
+Nqc3 iref_dcd pg qc2 vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ stack
 * --- enable: pg to vdd turns the core and every output off
-Noff pg en vdd vdd pmos_lvt l=20n nfin=2       $ pulls pg to vdd when en is low; lvt keeps its leakage off pg
+Noff pg en vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ pulls pg to vdd when en is low; lvt keeps its leakage off pg
 * --- start-up: while x is near 0, su is high and Nsu3 pulls pg down; once x > ~0.2 V Nsu2 holds su low
 Rsu vdd sur {1meg*rscale}                      $ weak pull-up, 0.7 uA while running (0.5 uW)
-Nsu1 su enb sur vdd pmos_rvt l=20n nfin=1      $ start-up pull-up on only when en is high
-Nsu2 su x vss vss nmos_slvt l=20n nfin=1       $ detector: sinks far more than the pull-up at x = V
-Nsu3 pg su vss vss nmos_rvt l=20n nfin=1       $ kick; rvt so its off leakage is < 1 nA on pg at ff_hot
-Nsu4 su enb vss vss nmos_rvt l=20n nfin=1      $ holds su low when en is low
+Nsu1 su enb sur vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ start-up pull-up on only when en is high
+Nsu2 su x vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ detector: sinks far more than the pull-up at x = V
+Nsu3 pg su vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ kick; rvt so its off leakage is < 1 nA on pg at ff_hot
+Nsu4 su enb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ holds su low when en is low
 * --- wire load on every local net
 Cw_enb enb vss {cw*cscale}
 Cw_vref vref vss {cw*cscale}

@@ -57,84 +57,84 @@
 *   Supply of two gates and one cbtg_clk: 3.7 to 4.0 uA at tt (about 2.7 uW).
 .subckt cbtg vf vc close pa pb vdd vss
 * ---- the switches (R3) -------------------------------------------------------------------
-NMN  vf gn vc vss nmos_slvt l=20n nfin=4    $ R3 N half: 4 fins, 1280 ohm at Vgs 0.92 VDD, tt
-NMT1 vf gn nt vss nmos_slvt l=20n nfin=1    $ trim leg, stack of two 1-fin devices (10 kohm): sets R3 between 4 and 5 fins
-NMT2 nt gn vc vss nmos_slvt l=20n nfin=1    $ second of the trim stack
-NMP  vf gp vc vdd pmos_slvt l=20n nfin=4    $ R3 P half: 4 fins, 1728 ohm; with the N half about 660 ohm
+NMN  vf gn vc vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ R3 N half: 4 fins, 1280 ohm at Vgs 0.92 VDD, tt
+NMT1 vf gn nt vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ trim leg, stack of two 1-fin devices (10 kohm): sets R3 between 4 and 5 fins
+NMT2 nt gn vc vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ second of the trim stack
+NMP  vf gp vc vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ R3 P half: 4 fins, 1728 ohm; with the N half about 660 ohm
 * ---- close: pull the gates off ------------------------------------------------------------
-NCI1 closeb close vss vss nmos_lvt l=20n nfin=1 $ close inverter, minimum size (static signal)
-NCI2 closeb close vdd vdd pmos_lvt l=20n nfin=1 $ close inverter
-NCN1 gn closeb cn1 vss nmos_rvt l=20n nfin=1  $ gn pull-down, rvt stack of 2: gn is at VDD+vf when closed, low leak
-NCN2 cn1 closeb vss vss nmos_rvt l=20n nfin=1 $ second of the stack
-NCP1 gp close cp1 vdd pmos_rvt l=20n nfin=1   $ gp pull-up, rvt stack of 2: gp is at vf-VDD when closed, low leak
-NCP2 cp1 close vdd vdd pmos_rvt l=20n nfin=1  $ second of the stack
+NCI1 closeb close vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ close inverter, minimum size (static signal)
+NCI2 closeb close vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ close inverter
+NCN1 gn closeb cn1 vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ gn pull-down, rvt stack of 2: gn is at VDD+vf when closed, low leak
+NCN2 cn1 closeb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ second of the stack
+NCP1 gp close cp1 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ gp pull-up, rvt stack of 2: gp is at vf-VDD when closed, low leak
+NCP2 cp1 close vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ second of the stack
 * ---- phase delay chains, shared by both halves --------------------------------------------
-NA1n pa1 pa vss vss nmos_lvt l=20n nfin=1   $ !pa: turns the N-bottom discharge off at once
-NA1p pa1 pa vdd vdd pmos_lvt l=20n nfin=1   $ 1+1 fins: one NOR input and one inverter
-NA2n pa2 pa1 vss vss nmos_lvt l=20n nfin=1  $ delay stage
-NA2p pa2 pa1 vdd vdd pmos_lvt l=20n nfin=1  $ delay stage
-NA3n pa3 pa2 vss vss nmos_lvt l=20n nfin=1  $ !pa after 3 delays: P status input (1 = A in use)
-NA3p pa3 pa2 vdd vdd pmos_lvt l=20n nfin=1  $ delay stage
-NA4n pa4 pa3 vss vss nmos_lvt l=20n nfin=1  $ pa after 4 delays: N status input (1 = A idle)
-NA4p pa4 pa3 vdd vdd pmos_lvt l=20n nfin=1  $ delay stage
-NB1n pb1 pb vss vss nmos_lvt l=20n nfin=1   $ same chain for B
-NB1p pb1 pb vdd vdd pmos_lvt l=20n nfin=1   $ same chain for B
-NB2n pb2 pb1 vss vss nmos_lvt l=20n nfin=1  $ same chain for B
-NB2p pb2 pb1 vdd vdd pmos_lvt l=20n nfin=1  $ same chain for B
-NB3n pb3 pb2 vss vss nmos_lvt l=20n nfin=1  $ same chain for B
-NB3p pb3 pb2 vdd vdd pmos_lvt l=20n nfin=1  $ same chain for B
-NB4n pb4 pb3 vss vss nmos_lvt l=20n nfin=1  $ same chain for B
-NB4p pb4 pb3 vdd vdd pmos_lvt l=20n nfin=1  $ same chain for B
+NA1n pa1 pa vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ !pa: turns the N-bottom discharge off at once
+NA1p pa1 pa vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ 1+1 fins: one NOR input and one inverter
+NA2n pa2 pa1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ delay stage
+NA2p pa2 pa1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ delay stage
+NA3n pa3 pa2 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ !pa after 3 delays: P status input (1 = A in use)
+NA3p pa3 pa2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ delay stage
+NA4n pa4 pa3 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ pa after 4 delays: N status input (1 = A idle)
+NA4p pa4 pa3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ delay stage
+NB1n pb1 pb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ same chain for B
+NB1p pb1 pb vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ same chain for B
+NB2n pb2 pb1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ same chain for B
+NB2p pb2 pb1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ same chain for B
+NB3n pb3 pb2 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ same chain for B
+NB3p pb3 pb2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ same chain for B
+NB4n pb4 pb3 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ same chain for B
+NB4p pb4 pb3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ same chain for B
 * ---- N half, capacitor A ------------------------------------------------------------------
 CNA  tna bna {100f*cscale}                  $ bootstrap capacitor: 100 fF against ~3 fF of gate and status load
-NSIAp sna pa4 tna tna pmos_rvt l=20n nfin=1 $ status inverter pull-up from the capacitor top: rvt, 1 fin (drives 3 gates)
-NSIAn sna pa4 vss vss nmos_rvt l=20n nfin=2 $ status pull-down: 2 fins overcome the pull-up while tna still sits at VDD+vf
-NBOTA bna sna vf vss nmos_rvt l=20n nfin=2  $ bottom to vf, Vgs = VDD when in use; 2 fins settle bna in ~50 ps
-NCTA tna sna vdd tna pmos_rvt l=20n nfin=2  $ top recharge to vdd while idle (gate low); off at Vsg 0 in use
-NTOPA tna snb gn gn pmos_rvt l=20n nfin=1   $ top to gn while B is idle (snb low); Vsg 0 and off while B is in use. 1 fin: moves only gn's charge, and less gate coupling into gn
-NCBA bna cna vss vss nmos_lvt l=20n nfin=2  $ bottom discharge while idle: 2 fins empty 100 fF x vf in < 0.3 ns
-NRAa cna pa1 nra vdd pmos_lvt l=20n nfin=1  $ cna = NOR(!pa, sna): rises only when pa is high and sna is low
-NRAb nra sna vdd vdd pmos_lvt l=20n nfin=1  $ NOR series pull-up (gate up to VDD+vf: off)
-NRAc cna pa1 vss vss nmos_lvt l=20n nfin=1  $ NOR pull-down
-NRAd cna sna vss vss nmos_lvt l=20n nfin=1  $ NOR pull-down
+NSIAp sna pa4 tna tna pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ status inverter pull-up from the capacitor top: rvt, 1 fin (drives 3 gates)
+NSIAn sna pa4 vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ status pull-down: 2 fins overcome the pull-up while tna still sits at VDD+vf
+NBOTA bna sna vf vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ bottom to vf, Vgs = VDD when in use; 2 fins settle bna in ~50 ps
+NCTA tna sna vdd tna pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ top recharge to vdd while idle (gate low); off at Vsg 0 in use
+NTOPA tna snb gn gn pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ top to gn while B is idle (snb low); Vsg 0 and off while B is in use. 1 fin: moves only gn's charge, and less gate coupling into gn
+NCBA bna cna vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ bottom discharge while idle: 2 fins empty 100 fF x vf in < 0.3 ns
+NRAa cna pa1 nra vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ cna = NOR(!pa, sna): rises only when pa is high and sna is low
+NRAb nra sna vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NOR series pull-up (gate up to VDD+vf: off)
+NRAc cna pa1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NOR pull-down
+NRAd cna sna vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NOR pull-down
 * ---- N half, capacitor B ------------------------------------------------------------------
 CNB  tnb bnb {100f*cscale}                  $ as CNA
-NSIBp snb pb4 tnb tnb pmos_rvt l=20n nfin=1 $ as NSIAp
-NSIBn snb pb4 vss vss nmos_rvt l=20n nfin=2 $ as NSIAn
-NBOTB bnb snb vf vss nmos_rvt l=20n nfin=2  $ as NBOTA
-NCTB tnb snb vdd tnb pmos_rvt l=20n nfin=2  $ as NCTA
-NTOPB tnb sna gn gn pmos_rvt l=20n nfin=1   $ as NTOPA, gated by A's status
-NCBB bnb cnb vss vss nmos_lvt l=20n nfin=2  $ as NCBA
-NRBa cnb pb1 nrb vdd pmos_lvt l=20n nfin=1  $ as NRAa
-NRBb nrb snb vdd vdd pmos_lvt l=20n nfin=1  $ as NRAb
-NRBc cnb pb1 vss vss nmos_lvt l=20n nfin=1  $ as NRAc
-NRBd cnb snb vss vss nmos_lvt l=20n nfin=1  $ as NRAd
+NSIBp snb pb4 tnb tnb pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as NSIAp
+NSIBn snb pb4 vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as NSIAn
+NBOTB bnb snb vf vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as NBOTA
+NCTB tnb snb vdd tnb pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as NCTA
+NTOPB tnb sna gn gn pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as NTOPA, gated by A's status
+NCBB bnb cnb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as NCBA
+NRBa cnb pb1 nrb vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as NRAa
+NRBb nrb snb vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as NRAb
+NRBc cnb pb1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as NRAc
+NRBd cnb snb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as NRAd
 * ---- P half, capacitor A (mirror: top tpa on vf side, bottom lpa on gp side) --------------
 * lpa, spa and gp sit at vf - VDD (-0.55 to -0.15 V) while A is in use: no junction diode in
 * the model cards, so no leakage shows there in simulation (isolated p-well on silicon).
 CPA  tpa lpa {100f*cscale}                  $ bootstrap capacitor, as CNA
-NSJAp spa pa3 vdd vdd pmos_rvt l=20n nfin=1 $ status pull-up to VDD while idle (pa3 low)
-NSJAn spa pa3 lpa lpa nmos_rvt l=20n nfin=2 $ status pull-down to the capacitor bottom in use: 2 fins win the transition
-NTPA tpa spa vf vdd pmos_rvt l=20n nfin=2   $ top to vf in use, Vsg = VDD; off while idle (gate VDD, tpa at VDD)
-NCLA lpa spa vss lpa nmos_rvt l=20n nfin=2  $ bottom recharge to vss while idle; Vgs 0 and off in use
-NBTA lpa spb gp gp nmos_rvt l=20n nfin=1    $ bottom to gp while B is idle (spb high); Vgs 0 and off while B is in use. 1 fin, as NTOPA
-NCHA tpa cpa vdd vdd pmos_lvt l=20n nfin=2  $ top recharge to vdd while idle: 2 fins
-NDAa cpa pa nda vss nmos_lvt l=20n nfin=1   $ cpa = NAND(pa, spa): falls only when pa is high and spa is high
-NDAb nda spa vss vss nmos_lvt l=20n nfin=1  $ NAND series pull-down (gate down to vf-VDD: off)
-NDAc cpa pa vdd vdd pmos_lvt l=20n nfin=1   $ NAND pull-up
-NDAd cpa spa vdd vdd pmos_lvt l=20n nfin=1  $ NAND pull-up
+NSJAp spa pa3 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ status pull-up to VDD while idle (pa3 low)
+NSJAn spa pa3 lpa lpa nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ status pull-down to the capacitor bottom in use: 2 fins win the transition
+NTPA tpa spa vf vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ top to vf in use, Vsg = VDD; off while idle (gate VDD, tpa at VDD)
+NCLA lpa spa vss lpa nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ bottom recharge to vss while idle; Vgs 0 and off in use
+NBTA lpa spb gp gp nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ bottom to gp while B is idle (spb high); Vgs 0 and off while B is in use. 1 fin, as NTOPA
+NCHA tpa cpa vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ top recharge to vdd while idle: 2 fins
+NDAa cpa pa nda vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ cpa = NAND(pa, spa): falls only when pa is high and spa is high
+NDAb nda spa vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND series pull-down (gate down to vf-VDD: off)
+NDAc cpa pa vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND pull-up
+NDAd cpa spa vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND pull-up
 * ---- P half, capacitor B ------------------------------------------------------------------
 CPB  tpb lpb {100f*cscale}                  $ as CPA
-NSJBp spb pb3 vdd vdd pmos_rvt l=20n nfin=1 $ as NSJAp
-NSJBn spb pb3 lpb lpb nmos_rvt l=20n nfin=2 $ as NSJAn
-NTPB tpb spb vf vdd pmos_rvt l=20n nfin=2   $ as NTPA
-NCLB lpb spb vss lpb nmos_rvt l=20n nfin=2  $ as NCLA
-NBTB lpb spa gp gp nmos_rvt l=20n nfin=1    $ as NBTA, gated by A's status
-NCHB tpb cpb vdd vdd pmos_lvt l=20n nfin=2  $ as NCHA
-NDBa cpb pb ndb vss nmos_lvt l=20n nfin=1   $ as NDAa
-NDBb ndb spb vss vss nmos_lvt l=20n nfin=1  $ as NDAb
-NDBc cpb pb vdd vdd pmos_lvt l=20n nfin=1   $ as NDAc
-NDBd cpb spb vdd vdd pmos_lvt l=20n nfin=1  $ as NDAd
+NSJBp spb pb3 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as NSJAp
+NSJBn spb pb3 lpb lpb nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as NSJAn
+NTPB tpb spb vf vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as NTPA
+NCLB lpb spb vss lpb nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as NCLA
+NBTB lpb spa gp gp nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as NBTA, gated by A's status
+NCHB tpb cpb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as NCHA
+NDBa cpb pb ndb vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as NDAa
+NDBb ndb spb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as NDAb
+NDBc cpb pb vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as NDAc
+NDBd cpb spb vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as NDAd
 * ---- wire loads of the gate's nets -------------------------------------------------------
 Cw_gn gn vss {cw*wgate*cscale}
 Cw_nt nt vss {cw*wgate*cscale}

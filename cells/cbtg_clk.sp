@@ -19,63 +19,63 @@
 *   pa = pb = 0.
 .subckt cbtg_clk ref close pa pb vdd vss
 * ---- clock phases -----------------------------------------------------------------------
-NK1n ck ref vss vss nmos_lvt l=20n nfin=1    $ ck = !ref: drives 4 TG gates, 1 fin
-NK1p ck ref vdd vdd pmos_lvt l=20n nfin=1    $ ck = !ref
-NK2n ckb ck vss vss nmos_lvt l=20n nfin=1    $ ckb = ref, delayed: complementary TG gates
-NK2p ckb ck vdd vdd pmos_lvt l=20n nfin=1    $ ckb
-NC1n closeb close vss vss nmos_lvt l=20n nfin=1 $ closeb: static, minimum size
-NC1p closeb close vdd vdd pmos_lvt l=20n nfin=1 $ closeb
+NK1n ck ref vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ ck = !ref: drives 4 TG gates, 1 fin
+NK1p ck ref vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ ck = !ref
+NK2n ckb ck vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ ckb = ref, delayed: complementary TG gates
+NK2p ckb ck vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ ckb
+NC1n closeb close vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ closeb: static, minimum size
+NC1p closeb close vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ closeb
 * ---- toggle flip-flop (D = qb) ---------------------------------------------------------
-NT1n qb ckb m vss nmos_lvt l=20n nfin=1      $ master input TG, open while ck low (ref high)
-NT1p qb ck m vdd pmos_lvt l=20n nfin=1       $ master input TG
-NI1n mb m vss vss nmos_lvt l=20n nfin=1      $ master inverter
-NI1p mb m vdd vdd pmos_lvt l=20n nfin=1      $ master inverter
-NI2n mf mb vss vss nmos_lvt l=20n nfin=1     $ master keeper inverter
-NI2p mf mb vdd vdd pmos_lvt l=20n nfin=1     $ master keeper inverter
-NT2n mf ck m vss nmos_lvt l=20n nfin=1       $ master keeper TG, closed while ck high
-NT2p mf ckb m vdd pmos_lvt l=20n nfin=1      $ master keeper TG
-NT3n mb ck s vss nmos_lvt l=20n nfin=1       $ slave input TG, open while ck high (after ref falls)
-NT3p mb ckb s vdd pmos_lvt l=20n nfin=1      $ slave input TG
-NI3n q s vss vss nmos_lvt l=20n nfin=1       $ slave inverter: q
-NI3p q s vdd vdd pmos_lvt l=20n nfin=1       $ slave inverter: q
-NI4n qb q vss vss nmos_lvt l=20n nfin=1      $ slave keeper inverter: qb, also the toggle input
-NI4p qb q vdd vdd pmos_lvt l=20n nfin=1      $ slave keeper inverter
-NT4n qb ckb s vss nmos_lvt l=20n nfin=1      $ slave keeper TG, closed while ck low
-NT4p qb ck s vdd pmos_lvt l=20n nfin=1       $ slave keeper TG
+NT1n qb ckb m vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ master input TG, open while ck low (ref high)
+NT1p qb ck m vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ master input TG
+NI1n mb m vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ master inverter
+NI1p mb m vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ master inverter
+NI2n mf mb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ master keeper inverter
+NI2p mf mb vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ master keeper inverter
+NT2n mf ck m vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ master keeper TG, closed while ck high
+NT2p mf ckb m vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ master keeper TG
+NT3n mb ck s vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ slave input TG, open while ck high (after ref falls)
+NT3p mb ckb s vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ slave input TG
+NI3n q s vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ slave inverter: q
+NI3p q s vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ slave inverter: q
+NI4n qb q vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ slave keeper inverter: qb, also the toggle input
+NI4p qb q vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ slave keeper inverter
+NT4n qb ckb s vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ slave keeper TG, closed while ck low
+NT4p qb ck s vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ slave keeper TG
 * ---- non-overlap: pa = NOR3(qb, pbd, closeb), pb = NOR3(q, pad, closeb) --------------------
-NXa1 xa1 qb vdd vdd pmos_lvt l=20n nfin=3    $ NOR3 pull-up stack, 3 fins for three in series
-NXa2 xa2 pbd xa1 vdd pmos_lvt l=20n nfin=3  $ NOR3 pull-up stack (pb, delayed)
-NXa3 na closeb xa2 vdd pmos_lvt l=20n nfin=3 $ NOR3 pull-up stack
-NXa4 na qb vss vss nmos_lvt l=20n nfin=1     $ NOR3 pull-down
-NXa5 na pbd vss vss nmos_lvt l=20n nfin=1   $ NOR3 pull-down
-NXa6 na closeb vss vss nmos_lvt l=20n nfin=1 $ NOR3 pull-down
-NOa1n nab na vss vss nmos_lvt l=20n nfin=1   $ buffer 1: dead-time delay
-NOa1p nab na vdd vdd pmos_lvt l=20n nfin=1   $ buffer 1
-NOa2n pa nab vss vss nmos_lvt l=20n nfin=2  $ output inverter, 2 fins: about 1 fF of cbtg gates
-NOa2p pa nab vdd vdd pmos_lvt l=20n nfin=2  $ output inverter
-NXb1 xb1 q vdd vdd pmos_lvt l=20n nfin=3     $ as NXa1
-NXb2 xb2 pad xb1 vdd pmos_lvt l=20n nfin=3  $ as NXa2 (pa, delayed)
-NXb3 nb closeb xb2 vdd pmos_lvt l=20n nfin=3 $ as NXa3
-NXb4 nb q vss vss nmos_lvt l=20n nfin=1      $ as NXa4
-NXb5 nb pad vss vss nmos_lvt l=20n nfin=1   $ as NXa5
-NXb6 nb closeb vss vss nmos_lvt l=20n nfin=1 $ as NXa6
-NOb1n nbb nb vss vss nmos_lvt l=20n nfin=1   $ as NOa1n
-NOb1p nbb nb vdd vdd pmos_lvt l=20n nfin=1   $ as NOa1p
-NOb2n pb nbb vss vss nmos_lvt l=20n nfin=2  $ as NOa2n
-NOb2p pb nbb vdd vdd pmos_lvt l=20n nfin=2  $ as NOa2p
+NXa1 xa1 qb vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ NOR3 pull-up stack, 3 fins for three in series
+NXa2 xa2 pbd xa1 vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ NOR3 pull-up stack (pb, delayed)
+NXa3 na closeb xa2 vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ NOR3 pull-up stack
+NXa4 na qb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NOR3 pull-down
+NXa5 na pbd vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NOR3 pull-down
+NXa6 na closeb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NOR3 pull-down
+NOa1n nab na vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ buffer 1: dead-time delay
+NOa1p nab na vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ buffer 1
+NOa2n pa nab vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ output inverter, 2 fins: about 1 fF of cbtg gates
+NOa2p pa nab vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ output inverter
+NXb1 xb1 q vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ as NXa1
+NXb2 xb2 pad xb1 vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ as NXa2 (pa, delayed)
+NXb3 nb closeb xb2 vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ as NXa3
+NXb4 nb q vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as NXa4
+NXb5 nb pad vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as NXa5
+NXb6 nb closeb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as NXa6
+NOb1n nbb nb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as NOa1n
+NOb1p nbb nb vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as NOa1p
+NOb2n pb nbb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as NOa2n
+NOb2p pb nbb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as NOa2p
 * ---- dead time: pa and pb reach the other NOR through two loaded rvt inverters ------------
 * A capacitor coming into use needs about 40 ps (tt) to lift its bottom plate to vf; the one
 * going idle must not release the gate before that (cbtg), so the dead time is about 100 ps.
-NDa1n pa1 pa vss vss nmos_rvt l=20n nfin=1   $ delay inverter, rvt 1 fin: about 40 ps into 3 fF
-NDa1p pa1 pa vdd vdd pmos_rvt l=20n nfin=1   $ delay inverter
-NDa2n pad pa1 vss vss nmos_rvt l=20n nfin=1  $ delay inverter
-NDa2p pad pa1 vdd vdd pmos_rvt l=20n nfin=1  $ delay inverter
+NDa1n pa1 pa vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ delay inverter, rvt 1 fin: about 40 ps into 3 fF
+NDa1p pa1 pa vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ delay inverter
+NDa2n pad pa1 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ delay inverter
+NDa2p pad pa1 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ delay inverter
 CDa1 pa1 vss {3f*cscale}                     $ delay load: 3 fF sets about 40 ps a stage
 CDa2 pad vss {3f*cscale}                     $ delay load
-NDb1n pb1 pb vss vss nmos_rvt l=20n nfin=1   $ as NDa1n
-NDb1p pb1 pb vdd vdd pmos_rvt l=20n nfin=1   $ as NDa1p
-NDb2n pbd pb1 vss vss nmos_rvt l=20n nfin=1  $ as NDa2n
-NDb2p pbd pb1 vdd vdd pmos_rvt l=20n nfin=1  $ as NDa2p
+NDb1n pb1 pb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as NDa1n
+NDb1p pb1 pb vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as NDa1p
+NDb2n pbd pb1 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as NDa2n
+NDb2p pbd pb1 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as NDa2p
 CDb1 pb1 vss {3f*cscale}                     $ as CDa1
 CDb2 pbd vss {3f*cscale}                     $ as CDa2
 * ---- wire loads -----------------------------------------------------------------------

@@ -26,41 +26,41 @@
 .subckt dcc in t0 t1 t2 t3 t4 t5 t6 out vdd vss
 * input devices: switches in series with the resistor networks; 6 fins keep Ron (~1 kOhm) small
 * against the 6 kOhm main resistor and load the phase buffer with ~0.7 fF (gate 0.06 fF/fin)
-Nin x in sn vss nmos_slvt l=20n nfin=6 $ Ron ~0.9 kOhm in triode (gmid table, 18.6 uA/fin at Vds 0.1)
-NPin x in sp vdd pmos_slvt l=20n nfin=8 $ Ron ~0.9 kOhm (14.2 uA/fin at Vds 0.1), matches Nin
+Nin x in sn vss nmos_slvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ Ron ~0.9 kOhm in triode (gmid table, 18.6 uA/fin at Vds 0.1)
+NPin x in sp vdd pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ Ron ~0.9 kOhm (14.2 uA/fin at Vds 0.1), matches Nin
 Rnm sn vss {6k*rscale} $ always-on path: sets the slowest pull-down edge, 6k*14.5f = 87 ps
 Rpm sp vdd {6k*rscale} $ same for the pull-up, so code 64 balances
 Rn6 sn rn6 {17.8k*rscale} $ MSB: 14k x 2^0 x 1.27; 8 fins keep Ron/R at 1/26 like bits 5..3
-Nn6 rn6 t6 vss vss nmos_slvt l=20n nfin=8 $ bit 6 pull-down switch, on at t6=1
+Nn6 rn6 t6 vss vss nmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ bit 6 pull-down switch, on at t6=1
 Rp6 sp rp6 {17.8k*rscale} $ bit 6 pull-up leg, same value
-NPp6 rp6 t6 vdd vdd pmos_slvt l=20n nfin=8 $ bit 6 pull-up switch, on at t6=0
+NPp6 rp6 t6 vdd vdd pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ bit 6 pull-up switch, on at t6=0
 Rn5 sn rn5 {35k*rscale} $ 14k x 2 x 1.25; Ron/R as MSB
-Nn5 rn5 t5 vss vss nmos_slvt l=20n nfin=4 $ bit 5 pull-down switch, on at t5=1
+Nn5 rn5 t5 vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ bit 5 pull-down switch, on at t5=1
 Rp5 sp rp5 {35k*rscale} $ bit 5 pull-up leg, same value
-NPp5 rp5 t5 vdd vdd pmos_slvt l=20n nfin=4 $ bit 5 pull-up switch, on at t5=0
+NPp5 rp5 t5 vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ bit 5 pull-up switch, on at t5=0
 Rn4 sn rn4 {67.2k*rscale} $ 14k x 4 x 1.20; Ron/R as MSB
-Nn4 rn4 t4 vss vss nmos_slvt l=20n nfin=2 $ bit 4 pull-down switch, on at t4=1
+Nn4 rn4 t4 vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ bit 4 pull-down switch, on at t4=1
 Rp4 sp rp4 {67.2k*rscale} $ bit 4 pull-up leg, same value
-NPp4 rp4 t4 vdd vdd pmos_slvt l=20n nfin=2 $ bit 4 pull-up switch, on at t4=0
+NPp4 rp4 t4 vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ bit 4 pull-up switch, on at t4=0
 Rn3 sn rn3 {129k*rscale} $ 14k x 8 x 1.15; 1 fin, Ron/R as MSB
-Nn3 rn3 t3 vss vss nmos_slvt l=20n nfin=1 $ bit 3 pull-down switch, on at t3=1
+Nn3 rn3 t3 vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ bit 3 pull-down switch, on at t3=1
 Rp3 sp rp3 {129k*rscale} $ bit 3 pull-up leg, same value
-NPp3 rp3 t3 vdd vdd pmos_slvt l=20n nfin=1 $ bit 3 pull-up switch, on at t3=0
+NPp3 rp3 t3 vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ bit 3 pull-up switch, on at t3=0
 Rn2 sn rn2 {224k*rscale} $ 14k x 16; Ron negligible
-Nn2 rn2 t2 vss vss nmos_slvt l=20n nfin=1 $ bit 2 pull-down switch, on at t2=1
+Nn2 rn2 t2 vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ bit 2 pull-down switch, on at t2=1
 Rp2 sp rp2 {224k*rscale} $ bit 2 pull-up leg, same value
-NPp2 rp2 t2 vdd vdd pmos_slvt l=20n nfin=1 $ bit 2 pull-up switch, on at t2=0
+NPp2 rp2 t2 vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ bit 2 pull-up switch, on at t2=0
 Rn1 sn rn1 {448k*rscale} $ 14k x 32
-Nn1 rn1 t1 vss vss nmos_slvt l=20n nfin=1 $ bit 1 pull-down switch, on at t1=1
+Nn1 rn1 t1 vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ bit 1 pull-down switch, on at t1=1
 Rp1 sp rp1 {448k*rscale} $ bit 1 pull-up leg, same value
-NPp1 rp1 t1 vdd vdd pmos_slvt l=20n nfin=1 $ bit 1 pull-up switch, on at t1=0
+NPp1 rp1 t1 vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ bit 1 pull-up switch, on at t1=0
 Rn0 sn rn0 {896k*rscale} $ LSB: 14k x 64, about 0.1 % duty at tt
-Nn0 rn0 t0 vss vss nmos_slvt l=20n nfin=1 $ bit 0 pull-down switch, on at t0=1
+Nn0 rn0 t0 vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ bit 0 pull-down switch, on at t0=1
 Rp0 sp rp0 {896k*rscale} $ bit 0 pull-up leg, same value
-NPp0 rp0 t0 vdd vdd pmos_slvt l=20n nfin=1 $ bit 0 pull-up switch, on at t0=0
+NPp0 rp0 t0 vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ bit 0 pull-up switch, on at t0=0
 Cx x vss {14.5f*cscale} $ sets the trim range: +-8 % at ff_cold with the 6k/14k networks
-Nrn out x vss vss nmos_slvt l=20n nfin=4 $ restoring inverter, threshold near VDD/2 (P/N 5/4 from the
-NrP out x vdd vdd pmos_slvt l=20n nfin=5 $ gmid table's 42/34 uA per fin), drives outbuf's 11 input fins
+Nrn out x vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ restoring inverter, threshold near VDD/2 (P/N 5/4 from the
+NrP out x vdd vdd pmos_slvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=3.38e-07 pdej=3.38e-07 $ gmid table's 42/34 uA per fin), drives outbuf's 11 input fins
 Cw_x x vss {cw*cscale}
 Cw_sn sn vss {cw*cscale}
 Cw_sp sp vss {cw*cscale}

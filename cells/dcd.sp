@@ -17,19 +17,19 @@
 * 35 transistors, 4 ideal resistors, 4 ideal capacitors.
 .subckt dcd ck clk chop dout vdd vss
 * complements of the clock and of chop
-Nckn ckb ck vss vss nmos_slvt l=20n nfin=2 $ complement of ck, 2 fins: light load on ck_wr
-NckP ckb ck vdd vdd pmos_slvt l=20n nfin=3 $ P/N 3/2 from the 34/42 uA per fin of the gmid table: balanced edges (an edge skew here is not chopped)
-Nchn chopb chop vss vss nmos_slvt l=20n nfin=1 $ static complement of chop, minimum size
-NchP chopb chop vdd vdd pmos_slvt l=20n nfin=1 $ minimum size
+Nckn ckb ck vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ complement of ck, 2 fins: light load on ck_wr
+NckP ckb ck vdd vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ P/N 3/2 from the 34/42 uA per fin of the gmid table: balanced edges (an edge skew here is not chopped)
+Nchn chopb chop vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static complement of chop, minimum size
+NchP chopb chop vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ minimum size
 * chopper: ma = chop ? ckb : ck, mb = chop ? ck : ckb
-Ntg1n ck chopb ma vss nmos_slvt l=20n nfin=1 $ chopper gate, 1 fin: ~6 kOhm is negligible against 300 kOhm
-Ntg1p ck chop ma vdd pmos_slvt l=20n nfin=1 $ complementary half, full-rail pass
-Ntg2n ckb chop ma vss nmos_slvt l=20n nfin=1 $ as tg1
-Ntg2p ckb chopb ma vdd pmos_slvt l=20n nfin=1 $ as tg1
-Ntg3n ckb chopb mb vss nmos_slvt l=20n nfin=1 $ as tg1
-Ntg3p ckb chop mb vdd pmos_slvt l=20n nfin=1 $ as tg1
-Ntg4n ck chop mb vss nmos_slvt l=20n nfin=1 $ as tg1
-Ntg4p ck chopb mb vdd pmos_slvt l=20n nfin=1 $ as tg1
+Ntg1n ck chopb ma vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ chopper gate, 1 fin: ~6 kOhm is negligible against 300 kOhm
+Ntg1p ck chop ma vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ complementary half, full-rail pass
+Ntg2n ckb chop ma vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as tg1
+Ntg2p ckb chopb ma vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as tg1
+Ntg3n ckb chopb mb vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as tg1
+Ntg3p ckb chop mb vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as tg1
+Ntg4n ck chop mb vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as tg1
+Ntg4p ck chopb mb vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as tg1
 * averagers
 Ra1 ma va1 {300k*rscale} $ first averager pole; 300k keeps the driver resistance error below 0.05 %
 Ca1 va1 vss {100f*cscale} $ 30 ns with Ra1: ripple at va1 ~2 mV p-p
@@ -40,31 +40,31 @@ Cb1 vb1 vss {100f*cscale} $ as Ca1
 Rb2 vb1 vb {300k*rscale} $ as Ra2
 Cb2 vb vss {30f*cscale} $ as Ca2
 * StrongARM comparator
-Ntail tl clk vss vss nmos_slvt l=20n nfin=4 $ clocked tail, 4 fins: inputs sit at VDD/2, so the pair needs the tail in triode
-Ninp dp va tl vss nmos_slvt l=20n nfin=4 $ input pair 4 fins slvt: gm/ID ~8 at Vgs 0.35 (gmid table), offset is chopped out
-Ninn dn vb tl vss nmos_slvt l=20n nfin=4 $ as Ninp
-Nlp outn outp dp vss nmos_slvt l=20n nfin=2 $ NMOS half of the cross-coupled regenerating pair
-Nln outp outn dn vss nmos_slvt l=20n nfin=2 $ as Nlp
-NlPp outn outp vdd vdd pmos_slvt l=20n nfin=2 $ PMOS half of the regenerating pair
-NlPn outp outn vdd vdd pmos_slvt l=20n nfin=2 $ as NlPp
-NrPa outn clk vdd vdd pmos_slvt l=20n nfin=1 $ reset of the outputs to VDD while clk is low
-NrPb outp clk vdd vdd pmos_slvt l=20n nfin=1 $ as NrPa
-NrPc dp clk vdd vdd pmos_slvt l=20n nfin=1 $ reset of the internal nodes (no memory between decisions)
-NrPd dn clk vdd vdd pmos_slvt l=20n nfin=1 $ as NrPc
+Ntail tl clk vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ clocked tail, 4 fins: inputs sit at VDD/2, so the pair needs the tail in triode
+Ninp dp va tl vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ input pair 4 fins slvt: gm/ID ~8 at Vgs 0.35 (gmid table), offset is chopped out
+Ninn dn vb tl vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ as Ninp
+Nlp outn outp dp vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ NMOS half of the cross-coupled regenerating pair
+Nln outp outn dn vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as Nlp
+NlPp outn outp vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ PMOS half of the regenerating pair
+NlPn outp outn vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as NlPp
+NrPa outn clk vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ reset of the outputs to VDD while clk is low
+NrPb outp clk vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as NrPa
+NrPc dp clk vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ reset of the internal nodes (no memory between decisions)
+NrPd dn clk vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as NrPc
 * SR latch of two NANDs: q = nand(outn, qb), qb = nand(outp, q)
-Nq1 q outn sq1 vss nmos_slvt l=20n nfin=1 $ SR latch NAND q, minimum size
-Nq2 sq1 qb vss vss nmos_slvt l=20n nfin=1 $ NAND stack
-NqP1 q outn vdd vdd pmos_slvt l=20n nfin=1 $ NAND pull-up
-NqP2 q qb vdd vdd pmos_slvt l=20n nfin=1 $ NAND pull-up
-Nqb1 qb outp sqb1 vss nmos_slvt l=20n nfin=1 $ SR latch NAND qb, mirror of q so outp and outn see one load
-Nqb2 sqb1 q vss vss nmos_slvt l=20n nfin=1 $ NAND stack
-NqbP1 qb outp vdd vdd pmos_slvt l=20n nfin=1 $ NAND pull-up
-NqbP2 qb q vdd vdd pmos_slvt l=20n nfin=1 $ NAND pull-up
+Nq1 q outn sq1 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ SR latch NAND q, minimum size
+Nq2 sq1 qb vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND stack
+NqP1 q outn vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND pull-up
+NqP2 q qb vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND pull-up
+Nqb1 qb outp sqb1 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ SR latch NAND qb, mirror of q so outp and outn see one load
+Nqb2 sqb1 q vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND stack
+NqbP1 qb outp vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND pull-up
+NqbP2 qb q vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND pull-up
 * output inverters: dout = q (from qb), and a dummy on q
-Non dout qb vss vss nmos_slvt l=20n nfin=2 $ output driver of dout = q
-NoP dout qb vdd vdd pmos_slvt l=20n nfin=2 $ output driver
-Ndn dum q vss vss nmos_slvt l=20n nfin=2 $ dummy on q: q and qb see one load
-NdP dum q vdd vdd pmos_slvt l=20n nfin=2 $ dummy
+Non dout qb vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ output driver of dout = q
+NoP dout qb vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ output driver
+Ndn dum q vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ dummy on q: q and qb see one load
+NdP dum q vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ dummy
 Cw_ckb ckb vss {cw*cscale}
 Cw_chopb chopb vss {cw*cscale}
 Cw_ma ma vss {cw*cscale}

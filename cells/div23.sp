@@ -28,49 +28,49 @@
 *   the chain, subcircuit div.
 .subckt div23 ck p modin modout out vdd vss
 * --- FF1: x1 = !(Q1 | M & p) while ck = 0; z1 = Q1 after the edge -------------------------
-N1b  t1a out  vdd vdd pmos_rvt l=20n nfin=3 $ Q1 pull-up, 3 fins: stack of three
-N1c  t1b modout t1a vdd pmos_rvt l=20n nfin=3 $ M pull-up (parallel with p), 3 fins: stack of three
-N1d  t1b p    t1a vdd pmos_rvt l=20n nfin=3 $ p pull-up, same as M
-N1a  x1  ck   t1b vdd pmos_rvt l=20n nfin=3 $ clock gate next to x1 (charge of t1a/t1b can't reach x1 while ck = 1); 3 fins: x1 rises in one phase at 7 GHz, ss_cold
-N1e  x1  out  vss vss nmos_rvt l=20n nfin=1 $ Q1 pull-down: one fin is quick enough, keeps the ck load low
-N1f  x1  p    t1f vss nmos_rvt l=20n nfin=2 $ M & p pull-down, stack of two, 2 fins; p (static) next to x1 so with p = 0 the stack's inner node can't share charge onto x1
-N1g  t1f modout vss vss nmos_rvt l=20n nfin=2 $ M of the same stack, at the foot
-N1h  y1  ck   vdd vdd pmos_rvt l=20n nfin=1 $ precharge of y1: a whole half period to do it, 1 fin
-N1i  y1  x1   t1i vss nmos_rvt l=20n nfin=2 $ evaluation, stack of two: 2 fins (critical: y1 must fall before z1's pull-down acts)
-N1j  t1i ck   vss vss nmos_rvt l=20n nfin=2 $ clocked foot of the evaluation
-N1k  z1  y1   vdd vdd pmos_rvt l=20n nfin=2 $ z1 pull-up: drives the output inverter, 2 fins
-N1l  z1  y1   t1l vss nmos_rvt l=20n nfin=2 $ z1 pull-down, stack of two: 2 fins
-N1m  t1l ck   vss vss nmos_rvt l=20n nfin=2 $ clocked foot
-N1n  q1b z1   vdd vdd pmos_rvt l=20n nfin=1 $ static copy of Q1 (inverted), 1+1 fins: loads z1 lightly
-N1o  q1b z1   vss vss nmos_rvt l=20n nfin=1 $ as above
-Nk1a z1  q1b  tk1a vdd pmos_rvt l=20n nfin=1 $ keeper of z1 (weak inverter back from q1b), stack of two 1-fin rvt: holds Q1 while ck = 0 against leakage, 1/4 of the stage-3 drive
-Nk1b tk1a q1b vdd vdd pmos_rvt l=20n nfin=1 $ as above
-Nk1c z1  q1b  tk1c vss nmos_rvt l=20n nfin=1 $ as above, pull-down half
-Nk1d tk1c q1b vss vss nmos_rvt l=20n nfin=1 $ as above
-N1p  out q1b  vdd vdd pmos_rvt l=20n nfin=3 $ out driver: next cell's clock (8 gates) or 3 fF of div_clk load, 3+3 fins
-N1q  out q1b  vss vss nmos_rvt l=20n nfin=3 $ as above
+N1b  t1a out  vdd vdd pmos_rvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ Q1 pull-up, 3 fins: stack of three
+N1c  t1b modout t1a vdd pmos_rvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ M pull-up (parallel with p), 3 fins: stack of three
+N1d  t1b p    t1a vdd pmos_rvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ p pull-up, same as M
+N1a  x1  ck   t1b vdd pmos_rvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ clock gate next to x1 (charge of t1a/t1b can't reach x1 while ck = 1); 3 fins: x1 rises in one phase at 7 GHz, ss_cold
+N1e  x1  out  vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ Q1 pull-down: one fin is quick enough, keeps the ck load low
+N1f  x1  p    t1f vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ M & p pull-down, stack of two, 2 fins; p (static) next to x1 so with p = 0 the stack's inner node can't share charge onto x1
+N1g  t1f modout vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ M of the same stack, at the foot
+N1h  y1  ck   vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ precharge of y1: a whole half period to do it, 1 fin
+N1i  y1  x1   t1i vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ evaluation, stack of two: 2 fins (critical: y1 must fall before z1's pull-down acts)
+N1j  t1i ck   vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ clocked foot of the evaluation
+N1k  z1  y1   vdd vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ z1 pull-up: drives the output inverter, 2 fins
+N1l  z1  y1   t1l vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ z1 pull-down, stack of two: 2 fins
+N1m  t1l ck   vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ clocked foot
+N1n  q1b z1   vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static copy of Q1 (inverted), 1+1 fins: loads z1 lightly
+N1o  q1b z1   vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as above
+Nk1a z1  q1b  tk1a vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper of z1 (weak inverter back from q1b), stack of two 1-fin rvt: holds Q1 while ck = 0 against leakage, 1/4 of the stage-3 drive
+Nk1b tk1a q1b vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as above
+Nk1c z1  q1b  tk1c vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as above, pull-down half
+Nk1d tk1c q1b vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as above
+N1p  out q1b  vdd vdd pmos_rvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ out driver: next cell's clock (8 gates) or 3 fF of div_clk load, 3+3 fins
+N1q  out q1b  vss vss nmos_rvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ as above
 * --- FFm: xm = !(Q1 & modin) = q1b | !modin while ck = 0; zm = M after the edge --------------
-N2a  mib modin vdd vdd pmos_rvt l=20n nfin=1 $ modin inverter: static, off the critical path, 1+1 fins
-N2b  mib modin vss vss nmos_rvt l=20n nfin=1 $ as above
-N2d  t2a q1b  vdd vdd pmos_rvt l=20n nfin=3 $ q1b pull-up, stack of three (NOR of q1b and !modin): 3 fins
-N2e  t2b mib  t2a vdd pmos_rvt l=20n nfin=3 $ !modin pull-up, stack of three
-N2c  xm  ck   t2b vdd pmos_rvt l=20n nfin=3 $ clock gate next to xm, as in FF1
-N2f  xm  q1b  vss vss nmos_rvt l=20n nfin=1 $ pull-downs in parallel: 1 fin each
-N2g  xm  mib  vss vss nmos_rvt l=20n nfin=1 $ as above
-N2h  ym  ck   vdd vdd pmos_rvt l=20n nfin=1 $ precharge of ym, 1 fin
-N2i  ym  xm   t2i vss nmos_rvt l=20n nfin=2 $ evaluation, stack of two: 2 fins
-N2j  t2i ck   vss vss nmos_rvt l=20n nfin=2 $ clocked foot
-N2k  zm  ym   vdd vdd pmos_rvt l=20n nfin=1 $ zm pull-up: one inverter load, 1 fin
-N2l  zm  ym   t2l vss nmos_rvt l=20n nfin=1 $ zm pull-down, stack of two: 1 fin (light load)
-N2m  t2l ck   vss vss nmos_rvt l=20n nfin=1 $ clocked foot
-N2n  mob zm   vdd vdd pmos_rvt l=20n nfin=1 $ buffer of M: keeps the dynamic zm off the wire, 1+1 fins
-N2o  mob zm   vss vss nmos_rvt l=20n nfin=1 $ as above
-Nk2a zm  mob  tk2a vdd pmos_rvt l=20n nfin=1 $ keeper of zm, as for z1
-Nk2b tk2a mob vdd vdd pmos_rvt l=20n nfin=1 $ as above
-Nk2c zm  mob  tk2c vss nmos_rvt l=20n nfin=1 $ as above
-Nk2d tk2c mob vss vss nmos_rvt l=20n nfin=1 $ as above
-N2p  modout mob vdd vdd pmos_rvt l=20n nfin=2 $ modout driver: this cell's FF1 and the previous cell's FFm input, 2+2 fins
-N2q  modout mob vss vss nmos_rvt l=20n nfin=2 $ as above
+N2a  mib modin vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ modin inverter: static, off the critical path, 1+1 fins
+N2b  mib modin vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as above
+N2d  t2a q1b  vdd vdd pmos_rvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ q1b pull-up, stack of three (NOR of q1b and !modin): 3 fins
+N2e  t2b mib  t2a vdd pmos_rvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ !modin pull-up, stack of three
+N2c  xm  ck   t2b vdd pmos_rvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ clock gate next to xm, as in FF1
+N2f  xm  q1b  vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ pull-downs in parallel: 1 fin each
+N2g  xm  mib  vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as above
+N2h  ym  ck   vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ precharge of ym, 1 fin
+N2i  ym  xm   t2i vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ evaluation, stack of two: 2 fins
+N2j  t2i ck   vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ clocked foot
+N2k  zm  ym   vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ zm pull-up: one inverter load, 1 fin
+N2l  zm  ym   t2l vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ zm pull-down, stack of two: 1 fin (light load)
+N2m  t2l ck   vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ clocked foot
+N2n  mob zm   vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ buffer of M: keeps the dynamic zm off the wire, 1+1 fins
+N2o  mob zm   vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as above
+Nk2a zm  mob  tk2a vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper of zm, as for z1
+Nk2b tk2a mob vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as above
+Nk2c zm  mob  tk2c vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as above
+Nk2d tk2c mob vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as above
+N2p  modout mob vdd vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ modout driver: this cell's FF1 and the previous cell's FFm input, 2+2 fins
+N2q  modout mob vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as above
 * --- wire loads of the local nets ---------------------------------------------------------
 Cw_t1a t1a vss {cw*cscale}
 Cw_t1b t1b vss {cw*cscale}

@@ -10,9 +10,9 @@
 * 18.6 ps rise / 17.6 ps fall, 20.6 uW. With the earlier 12/15-fin last stage: ff_cold 12.3/12.8 ps,
 * ss_hot 23.4/21.9 ps (over the limit; docs/notes/dcc-outbuf-edges.md). 4 transistors.
 .subckt outbuf in out vdd vss
-N1 mid in vss vss nmos_slvt l=20n nfin=5 $ fan-out ~3.2 to the last stage, light load on dcc
-NP1 mid in vdd vdd pmos_slvt l=20n nfin=6 $ P/N 6/5 for equal rise and fall
-N2 out mid vss vss nmos_slvt l=20n nfin=16 $ ~320 uA for a 20 ps edge into 12 fF at ss_hot, plus margin (12 fins gave 23 ps)
-NP2 out mid vdd vdd pmos_slvt l=20n nfin=20 $ P/N 20/16, as above
+N1 mid in vss vss nmos_slvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=3.38e-07 pdej=3.38e-07 $ fan-out ~3.2 to the last stage, light load on dcc
+NP1 mid in vdd vdd pmos_slvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ P/N 6/5 for equal rise and fall
+N2 out mid vss vss nmos_slvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07 $ ~320 uA for a 20 ps edge into 12 fF at ss_hot, plus margin (12 fins gave 23 ps)
+NP2 out mid vdd vdd pmos_slvt l=20n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=1.148e-06 pdej=1.148e-06 $ P/N 20/16, as above
 Cw_mid mid vss {cw*cscale}
 .ends outbuf

@@ -22,15 +22,15 @@
 *   Not run: corners other than tt for the buffer alone; duty against the 1.9 to 3.6 GHz range at
 *   ss and ff.
 .subckt phbuf inp inn out vdd vss
-Nt  t vss vdd vdd pmos_slvt l=20n nfin=2 $ tail: gate at 0, 40 to 50 uA for the pair at tt (gmid table: pmos_slvt near 20 uA/fin at |Vgs| 0.5 to 0.7 in triode)
-N1  d1 inp t vdd pmos_slvt l=20n nfin=2 $ input pair: PMOS takes the low common mode vreg/2 with |Vgs| near 0.4 V; 2 fins keep the tap load small
-N2  o inn t vdd pmos_slvt l=20n nfin=2 $ input pair, matched to N1
-N3  d1 d1 vss vss nmos_slvt l=20n nfin=2 $ mirror diode: about 22 uA at Vgs near 0.35 V (gmid table, 11 uA/fin)
-N4  o d1 vss vss nmos_slvt l=20n nfin=2 $ mirror output, 1:1 with the diode
-N5  o2 o vss vss nmos_slvt l=20n nfin=1 $ first inverter: 1 fin keeps node o light so the pair slews it fast
-N6  o2 o vdd vdd pmos_slvt l=20n nfin=1 $ first inverter pull-up, 1 fin
-N7  out o2 vss vss nmos_slvt l=20n nfin=3 $ output inverter: about 6 fF in near 10 ps at VDD (FO4 8.5 ps for 2 fins on ~1 fF, delay table)
-N8  out o2 vdd vdd pmos_slvt l=20n nfin=3 $ output pull-up, as the pull-down
+Nt  t vss vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ tail: gate at 0, 40 to 50 uA for the pair at tt (gmid table: pmos_slvt near 20 uA/fin at |Vgs| 0.5 to 0.7 in triode)
+N1  d1 inp t vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ input pair: PMOS takes the low common mode vreg/2 with |Vgs| near 0.4 V; 2 fins keep the tap load small
+N2  o inn t vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ input pair, matched to N1
+N3  d1 d1 vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ mirror diode: about 22 uA at Vgs near 0.35 V (gmid table, 11 uA/fin)
+N4  o d1 vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ mirror output, 1:1 with the diode
+N5  o2 o vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ first inverter: 1 fin keeps node o light so the pair slews it fast
+N6  o2 o vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ first inverter pull-up, 1 fin
+N7  out o2 vss vss nmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ output inverter: about 6 fF in near 10 ps at VDD (FO4 8.5 ps for 2 fins on ~1 fF, delay table)
+N8  out o2 vdd vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ output pull-up, as the pull-down
 Cw_t t vss {cw*cscale}
 Cw_d1 d1 vss {cw*cscale}
 Cw_o o vss {cw*cscale}

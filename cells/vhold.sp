@@ -31,53 +31,53 @@
 *   (ss_cold not run.)
 .subckt vhold hold hsel0 hsel1 vf vc vdd vss
 * ---- decode: m = 00/11 (VDD/2), l = 01 (0.31 VDD), h = 10 (0.68 VDD) -----------------------
-ND1n h0b hsel0 vss vss nmos_lvt l=20n nfin=1  $ !hsel0, minimum logic (static codes)
-ND1p h0b hsel0 vdd vdd pmos_lvt l=20n nfin=1  $ !hsel0
-ND2n h1b hsel1 vss vss nmos_lvt l=20n nfin=1  $ !hsel1
-ND2p h1b hsel1 vdd vdd pmos_lvt l=20n nfin=1  $ !hsel1
+ND1n h0b hsel0 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ !hsel0, minimum logic (static codes)
+ND1p h0b hsel0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ !hsel0
+ND2n h1b hsel1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ !hsel1
+ND2p h1b hsel1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ !hsel1
 * n31 = NAND(h1b, hsel0) = !(code 01); n68 = NAND(hsel1, h0b) = !(code 10)
-ND3a n31 h1b nd3 vss nmos_lvt l=20n nfin=1    $ NAND2 pull-down
-ND3b nd3 hsel0 vss vss nmos_lvt l=20n nfin=1  $ NAND2 pull-down
-ND3c n31 h1b vdd vdd pmos_lvt l=20n nfin=1    $ NAND2 pull-up
-ND3d n31 hsel0 vdd vdd pmos_lvt l=20n nfin=1  $ NAND2 pull-up
-ND4a n68 hsel1 nd4 vss nmos_lvt l=20n nfin=1  $ NAND2 pull-down
-ND4b nd4 h0b vss vss nmos_lvt l=20n nfin=1    $ NAND2 pull-down
-ND4c n68 hsel1 vdd vdd pmos_lvt l=20n nfin=1  $ NAND2 pull-up
-ND4d n68 h0b vdd vdd pmos_lvt l=20n nfin=1    $ NAND2 pull-up
-ND5n d31 n31 vss vss nmos_lvt l=20n nfin=1    $ code 01
-ND5p d31 n31 vdd vdd pmos_lvt l=20n nfin=1    $ code 01
-ND6n d68 n68 vss vss nmos_lvt l=20n nfin=1    $ code 10
-ND6p d68 n68 vdd vdd pmos_lvt l=20n nfin=1    $ code 10
+ND3a n31 h1b nd3 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND2 pull-down
+ND3b nd3 hsel0 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND2 pull-down
+ND3c n31 h1b vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND2 pull-up
+ND3d n31 hsel0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND2 pull-up
+ND4a n68 hsel1 nd4 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND2 pull-down
+ND4b nd4 h0b vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND2 pull-down
+ND4c n68 hsel1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND2 pull-up
+ND4d n68 h0b vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND2 pull-up
+ND5n d31 n31 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ code 01
+ND5p d31 n31 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ code 01
+ND6n d68 n68 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ code 10
+ND6p d68 n68 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ code 10
 * xlb = NAND(hold, d31); xhb = NAND(hold, d68); xmb = NAND3(hold, n31, n68)
-NXl1 xlb hold nxl vss nmos_lvt l=20n nfin=1   $ NAND2 pull-down
-NXl2 nxl d31 vss vss nmos_lvt l=20n nfin=1    $ NAND2 pull-down
-NXl3 xlb hold vdd vdd pmos_lvt l=20n nfin=1   $ NAND2 pull-up
-NXl4 xlb d31 vdd vdd pmos_lvt l=20n nfin=1    $ NAND2 pull-up
-NXh1 xhb hold nxh vss nmos_lvt l=20n nfin=1   $ NAND2 pull-down
-NXh2 nxh d68 vss vss nmos_lvt l=20n nfin=1    $ NAND2 pull-down
-NXh3 xhb hold vdd vdd pmos_lvt l=20n nfin=1   $ NAND2 pull-up
-NXh4 xhb d68 vdd vdd pmos_lvt l=20n nfin=1    $ NAND2 pull-up
-NXm1 xmb hold nxm1 vss nmos_lvt l=20n nfin=1  $ NAND3 pull-down
-NXm2 nxm1 n31 nxm2 vss nmos_lvt l=20n nfin=1  $ NAND3 pull-down
-NXm3 nxm2 n68 vss vss nmos_lvt l=20n nfin=1   $ NAND3 pull-down
-NXm4 xmb hold vdd vdd pmos_lvt l=20n nfin=1   $ NAND3 pull-up
-NXm5 xmb n31 vdd vdd pmos_lvt l=20n nfin=1    $ NAND3 pull-up
-NXm6 xmb n68 vdd vdd pmos_lvt l=20n nfin=1    $ NAND3 pull-up
+NXl1 xlb hold nxl vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND2 pull-down
+NXl2 nxl d31 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND2 pull-down
+NXl3 xlb hold vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND2 pull-up
+NXl4 xlb d31 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND2 pull-up
+NXh1 xhb hold nxh vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND2 pull-down
+NXh2 nxh d68 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND2 pull-down
+NXh3 xhb hold vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND2 pull-up
+NXh4 xhb d68 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND2 pull-up
+NXm1 xmb hold nxm1 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND3 pull-down
+NXm2 nxm1 n31 nxm2 vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND3 pull-down
+NXm3 nxm2 n68 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND3 pull-down
+NXm4 xmb hold vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND3 pull-up
+NXm5 xmb n31 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND3 pull-up
+NXm6 xmb n68 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND3 pull-up
 * drivers: en* (1 = on) for the NMOS switches, on* (0 = on) for the PMOS switches; up to about
 * 350 fins of gate each (some 25 fF): 4-fin drivers switch them in a few hundred ps, ample for a
 * hold that lasts hundreds of ns
-NEm1n enm xmb vss vss nmos_lvt l=20n nfin=4 $ 4 fins: drives the switch gates of one hold voltage
-NEm1p enm xmb vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives the switch gates of one hold voltage
-NEm2n onm enm vss vss nmos_lvt l=20n nfin=4 $ 4 fins: drives the switch gates of one hold voltage
-NEm2p onm enm vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives the switch gates of one hold voltage
-NEl1n enl xlb vss vss nmos_lvt l=20n nfin=4 $ 4 fins: drives the switch gates of one hold voltage
-NEl1p enl xlb vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives the switch gates of one hold voltage
-NEl2n onl enl vss vss nmos_lvt l=20n nfin=4 $ 4 fins: drives the switch gates of one hold voltage
-NEl2p onl enl vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives the switch gates of one hold voltage
-NEh1n enh xhb vss vss nmos_lvt l=20n nfin=4 $ 4 fins: drives the switch gates of one hold voltage
-NEh1p enh xhb vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives the switch gates of one hold voltage
-NEh2n onh enh vss vss nmos_lvt l=20n nfin=4 $ 4 fins: drives the switch gates of one hold voltage
-NEh2p onh enh vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives the switch gates of one hold voltage
+NEm1n enm xmb vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: drives the switch gates of one hold voltage
+NEm1p enm xmb vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: drives the switch gates of one hold voltage
+NEm2n onm enm vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: drives the switch gates of one hold voltage
+NEm2p onm enm vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: drives the switch gates of one hold voltage
+NEl1n enl xlb vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: drives the switch gates of one hold voltage
+NEl1p enl xlb vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: drives the switch gates of one hold voltage
+NEl2n onl enl vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: drives the switch gates of one hold voltage
+NEl2p onl enl vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: drives the switch gates of one hold voltage
+NEh1n enh xhb vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: drives the switch gates of one hold voltage
+NEh1p enh xhb vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: drives the switch gates of one hold voltage
+NEh2n onh enh vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: drives the switch gates of one hold voltage
+NEh2p onh enh vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: drives the switch gates of one hold voltage
 * ---- switches: stacks of two rvt devices whose middle node is clamped while released ----------
 * Released, the middle of each NMOS stack is pulled to vdd and the middle of each PMOS stack to
 * vss, so the device next to vf or vc sits at Vgs = -V (NMOS) or Vsg = V - VDD (PMOS) instead of
@@ -88,55 +88,55 @@ NEh2p onh enh vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives the switch gates of
 * (own op sweep, rvt at Vgs 0.64 V: nmos 6.26 kohm a fin, pmos 8.78 kohm a fin).
 
 * ---- vf dividers, 1.2 kohm each (Thevenin 300 ohm at VDD/2) -------------------------------
-NFmp1 fmu1 onm vdd vdd pmos_rvt l=20n nfin=113 $ vf VDD/2 upper switch: stack of two, 155 ohm = 26 % of the 600 leg
-NFmp2 fmu onm fmu1 vdd pmos_rvt l=20n nfin=113 $ second of the stack
-NFmpc fmu1 onm vss vss nmos_rvt l=20n nfin=1 $ released: clamps the stack's middle to vss, minimum size
+NFmp1 fmu1 onm vdd vdd pmos_rvt l=20n nfin=113 asej=1.037e-13 adej=1.037e-13 psej=6.17e-06 pdej=6.17e-06 $ vf VDD/2 upper switch: stack of two, 155 ohm = 26 % of the 600 leg
+NFmp2 fmu onm fmu1 vdd pmos_rvt l=20n nfin=113 asej=1.037e-13 adej=1.037e-13 psej=6.17e-06 pdej=6.17e-06 $ second of the stack
+NFmpc fmu1 onm vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ released: clamps the stack's middle to vss, minimum size
 RFmu fmu vf {445*rscale} $ 600 = 0.50 x 1.2k, less the switch
 RFmd vf fmd {443*rscale} $ 600 = 0.50 x 1.2k, less the switch
-NFmn2 fmd enm fmd1 vss nmos_rvt l=20n nfin=80 $ vf VDD/2 lower switch: stack of two, 157 ohm = 26 % of the leg
-NFmn1 fmd1 enm vss vss nmos_rvt l=20n nfin=80 $ second of the stack
-NFmnc fmd1 enm vdd vdd pmos_rvt l=20n nfin=1 $ released: clamps the stack's middle to vdd, minimum size
-NFlp1 flu1 onl vdd vdd pmos_rvt l=20n nfin=82 $ vf 0.31 VDD upper switch: stack of two, 214 ohm = 26 % of the 828 leg
-NFlp2 flu onl flu1 vdd pmos_rvt l=20n nfin=82 $ second of the stack
-NFlpc flu1 onl vss vss nmos_rvt l=20n nfin=1 $ released: clamps the stack's middle to vss, minimum size
+NFmn2 fmd enm fmd1 vss nmos_rvt l=20n nfin=80 asej=7.344e-14 adej=7.344e-14 psej=4.388e-06 pdej=4.388e-06 $ vf VDD/2 lower switch: stack of two, 157 ohm = 26 % of the leg
+NFmn1 fmd1 enm vss vss nmos_rvt l=20n nfin=80 asej=7.344e-14 adej=7.344e-14 psej=4.388e-06 pdej=4.388e-06 $ second of the stack
+NFmnc fmd1 enm vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ released: clamps the stack's middle to vdd, minimum size
+NFlp1 flu1 onl vdd vdd pmos_rvt l=20n nfin=82 asej=7.528e-14 adej=7.528e-14 psej=4.496e-06 pdej=4.496e-06 $ vf 0.31 VDD upper switch: stack of two, 214 ohm = 26 % of the 828 leg
+NFlp2 flu onl flu1 vdd pmos_rvt l=20n nfin=82 asej=7.528e-14 adej=7.528e-14 psej=4.496e-06 pdej=4.496e-06 $ second of the stack
+NFlpc flu1 onl vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ released: clamps the stack's middle to vss, minimum size
 RFlu flu vf {614*rscale} $ 828 = 0.69 x 1.2k, less the switch
 RFld vf fld {276*rscale} $ 372 = 0.31 x 1.2k, less the switch
-NFln2 fld enl fld1 vss nmos_rvt l=20n nfin=130 $ vf 0.31 VDD lower switch: stack of two, 96 ohm = 26 % of the leg
-NFln1 fld1 enl vss vss nmos_rvt l=20n nfin=130 $ second of the stack
-NFlnc fld1 enl vdd vdd pmos_rvt l=20n nfin=1 $ released: clamps the stack's middle to vdd, minimum size
-NFhp1 fhu1 onh vdd vdd pmos_rvt l=20n nfin=176 $ vf 0.68 VDD upper switch: stack of two, 100 ohm = 26 % of the 384 leg
-NFhp2 fhu onh fhu1 vdd pmos_rvt l=20n nfin=176 $ second of the stack
-NFhpc fhu1 onh vss vss nmos_rvt l=20n nfin=1 $ released: clamps the stack's middle to vss, minimum size
+NFln2 fld enl fld1 vss nmos_rvt l=20n nfin=130 asej=1.193e-13 adej=1.193e-13 psej=7.088e-06 pdej=7.088e-06 $ vf 0.31 VDD lower switch: stack of two, 96 ohm = 26 % of the leg
+NFln1 fld1 enl vss vss nmos_rvt l=20n nfin=130 asej=1.193e-13 adej=1.193e-13 psej=7.088e-06 pdej=7.088e-06 $ second of the stack
+NFlnc fld1 enl vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ released: clamps the stack's middle to vdd, minimum size
+NFhp1 fhu1 onh vdd vdd pmos_rvt l=20n nfin=176 asej=1.616e-13 adej=1.616e-13 psej=9.572e-06 pdej=9.572e-06 $ vf 0.68 VDD upper switch: stack of two, 100 ohm = 26 % of the 384 leg
+NFhp2 fhu onh fhu1 vdd pmos_rvt l=20n nfin=176 asej=1.616e-13 adej=1.616e-13 psej=9.572e-06 pdej=9.572e-06 $ second of the stack
+NFhpc fhu1 onh vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ released: clamps the stack's middle to vss, minimum size
 RFhu fhu vf {284*rscale} $ 384 = 0.32 x 1.2k, less the switch
 RFhd vf fhd {604*rscale} $ 816 = 0.68 x 1.2k, less the switch
-NFhn2 fhd enh fhd1 vss nmos_rvt l=20n nfin=59 $ vf 0.68 VDD lower switch: stack of two, 212 ohm = 26 % of the leg
-NFhn1 fhd1 enh vss vss nmos_rvt l=20n nfin=59 $ second of the stack
-NFhnc fhd1 enh vdd vdd pmos_rvt l=20n nfin=1 $ released: clamps the stack's middle to vdd, minimum size
+NFhn2 fhd enh fhd1 vss nmos_rvt l=20n nfin=59 asej=5.416e-14 adej=5.416e-14 psej=3.254e-06 pdej=3.254e-06 $ vf 0.68 VDD lower switch: stack of two, 212 ohm = 26 % of the leg
+NFhn1 fhd1 enh vss vss nmos_rvt l=20n nfin=59 asej=5.416e-14 adej=5.416e-14 psej=3.254e-06 pdej=3.254e-06 $ second of the stack
+NFhnc fhd1 enh vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ released: clamps the stack's middle to vdd, minimum size
 * ---- vc dividers, 30 kohm each (Thevenin 7.5 kohm at VDD/2) -----------------------------
-NCmp1 cmu1 onm vdd vdd pmos_rvt l=20n nfin=12 $ vc VDD/2 upper switch: stack of two, 1463 ohm = 10 % of the 15k leg
-NCmp2 cmu onm cmu1 vdd pmos_rvt l=20n nfin=12 $ second of the stack
-NCmpc cmu1 onm vss vss nmos_rvt l=20n nfin=1 $ released: clamps the stack's middle to vss, minimum size
+NCmp1 cmu1 onm vdd vdd pmos_rvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=7.16e-07 pdej=7.16e-07 $ vc VDD/2 upper switch: stack of two, 1463 ohm = 10 % of the 15k leg
+NCmp2 cmu onm cmu1 vdd pmos_rvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=7.16e-07 pdej=7.16e-07 $ second of the stack
+NCmpc cmu1 onm vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ released: clamps the stack's middle to vss, minimum size
 RCmu cmu vc {13.5k*rscale} $ 15k = 0.50 x 30k, less the switch
 RCmd vc cmd {13.4k*rscale} $ 15k = 0.50 x 30k, less the switch
-NCmn2 cmd enm cmd1 vss nmos_rvt l=20n nfin=8 $ vc VDD/2 lower switch: stack of two, 1566 ohm = 10 % of the leg
-NCmn1 cmd1 enm vss vss nmos_rvt l=20n nfin=8 $ second of the stack
-NCmnc cmd1 enm vdd vdd pmos_rvt l=20n nfin=1 $ released: clamps the stack's middle to vdd, minimum size
-NClp1 clu1 onl vdd vdd pmos_rvt l=20n nfin=8 $ vc 0.31 VDD upper switch: stack of two, 2194 ohm = 10 % of the 20.7k leg
-NClp2 clu onl clu1 vdd pmos_rvt l=20n nfin=8 $ second of the stack
-NClpc clu1 onl vss vss nmos_rvt l=20n nfin=1 $ released: clamps the stack's middle to vss, minimum size
+NCmn2 cmd enm cmd1 vss nmos_rvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ vc VDD/2 lower switch: stack of two, 1566 ohm = 10 % of the leg
+NCmn1 cmd1 enm vss vss nmos_rvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ second of the stack
+NCmnc cmd1 enm vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ released: clamps the stack's middle to vdd, minimum size
+NClp1 clu1 onl vdd vdd pmos_rvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ vc 0.31 VDD upper switch: stack of two, 2194 ohm = 10 % of the 20.7k leg
+NClp2 clu onl clu1 vdd pmos_rvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ second of the stack
+NClpc clu1 onl vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ released: clamps the stack's middle to vss, minimum size
 RClu clu vc {18.5k*rscale} $ 20.7k = 0.69 x 30k, less the switch
 RCld vc cld {8.34k*rscale} $ 9.3k = 0.31 x 30k, less the switch
-NCln2 cld enl cld1 vss nmos_rvt l=20n nfin=13 $ vc 0.31 VDD lower switch: stack of two, 964 ohm = 10 % of the leg
-NCln1 cld1 enl vss vss nmos_rvt l=20n nfin=13 $ second of the stack
-NClnc cld1 enl vdd vdd pmos_rvt l=20n nfin=1 $ released: clamps the stack's middle to vdd, minimum size
-NChp1 chu1 onh vdd vdd pmos_rvt l=20n nfin=18 $ vc 0.68 VDD upper switch: stack of two, 975 ohm = 10 % of the 9.6k leg
-NChp2 chu onh chu1 vdd pmos_rvt l=20n nfin=18 $ second of the stack
-NChpc chu1 onh vss vss nmos_rvt l=20n nfin=1 $ released: clamps the stack's middle to vss, minimum size
+NCln2 cld enl cld1 vss nmos_rvt l=20n nfin=13 asej=1.193e-14 adej=1.193e-14 psej=7.7e-07 pdej=7.7e-07 $ vc 0.31 VDD lower switch: stack of two, 964 ohm = 10 % of the leg
+NCln1 cld1 enl vss vss nmos_rvt l=20n nfin=13 asej=1.193e-14 adej=1.193e-14 psej=7.7e-07 pdej=7.7e-07 $ second of the stack
+NClnc cld1 enl vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ released: clamps the stack's middle to vdd, minimum size
+NChp1 chu1 onh vdd vdd pmos_rvt l=20n nfin=18 asej=1.652e-14 adej=1.652e-14 psej=1.04e-06 pdej=1.04e-06 $ vc 0.68 VDD upper switch: stack of two, 975 ohm = 10 % of the 9.6k leg
+NChp2 chu onh chu1 vdd pmos_rvt l=20n nfin=18 asej=1.652e-14 adej=1.652e-14 psej=1.04e-06 pdej=1.04e-06 $ second of the stack
+NChpc chu1 onh vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ released: clamps the stack's middle to vss, minimum size
 RChu chu vc {8.62k*rscale} $ 9.6k = 0.32 x 30k, less the switch
 RChd vc chd {18.3k*rscale} $ 20.4k = 0.68 x 30k, less the switch
-NChn2 chd enh chd1 vss nmos_rvt l=20n nfin=6 $ vc 0.68 VDD lower switch: stack of two, 2088 ohm = 10 % of the leg
-NChn1 chd1 enh vss vss nmos_rvt l=20n nfin=6 $ second of the stack
-NChnc chd1 enh vdd vdd pmos_rvt l=20n nfin=1 $ released: clamps the stack's middle to vdd, minimum size
+NChn2 chd enh chd1 vss nmos_rvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ vc 0.68 VDD lower switch: stack of two, 2088 ohm = 10 % of the leg
+NChn1 chd1 enh vss vss nmos_rvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ second of the stack
+NChnc chd1 enh vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ released: clamps the stack's middle to vdd, minimum size
 * ---- wire loads ------------------------------------------------------------------------------
 Cw_h0b h0b vss {cw*cscale}
 Cw_h1b h1b vss {cw*cscale}

@@ -8,6 +8,8 @@ nothing is copied into the repository.
 import os
 import re
 
+from mirquad import junction
+
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "netlist",
                    "asap7sc7p5t_28_R.sp")
 
@@ -35,7 +37,7 @@ def _subckts(kit):
 
 def extract(names, kit=KIT):
     """The text of the named kit subcircuits and the parasitic subcircuits that they call,
-    with M devices renamed to N."""
+    with M devices renamed to N and given the junction areas of mirquad.junction."""
     if not os.path.isfile(kit):
         raise KitError(f"kit cell netlist not found: {kit}")
     subs = _subckts(kit)
@@ -62,6 +64,7 @@ def extract(names, kit=KIT):
                 line = re.sub(r"^(\s*)M", r"\1NM", line)
                 line = re.sub(r"\s\$[XY]=\S+", "", line)
                 line = re.sub(r"\s[Ww]=\S+", "", line)
+                line = junction.apply(line)
             out.append(line)
     return "".join(out)
 

@@ -6,25 +6,25 @@ Xen 0 vdd enin en INVx1_ASAP7_75t_R
 X1 en icp ildo idcd vdd 0 bias
 * loads: diode NMOS as in the destination blocks (stack of two slvt), each through a 0 V meter
 Vmcp icp lcp 0
-Nl1 lcp lcp l1 0 nmos_slvt l=20n nfin=4
-Nl2 l1 lcp 0 0 nmos_slvt l=20n nfin=4
+Nl1 lcp lcp l1 0 nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
+Nl2 l1 lcp 0 0 nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
 Vmldo ildo lldo 0
-Nl3 lldo lldo l3 0 nmos_slvt l=20n nfin=8
-Nl4 l3 lldo 0 0 nmos_slvt l=20n nfin=8
+Nl3 lldo lldo l3 0 nmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
+Nl4 l3 lldo 0 0 nmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
 Vmdcd idcd ldcd 0
-Nl5 ldcd ldcd l5 0 nmos_slvt l=20n nfin=4
-Nl6 l5 ldcd 0 0 nmos_slvt l=20n nfin=4
+Nl5 ldcd ldcd l5 0 nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
+Nl6 l5 ldcd 0 0 nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
 * start-up copy: its own supply ramps 0 -> vdd in 100 ns from all nodes at 0, en follows the supply
 Vdd2 vdd2 0 pwl(0 0 10n 0 110n {vdd})
 Xen2 0 vdd2 0 en2 INVx1_ASAP7_75t_R
 X2 en2 icp2 ildo2 idcd2 vdd2 0 bias
 Vm2 icp2 l2cp 0
-Nl7 l2cp l2cp l7 0 nmos_slvt l=20n nfin=4
-Nl8 l7 l2cp 0 0 nmos_slvt l=20n nfin=4
-Nl9 ildo2 ildo2 l9 0 nmos_slvt l=20n nfin=8
-Nl10 l9 ildo2 0 0 nmos_slvt l=20n nfin=8
-Nl11 idcd2 idcd2 l11 0 nmos_slvt l=20n nfin=4
-Nl12 l11 idcd2 0 0 nmos_slvt l=20n nfin=4
+Nl7 l2cp l2cp l7 0 nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
+Nl8 l7 l2cp 0 0 nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
+Nl9 ildo2 ildo2 l9 0 nmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
+Nl10 l9 ildo2 0 0 nmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07
+Nl11 idcd2 idcd2 l11 0 nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
+Nl12 l11 idcd2 0 0 nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
 .control
 op
 let itot = -i(Vdd)

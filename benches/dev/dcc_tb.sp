@@ -38,8 +38,8 @@ Xld 0 vdd ck nc BUFx4_ASAP7_75t_R
 * (a deck with the whole dcd on ck_wr did not start: docs/notes/dcd-combined-deck-op.md)
 Xdl ck ckbl vdd 0 dcdload
 .subckt dcdload a y vdd vss
-Nn y a vss vss nmos_slvt l=20n nfin=2
-NP y a vdd vdd pmos_slvt l=20n nfin=3
+Nn y a vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07
+NP y a vdd vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
 Cy y vss 0.3f
 .ends dcdload
 * uic: the operating point of this deck fails at some codes at ff_cold (NaN in the kit driver);

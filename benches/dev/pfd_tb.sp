@@ -18,10 +18,10 @@ Cup  up  0 1f
 Cupb upb 0 1f
 Cdn  dn  0 1f
 Cdnb dnb 0 1f
-Nlu  0 up  0 0 nmos_slvt l=20n nfin=3
-Nlub vdd upb vdd vdd pmos_slvt l=20n nfin=3
-Nld  0 dn  0 0 nmos_slvt l=20n nfin=3
-Nldb vdd dnb vdd vdd pmos_slvt l=20n nfin=3
+Nlu  0 up  0 0 nmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+Nlub vdd upb vdd vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+Nld  0 dn  0 0 nmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
+Nldb vdd dnb vdd vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07
 .options method=trap
 .control
 set noaskquit
