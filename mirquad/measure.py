@@ -94,8 +94,8 @@ def phase_error(ref_edges, div_edges, period=None):
     return ref[keep], err[keep]
 
 
-def lock(ref_edges, div_edges, out_edges, f_target, f_ref, cycles=10, err_max=100e-12,
-         drift_max=2e-12, ftol=1e-4):
+def lock(ref_edges, div_edges, out_edges, f_target, f_ref, cycles=10, err_max=25e-12,
+         drift_max=2e-12, ftol=1e-4, f_err_start=None, start_frac=0.02):
     """Whether a loop is locked at its end, and why not.
 
     The window is the last `cycles` reference cycles: from the reference edge `cycles`
@@ -105,7 +105,15 @@ def lock(ref_edges, div_edges, out_edges, f_target, f_ref, cycles=10, err_max=10
         within +-err_max,
       - the error drifts by at most drift_max in all (max - min over the window),
       - the mean output frequency (frequency of the output edges inside the window) is
-        f_target within ftol, relative.
+        f_target within ftol, relative,
+      - and, when the run started with a frequency error f_err_start (relative), the loop has
+        removed all but start_frac of it: |f_out / f_target - 1| <= start_frac * |f_err_start|.
+    err_max (25 ps) bounds the static phase offset that a locked loop keeps: the pump's
+    mismatch over its reset pulse, its leakage over a reference period and the skew of the
+    PFD's two inputs, a few ps each (design review R16: a free-running clock 28 ppm fast with a
+    50 ps offset passes drift and frequency over 10 cycles, and must read unlocked). A start
+    with a frequency error that a dead loop can't hide (R16) is the bench's part; f_err_start
+    makes the judgement use it.
     Fewer than `cycles` reference cycles, or a missing divider edge, give False. Pass the
     reference edges up to half a reference period before the end of the run, so that a
     lagging divider edge is not cut off by the end of the data.
@@ -117,6 +125,8 @@ def lock(ref_edges, div_edges, out_edges, f_target, f_ref, cycles=10, err_max=10
     cycles = int(cycles)
     if not (f_ref > 0 and f_target > 0):
         raise MeasureError(f"lock: f_ref {f_ref} and f_target {f_target} must be positive")
+    if f_err_start is not None and not (math.isfinite(f_err_start) and f_err_start != 0):
+        raise MeasureError(f"lock: f_err_start {f_err_start} must be a finite, non-zero error")
     ref = _edges(ref_edges, "lock: reference edges")
     div = _edges(div_edges, "lock: divider edges")
     out = _edges(out_edges, "lock: output edges")
@@ -146,6 +156,9 @@ def lock(ref_edges, div_edges, out_edges, f_target, f_ref, cycles=10, err_max=10
         if abs(det["f_err_rel"]) > ftol:
             reasons.append(f"output frequency {det['f_out']:.9e} Hz is off f_target by "
                            f"{det['f_err_rel']:.3e} (tolerance {ftol:.1e})")
+        if f_err_start is not None and abs(det["f_err_rel"]) > start_frac * abs(f_err_start):
+            reasons.append(f"the loop kept {det['f_err_rel']:.3e} of its start frequency error "
+                           f"{f_err_start:.3e} (at most {start_frac:.0%} of it may remain)")
     if det["err_abs_max"] > err_max:
         reasons.append(f"phase error reaches {det['err_abs_max'] * 1e12:.2f} ps "
                        f"(limit {err_max * 1e12:.2f} ps)")

@@ -104,7 +104,7 @@ def test_phase_error_drops_edges_without_a_divider_edge():
 
 
 # ---- lock
-def locked_set(err=30e-12, drift=0.0, f_rel=0.0, n_ref=40, drop=None):
+def locked_set(err=10e-12, drift=0.0, f_rel=0.0, n_ref=40, drop=None):
     """Reference, divider and output edges of a loop at 3 GHz (N = 12).
 
     The divider follows the reference by err, plus a ramp of `drift` over the last 10
@@ -122,7 +122,7 @@ def test_lock_true_for_a_clean_locked_set():
     ok, d = m.lock(*locked_set(), F_OUT, F_REF)
     assert ok, d["reason"]
     assert d["reason"] == ""
-    assert d["err_mean"] == pytest.approx(30e-12, rel=1e-6)
+    assert d["err_mean"] == pytest.approx(10e-12, rel=1e-6)
     assert d["err_drift"] < 1e-15
     assert abs(d["f_err_rel"]) < 1e-9 and d["f_out"] == pytest.approx(F_OUT, rel=1e-9)
 
@@ -154,6 +154,59 @@ def test_lock_false_for_120ps_error(err):
     assert not ok
     assert "phase error reaches 120.00 ps" in d["reason"]
     assert d["err_mean"] == pytest.approx(err, rel=1e-6)
+
+
+@pytest.mark.parametrize("err", [30e-12, -30e-12])
+def test_lock_false_for_a_30ps_static_offset(err):
+    ok, d = m.lock(*locked_set(err=err), F_OUT, F_REF)
+    assert not ok and "phase error reaches 30.00 ps" in d["reason"]
+    ok, d = m.lock(*locked_set(err=err), F_OUT, F_REF, err_max=35e-12)
+    assert ok, d["reason"]
+
+
+def free_running(f_rel, offset, n_ref=40):
+    """Edges of a clock that runs free at 3 GHz * (1 + f_rel), divided by 12, whose first
+    divider edge follows the first reference edge by `offset`: no loop acts on it."""
+    ref = 5e-9 + np.arange(n_ref) * T_REF
+    out = ref[0] + offset + np.arange(12 * n_ref + 12) * T_OUT / (1 + f_rel)
+    return ref, out[::12], out
+
+
+@pytest.mark.parametrize("f_rel", [28e-6, -28e-6])
+def test_a_free_running_clock_28ppm_off_with_50ps_reads_unlocked(f_rel):
+    # the case of the design review, R16: drift (about 1.1 ps over 10 cycles) and frequency
+    # (28 ppm) pass; the 50 ps offset must not
+    ok, d = m.lock(*free_running(f_rel, 50e-12), F_OUT, F_REF)
+    assert not ok and "phase error reaches" in d["reason"]
+    assert d["f_err_rel"] == pytest.approx(f_rel, rel=1e-3)
+    assert d["err_drift"] < 2e-12
+
+
+@pytest.mark.parametrize("f_rel", [3e-3, -3e-3])
+def test_a_free_running_clock_at_the_start_error_reads_unlocked(f_rel):
+    # a dead loop keeps the start's frequency error (R16: 1 to 2 mV off the lock voltage,
+    # thousands of ppm): it fails on frequency whatever its phase
+    ref, div, out = free_running(f_rel, 0.0, n_ref=12)
+    ok, d = m.lock(ref, div, out, F_OUT, F_REF, f_err_start=f_rel)
+    assert not ok
+    assert "output frequency" in d["reason"] and "start frequency error" in d["reason"]
+
+
+def test_lock_needs_the_start_error_removed():
+    # locked edges, 28 ppm off: fine after a start 3000 ppm off (1 %), not after one 1000 ppm
+    # off (2.8 %), whose 2 % is 20 ppm
+    ref, div, _ = locked_set()
+    out = free_running(28e-6, 10e-12)[2]
+    ok, d = m.lock(ref, div, out, F_OUT, F_REF, f_err_start=3e-3)
+    assert ok, d["reason"]
+    ok, d = m.lock(ref, div, out, F_OUT, F_REF, f_err_start=-1e-3)
+    assert not ok and "start frequency error" in d["reason"]
+
+
+@pytest.mark.parametrize("bad", [0.0, float("nan"), float("inf")])
+def test_lock_refuses_a_garbled_start_error(bad):
+    with pytest.raises(m.MeasureError):
+        m.lock(*locked_set(), F_OUT, F_REF, f_err_start=bad)
 
 
 def test_lock_false_with_too_few_cycles():
