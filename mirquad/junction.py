@@ -47,6 +47,29 @@ def split_comment(line):
     return (line[:m.start()], line[m.start():]) if m else (line, "")
 
 
+def device_lines(lines):
+    """(index, line) of the device lines of a netlist's lines: lines that start with N (a
+    BSIM-CMG instance), outside .control blocks (where a line may start with 'noise')."""
+    out, in_control = [], False
+    for i, line in enumerate(lines):
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            in_control = True
+        elif word.startswith(".endc"):
+            in_control = False
+        elif not in_control and DEVICE.match(line):
+            out.append((i, line))
+    return out
+
+
+def apply_all(lines):
+    """The lines with the rule applied to every device line (device_lines)."""
+    lines = list(lines)
+    for i, line in device_lines(lines):
+        lines[i] = apply(line)
+    return lines
+
+
 def apply(line):
     """The device line with the rule's junction parameters (replacing any it had); other lines
     are returned as they were. Raises ValueError on a device line with no whole nfin."""

@@ -33,12 +33,12 @@ def test_every_device_line_carries_the_rule():
     n = 0
     for p in NETLISTS:
         with open(p) as f:
-            for i, line in enumerate(f, 1):
-                if junction.DEVICE.match(line):
-                    n += 1
-                    why = junction.check(line)
-                    if why:
-                        bad.append(f"{os.path.relpath(p, ROOT)}:{i}: {why}")
+            lines = f.readlines()
+        for i, line in junction.device_lines(lines):
+            n += 1
+            why = junction.check(line)
+            if why:
+                bad.append(f"{os.path.relpath(p, ROOT)}:{i + 1}: {why}")
     assert n > 500, f"only {n} device lines found"
     assert not bad, "\n".join(bad[:20])
 
@@ -65,6 +65,15 @@ def test_a_line_without_areas_fails_and_apply_mends_it():
 ])
 def test_wrong_or_garbled_areas_fail(line, why):
     assert why in (junction.check(line) or "")
+
+
+def test_control_lines_are_not_devices():
+    lines = ["deck\n", "N1 d g s b nmos_slvt l=20n nfin=2\n", ".control\n",
+             "noise v(out) vin dec 10 1k 1g\n", ".endc\n", "Nx a b c d pmos_lvt l=20n nfin=1\n"]
+    assert [i for i, _ in junction.device_lines(lines)] == [1, 5]
+    fixed = junction.apply_all(lines)
+    assert fixed[3] == lines[3]
+    assert junction.check(fixed[1]) is None and junction.check(fixed[5]) is None
 
 
 def test_areas_in_a_comment_do_not_count():

@@ -16,7 +16,7 @@ def main(paths):
     for p in paths:
         with open(p) as f:
             lines = f.readlines()
-        new = [junction.apply(x) for x in lines]
+        new = junction.apply_all(lines)
         if new != lines:
             with open(p, "w") as f:
                 f.writelines(new)

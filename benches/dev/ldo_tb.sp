@@ -1,201 +1,167 @@
-ldo development deck: static error, dropout, loop, PSRR, settling tail, start-up, ripple, quiescent current
-* Bench sources are ideal. Load: resistor from vreg to vss, plus a 3 GHz pulsed current in tran.
+ldo development deck: law, alpha, dropout, top of vreg, quiescent current, enable, loop, PSRR, input capacitance, step, start-up
+* The regulator has its own supply source (vddl) so that its current is read apart from the bias
+* block's. vc and en come from sources through 1 kOhm (vc is a gate input: no drop at DC; .ac
+* reads vreg/vc at the cell's pins and the input capacitance from the pin's current and voltage). The load stands for the ring at each level: a
+* resistor drawing the level at vc = VDD/2 (vreg on the law there) and 1 pF a mA beside it (the
+* ring's switched capacitance I/(V f) at 0.35 V and 3 GHz).
 Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Iref vdd iref 10u
-Vvc vc vcs dc 0.35 ac 1
-Vstep vcs 0 dc 0
-Xldo vc en iref vreg vdd 0 ldo
-Rl vreg 0 350
+Vddl vddl 0 {vdd}
+Xbias vdd icp iref idcd vdd 0 bias
+Rbcp icp 0 {25k*rscale}
+Rbdcd idcd 0 {25k*rscale}
+Ven ens 0 {vdd}
+Ren ens en {1k*rscale}
+Vvc vcs 0 dc 0.35 ac 1
+Rvc vcs vc {1k*rscale}
+Xldo vc en iref vreg vddl 0 ldo
+Rl vreg 0 400
+Cl vreg 0 1p
 Il vreg 0 0
-* Second copy for start-up with the ring as load: its own supply (0 V until the start-up test
-* ramps it 0 -> VDD in 1 ns), the bias block feeding iref through a current probe, vc from an
-* ideal source (0.36 V, then a 20 mV step at 50 ns).
-.include kitcells.sp
-Vddr vddr 0 dc 0
-Xbias vddr biout_cp biref2 biout_dcd vddr 0 bias
-Rbcp biout_cp 0 25k
-Rbdcd biout_dcd 0 25k
-Vmir biref2 iref2 dc 0
-Xldor vcr vddr iref2 rvreg vddr 0 ldo
-Vvcr vcr 0 dc 0.36
-Vring rstin 0 dc {vdd}
-Xrst 0 vdd rstin rst INVx1_ASAP7_75t_R
-Xring vdd vdd vdd rst ra0 ra1 ra2 ra3 ra0b ra1b ra2b ra3b rvreg 0 ring
-Cr0 ra0 0 1f
-Cr1 ra1 0 1f
-Cr2 ra2 0 1f
-Cr3 ra3 0 1f
-Cr4 ra0b 0 1f
-Cr5 ra1b 0 1f
-Cr6 ra2b 0 1f
-Cr7 ra3b 0 1f
+.options method=trap abstol=1e-10 vntol=1e-5
 .control
 set noaskquit
 let vdd0 = @vdd[dc]
-* ---- static error vreg - vc
-foreach iload 0.1m 1m
-  foreach vcv 0.20 0.35 0.50
-    alter vvc dc = $vcv
-    let rv = $vcv/$iload
-    alter rl = $&rv
-    op
-    let err = (v(vreg)-v(vc))*1000
-    let iq = (-i(vdd) - v(vreg)/$&rv)*1e6
-    echo "STATIC iload=$iload vc=$vcv err_mV=$&err vg=$&v(xldo.g) iq_uA=$&iq"
-  end
-end
-* ---- dropout: vc raised to 0.515 V and to vdd, 1 mA load
-alter rl = 1e9
-alter il dc = 1m
-alter vvc dc = 0.515
-op
-let err = (v(vreg)-v(vc))*1000
-echo "DROPOUT vc=0.515 iload=1mA vreg=$&v(vreg) err_mV=$&err vg=$&v(xldo.g)"
-alter vvc dc = $&vdd0
-op
-let drop = $&vdd0 - v(vreg)
-echo "DROPOUT vc=vdd iload=1mA vreg=$&v(vreg) dropout=$&drop"
-* ---- R9: highest vreg, vc at vdd, light load
-alter il dc = 0.1m
-op
-echo "R9 vc=vdd iload=0.1mA vreg_max=$&v(vreg)"
-alter il dc = 0
-* ---- quiescent current (no load, vc 0.35)
-alter rl = 1e9
-alter vvc dc = 0.35
-op
-let iq = -i(vdd)*1e6
-echo "IQ vc=0.35 noload iq_uA=$&iq"
-* ---- closed loop and loop gain L = H/(1-H) (unity feedback), PSRR
-foreach iload 0.1m 1m
-  foreach vcv 0.20 0.35 0.50
-    alter vvc dc = $vcv
-    let rv = $vcv/$iload
-    alter rl = $&rv
-    alter @vvc[acmag] = 1
-    alter @vdd[acmag] = 0
-    ac dec 40 1e5 1e11
-    let h = v(vreg)
-    let lg = h/(1-h)
-    let lm = mag(lg)
-    let lp = 180/pi*cph(lg)
-    let hdb = db(h)
-    meas ac bw3 when hdb=-3
-    meas ac hpk max hdb
-    meas ac ugf when lm=1
-    meas ac phu find lp at=ugf
-    let pm = 180 + phu
-    let cin = abs(imag(i(vvc)))/(2*pi*frequency)*1e15
-    meas ac cin100 find cin at=100e6
-    echo "AC iload=$iload vc=$vcv bw3_MHz=$&bw3 peak_dB=$&hpk ugf_MHz=$&ugf pm_deg=$&pm cin_fF=$&cin100"
-    alter @vvc[acmag] = 0
-    alter @vdd[acmag] = 1
-    ac dec 20 1e5 1e10
-    let ps = -db(v(vreg))
-    meas ac ps1 find ps at=1e6
-    meas ac ps10 find ps at=10e6
-    meas ac psmin min ps from=1e5 to=10e6
-    echo "PSRR iload=$iload vc=$vcv psrr1M_dB=$&ps1 psrr10M_dB=$&ps10 min_to_10M_dB=$&psmin"
-  end
-end
-alter @vdd[acmag] = 0
-* ---- step response and settling tail: vc 0.34 -> 0.36 V, light and full load; the final value
-* comes from an operating point at vc 0.36 V with the same load
-alter vvc dc = 0.35
-foreach iload 0.1m 1m
-  let rv = 0.35/$iload
+let vh = vdd0/2
+set vhs = $&vh
+let vlaw = vdd0/4 + 0.325*vdd0
+* ---- law over the windows at 1 mA and 2.5 mA
+foreach il 1e-3 2.5e-3
+  let rv = vlaw/$il
   alter rl = $&rv
-  alter vstep dc = 0.01
+  let clv = $il*1e-9
+  alter cl = $&clv
+  alter vvc dc = $vhs
   op
-  let vf = v(vreg)
-  set vfs = $&vf
-  alter vstep pwl = [ 0 -0.01 2n -0.01 2.01n 0.01 ]
-  tran 2p 24n
-  meas tran vpk max v(vreg) from=2n to=24n
-  meas tran vini avg v(vreg) from=1.5n to=2n
-  meas tran e5 find v(vreg) at=7.01n
-  meas tran e10 find v(vreg) at=12.01n
-  meas tran e20 find v(vreg) at=22.01n
-  let vfv = $vfs
-  let ov = 100*(vpk-vfv)/(vfv-vini)
-  let e5 = (e5-vfv)*1000
-  let e10 = (e10-vfv)*1000
-  let e20 = (e20-vfv)*1000
-  echo "STEP iload=$iload vc 0.34->0.36 overshoot_pct=$&ov tail_mV 5ns=$&e5 10ns=$&e10 20ns=$&e20"
+  let iop = v(vreg)/rv*1e3
+  set iops = "$&iop"
+  dc vvc 0.15 0.5501 0.005
+  let vcs = v(vc)
+  let vrs = v(vreg)
+  let mx = mean(vcs)
+  let my = mean(vrs)
+  let alpha = mean((vcs-mx)*(vrs-my))/mean((vcs-mx)*(vcs-mx))
+  let slope = deriv(vrs)
+  let smin = vecmin(slope)
+  let smax = vecmax(slope)
+  set fit = "alpha_fit(0.15..0.55)=$&alpha local_slope(5mV)_min=$&smin max=$&smax"
+  dc vvc 0.20 0.5001 0.005
+  let err = (v(vreg) - 0.5*v(vc) - 0.325*vdd0)*1000
+  let emax = vecmax(err)
+  let emin = vecmin(err)
+  set errw = "err_mV(0.20..0.50)_min=$&emin max=$&emax"
+  let v31 = 0.31*vdd0
+  alter vvc dc = $&v31
+  op
+  let e31 = (v(vreg) - 0.5*v(vc) - 0.325*vdd0)*1000
+  set e31s = "$&e31"
+  let v68 = 0.68*vdd0
+  alter vvc dc = $&v68
+  op
+  let e68 = (v(vreg) - 0.5*v(vc) - 0.325*vdd0)*1000
+  echo "LAW iload_mA=$iops $fit $errw err_mV@0.31vdd=$e31s @0.68vdd=$&e68"
 end
-alter vstep pwl = [ 0 0 1n 0 ]
-alter vvc dc = 0.35
-alter rl = 700
-alter il pulse = [ 0 1m 0 10p 10p 157p 333.3p ]
-tran 1p 12n
-meas tran rmax max v(vreg) from=9n to=12n
-meas tran rmin min v(vreg) from=9n to=12n
-let rpp = (rmax-rmin)*1000
-meas tran iavg avg i(vdd) from=9n to=12n
-let iavg = -iavg*1e3
-echo "RIPPLE 3GHz iload=1mA+-50% vc=0.35 vreg_pp_mV=$&rpp supply_mA=$&iavg"
-* ---- enable low: pass off, vreg pulled to 0, bias off
-alter il pulse = [ 0 0 0 10p 10p 157p 333.3p ]
+* ---- dropout: vc 0.50 V with 5 mA; top of vreg (vc = VDD) at 0.1 and 1 mA
+alter rl = 1e9
+alter il dc = 5m
+alter vvc dc = 0.5
+op
+let err = (v(vreg) - 0.25 - 0.325*vdd0)*1000
+let vsd = vdd0 - v(vreg)
+echo "DROPOUT vc=0.50 iload=5mA vreg=$&v(vreg) err_mV=$&err vdd-vreg=$&vsd vgate=$&v(xldo.g)"
+alter vvc dc = $&vdd0
+foreach il 1e-4 1e-3
+  alter il dc = $il
+  op
+  let top = v(vreg)/vdd0
+  echo "TOP vc=vdd iload=$il vreg=$&v(vreg) vreg/vdd=$&top"
+end
+* ---- quiescent current of the cell (no load, and the 0.1 mA level) and with en low
+alter vvc dc = $vhs
+foreach il 0 1e-4
+  alter il dc = $il
+  op
+  let iq = -i(vddl)*1e6 - $il*1e6
+  echo "IQ vc=vdd/2 iload=$il iq_uA=$&iq vreg=$&v(vreg)"
+end
+alter il dc = 0
 alter ven dc = 0
 op
-let ioff = -i(vdd)*1e6
-echo "DISABLED en=0 vreg=$&v(vreg) idd_uA=$&ioff (includes the 10 uA iref source)"
+let ioff = -i(vddl)*1e6
+echo "DISABLED en=0 vreg=$&v(vreg) idd_uA=$&ioff"
 alter ven dc = $&vdd0
-* ---- start-up with the ring as load (band 7): VDD 0 -> vdd in 1 ns, every node at 0 (uic), the
-* bias block feeding iref, vc 0.36 V; ring reset released at 2 ns. Then vc 0.36 -> 0.38 V at 50 ns.
-* Settling is judged on 1 ns means (they remove the ring's 3 GHz ripple); final value = 46..50 ns mean.
-alter rl = 1e12
-alter vddr pwl = [ 0 0 1n $&vdd0 ]
-alter vvcr pwl = [ 0 0.36 50n 0.36 50.01n 0.38 ]
-alter vring pwl = [ 0 0 2n 0 2.015n $&vdd0 ]
-tran 2p 80n uic
-meas tran su_f avg v(rvreg) from=46n to=50n
-meas tran su_st when v(rvreg)=0.01 rise=1
-meas tran su_i0 avg i(vmir) from=46n to=50n
-let su_i9 = 0.9*su_i0
-meas tran su_ib when i(vmir)=$&su_i9 rise=1
-set tlast = 0
-let tc = 1.5e-9
-while tc < 46e-9
-  let ta = tc - 0.5e-9
-  let tb = tc + 0.5e-9
-  meas tran mavg avg v(rvreg) from=$&ta to=$&tb
-  if abs(mavg - su_f) > 0.2e-3
-    set tlast = $&tc
-  end
-  let tc = tc + 0.5e-9
+* ---- closed loop vc->vreg, loop gain T = H/(0.5-H), PSRR, input capacitance, at each level
+foreach il 1e-4 5e-4 1e-3 2.5e-3 5e-3
+  let rv = vlaw/$il
+  alter rl = $&rv
+  let clv = $il*1e-9
+  alter cl = $&clv
+  alter vvc dc = $vhs
+  alter @vvc[acmag] = 1
+  alter @vdd[acmag] = 0
+  alter @vddl[acmag] = 0
+  ac dec 20 1e4 1e10
+  let h = v(vreg)/v(vc)
+  let hm = mag(h)
+  let h0 = hm[0]
+  let hn = hm/h0
+  meas ac pole when hn=0.7071 fall=last
+  let hdb = db(hn)
+  meas ac peak max hdb
+  let t = h/(0.5-h)
+  let tm = mag(t)
+  let tp = 180/pi*cph(t)
+  meas ac fc when tm=1 fall=last
+  meas ac phc find tp at=fc
+  let pm = 180 + phc
+  let cin = abs(imag(i(vvc)/v(vc)))/(2*pi*frequency)*1e15
+  meas ac cin100 find cin at=100e6
+  set acs = "alpha_ac=$&h0 pole_MHz=$&pole peak_dB=$&peak fc_MHz=$&fc pm_deg=$&pm cin100_fF=$&cin100"
+  alter @vvc[acmag] = 0
+  alter @vdd[acmag] = 1
+  alter @vddl[acmag] = 1
+  ac dec 10 1e4 1e7
+  let ps = -db(v(vreg))
+  let psmin = vecmin(ps)
+  meas ac ps1 find ps at=1e6
+  echo "AC iload=$il $acs psrr_min(10k..10M)_dB=$&psmin psrr1M_dB=$&ps1"
 end
-foreach tp 2 4 6 8 10 12 14 16 20 25 30
-  let ta = ($tp - 0.5)*1e-9
-  let tb = ($tp + 0.5)*1e-9
-  meas tran mv avg v(rvreg) from=$&ta to=$&tb
-  meas tran mi avg i(vmir) from=$&ta to=$&tb
-  let mv = (mv - su_f)*1000
-  let mi = mi*1e6
-  echo "STARTUP_T t_ns=$tp vreg-final_mV=$&mv iref_uA=$&mi"
-end
-let su_st = su_st*1e9
-let su_ib = su_ib*1e9
-let su_i0 = su_i0*1e6
-echo "STARTUP ring band7 vc=0.36 vreg_final=$&su_f vreg>10mV_at_ns=$&su_st iref_final_uA=$&su_i0 iref>90%_at_ns=$&su_ib last_1ns_mean_off_by_0.2mV_at_s=$tlast"
-meas tran rgf2 avg v(rvreg) from=76n to=80n
-meas tran rg5 avg v(rvreg) from=54.5n to=55.5n
-meas tran rg10 avg v(rvreg) from=59.5n to=60.5n
-meas tran rg20 avg v(rvreg) from=69.5n to=70.5n
-let rg5 = (rg5-rgf2)*1000
-let rg10 = (rg10-rgf2)*1000
-let rg20 = (rg20-rgf2)*1000
-echo "RINGSTEP vc 0.36->0.38 at 50 ns, 1 ns means minus the 76..80 ns mean: tail_mV 5ns=$&rg5 10ns=$&rg10 20ns=$&rg20 final=$&rgf2"
-meas tran rgmax max v(rvreg) from=46n to=50n
-meas tran rgmin min v(rvreg) from=46n to=50n
-meas tran rgi avg i(vddr) from=46n to=50n
-meas tran t1 when v(ra0)=0.17 rise=130
-meas tran t2 when v(ra0)=0.17 rise=140
-let rgerr = (su_f-0.36)*1000
-let rgpp = (rgmax-rgmin)*1000
-let rgf = 10/(t2-t1)/1e9
-let rgi = -rgi*1e3
-echo "RING band7 vc=0.36 vreg_avg=$&su_f err_mV=$&rgerr ripple_pp_mV=$&rgpp f_GHz=$&rgf ldo+ring+bias_mA=$&rgi"
+alter @vdd[acmag] = 0
+alter @vddl[acmag] = 0
+* ---- step vc 0.34 -> 0.36 V at 1 mA: overshoot and tail against an operating point at 0.36 V
+let rv = vlaw/1e-3
+alter rl = $&rv
+alter cl = 1p
+alter vvc dc = 0.36
+op
+let vf = v(vreg)
+set vfs = $&vf
+alter vvc pwl = [ 0 0.34 2n 0.34 2.01n 0.36 ]
+tran 2p 24n
+meas tran vpk max v(vreg) from=2n to=24n
+meas tran vini avg v(vreg) from=1.5n to=2n
+meas tran e5 find v(vreg) at=7.01n
+meas tran e10 find v(vreg) at=12.01n
+meas tran e20 find v(vreg) at=22.01n
+let vfv = $vfs
+let ov = 100*(vpk-vfv)/(vfv-vini)
+let e5 = (e5-vfv)*1000
+let e10 = (e10-vfv)*1000
+let e20 = (e20-vfv)*1000
+echo "STEP iload=1mA vc 0.34->0.36 overshoot_pct=$&ov tail_mV 5ns=$&e5 10ns=$&e10 20ns=$&e20"
+* ---- start-up: both supplies and en ramp 0 -> VDD in 1 ns from all nodes at 0 (the bias block
+* feeding iref), vc rises to VDD/2 with them; 1 mA level. Settling against the law's value.
+alter vvc pwl = [ 0 0 1n $&vh ]
+alter vdd pwl = [ 0 0 1n $&vdd0 ]
+alter vddl pwl = [ 0 0 1n $&vdd0 ]
+alter ven pwl = [ 0 0 1n $&vdd0 ]
+tran 20p 300n 0 100p uic
+let e = abs(v(vreg) - vlaw)*1000
+meas tran t5 when e=5 fall=last
+meas tran vr300 find v(vreg) at=299n
+meas tran vb300 find v(xldo.vb) at=299n
+meas tran vmin min v(vreg) from=1n to=300n
+let e300 = (vr300 - vlaw)*1000
+let eb300 = (vb300 - 0.65*vdd0)*1000
+echo "STARTUP iload=1mA last_time_off_law_by_5mV_s=$&t5 vreg-law_at_300ns_mV=$&e300 vb-0.65vdd_at_300ns_mV=$&eb300 vreg_min_V=$&vmin"
 echo MIRQUAD_DECK_DONE
 .endc

@@ -12,3 +12,7 @@ while a VDD-proportional reference k*VDD must keep k between 0.78 (0.52 V at 0.6
 Status: not fitted. A clamp needs a voltage-gain stage (a comparator driving a PMOS pull-up on the
 gate) with its own compensation in clamp mode, or a current limit on the amplifier's pull-down;
 the divider's range is the other side of R9 (top vreg per corner is printed by the ldo dev deck).
+
+Status (alpha = 1/2 regulator, the design review R12): no clamp is needed any more. With
+vreg = (vc + 0.65 VDD)/2 the top of vreg at vc = VDD is 0.825 VDD by the law itself; the figure
+per corner (vc = VDD, 0.1 and 1 mA) is in the cell's header (ldo dev deck, TOP lines).
