@@ -1,76 +1,49 @@
-cbtg_tb: bootstrapped gate on-resistance through the reference cycle, with the refresh running
-* Two copies of lf + cbtg share one cbtg_clk. vf is held at V by an ideal source; vc is held
-* at V - 5 mV in copy m and at V + 5 mV in copy p. Ron(t) = 10 mV / (i(Vcm) - i(Vcp)): the
-* difference cancels what the gate's own switching couples into vc, so Ron is the resistive
-* part at every instant. Sampled from 12 to 20 ns (cycles 4 and 5 of ref, every instant at
-* the 1 ps step), for V = 0.15 to 0.55 V. Third pole 1/(2 pi Ron C3), C3 = 1.47 pF x cscale.
-* Last, close is pulled low for 8 ns: the gate's off resistance and its recovery.
-.include kitcells.sp
-.param vv=0.35 dv=5m cpulse=0
-Vdd vdd 0 {vdd}
-* reference: 250 MHz, 15 ps edges, through a kit inverter (ref rises at 2 ns + 4k ns)
-Vrs rs 0 pulse(0 {vdd} 0 15p 15p 1.985n 4n)
-Xref 0 vdd rs ref INVx2_ASAP7_75t_R
-* close = 1 through a kit inverter (cpulse = 1: close low from 8 to 16 ns, for the off test)
-Vcs cs 0 pwl(0 0 8n 0 8.015n {vdd*cpulse} 16n {vdd*cpulse} 16.015n 0)
-Xcl 0 vdd cs close INVx1_ASAP7_75t_R
+cbtg_tb: the bootstrapped gate at one vf level with its refresh running, opened and closed again
+* Development deck: python3 tools/rundeck.py benches/dev/cbtg_tb.sp --corner tt [-P ...]. The bench
+* benches/cbtg.py makes the gate's figures (every level, the cold start, terminal and junction
+* checks); this deck is for the waveforms of one level. vf is held at vv by a source through
+* 100 ohm, vc is pulled 20 mV below it through 2 kohm onto C3 (in lf) and 40 fF standing for the
+* regulator's input (measured by the bench: 36 to 41 fF over the corners), the reference comes
+* through a bench inverter; close is high, low from 60 to 100 ns, high again.
+* Ron = (vf - vc) / i(vam), the current through the gate's vc port. Step control as in the bench
+* (the note on the gate bench's time step: the finer of its two settings).
+.param vv=0.35
+Vdd vdd 0 pwl(0 0 4n {vdd})
+Vrf rfs 0 pulse(0 {vdd} 2n 20p 20p 1.98n 4n)
+Nrf1 ref rfs 0 0 nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ bench driver of ref
+Nrf2 ref rfs vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ bench driver of ref
+Cw_ref ref 0 {cw*cscale}
+Vcl cls 0 pwl(0 0 4n {vdd} 60n {vdd} 60.02n 0 100n 0 100.02n {vdd})
+Rcl cls close {1k*rscale}
+Cw_close close 0 {cw*cscale}
 Xclk ref close pa pb vdd 0 cbtg_clk
-Vvf vf 0 {vv}
-Xlfm vf vcm 0 lf
-Xgm vf vcm close pa pb vdd 0 cbtg
-Vcm vcm 0 {vv-dv}
-Xlfp vf vcp 0 lf
-Xgp vf vcp close pa pb vdd 0 cbtg
-Vcp vcp 0 {vv+dv}
-Rcs ncs 0 {cscale}   $ carries cscale into the control block
-.options method=trap
+Cw_pa pa 0 {cw*wgate*cscale}
+Cw_pb pb 0 {cw*wgate*cscale}
+Vvf vfs 0 pwl(0 0 4n {vv})
+Rvf vfs vf {100*rscale}
+Xlf vf vc3 0 lf
+Vamc vc vc3 0
+Xg vf vcg close pa pb vdd 0 cbtg
+Vam vcg vc 0
+Rt vc vt 2k
+Vt vt 0 pwl(0 0 4n {vv-0.02})
+Cldo vc 0 {40f*cscale}
+Cw_vc vc 0 {cw*wgate*cscale}
+.options method=gear chgtol=1e-18 trtol=7
 .control
-let rmean = vector(5)
-let rmax = vector(5)
-let rmin = vector(5)
-foreach k 0 1 2 3 4
-  let vx = 0.15 + 0.1*$k
-  alterparam vv=$&vx
-  reset
-  tran 1p 20n 0 1p uic
-  let ron = 2*0.005/(i(vcm) - i(vcp))
-  meas tran ra avg ron from=12n to=20n
-  meas tran rhi max ron from=12n to=20n
-  meas tran rlo min ron from=12n to=20n
-  meas tran gnav avg v(xgm.gn) from=12n to=20n
-  meas tran gpav avg v(xgm.gp) from=12n to=20n
-  meas tran idd avg i(vdd) from=12n to=20n
-  let rmean[$k] = ra
-  let rmax[$k] = rhi
-  let rmin[$k] = rlo
-  echo "V = $&vx  Ron mean $&ra  worst-instant max $&rhi  min $&rlo ohm  gn-vf $&gnav gp $&gpav  idd $&idd A"
-end
-let c3 = 1.47e-12*@rcs[resistance]
-echo "Ron mean over V: $&rmean"
-let flatm = (vecmax(rmean) - vecmin(rmean))/vecmin(rmean)
-let flatw = (vecmax(rmax) - vecmin(rmin))/vecmin(rmin)
-let fpmin = 1/(2*pi*vecmax(rmax)*c3)
-let fpmax = 1/(2*pi*vecmin(rmin)*c3)
-echo "flatness of the mean (max-min)/min: $&flatm"
-echo "flatness over every instant (max-min)/min: $&flatw"
-echo "third pole min $&fpmin Hz  max $&fpmax Hz  (C3 $&c3 F)"
-* close low from 8 to 16 ns at V = 0.35 V: off resistance, and the time Ron takes to come back
-alterparam vv=0.35
-alterparam cpulse=1
-reset
-tran 1p 30n 0 1p uic
-let gsw = (i(vcm) - i(vcp))/(2*0.005)
-meas tran gmx max gsw from=10n to=16n
-meas tran gnoff max v(xgm.gn) from=10n to=16n
-meas tran gpoff min v(xgm.gp) from=10n to=16n
-meas tran g2 avg gsw from=26n to=30n
-let roff = 1/gmx
-let ron2 = 1/g2
-let gback = 0.95*g2
-meas tran tback when gsw=$&gback rise=last from=16n to=30n
-let tb = tback - 16n
-echo "close low: Ron at least $&roff ohm, gn at most $&gnoff V, gp at least $&gpoff V"
-echo "close high again: Ron $&ron2 ohm from 26 ns, within 5 % of it $&tb s after close rises"
+set filetype=binary
+tran 2p 120n 0 80p uic
+let ron = (v(vf) - v(vcg))/i(vam)
+meas tran rmean avg ron from=53n to=57n
+meas tran rmax max ron from=53n to=57n
+meas tran rmin min ron from=53n to=57n
+meas tran gmo max v(xg.gm) from=80n to=100n
+meas tran gpo min v(xg.gp) from=80n to=100n
+meas tran r2 avg ron from=109n to=113n
+echo "closed: Ron mean $&rmean ohm, every instant $&rmin to $&rmax ohm (53 to 57 ns)"
+echo "open (80 to 100 ns): gm at most $&gmo V, gp at least $&gpo V (vf = vv)"
+echo "closed again: Ron mean $&r2 ohm (109 to 113 ns)"
+write cbtg_tb.raw
 echo MIRQUAD_DECK_DONE
 .endc
 .end

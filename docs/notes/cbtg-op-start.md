@@ -10,3 +10,6 @@ the Newton iteration finds no start that it can follow at every bias.
 **Fix.** The deck starts the transient from zero (`uic`), as the circuit does at power-up; the
 refresh charges the capacitors in the first two reference cycles, and Ron is sampled only from
 12 ns (cycles 4 and 5). The cell is unchanged.
+
+This concerned the first cut of the gate, rebuilt since for the design review, R14 (the note on
+the gate that could not be built).

@@ -17,3 +17,6 @@ each half are boosted and gn, gp hold their charge. The top-plate PMOS (N half) 
 NMOS (P half) that connect a capacitor to the gate went from 2 fins to 1, which halves the
 status edges' coupling into gn and gp. After the fix, tt: 643 to 666 ohm over every instant and
 voltage, 3.5 %; mean flat within 0.02 %.
+
+This concerned the first cut of the gate, rebuilt since for the design review, R14 (the note on
+the gate that could not be built).
