@@ -30,11 +30,20 @@ ring: .venv/ok
 	$(PY) benches/ring.py --corner $(CORNER) --dir build/ring/$(CORNER)
 	mkdir -p docs/img && cp build/ring/$(CORNER)/tuning.png docs/img/tuning_$(CORNER).png
 
-# sizing tables (generated files, committed): gm/ID and FO4 delay at tt, ss_hot and ff_cold
+# sizing tables (generated files, committed): gm/ID and FO4 delay at tt, ss_hot and ff_cold, and
+# the ring's band plan (its buffers loaded by 5 fF and a kit BUFx2) at every corner (about 15
+# minutes a corner on two cores)
 tables:
 	python3 tools/sweep.py --corner tt --temp 25 --out tables
 	python3 tools/sweep.py --corner ss --temp 105 --out tables --tag ss_hot
 	python3 tools/sweep.py --corner ff --temp 0 --out tables --tag ff_cold
+	for c in tt ss_cold ss_hot ff_cold ff_hot; do python3 tools/sweep.py --ring $$c --jobs 2 --loads buf; done
+
+# fits of the loop model at the five corners, from the schematic (generated files, committed):
+# the logic bench reads them; the model bench fails where its fresh fit moved from them
+.PHONY: fits
+fits: .venv/ok
+	$(PY) tools/fits.py --corners tt,ss_cold,ss_hot,ff_cold,ff_hot --out fits
 
 pytest: .venv/ok
 	$(PY) -m pytest -q -p no:cacheprovider tests
