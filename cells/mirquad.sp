@@ -3,13 +3,19 @@
 * leaves (it is not a leaf cell of the signoff configuration). Block diagram and ports: the
 * architecture, sections "Block diagram" and "Blocks".
 *
+* Two levels: pllcore (references, phase detector, pump, switched filter with the gate and the
+* hold, regulator) and mirquad (pllcore with the ring, the phase buffers, the divider and the
+* write-clock path). The loop bench's settling run puts a behavioural ring and divider, fitted at
+* the corner, around pllcore (the specification's two-run form); every other deck uses mirquad,
+* whose nets vf, vc and vreg are pllcore's ports (so probes read xdut.vf, xdut.vc, xdut.vreg, and
+* C2's node is xdut.xcore.xlf.vz).
+*
 * Inputs: refclk (250 MHz), en (bias and regulator on), band[2:0], icp[3:0], nsel[2:0], hold,
 * hsel[1:0], close, cp_en, ring_rst, trim[6:0], dcd_clk, dcd_chop (all VDD-level, from the
 * controller). Outputs: ph0 ph90 ph180 ph270 (quadrature strobe phases, each for 5 fF of wire
 * and one BUFx2 input), ck_wr (write clock, after the duty-cycle corrector), div_clk, dcd_out.
-.subckt mirquad refclk en band0 band1 band2 icp0 icp1 icp2 icp3 nsel0 nsel1 nsel2
-+ hold hsel0 hsel1 close cp_en ring_rst trim0 trim1 trim2 trim3 trim4 trim5 trim6
-+ dcd_clk dcd_chop ph0 ph90 ph180 ph270 ck_wr div_clk dcd_out vdd vss
+.subckt pllcore refclk en icp0 icp1 icp2 icp3 hold hsel0 hsel1 close cp_en div_clk
++ vf vc vreg iref_dcd vdd vss
 * references
 Xbias en iref_cp iref_ldo iref_dcd vdd vss bias
 * phase detector: cleared while the pump is disabled (cp_en low), so the loop closes on a
@@ -23,8 +29,29 @@ Xlf vf vc vss lf
 Xgate vf vc close pa pb vdd vss cbtg
 Xgclk refclk close pa pb vdd vss cbtg_clk
 Xhold hold hsel0 hsel1 vf vc vdd vss vhold
-* regulator and ring
+* regulator of the ring's supply
 Xldo vc en iref_ldo vreg vdd vss ldo
+* wire loads of the nets between blocks (local nets: 0.15 fF each)
+Cw_vf vf vss {cw*wgate*cscale}
+Cw_vc vc vss {cw*wgate*cscale}
+Cw_pa pa vss {cw*wgate*cscale}
+Cw_pb pb vss {cw*wgate*cscale}
+Cw_up up vss {cw*cscale}
+Cw_upb upb vss {cw*cscale}
+Cw_dn dn vss {cw*cscale}
+Cw_dnb dnb vss {cw*cscale}
+Cw_rst pfd_rst vss {cw*cscale}
+Cw_icp iref_cp vss {cw*cscale}
+Cw_ildo iref_ldo vss {cw*cscale}
+.ends pllcore
+
+.subckt mirquad refclk en band0 band1 band2 icp0 icp1 icp2 icp3 nsel0 nsel1 nsel2
++ hold hsel0 hsel1 close cp_en ring_rst trim0 trim1 trim2 trim3 trim4 trim5 trim6
++ dcd_clk dcd_chop ph0 ph90 ph180 ph270 ck_wr div_clk dcd_out vdd vss
+* the loop's analog core: references, PFD, pump, switched filter, gate, hold, regulator
+Xcore refclk en icp0 icp1 icp2 icp3 hold hsel0 hsel1 close cp_en div_clk vf vc vreg iref_dcd
++ vdd vss pllcore
+* the ring on the regulator's output
 Xring band0 band1 band2 ring_rst a0 a1 a2 a3 a0b a1b a2b a3b vreg vss ring
 * eight phase buffers, 45 degrees apart; the four quadrature outputs see one load (R3)
 Xb000 a0 a0b ph0 vdd vss phbuf
@@ -45,18 +72,7 @@ Xdcd ck_wr dcd_clk dcd_chop dcd_out vdd vss dcd
 Xdcc_dummy ph135 trim0 trim1 trim2 trim3 trim4 trim5 trim6 ckd_dummy vdd vss dcc
 Xdiv_dummy ph315 vss vdd mod_dummy div23_out_dummy vdd vss div23
 * wire loads of the nets between blocks (local nets: 0.15 fF each)
-Cw_vf vf vss {cw*wgate*cscale}
-Cw_vc vc vss {cw*wgate*cscale}
-Cw_pa pa vss {cw*wgate*cscale}
-Cw_pb pb vss {cw*wgate*cscale}
 Cw_vreg vreg vss {cw*cscale}
-Cw_up up vss {cw*cscale}
-Cw_upb upb vss {cw*cscale}
-Cw_dn dn vss {cw*cscale}
-Cw_dnb dnb vss {cw*cscale}
-Cw_rst pfd_rst vss {cw*cscale}
-Cw_icp iref_cp vss {cw*cscale}
-Cw_ildo iref_ldo vss {cw*cscale}
 Cw_idcd iref_dcd vss {cw*cscale}
 Cw_p45 ph45 vss {cw*cscale}
 Cw_p135 ph135 vss {cw*cscale}

@@ -1,22 +1,24 @@
 """The charge pump's band -> current table, a constant of the design (architecture, Loop plan).
 
-Icp = 2*pi*N*fc / (R2*Kvco) with N = 12, fc = 5.5 MHz and R2 = 856 ohm, from the Kvco that the
-ring bench measures at 3.0 GHz on each band at tt (benches/ring.py, schematic). The DAC has a
-5 uA LSB and the table keeps to codes 4 to 15 (20 to 75 uA). The controller holds the same table.
+Icp = 2*pi*N*fc / (R2*Kvco) with N = 12, fc = 5.5 MHz and R2 = 1712 ohm (cells/lf.sp), from the
+oscillator's gain from vc at 3.0 GHz, Kvco = alpha * d f / d vreg with the regulator's alpha =
+0.5, read off the ring's band-plan tables (tables/ring_<corner>.tsv, made by tools/sweep.py
+--ring: the ring and its buffers with vreg from a source, schematic). The DAC has a 5 uA LSB and
+the table keeps to codes 4 to 15 (20 to 75 uA). The controller holds the same table.
 """
 import math
 
-R2 = 856.0
+R2 = 1712.0
 FC = 5.5e6
 N = 12
 LSB = 5e-6
-# band: code. Bands that a corner selects for N = 12 take the Kvco that the ring bench measured
-# there at 3.0 GHz (schematic): band 4 at tt, 19.1 GHz/V -> 25 uA; band 7 at ss_hot 14.1 and at
-# ss_cold 18.5 GHz/V -> 34 and 26 uA, 30 uA between them; band 0 at ff_hot 15.6 and at ff_cold
-# 20.1 GHz/V -> 31 and 24 uA, 28 uA between them. The others take the Kvco of the ring's
-# development sweep at tt (ring with its buffers, vreg from a source): 14.6, 16.2, 16.8, 19.4
-# and 20.6 GHz/V for bands 1, 2, 3, 5, 6 -> 33, 30, 29, 25, 24 uA.
-TABLE = {0: 6, 1: 7, 2: 6, 3: 6, 4: 5, 5: 5, 6: 5, 7: 6}
+# band: code. The band each corner picks for N = 12 takes the Kvco measured there at 3.0 GHz:
+# band 3 at tt, 6.48 GHz/V -> 37.4 uA, code 7; band 6 at ss_hot, 5.99 -> 40.4 uA, code 8; band 7
+# at ss_cold, 8.48 -> 28.6 uA, code 6; band 1 at ff_cold 5.72 and at ff_hot 4.23 -> 42.3 and
+# 57.3 uA, their geometric mean 49.2 uA, code 10. The others take tt's Kvco at 3.0 GHz: 5.33, 7.75
+# and 8.40 GHz/V for bands 2, 4, 5 -> codes 9, 6, 6; band 0 never reaches 3.0 GHz in the window
+# and takes band 1's code.
+TABLE = {0: 10, 1: 10, 2: 9, 3: 7, 4: 6, 5: 6, 6: 8, 7: 6}
 
 
 def code_for(kvco_hz_per_v, n=N, fc=FC, r2=R2):

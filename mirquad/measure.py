@@ -95,7 +95,7 @@ def phase_error(ref_edges, div_edges, period=None):
 
 
 def lock(ref_edges, div_edges, out_edges, f_target, f_ref, cycles=10, err_max=25e-12,
-         drift_max=2e-12, ftol=1e-4, f_err_start=None, start_frac=0.02):
+         drift_max=2e-12, ftol=1e-4, f_err_start=None, start_frac=0.1):
     """Whether a loop is locked at its end, and why not.
 
     The window is the last `cycles` reference cycles: from the reference edge `cycles`

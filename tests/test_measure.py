@@ -193,13 +193,13 @@ def test_a_free_running_clock_at_the_start_error_reads_unlocked(f_rel):
 
 
 def test_lock_needs_the_start_error_removed():
-    # locked edges, 28 ppm off: fine after a start 3000 ppm off (1 %), not after one 1000 ppm
-    # off (2.8 %), whose 2 % is 20 ppm
+    # locked edges, 28 ppm off: fine after a start 500 ppm off (5.6 % kept), not after one
+    # 200 ppm off (14 % kept), whose 10 % is 20 ppm
     ref, div, _ = locked_set()
     out = free_running(28e-6, 10e-12)[2]
-    ok, d = m.lock(ref, div, out, F_OUT, F_REF, f_err_start=3e-3)
+    ok, d = m.lock(ref, div, out, F_OUT, F_REF, f_err_start=5e-4)
     assert ok, d["reason"]
-    ok, d = m.lock(ref, div, out, F_OUT, F_REF, f_err_start=-1e-3)
+    ok, d = m.lock(ref, div, out, F_OUT, F_REF, f_err_start=-2e-4)
     assert not ok and "start frequency error" in d["reason"]
 
 
