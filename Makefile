@@ -7,7 +7,7 @@ CORNER ?= tt
 export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
 export PIP_CACHE_DIR := $(CURDIR)/build/pipcache
 
-.PHONY: all loop loop-behavioural ring test pytest signoff tables plots clean
+.PHONY: all loop model loop-behavioural ring test pytest signoff tables plots clean
 
 all: test
 
@@ -16,10 +16,11 @@ all: test
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# the closed loop at one corner (default tt): preset start, 50 ps phase step, lock figures
+# the closed loop at one corner (default tt): at tt the whole transistor loop beside the two-run
+# form, elsewhere the two-run form; each from a preset start with a phase step and a frequency error
 loop: .venv/ok
-	$(PY) benches/loop.py --corner $(CORNER) --dir build/loop/$(CORNER)
-	mkdir -p docs/img && cp build/loop/$(CORNER)/lock.png docs/img/lock_$(CORNER).png
+	$(PY) benches/pll.py loop --corner $(CORNER) --dir build/loop/$(CORNER)
+	mkdir -p docs/img && if [ -f build/loop/$(CORNER)/lock.png ]; then cp build/loop/$(CORNER)/lock.png docs/img/lock_$(CORNER).png; fi
 
 # the development loop with behavioural PFD, pump, ring and divider
 loop-behavioural: .venv/ok
@@ -38,6 +39,10 @@ tables:
 	python3 tools/sweep.py --corner ss --temp 105 --out tables --tag ss_hot
 	python3 tools/sweep.py --corner ff --temp 0 --out tables --tag ff_cold
 	for c in tt ss_cold ss_hot ff_cold ff_hot; do python3 tools/sweep.py --ring $$c --jobs 2 --loads buf; done
+
+# the model bench at one corner: block fits, loop analysis at the R/C extremes, jitter by source
+model: .venv/ok
+	$(PY) benches/pll.py model --corner $(CORNER) --dir build/model/$(CORNER)
 
 # fits of the loop model at the five corners, from the schematic (generated files, committed):
 # the logic bench reads them; the model bench fails where its fresh fit moved from them

@@ -1,10 +1,18 @@
 #!/usr/bin/env python3
 """ring bench: tuning curves of every band of the ring group at one corner (schematic).
 
-Runs the ring, its regulator and its eight phase buffers, each loaded with its next stage
-(mirquad.tuning), through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one ngspice run a band. Each
-run starts from a supply ramp with every node at 0 and no .ic (R7), then steps vc over the Vctrl
-window and the reach-check taps. Prints, as `name = value`:
+Runs the ring, its regulator and its eight phase buffers, each buffer loaded by its next
+stage's input (mirquad.tuning), through $SIGNOFF_HEADER and $SIGNOFF_NETLIST: one start-up from
+a supply ramp with every node at 0 and no .ic (R7), the ring starting in band 0 at vc = 0.20 V,
+then vc stepped up through the levels that the figures need, every band measured at each level
+with the band bits switched during the run (the design review, R19):
+  every band   0.20 and 0.50 V (the window's ends), VDD/2 (the search's hold) and one level
+               midway on each side of VDD/2 (monotonicity, the search's reach, Kvco)
+  band 0       the lower reach tap 0.31*VDD
+  band 7       the upper reach tap 0.68*VDD and VDD (the regulator's top)
+A tap within 5 mV of a level already run is read off the curve. The transient is continued in
+segments, one a vc level, each at its own maximum step: 50 steps a cycle at the highest
+frequency that it measures (mirquad.tuning). Prints, as `name = value`:
 
   fmin_ghz        band 0 at vc = 0.20 V (row range_low)
   fmax_ghz        band 7 at vc = 0.50 V (row range_high)
@@ -20,8 +28,16 @@ window and the reach-check taps. Prints, as `name = value`:
                   that the search picks, with 20 mV to spare (R6)
   reach_margin_mv least distance of a target's vc from the window's edges, over N = 8..13
   kvco_ghz_per_v  d f / d vc at 3.0 GHz in the band that the search picks for N = 12
-  started         1 if the ring oscillated after the ramp in every band, 0 and 7 included (R7)
+  band_n12        that band
+  started         1 if the ring oscillated after the ramp, and in every band at every level of
+                  the window (R7)
+  step_ps         the smallest of the segments' maximum steps (the one that measures band 7
+                  at VDD)
+  sim_ns          the run's simulated length
+  wall_s          the bench's wall time (also `ring_wall_s` on stderr)
 
+F0_GHZ, band 0 at vc = 0.20 V at each corner, sets the first segment's step and the first
+window; the bench says on stderr when a run finds it off.
 Writes its tuning table (tuning.csv) and plot (tuning.png) in $SIGNOFF_DIR (or --dir).
 Exits non-zero when a simulation fails.
 """
@@ -32,32 +48,33 @@ import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from mirquad import search, spice, tuning  # noqa: E402
+from mirquad import measure, raw, search, spice, tuning  # noqa: E402
 
 WINDOW = (0.20, 0.50)
+# Band 0 at vc = 0.20 V, the slowest point, at each corner in GHz (from the bench's runs): the
+# first segment's step is taken at 1.3 times it, and each window lasts one period at 0.75 times
+# it, so that every point shows at least four of the quadrature outputs' merged rising edges
+# (tuning.ring_frequency needs three).
+F0_GHZ = {"tt": 0.99, "ss_cold": 0.61, "ss_hot": 0.75, "ff_cold": 1.1, "ff_hot": 1.3}
+F0_HIGH, F0_LOW = 1.3, 0.75
 
 
-def levels_for(vdd, band):
-    """vc levels of a band's run, rising: the window's ends, VDD/2, the reach taps and points
-    between; band 7 ends at vc = VDD, the regulator's top (R9)."""
-    lv = [0.20, 0.25, 0.30, 0.40, 0.45, 0.50]
-    # the taps and VDD/2, unless within 5 mV of a level already run (0.68*VDD is 0.4998 V at ff):
-    # they are then read off the curve; levels rise by 50 mV at most, so the regulator's
-    # overshoot on a step (up to 14 %) has died out inside each window
-    for extra in (round(vdd / 2, 4), round(0.31 * vdd, 4), round(0.68 * vdd, 4)):
-        if all(abs(extra - v) > 0.005 for v in lv):
-            lv.append(extra)
-    lv.sort()
-    if band == 7:
-        lv.append(round(vdd, 4))
-    return lv
+def plan(vdd):
+    """The points of the run, [(vc, band)] in the order run (tuning.sequence)."""
+    hold = round(vdd / 2, 4)
+    lo, hi = WINDOW
+    need = {v: set(range(8)) for v in
+            (lo, round((lo + hold) / 2, 4), hold, round((hold + hi) / 2, 4), hi)}
+    for v, b in ((round(0.31 * vdd, 4), 0), (round(0.68 * vdd, 4), 7), (round(vdd, 4), 7)):
+        if all(abs(v - u) > 0.005 for u in need):
+            need[v] = {b}
+    return tuning.sequence(sorted(need.items()), start_band=0)
 
 
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default=None)
     ap.add_argument("--dir", default=None)
-    ap.add_argument("--bands", default="0,1,2,3,4,5,6,7")
     ap.add_argument("--wires", default="", help="e.g. wring=2,wtap=2,wgate=2")
     a = ap.parse_args()
     corner = a.corner or spice.current_corner()
@@ -66,23 +83,42 @@ def main():
     wires = dict(w.split("=") for w in a.wires.split(",") if w)
     vdd = spice.corner_values(corner)["vdd"]
     t0 = time.time()
-    curves = {}
+    points = plan(vdd)
+    f0 = F0_GHZ.get(corner, min(F0_GHZ.values())) * 1e9
     try:
-        for b in [int(x) for x in a.bands.split(",")]:
-            curves[b] = tuning.run_band(corner, b, levels_for(vdd, b), workdir, wires=wires)
-    except (spice.SimError, RuntimeError) as e:
+        res, info = tuning.run(corner, points, workdir, F0_HIGH * f0, name="tune", wires=wires,
+                               window=1e9 / (F0_LOW * f0))
+    except (spice.SimError, raw.RawError, measure.MeasureError, ValueError) as e:
         print(f"ring: {e}", file=sys.stderr)
         return 1
+    if res[0][2] < F0_LOW * f0 or res[0][2] > F0_HIGH * f0:
+        print(f"ring: band 0 at {res[0][0]} V runs at {res[0][2] / 1e9:.3f} GHz, outside "
+              f"{F0_LOW} to {F0_HIGH} times F0_GHZ[{corner!r}]: set F0_GHZ from it",
+              file=sys.stderr)
+    dead = [(v, b) for v, b, f, _ in res if f == 0]
+    if dead:
+        print(f"ring: no frequency (under three edges in the window) at {dead}", file=sys.stderr)
+    curves = tuning.curves_of(res)
     with open(os.path.join(workdir, "tuning.csv"), "w") as f:
         f.write("# ring group tuning, schematic, corner %s; made by benches/ring.py\n" % corner)
         f.write("band,vc_v,f_ghz,vreg_v\n")
-        for b, c in sorted(curves.items()):
+        for b, c in curves.items():
             for v, fr, vr in c:
                 f.write(f"{b},{v:.4f},{fr / 1e9:.5f},{vr:.4f}\n")
-    fig = search.figures(curves, vdd, WINDOW)
+    try:
+        fig = search.figures(curves, vdd, WINDOW)
+    except search.CurveError as e:
+        print(f"ring: {e}", file=sys.stderr)
+        return 1
+    wall = time.time() - t0
+    fig.update({"step_ps": info["step_ps"], "sim_ns": info["sim_ns"], "wall_s": wall})
     for k, v in fig.items():
         print(f"{k} = {v:.6g}")
-    print(f"ring_wall_s = {time.time() - t0:.0f}", file=sys.stderr)
+    print(f"ring_wall_s = {wall:.0f}", file=sys.stderr)
+    print(f"ring: steps {', '.join(f'{x:.3g}' for x in info['steps_ps'])} ps by segment, "
+          f"{info['reruns']} segment(s) run again; {info['timepoints']:.0f} time points, "
+          f"{info['iterations'] / max(info['timepoints'], 1):.2f} Newton iterations a point, "
+          f"{info['analysis_s']:.0f} s of transient analysis", file=sys.stderr)
     try:
         search.plot(curves, os.path.join(workdir, "tuning.png"), corner)
     except ImportError:

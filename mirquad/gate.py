@@ -431,11 +431,11 @@ def gate_devices(text=None):
     return devs
 
 
-def _common(j1, j2, regulator=True, c_ldo=None):
-    """Supply, reference, the gate with its clock, the filter, and the regulator with its bias
-    (or, regulator=False, the capacitor C_LDO standing for its input): the lines both decks share."""
-    reg = f"""* bias block and regulator; the ring stands as a resistor and a capacitor
-Ven ens 0 pwl(0 0 {RAMP_NS}n {{vdd}})
+def _bias_regulator():
+    """The bias block and the regulator on vc (through the ammeter Vaml), enabled with the
+    supply, the ring standing as R_RING and C_RING on vreg: the lines the gate's decks and the
+    regulator-input run share."""
+    return f"""Ven ens 0 pwl(0 0 {RAMP_NS}n {{vdd}})
 Ren ens en {R_BIT}
 Xbias en iref_cp iref_ldo iref_dcd vdd 0 bias
 Rbcp iref_cp 0 {R_IREF}
@@ -448,7 +448,14 @@ Vaml vc vcl 0
 Xldo vcl en iref_ldo vreg vdd 0 ldo
 Rring vreg 0 {R_RING}
 Cring vreg 0 {C_RING}
-""" if regulator else f"""* the regulator's input, as measured at this corner (regulator_input)
+"""
+
+
+def _common(j1, j2, regulator=True, c_ldo=None):
+    """Supply, reference, the gate with its clock, the filter, and the regulator with its bias
+    (or, regulator=False, the capacitor C_LDO standing for its input): the lines both decks share."""
+    reg = ("* bias block and regulator; the ring stands as a resistor and a capacitor\n" +
+           _bias_regulator()) if regulator else f"""* the regulator's input, as measured at this corner (regulator_input)
 Cldo vc 0 {c_ldo:.6g}
 """
     return f"""Vdd vdd 0 pwl(0 0 {RAMP_NS}n {{vdd}})
@@ -657,21 +664,8 @@ def regulator_input(corner, workdir, wires=None):
     j1, j2 = _junc(1), _junc(2)
     pts = [(t, v) for t, v in CIN_LEVELS]
     body = f"""Vdd vdd 0 pwl(0 0 {RAMP_NS}n {{vdd}})
-Ven ens 0 pwl(0 0 {RAMP_NS}n {{vdd}})
-Ren ens en {R_BIT}
-Xbias en iref_cp iref_ldo iref_dcd vdd 0 bias
-Rbcp iref_cp 0 {R_IREF}
-Rbdcd iref_dcd 0 {R_IREF}
-Cw_icp iref_cp 0 {{cw*cscale}}
-Cw_ildo iref_ldo 0 {{cw*cscale}}
-Cw_idcd iref_dcd 0 {{cw*cscale}}
-Cw_en en 0 {{cw*cscale}}
 Vvc vc 0 {_pwl(pts)}
-Vaml vc vcl 0
-Xldo vcl en iref_ldo vreg vdd 0 ldo
-Rring vreg 0 {R_RING}
-Cring vreg 0 {C_RING}
-{_control("cin", CIN_LEVELS[-1][0], ["v(vc)", "v(vreg)", "i(vaml)"], NUMERICS[-1])}
+{_bias_regulator()}{_control("cin", CIN_LEVELS[-1][0], ["v(vc)", "v(vreg)", "i(vaml)"], NUMERICS[-1])}
 """
     deck = spice.assemble(body, corner, wires, title="the regulator's input capacitance")
     data = _run(lambda num: deck, workdir, "cin")
@@ -762,6 +756,65 @@ def fit(corner, workdir, wires=None):
     mid = [x["mean"] for x in lv if abs(x["vf"] - 0.35) < 1e-6]
     return {"r3": mid[-1], "r3_min": min(x["min"] for x in lv),
             "r3_max": max(x["max"] for x in lv), "c3": c_vc(r, corner, wires)}
+
+
+HOLD_FIT_MAXSTEP_PS = 500
+
+
+def hold_fit_deck(corner, devices, c_ldo, wires=None, numerics=NUMERICS[0]):
+    """The hold for the loop model's cold start (R11): the hold on from power-up (VDD/2) with
+    vf and vc on the filter, C3 and the regulator's input, the gate open (close low) beside
+    them; run to the close (T_CLOSE_NS) and no further. The reference is held low: with close
+    low the gate's clock holds pa = pb = 0 whatever the reference does (only its own
+    flip-flops would toggle), so this run leaves out nothing that moves vf or vc but those
+    edges' feedthrough; without them the step is no longer held to the refresh's edges and
+    the run takes seconds, not the cold start's minutes."""
+    j1, j2 = _junc(1), _junc(2)
+    body = _common(j1, j2, regulator=False, c_ldo=c_ldo)
+    body = body.replace(f"Vrf rfs 0 pulse(0 {{vdd}} 2n 20p 20p 1.98n {PERIOD_NS}n)",
+                        "Vrf rfs 0 dc 0")
+    if "Vrf rfs 0 dc 0" not in body:
+        raise GateError("the hold fit's deck could not hold the reference")
+    body += f"""* hold from power-up, close low throughout
+Vho hos 0 pwl(0 0 {RAMP_NS}n {{vdd}})
+Rho hos hold {R_BIT}
+Vs0 hs0 0 0
+Rs0 hs0 hsel0 {R_BIT}
+Vs1 hs1 0 0
+Rs1 hs1 hsel1 {R_BIT}
+Xh hold hsel0 hsel1 vf vc vdd 0 vhold
+Cw_hold hold 0 {{cw*cscale}}
+Cw_hsel0 hsel0 0 {{cw*cscale}}
+Cw_hsel1 hsel1 0 {{cw*cscale}}
+Vcl cls 0 0
+Rcl cls close {R_BIT}
+"""
+    chgtol, trtol = numerics
+    body += "\n".join([f".options method=gear chgtol={chgtol} trtol={trtol}", ".control",
+                       "set filetype=binary", "save v(vf) v(vc) v(xlf.vz)",
+                       f"tran 2p {T_CLOSE_NS + 2:g}n 0 {HOLD_FIT_MAXSTEP_PS}p uic",
+                       "write holdfit.raw", f"echo {spice.SENTINEL}", ".endc"])
+    return spice.assemble(body, corner, wires, title="the hold from power-up, for the model")
+
+
+def hold_fit(corner, workdir, wires=None):
+    """vf's, vc's and C2's node's distances from VDD/2 (signed, volts) at the first count and at
+    the close of a cold start, from hold_fit_deck (the loop model's block bench: R11)."""
+    c_ldo = regulator_input(corner, os.path.join(workdir, "cin"), wires)
+    if not c_ldo > 0:
+        raise GateError(f"regulator input capacitance {c_ldo!r}")
+    devs = gate_devices()
+    data = _run(lambda num: hold_fit_deck(corner, devs, c_ldo, wires, num), workdir, "holdfit")
+    t = data["time"]
+    if t[-1] < T_CLOSE_NS * 1e-9 * 0.999:
+        raise GateError(f"the hold run stops at {t[-1]:.3g} s")
+    vh = spice.corner_values(corner)["vdd"] / 2
+    out = {"v_hold": vh}
+    for tag, tn in (("first", T_FIRST_NS), ("close", T_CLOSE_NS)):
+        for node, key in (("vf", "vf"), ("vc", "vc")):
+            out[f"{key}_err_{tag}"] = float(np.interp(tn * 1e-9, t, voltage(data, node)) - vh)
+    out["vz_err_close"] = float(np.interp(T_CLOSE_NS * 1e-9, t, voltage(data, "xlf.vz")) - vh)
+    return out
 
 
 def hold(corner, workdir, wires=None):

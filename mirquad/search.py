@@ -1,8 +1,11 @@
 """Figures of the ring's tuning curves, and the band search that the controller makes.
 
 A curve is a list of (vc_v, f_hz, vreg_v) points of one band, measured at rising vc. Between
-points, frequency is interpolated linearly in vc (the ring bench steps vc by 50 mV or less, so
-a figure read between points carries that interpolation's error, about 1 % in frequency).
+points, frequency is interpolated linearly in vc. The ring bench runs every band at the window's
+ends, VDD/2 and a level midway on each side, about 75 mV apart; with the regulator's
+vreg = 0.5 vc + 0.325 VDD the curves bend little over that, and a figure read between points
+carries about 0.2 % of interpolation error in frequency, under 1 mV of vc (the note on the ring
+bench's CI time).
 
 The search (architecture, section Controller): with the hold at VDD/2, for each band bit from
 the MSB, set it and count divider edges over W = 32 reference cycles; keep the bit if the count
@@ -55,21 +58,34 @@ def count(f, n, f_ref=F_REF, w=W):
     return math.floor(w * f / (n * f_ref) + 1e-9)
 
 
-def pick_band(curves, n, v_hold, f_ref=F_REF, w=W):
-    """The band that the open-loop binary search keeps for divide ratio n at hold voltage v_hold."""
-    if sorted(curves) != list(range(8)):
-        raise CurveError("the search needs the curves of all eight bands")
+def pick_band(f_of_band, n, f_ref=F_REF, w=W):
+    """The band that the open-loop binary search keeps for divide ratio n.
+
+    f_of_band(b) gives band b's frequency at the hold voltage: a measured curve read at VDD/2
+    (at_hold), or a run of the ring group. It is asked once at most for each band, in the
+    search's own order, so a caller that runs a band only when asked pays for no other."""
+    counts = {}
+
+    def c(b):
+        if b not in counts:
+            counts[b] = count(f_of_band(b), n, f_ref, w)
+        return counts[b]
+
     code = 0
     for bit in (2, 1, 0):
         trial = code | (1 << bit)
-        if count(f_at(curves[trial], v_hold), n, f_ref, w) <= w:
+        if c(trial) <= w:
             code = trial
-    if code < 7:
-        c0 = count(f_at(curves[code], v_hold), n, f_ref, w)
-        c1 = count(f_at(curves[code + 1], v_hold), n, f_ref, w)
-        if abs(c1 - w) < abs(c0 - w):
-            code += 1
+    if code < 7 and abs(c(code + 1) - w) < abs(c(code) - w):
+        code += 1
     return code
+
+
+def at_hold(curves, v_hold):
+    """The frequency-of-band function of a set of curves at vc = v_hold, for pick_band."""
+    if sorted(curves) != list(range(8)):
+        raise CurveError("the search needs the curves of all eight bands")
+    return lambda b: f_at(curves[b], v_hold)
 
 
 def kvco(curve, f, lo=0.0, hi=1.0):
@@ -119,7 +135,7 @@ def reach(curves, vdd, window, spare=0.020, f_ref=F_REF):
     lo, hi = window
     least = math.inf
     for n in N_RANGE:
-        b = pick_band(curves, n, vdd / 2, f_ref)
+        b = pick_band(at_hold(curves, vdd / 2), n, f_ref)
         v = vc_for(curves[b], n * f_ref, lo, hi)
         m = -math.inf if v is None else min(v - lo, hi - v)
         least = min(least, m)
@@ -140,7 +156,7 @@ def figures(curves, vdd, window):
     ok, margin = reach(curves, vdd, window)
     fig["reach"] = ok
     fig["reach_margin_mv"] = margin * 1e3 if math.isfinite(margin) else -999.0
-    b12 = pick_band(curves, 12, vdd / 2)
+    b12 = pick_band(at_hold(curves, vdd / 2), 12)
     try:
         fig["kvco_ghz_per_v"] = kvco(curves[b12], 3.0e9, lo, hi) / 1e9
     except CurveError:

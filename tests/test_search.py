@@ -39,23 +39,45 @@ def test_count_floors_and_scales_with_n():
         search.count(3.0e9, 0)
 
 
+def at(curves, v):
+    return search.at_hold(curves, v)
+
+
 def test_pick_band_keeps_highest_band_at_or_below_target_then_nearer():
     # at 0.35 V band b gives 2.4 + 0.25 b GHz; N = 12 wants 3.0 GHz. The bits keep band 2
     # (2.9 GHz counts 30); band 3 (3.15 GHz) counts 33, one from 32 against two: band 3
-    assert search.pick_band(BANDS, 12, 0.35) == 3
+    assert search.pick_band(at(BANDS, 0.35), 12) == 3
     # the same bands 0.1 GHz higher: band 2 counts 32 exactly and is kept
-    assert search.pick_band(bands([1.6e9 + 0.25e9 * b for b in range(8)]), 12, 0.35) == 2
+    assert search.pick_band(at(bands([1.6e9 + 0.25e9 * b for b in range(8)]), 0.35), 12) == 2
     # N = 8 wants 2.0 GHz, below every band at 0.35 V: band 0
-    assert search.pick_band(BANDS, 8, 0.35) == 0
+    assert search.pick_band(at(BANDS, 0.35), 8) == 0
     # N = 13 wants 3.25 GHz: 3.15 (band 3, count 31) and 3.40 (band 4, count 33): equal
     # distance keeps b; below that band 3 is the search's own pick
-    assert search.pick_band(BANDS, 13, 0.35) == 3
+    assert search.pick_band(at(BANDS, 0.35), 13) == 3
+
+
+def test_pick_band_takes_a_frequency_function_and_asks_each_band_once():
+    asked = []
+
+    def f(b):
+        asked.append(b)
+        return 2.4e9 + 0.25e9 * b
+
+    assert search.pick_band(f, 12) == 3
+    # the search visits 4, 2, 3 by its bits, then b + 1 = 4 again: asked once each
+    assert asked == [4, 2, 3]
+    # a failing run of a band stops the search: no figure from a band never measured
+    def dead(b):
+        raise search.CurveError(f"band {b} not measured")
+
+    with pytest.raises(search.CurveError):
+        search.pick_band(dead, 12)
 
 
 def test_pick_band_needs_all_bands():
     partial = {b: BANDS[b] for b in range(7)}
     with pytest.raises(search.CurveError):
-        search.pick_band(partial, 12, 0.35)
+        search.pick_band(search.at_hold(partial, 0.35), 12)
 
 
 def test_overlap_known_value_and_worst_in_both_orders():
@@ -91,8 +113,8 @@ def test_reach_margin_known_answer():
     # at 3.25 GHz: vc = 0.20 + (3.25 - 2.25)/6 = 0.3667 V; least margin is N = 8's? check all
     assert ok == 1
     assert margin == pytest.approx(min(
-        min(search.vc_for(BANDS[search.pick_band(BANDS, n, 0.35)], n * 250e6) - 0.20,
-            0.50 - search.vc_for(BANDS[search.pick_band(BANDS, n, 0.35)], n * 250e6))
+        min(search.vc_for(BANDS[search.pick_band(at(BANDS, 0.35), n)], n * 250e6) - 0.20,
+            0.50 - search.vc_for(BANDS[search.pick_band(at(BANDS, 0.35), n)], n * 250e6))
         for n in range(8, 14)))
     # a ring too slow for 3.25 GHz anywhere: reach fails with a negative margin
     slow = bands([1.0e9 + 0.1e9 * b for b in range(8)], k=3e9)

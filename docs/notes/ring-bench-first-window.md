@@ -18,3 +18,7 @@ figure (limit 2.0 GHz, figures 0.2 to 1.1 GHz), the ring's lowest frequency, and
 bench's band choice at VDD/2, whose lock voltage the open-loop runs of the whole deck then find
 exactly. The clean fix is a faster bias start-up, or a first level held until the bias block's
 current is settled at every corner.
+
+**Now.** One start-up serves every band: the first window opens 55 ns after the supply ramp,
+when the regulator of that time is within about 0.6 mV of its value (about 0.4 % of frequency;
+the note on the ring bench's CI time).

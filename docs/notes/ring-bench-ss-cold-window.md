@@ -13,3 +13,8 @@ band 0 at ss_cold happened to see two.
 slowest ring there; the levels below 0.235 V were already held 18 ns for the 0.2 GHz ring. The
 rule is now that every window spans at least 2.5 periods of the slowest band at the slowest
 corner, which the tests of the staircase do not yet check.
+
+**Now.** Each window lasts one period of its point's floor (the band's own frequency at the level
+before, or the fastest lower band's) and the frequency comes from the merged edges of the four
+quadrature outputs, which need 3/4 of a period; a window that still holds under three edges
+reads 0 and the bench says so on stderr (the note on the ring bench's CI time).

@@ -11,3 +11,7 @@
   the ring's microamps and millivolts), solve the operating point with vreg at 0 (so every ring node
   starts at 0 without `.ic`), bound the step at 3 ps near 3 GHz, and reset each measure to 0 before
   it and check it after it.
+
+**Now.** The tuning run sets `abstol=1e-10 vntol=1e-5` (it had been left out of the deck), which
+also cuts the Newton iterations of the resized cells from 7.1 to 2.8 a point; the regulator's
+start needs a maximum step of 6 ps or less (the note on the ring bench's CI time).

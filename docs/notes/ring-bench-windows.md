@@ -13,3 +13,8 @@ only fall as fast as its load discharges the 30 pF decoupling capacitor (tens of
 0.305 V 4 ns, each measured over the last 60 % of its hold; levels only rise. The ring's lowest
 frequency (R9) is read at vc = 0.20 V, the lowest level: below the window the ring slows to a
 stop at vc = 0, where the divider sees no edge at all.
+
+**Now.** The bench runs every band in one start-up and takes each frequency from the merged
+edges of the four quadrature outputs, in windows of one period of the point's floor (the note on
+the ring bench's CI time); with the regulator's vreg = 0.5 vc + 0.325 VDD the ring no longer
+slows below 0.5 GHz inside the window.
