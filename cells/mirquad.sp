@@ -18,12 +18,15 @@
 + vf vc vreg iref_dcd vdd vss
 * references
 Xbias en iref_cp iref_ldo iref_dcd vdd vss bias
-* phase detector: cleared while the pump is disabled (cp_en low), so the loop closes on a
-* cleared PFD at a reference edge
+* phase detector: held cleared while cp_en is low, so the loop closes on a cleared PFD at a
+* reference edge; the pump itself is enabled with the bias (en), so that its replica loop and
+* amplifiers have settled long before the close: enabled by cp_en, the pump's UP sources came
+* up some 40 ns after the close (pbias pulled down from VDD by the replica loop), while DN
+* worked at once (the note on the pump's enable)
 Nrn pfd_rst cp_en vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ glue inverter: drives one PFD clear input
 Nrp pfd_rst cp_en vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ glue inverter: slow edges are harmless here
 Xpfd refclk div_clk pfd_rst up upb dn dnb vdd vss pfd
-Xcp up upb dn dnb cp_en icp0 icp1 icp2 icp3 iref_cp vf vdd vss cp
+Xcp up upb dn dnb en icp0 icp1 icp2 icp3 iref_cp vf vdd vss cp
 * switched loop filter: R2-C2-C1 on vf; the bootstrapped gate (R3, SW1) to vc; C3 on vc
 Xlf vf vc vss lf
 Xgate vf vc close pa pb vdd vss cbtg

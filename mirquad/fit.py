@@ -24,8 +24,9 @@ Order (a part runs after the parts it needs):
   filter  R2, C1, C2 read from cells/lf.sp's text at the corner's rscale and cscale; C3 is the
           gate's c3 (C3 of lf.sp plus the regulator's input and the wires on vc);
   ring_pn mirquad.ringnoise.phase_noise of the picked band at the vreg of 3.0 GHz.
-The pump's noise (cp_noise) and the ring's phase noise (ring_pn) are for the `model` bench
-only; the `loop` bench asks for LOOP_PARTS, which leave them out (and the fit lacks their keys).
+The pump's noise (cp_noise) and the ring's phase noise (ring_pn) are for the jitter estimate
+only; LOOP_PARTS leave them out (a fit for the loop's runs alone lacks their keys). The `loop`
+bench itself runs on the committed fits (fits/<corner>.json), which hold every part.
 
 `compare(fresh, committed)` names every parameter that moved by more than its tolerance
 (TOLERANCES, with their reasons).
@@ -548,11 +549,25 @@ def _glue_inverter():
     return lines
 
 
+def pump_enable_net():
+    """The net on the pump's enable port in pllcore (cells/mirquad.sp): en (the bias's enable,
+    on from power-up) or cp_en (the loop's close); the fit's decks wire it the same way."""
+    top = cell("pllcore", "mirquad")
+    for t in top["lines"]:
+        if t[0] == "xcp":
+            if len(t) < 6 or t[5] not in ("en", "cp_en"):
+                raise FitError(f"cells/mirquad.sp: pllcore's pump enable is on "
+                               f"{t[5] if len(t) > 5 else 'nothing'}, not en or cp_en")
+            return t[5]
+    raise FitError("cells/mirquad.sp: pllcore has no pump Xcp")
+
+
 def _pump_lines(code, out_node="out"):
+    en = pump_enable_net()
     lines = ["Xbias en iref_cp iref_ldo iref_dcd vdd 0 bias",
              "Cw_icp iref_cp 0 {cw*cscale}", "Cw_ildo iref_ldo 0 {cw*cscale}",
              "Cw_idcd iref_dcd 0 {cw*cscale}",
-             f"Xcp up upb dn dnb cp_en icp0 icp1 icp2 icp3 iref_cp {out_node} vdd 0 cp"]
+             f"Xcp up upb dn dnb {en} icp0 icp1 icp2 icp3 iref_cp {out_node} vdd 0 cp"]
     for n in ("up", "upb", "dn", "dnb"):
         lines.append(f"Cw_{n} {n} 0 {{cw*cscale}}")
     lines += _level("en", "en", "{vdd}")
@@ -570,10 +585,11 @@ def cp(corner, code, workdir, noise=True, wires=None):
     read at NOISE_F_CP (no KLU: it breaks .noise). An operating point is solved first: the
     noise analysis's own one did not converge with both sources on.
     Deck 2 (enable.sp): the pump driven by the PFD as in the top level (pfd_rst from cp_en by
-    the top level's glue inverter; ref and div held low through R_BIT, so the PFD stays
-    cleared), vf held at VDD/2 through a 0 V meter, cp_en raised by a kit inverter 2 ns into
-    the run: q_enable is the net charge into vf from 0.1 ns before the edge to 8 ns (two
-    reference cycles) after it, less the standing leakage before it (net_charge).
+    the top level's glue inverter, the pump's enable on the net pllcore gives it:
+    pump_enable_net; ref and div held low through R_BIT, so the PFD stays cleared), vf held
+    at VDD/2 through a 0 V meter, cp_en raised by a kit inverter 2 ns into the run: q_enable
+    is the net charge into vf from 0.1 ns before the edge to 8 ns (two reference cycles)
+    after it, less the standing leakage before it (net_charge).
     Returns the fit's cp dict (i_noise only when noise is true) and a details dict."""
     t0 = time.time()
     if not isinstance(code, int) or not 0 <= code <= 15:
@@ -1039,7 +1055,11 @@ def ring_readings(d, stdout, vdd, path_names, tmax):
     if np.interp(tap_t + 1e-13, t, d["v(a1)"] - d["v(a1b)"]) <= 0:
         raise FitError("ring: the tap pair's crossing before div_clk's edge is a falling one")
     delay = t_d - tap_t
-    res = {"band": b, "curves": curves, "kvreg": kv}
+    if not (i_ring > 0 and rc[4] > 0):
+        raise FitError(f"ring: supply current {i_ring!r} A at vreg {rc[4]!r} V at 3.0 GHz")
+    # the ring group's load on the regulator at 3.0 GHz, as a resistor (the loop decks' stand-in
+    # for the ring where the ring is behavioural)
+    res = {"band": b, "curves": curves, "kvreg": kv, "r_load": rc[4] / i_ring}
     det = {"f_hold": f_hold, "v_hold_meas": v_hold, "i_supply": i_ring, "f_c": rc[3],
            "vreg_c": rc[4], "v3_src": v3, "path_times": walked,
            "levels": [(r[0], r[1], r[3], r[4]) for r in rows], "f_max": f_max,
@@ -1188,9 +1208,8 @@ def measure(corner, workdir, parts=ALL, wires=None, details=None, jobs=JOBS):
     def hold_part():
         t0 = time.time()
         h = _call("gate", "hold_fit", corner, os.path.join(workdir, "hold"), wires=wires)
-        keys = ["v_hold", "vf_err_first", "vc_err_first", "vf_err_close", "vc_err_close"]
-        if "vz_err_close" in h:
-            keys.append("vz_err_close")
+        keys = ["v_hold", "vf_err_first", "vc_err_first", "vf_err_close", "vc_err_close",
+                "vz_err_close"]
         out = _take(h, keys, "mirquad.gate.hold_fit")
         _wall("hold", corner, t0)
         return out, time.time() - t0
@@ -1352,6 +1371,7 @@ TOLERANCES = (
     ("ring.curves", 0.05, 0, "frequencies: 5 % at the committed point's vreg"),
     ("ring.curves.vreg", 0, 3e-3, "the hold's vreg of a one-point band: 3 mV"),
     ("ring.kvreg", 0.10, 0, "a slope from differences of frequencies: 10 %"),
+    ("ring.r_load", 0.05, 0, "a supply current's resistance: 5 % as for currents"),
     ("ring.pn_f", 1e-9, 0, "the phase-noise run's grid"),
     ("ring.pn_sphi", 0.10, 0, "a noise density (power): 10 %"),
     ("div.delay", 0.05, 1e-12, "a delay read from edges: 5 %, and 1 ps"),

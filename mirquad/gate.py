@@ -35,7 +35,7 @@ from collections import namedtuple
 
 import numpy as np
 
-from mirquad import kit, raw, spice
+from mirquad import raw, spice
 
 
 class GateError(ValueError):
@@ -577,7 +577,7 @@ def _run(make_deck, workdir, name):
         try:
             spice.run(make_deck(num), workdir, name=name)
             break
-        except spice.SimError as e:
+        except spice.SimError:
             log = os.path.join(workdir, name + ".log")
             stopped = os.path.isfile(log) and "timestep too small" in open(log).read().lower()
             if not stopped or k == len(NUMERICS) - 1:
@@ -661,7 +661,6 @@ def regulator_input(corner, workdir, wires=None):
     """The regulator's input capacitance (F) at the corner, with its bias block and the ring's
     stand-in load, from the charge into its vc pin over two 0.1 V steps of vc after its start-up
     (vc from a source through a 0 V source; the same as the Ron run's measure)."""
-    j1, j2 = _junc(1), _junc(2)
     pts = [(t, v) for t, v in CIN_LEVELS]
     body = f"""Vdd vdd 0 pwl(0 0 {RAMP_NS}n {{vdd}})
 Vvc vc 0 {_pwl(pts)}

@@ -36,13 +36,21 @@ runs start from it: the supply at VDD from time 0, those blocks' nodes by .ic, e
 at 0 (the ring held in rst for RST_NS). The gate's refresh, the ring and the divider come up
 in the first few reference cycles.
 
+The .ic presets alone do not hold: with `uic` every other node, the devices' internal nodes
+among them, starts at 0, and the first nanoseconds kick the preset nodes far off (the
+regulator's off current switches float above VDD and leak back over microseconds, leaving vreg
+1 mV low for 50 ns and more; the gate's start-up kicks vc by 20 mV). So vf, vc and every
+preset node are held at their levels through G_HOLD until 1 ns before t_a (whole and cycles:
+the alignment's start) or 2 ns before the enable (settle), and released over RELEASE_NS: a
+bench's preset, gone before the pump is enabled (the note on the loop runs' start).
+
 Static control bits come from DC levels through R_BIT (a real source impedance, R19); clocks
 (the reference, the duty detector's clock) through R_CLK.
 """
 import math
 import os
 
-from mirquad import raw, spice
+from mirquad import fit, raw, spice
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -54,6 +62,8 @@ RST_NS = 3.0
 BASE_OFF = 1e-9     # the new reference's points are composed from this offset (positive numbers)
 R_CLK = 200            # source impedance of the reference and the detector's clock (ohm)
 KIT_CELLS = ["BUFx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
+G_HOLD = 0.1           # the preset's hold on vf and vc (S): 10 ohm, under 1 mV for the gate's start
+RELEASE_NS = 0.5       # the hold's conductance falls to 0 over this
 # probes of the whole and cycles runs (top-level nets; C2's node inside pllcore)
 VZ = "xdut.xcore.xlf.vz"
 PROBES = ["v(ref_s)", "v(refclk)", "v(div_clk)", "v(ck_wr)", "v(ph0)", "v(xdut.vf)", "v(xdut.vc)",
@@ -125,8 +135,8 @@ def output_loads():
 
 
 def preset(corner, code, v0, r_ring, workdir, wires=None):
-    """The DC operating point of the bias block, the regulator and the pump (pump off, vf and
-    vc held at v0, vreg loaded by r_ring) as {node: V}, node names relative to pllcore
+    """The DC operating point of the bias block, the regulator and the pump (the PFD cleared,
+    the pump's enable wired as in pllcore, vf and vc held at v0, vreg loaded by r_ring) as {node: V}, node names relative to pllcore
     ("xbias.pg", "vreg", ...): the start of the loop runs (see the module's text)."""
     for name, v in (("v0", v0), ("r_ring", r_ring)):
         if not (math.isfinite(v) and v > 0):
@@ -136,7 +146,7 @@ def preset(corner, code, v0, r_ring, workdir, wires=None):
     lines += ["Vcpen cp_en 0 dc 0", "Vup up 0 dc 0", "Vupb upb 0 dc {vdd}", "Vdn dn 0 dc 0",
               "Vdnb dnb 0 dc {vdd}", f"Vvf vf 0 dc {v0:.6f}", f"Vvc vc 0 dc {v0:.6f}",
               "Xbias en iref_cp iref_ldo iref_dcd vdd 0 bias",
-              "Xcp up upb dn dnb cp_en icp0 icp1 icp2 icp3 iref_cp vf vdd 0 cp",
+              f"Xcp up upb dn dnb {fit.pump_enable_net()} icp0 icp1 icp2 icp3 iref_cp vf vdd 0 cp",
               "Xldo vc en iref_ldo vreg vdd 0 ldo",
               f"Rring vreg 0 {r_ring:.6g}",
               "Ndcd iref_dcd iref_dcd 0 0 nmos_slvt l=20n nfin=4 " + _junction(4),
@@ -158,6 +168,26 @@ def preset(corner, code, v0, r_ring, workdir, wires=None):
     return out
 
 
+def preset_on_vreg(corner, code, v_guess, vreg_target, alpha, r_ring, workdir, wires=None,
+                   tol=20e-6, tries=3):
+    """preset() at the vc that puts the transistor regulator's vreg on vreg_target (the model's
+    vreg for the start it wants): the fitted law vreg = alpha vc + offset carries a few tenths of
+    a mV of error, a thousand ppm of frequency, which would move the start that the model and
+    the transistors share. Newton steps of dvc = dvreg / alpha on the DC operating point alone
+    (no transient). Returns (vc, ops)."""
+    if not (math.isfinite(alpha) and alpha > 0):
+        raise DeckError(f"preset_on_vreg: alpha {alpha!r}")
+    v = v_guess
+    for _ in range(tries):
+        ops = preset(corner, code, v, r_ring, workdir, wires)
+        err = vreg_target - ops["vreg"]
+        if abs(err) <= tol:
+            return v, ops
+        v += err / alpha
+    raise DeckError(f"preset_on_vreg: vreg still {err * 1e3:.3f} mV from {vreg_target:.6f} V "
+                    f"after {tries} operating points")
+
+
 def ic_lines(ops, prefix, vreg_net):
     """.ic lines presetting the nodes of preset() under the instance path `prefix` of pllcore
     ("xdut.xcore." in the top level, "xcore." in the settling run); vreg, a port of pllcore, is
@@ -173,6 +203,27 @@ def ic_lines(ops, prefix, vreg_net):
     if cur != ".ic":
         out.append(cur)
     return out
+
+
+def hold_lines(levels, t_rel):
+    """B-source conductances G_HOLD holding each net of levels [(net, V)] at its level until
+    t_rel, falling to 0 over RELEASE_NS (see the module's text)."""
+    if not (math.isfinite(t_rel) and t_rel > RELEASE_NS * 1e-9):
+        raise DeckError(f"hold: release at {t_rel!r} s")
+    # ngspice's pwl() extrapolates past its last point: a last point at 1 s, and max(0, .)
+    ramp = (f"max(0, pwl(time, 0, 1, {t_rel * 1e9:.6f}n, 1, {t_rel * 1e9 + RELEASE_NS:.6f}n, 0, "
+            "1, 0))")
+    out = []
+    for k, (n, v) in enumerate(levels):
+        if not math.isfinite(v):
+            raise DeckError(f"hold: level of {n} is {v!r}")
+        out.append(f"Bhold{k} {n} 0 I = (v({n}) - {v:.6f}) * {G_HOLD:g} * {ramp}")
+    return out
+
+
+def preset_levels(ops, prefix, vreg_net):
+    """[(net, V)] of preset()'s nodes under the instance path `prefix` (as ic_lines names them)."""
+    return [(vreg_net if node == "vreg" else prefix + node, v) for node, v in sorted(ops.items())]
 
 
 def _common(code, ref_src):
@@ -225,6 +276,8 @@ def whole(corner, band, code, v0, step, t_a, run_after, tmax, ops, wires=None, t
               "+ hold hsel0 hsel1 close cp_en ring_rst trim0 trim1 trim2 trim3 trim4 trim5 trim6",
               "+ dcd_clk dcd_chop ph0 ph90 ph180 ph270 ck_wr div_clk dcd_out vdd 0 mirquad"]
     lines += output_loads()
+    lines += hold_lines([("xdut.vf", v0), ("xdut.vc", v0)] +
+                        preset_levels(ops, "xdut.xcore.", "xdut.vreg"), t_a - 1e-9)
     lines += [f".ic v(xdut.vf)={v0:.6f} v(xdut.vc)={v0:.6f} v({VZ})={v0:.6f}"]
     lines += ic_lines(ops, "xdut.xcore.", "xdut.vreg")
     lines += _control(vdd, old, step, t_a, run_after, t_stop, tmax)
@@ -359,6 +412,8 @@ def settle(corner, code, v0, step, t_r1, run_after, table, r_ring, tmax, ops, wi
               f"{t1:.6e}) + v(phd))/{N})))",
               "Cw_div div_clk 0 {cw*cscale}",
               f".ic v(vf)={v0:.6f} v(vc)={v0:.6f} v(xcore.xlf.vz)={v0:.6f} v(phd)=0"]
+    lines += hold_lines([("vf", v0), ("vc", v0)] + preset_levels(ops, "xcore.", "vreg"),
+                        t_en - 2e-9)
     lines += ic_lines(ops, "xcore.", "vreg")
     lines += [
               ".control", "set filetype=binary",

@@ -174,7 +174,7 @@ def check_fit(fit, noise=True):
         increasing) and pn_sphi (>= 0, as many);
       div: delay >= 0, jitter >= 0;
       hold: v_hold > 0, vf_err_first, vc_err_first, vf_err_close, vc_err_close; optional
-        vz_err_close (C2's node at the close; absent, C2's node is taken at vf).
+        vz_err_close (C2's node at the close).
     """
     if not isinstance(fit, dict):
         raise FitError(f"the fit must be a dict, not {type(fit).__name__}")
@@ -239,7 +239,7 @@ def check_fit(fit, noise=True):
     p = ("ring",)
     d = _get(fit, "ring", ())
     _get(d, "band", p)
-    _keys(d, p, ("band", "curves", "kvreg", "pn_f", "pn_sphi"))
+    _keys(d, p, ("band", "curves", "kvreg", "pn_f", "pn_sphi"), ("r_load",))
     b = _int(d, "band", p, 0, 7)
     curves = _get(d, "curves", p)
     if not isinstance(curves, dict):
@@ -250,6 +250,8 @@ def check_fit(fit, noise=True):
     for k in BANDS:
         _curve_points(curves, k, p + ("curves",), 2 if k == str(b) else 1)
     _num(d, "kvreg", p, 0, True)
+    if "r_load" in d:
+        _num(d, "r_load", p, 0, True)
     if has("ring", "pn_f") or has("ring", "pn_sphi"):
         pf = _array(d, "pn_f", p, 2, increasing=True, lo=0, lo_open=True)
         if _array(d, "pn_sphi", p, 2, lo=0).size != pf.size:
@@ -264,13 +266,11 @@ def check_fit(fit, noise=True):
     p = ("hold",)
     d = _get(fit, "hold", ())
     _get(d, "v_hold", p)
-    _keys(d, p, ("v_hold", "vf_err_first", "vc_err_first", "vf_err_close", "vc_err_close"),
-          ("vz_err_close",))
+    _keys(d, p, ("v_hold", "vf_err_first", "vc_err_first", "vf_err_close", "vc_err_close",
+                 "vz_err_close"))
     _num(d, "v_hold", p, 0, True)
-    for k in ("vf_err_first", "vc_err_first", "vf_err_close", "vc_err_close"):
+    for k in ("vf_err_first", "vc_err_first", "vf_err_close", "vc_err_close", "vz_err_close"):
         _num(d, k, p)
-    if "vz_err_close" in d:
-        _num(d, "vz_err_close", p)
     return fit
 
 
@@ -1013,8 +1013,8 @@ def cold_start(fit, *, phases=(0.125, 0.375, 0.625, 0.875), timeout=ACQUIRE_TIME
 
     Power-up (128 ns), the band search (band_search), the close at t_close: the hold lets go
     of vf and vc at the fit's distances from v_hold at the close (the design review, R11),
-    C2's node at hold.vz_err_close if the fit gives it, else at vf (it lags vf by R2/R_h of
-    vf's residual: the note on vf's settling), vreg at its law; the gate conducts from then
+    C2's node at hold.vz_err_close (it lags vf: the note on vf's settling), vreg at its
+    law; the gate conducts from then
     on. The fit's figures are for a close at 768 ns; after a fifth (reach-check) slot they
     are used as they are, which overstates the step a little. The pump is enabled at the next reference edge, t_en = t_close + T, with q_enable on
     vf and the PFD cleared until then; that edge is the first that the PFD sees. The ring
@@ -1048,7 +1048,7 @@ def cold_start(fit, *, phases=(0.125, 0.375, 0.625, 0.875), timeout=ACQUIRE_TIME
     out["t_enable_ns"] = t_en * 1e9
     vf = h["v_hold"] + h["vf_err_close"]
     vc = h["v_hold"] + h["vc_err_close"]
-    vz = h["v_hold"] + h["vz_err_close"] if "vz_err_close" in h else vf
+    vz = h["v_hold"] + h["vz_err_close"]
     x0 = [vz, vf, vc, p.vreg_of(vc)]
     f_close = p.curve(x0[3])[0]
     k0 = round(t_en / p.T)

@@ -373,7 +373,8 @@ def test_jitter_needs_densities_over_the_whole_band():
 
 # ---- the fit's checks
 @pytest.mark.parametrize("sec,key", [(None, "n"), ("cp", "q_enable"), ("ring", "kvreg"),
-                                     ("hold", "vc_err_close"), ("filter", "c3")])
+                                     ("hold", "vc_err_close"), ("hold", "vz_err_close"),
+                                     ("filter", "c3")])
 def test_check_fit_missing_key_raises_naming_it(sec, key):
     f = fit_of()
     del (f[sec] if sec else f)[key]

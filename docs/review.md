@@ -20,9 +20,18 @@ prints the figure; "not built yet" names the bench that will answer it (listed i
 | R9 divider qualified near the window only | chain sized for the ring's lowest to highest frequency plus 10 % | `ring` bench prints `fring_lo_ghz` and `fring_hi_ghz`; a divider bench prints the range it divides right | ring figures answered; divider bench not built yet (`bench-divider`) |
 | R10 CI time of the transistor loop | preset start within 2 mV of lock, 50 to 100 ps phase step; the whole loop at tt only, the two-run form at every corner (R19) | `loop` bench prints `sim_ns` and `wall_s` | answered |
 | R11 hold must settle the filter before the first count | hold from power-up; low source impedance (`cells/vhold.sp`) | `cbtg` bench with `vhold` and the filter: distance of vf and vc from the hold voltage at the first count | answered: the `cbtg` bench's cold start prints `vf_hold_err_mv` and `vc_hold_err_mv` (at the first count) and their values at close at every corner, and the model's cold start (`model` bench, `lock_us`) carries the step at close that the fit's hold run measures. The hold's development deck (schematic, tt, ss_hot, ff_hot, ff_cold) puts vc within 2 mV of its tap in 33 to 78 ns, but vf only within 21 to 71 mV at 150 ns: C2 sits behind R2 (171 ns), whatever drives vf; vf is within 1 to 9 mV at 768 ns, when the loop closes after a cold start (the note on vf's settling), a step that the model's cold start must carry |
+| R12 jitter: ring too small, regulator noise at full gain | ring scaled (base 56 fins, legs 28/64/128, 65 fF taps: 0.96 mW at 3.0 GHz, tt); regulator rebuilt with alpha = 0.5 (vreg = (vc + Vb)/2 by matched pairs, Vb = 0.65 VDD filtered), Kvco from vc 4.2 to 8.5 GHz/V; filter R2 1.7 kohm, C2 100 pF (the note on the pump's range); pump table from the band plan | before resizing at ss_hot: regulator `.noise` and the ring's kicks (mirquad.ldonoise, mirquad.ringnoise; ring 2.90 ps); after: the `model` bench's `jitter_ps` by source at every corner, estimated | answered: 2.6 ps at ss_hot and ss_cold (model, estimated from the schematic's sensitivities and device noise), row jitter met; the regulator's noise (3.2 to 3.8 nV/rtHz) stays over its 3 nV target (`ldo-noise`) |
+| R13 quadrature: 2-fin buffer inputs | phase buffers with 80-fin pairs and mirrors, their gates the taps' load; the ring scaled (R12) | sensitivities at tt after resizing (+30 mV on a buffer input: +2.35 before, +1.95 degrees after; on a ring pull-down +0.30 / -0.60 before, +0.16 / -0.30 after); four seeds at tt (mirquad.mismatch): 0.64 degree rms an adjacent pair, worst 1.25 | fix built in; the `quad` bench with 16 seeds at every corner is not built yet (`bench-quad`) |
+| R14 the gate can't be built in this kit; oxide overstress | NMOS bodies on vss, negative nodes on p+ only, boosted nodes held within 1.1 VDD (cells/cbtg.sp, cbtg_clk.sp; the note on R14) | `cbtg` bench: `stress_max_vdd` and `fwd_max_mv` over the refresh cycle and a long close low, every corner (project rows gate_stress, gate_junctions) | answered from 40 ns after the supply ramp: at most 1.049 VDD and 38 mV. Open: the first 40 ns (1.28 VDD, 421 mV forward: `cbtg-power-up`), and the body pairs, which the rows do not judge (`cbtg-body-voltage`) |
+| R15 no junction areas | one rule from the fin count (mirquad/junction.py: A = nfin 27 nm x 34 nm, P = 2 (nfin 27 nm + 34 nm)) on every device of every cell and the kit cells the decks include | `tests/test_junctions.py` over `cells/`; every bench rerun | answered |
+| R16 the lock test passes a loop that never closes | every start carries a frequency error (-600 ppm, the preset off the lock voltage) as well as a phase step; the judgement asks the final frequency within 100 ppm and 10 % of the start's error, the error within 25 ps, the drift within 2 ps | pytest cases with a free-running clock (`tests/test_measure.py`); the loop bench's own start; at review, the settling run with the loop never closed (`tests/faults/loop_never_closed.patch`-like: the pump's enable tied low, old wiring) | answered: the never-closed settling run at tt kept -580 ppm of its -524 ppm start, error 420 ps: read unlocked |
+| R17 the lock transient is not the planned loop's | the pump's enable charge measured and modelled (q_enable); the pump's 40 ns UP dead time after the close removed by enabling the pump with the bias (the note on the pump's enable); the loop decks' start held at its preset (the note on the loop runs' start) | `loop` bench: `model_err_pct` against the whole loop at tt and the settling run elsewhere; the model's trajectory written beside the transistors' (settle.csv, loop.csv) | answered (figures in the README) |
+| R18 the duty trim cannot close at the extreme corners | belongs to the corrector's work | detector at ff_cold with an offset; `dcc` bench per seed | not built yet (`bench-dcc`) |
+| R19 CI time | ring bench in one start-up a corner, segments at their own steps (the note on the ring bench's CI time); fits without noise in the loop bench; the two-run form off tt; static bits through resistors; no preset search | each bench prints its wall time; README table from the CI run | answered, with the cbtg bench over twice its share (`ci-cbtg-share`) |
 
 ## Second review of the plan (cases read from the plan, nothing simulated by that review)
 
 | case | held for the plan? | what answers it | state |
 |---|---|---|---|
 | S1 the reach check rejects legal frequencies that the range rows pass: the range rows measure at 0.20 and 0.50 V at every corner, while the reach taps scale with VDD (0.452 V at ss, 0.228 V at ff) | yes: with the plan's numbers, a ring that passes range_high by 10 % can count 30 or 31 at the upper tap at ss for N = 13, and one that passes range_low exactly counts 34 at the lower tap at ff for N = 8 | the ring must reach 3.25 GHz at 0.68*VDD and 2.0 GHz at 0.31*VDD with one count of 32 to spare at every corner: project rows `reach_tap_high` (band 7 at 0.68*VDD >= 3.36 GHz, N = 13 counts 33) and `reach_tap_low` (band 0 at 0.31*VDD <= 1.93 GHz, N = 8 counts 31) on the `ring` bench; start-up with N = 8 and N = 13 at every corner fit in the logic bench | ring rows built; the logic cases are not built yet (`bench-logic`) |
+| S2 after a cycle slip the lock window needs 1024 cycles of its own, so an acquisition time-out under about 2048 cycles can fire on a loop that is settling | yes | the controller's acquisition time-out of at least 2048 cycles (architecture, Controller), with the logic bench's case of slips before lock | the rule goes to the controller (`rtl-controller`); the model's cold start (`model` bench, `lock_us`) runs the acquisition for up to 2048 cycles |
