@@ -74,7 +74,9 @@ START_PPM = -600.0       # the start's frequency error (R16): a dead loop keeps 
                          # the lock judgement's 100 ppm; the preset is the vc that gives it
 START_PPM_MIN = 300.0    # a measured start error under this is a start that a dead loop hides
 STEPS = (-100e-12, -75e-12, -50e-12, 50e-12, 75e-12, 100e-12)   # phase steps (R10: 50 to 100)
-RUN_MARGIN_NS = 60.0     # a run goes on this long past the model's lock window
+RUN_MARGIN_NS = 30.0     # a run goes on this long past the model's lock window (the end of its first
+                         # good 10-cycle window): in the settling runs at tt, ss and ff_hot the
+                         # error was within 2 ps of its final value some 30 ns before that end
 RUN_MAX_NS = 320.0       # and no longer than this after the step
 STEP_CYCLES = 30e-12     # phase step of the cycles run, started in lock
 T_A = 12e-9              # the aligned runs wait this long for the gate's refresh, the ring
@@ -173,8 +175,8 @@ def model_bench(corner, workdir):
 
 # ---------------------------------------------------------------- the loop bench
 # truncation-error controls tried in turn on a run that stops with "timestep too small"
-# (mirquad.loopdeck, NUMERICS): the first pair, ngspice's defaults, then the tighter pair
-NUMERICS_TRIED = (loopdeck.NUMERICS[0], None, loopdeck.NUMERICS[1])
+# (mirquad.loopdeck, NUMERICS): ngspice's defaults with KLU, then the gate bench's pairs
+NUMERICS_TRIED = (None, loopdeck.NUMERICS[0], loopdeck.NUMERICS[1])
 
 
 def run_deck(build, workdir, name, timeout):

@@ -50,6 +50,8 @@ Static control bits come from DC levels through R_BIT (a real source impedance, 
 import math
 import os
 
+import numpy as np
+
 from mirquad import fit, raw, spice
 
 F_REF = 250e6
@@ -70,16 +72,18 @@ PROBES = ["v(ref_s)", "v(refclk)", "v(div_clk)", "v(ck_wr)", "v(ph0)", "v(xdut.v
           f"v({VZ})", "v(xdut.vreg)", "v(cp_en)", "i(vvdd)"]
 
 
-# Truncation-error control of the decks that hold the bootstrapped gate (as the gate's own bench
-# does: the note on its time step): the default chgtol leaves every femtofarad node outside the
-# step control, and ngspice stops with "timestep too small" on these cards. A run that stops so
-# is run again with the next pair (the bench's part).
+# Truncation-error control. The decks run first with ngspice's own (numerics None: KLU, abstol
+# 100 pA, vntol 10 uV, as the ring bench's runs); the gate's bench needs chgtol 1e-17, which
+# puts every femtofarad node under the step control (the note on its time step), and costs the
+# whole deck four times the time and more (the note on the loop decks' cost). A run that stops
+# with "timestep too small" is run again with the next pair (the bench's part).
 NUMERICS = (("1e-17", "20"), ("1e-18", "7"))
+DEFAULT_OPTIONS = ".options klu abstol=1e-10 vntol=1e-5"
 
 
 def options(numerics):
     if numerics is None:
-        return "* default truncation-error control"
+        return DEFAULT_OPTIONS
     if len(numerics) == 3:
         chgtol, trtol, method = numerics
     else:
@@ -134,10 +138,19 @@ def output_loads():
     return out
 
 
+PRESET_TRAN_NS = 300.0    # the preset's fallback: a power-on transient this long (see preset)
+PRESET_SETTLED_V = 50e-6  # its vreg may move at most this over its last 50 ns
+_NO_OP = set()            # corners where this process found no operating point: straight to tran
+
+
 def preset(corner, code, v0, r_ring, workdir, wires=None):
     """The DC operating point of the bias block, the regulator and the pump (the PFD cleared,
-    the pump's enable wired as in pllcore, vf and vc held at v0, vreg loaded by r_ring) as {node: V}, node names relative to pllcore
-    ("xbias.pg", "vreg", ...): the start of the loop runs (see the module's text)."""
+    the pump's enable wired as in pllcore, vf and vc held at v0, vreg loaded by r_ring) as
+    {node: V}, node names relative to pllcore ("xbias.pg", "vreg", ...): the start of the loop
+    runs (see the module's text). Where ngspice finds no operating point (at ff_cold the
+    enabled pump beside the regulator defeats gmin and source stepping), the same circuit runs
+    PRESET_TRAN_NS from power-on (every node at 0, `uic`) and its last point stands in, once
+    vreg has moved under PRESET_SETTLED_V over the last 50 ns."""
     for name, v in (("v0", v0), ("r_ring", r_ring)):
         if not (math.isfinite(v) and v > 0):
             raise DeckError(f"preset: {name} = {v!r}")
@@ -149,20 +162,39 @@ def preset(corner, code, v0, r_ring, workdir, wires=None):
               f"Xcp up upb dn dnb {fit.pump_enable_net()} icp0 icp1 icp2 icp3 iref_cp vf vdd 0 cp",
               "Xldo vc en iref_ldo vreg vdd 0 ldo",
               f"Rring vreg 0 {r_ring:.6g}",
-              "Ndcd iref_dcd iref_dcd 0 0 nmos_slvt l=20n nfin=4 " + _junction(4),
-              ".control", "set filetype=binary", "op", "write preset.raw", f"echo {spice.SENTINEL}",
-              ".endc"]
-    text = spice.assemble("\n".join(lines), corner, wires, title="loop runs: operating point")
-    spice.run(text, workdir, name="preset", timeout=600)
+              "Ndcd iref_dcd iref_dcd 0 0 nmos_slvt l=20n nfin=4 " + _junction(4)]
+    analyses = (["op"], [f"tran 10p {PRESET_TRAN_NS:g}n 0 100p uic"])
+    if corner in _NO_OP:
+        analyses = analyses[1:]
+    for k, an in enumerate(analyses):
+        ctl = [".control", "set filetype=binary"] + an + ["write preset.raw",
+                                                          f"echo {spice.SENTINEL}", ".endc"]
+        text = spice.assemble("\n".join(lines + ctl), corner, wires,
+                              title="loop runs: operating point")
+        try:
+            spice.run(text, workdir, name="preset", timeout=600)
+            break
+        except spice.SimError:
+            if k == len(analyses) - 1:
+                raise
+            _NO_OP.add(corner)
     d = raw.read(os.path.join(workdir, "preset.raw"))
+    if "time" in d:
+        t, vr = d["time"], d.get("v(vreg)")
+        if vr is None or t[-1] < PRESET_TRAN_NS * 1e-9 * 0.999:
+            raise DeckError("preset: the power-on run stopped early or wrote no vreg")
+        moved = abs(float(vr[-1]) - float(np.interp(t[-1] - 50e-9, t, vr)))
+        if moved > PRESET_SETTLED_V:
+            raise DeckError(f"preset: after {PRESET_TRAN_NS:g} ns of power-on vreg still moves "
+                            f"{moved * 1e6:.0f} uV in 50 ns")
     out = {}
     for k, v in d.items():
-        if not (k.startswith("v(") and k.endswith(")")):
+        if not (k.startswith("v(") and k.endswith(")")) or "#" in k:
             continue
         node = k[2:-1]
         if node.split(".")[0] in ("xbias", "xldo", "xcp") or node in ("vreg", "iref_ldo",
                                                                         "iref_cp"):
-            out[node] = float(v[0])
+            out[node] = float(v[-1])
     if not any(n.startswith("xldo.") for n in out) or "vreg" not in out:
         raise DeckError("preset: the operating point holds no regulator nodes")
     return out
@@ -240,7 +272,7 @@ def _common(code, ref_src):
 
 
 def whole(corner, band, code, v0, step, t_a, run_after, tmax, ops, wires=None, trim=64,
-          numerics=NUMERICS[0]):
+          numerics=None):
     """The whole transistor loop (see the module's text): preset vf = vc = C2's node = v0 and
     the operating point `ops` of preset(), band and pump code, the reference aligned to the divider after t_a with a phase step
     `step` (s, positive: the divider lags), closed for run_after seconds after t_r1.
@@ -377,7 +409,7 @@ def ring_table(curve_points, n=41):
 
 
 def settle(corner, code, v0, step, t_r1, run_after, table, r_ring, tmax, ops, wires=None,
-           numerics=NUMERICS[0]):
+           numerics=None):
     """The settling run of the two-run form (see the module's text). pllcore on transistors;
     the ring a phase integrator whose frequency is pwl(vreg) from `table` (ring_table), frozen
     at N f_ref until the enable; the divider a tanh of its phase, rising at t_r1 + step + k T

@@ -24,7 +24,7 @@ prints the figure; "not built yet" names the bench that will answer it (listed i
 | R13 quadrature: 2-fin buffer inputs | phase buffers with 80-fin pairs and mirrors, their gates the taps' load; the ring scaled (R12) | sensitivities at tt after resizing (+30 mV on a buffer input: +2.35 before, +1.95 degrees after; on a ring pull-down +0.30 / -0.60 before, +0.16 / -0.30 after); four seeds at tt (mirquad.mismatch): 0.64 degree rms an adjacent pair, worst 1.25 | fix built in; the `quad` bench with 16 seeds at every corner is not built yet (`bench-quad`) |
 | R14 the gate can't be built in this kit; oxide overstress | NMOS bodies on vss, negative nodes on p+ only, boosted nodes held within 1.1 VDD (cells/cbtg.sp, cbtg_clk.sp; the note on R14) | `cbtg` bench: `stress_max_vdd` and `fwd_max_mv` over the refresh cycle and a long close low, every corner (project rows gate_stress, gate_junctions) | answered from 40 ns after the supply ramp: at most 1.049 VDD and 38 mV. Open: the first 40 ns (1.28 VDD, 421 mV forward: `cbtg-power-up`), and the body pairs, which the rows do not judge (`cbtg-body-voltage`) |
 | R15 no junction areas | one rule from the fin count (mirquad/junction.py: A = nfin 27 nm x 34 nm, P = 2 (nfin 27 nm + 34 nm)) on every device of every cell and the kit cells the decks include | `tests/test_junctions.py` over `cells/`; every bench rerun | answered |
-| R16 the lock test passes a loop that never closes | every start carries a frequency error (-600 ppm, the preset off the lock voltage) as well as a phase step; the judgement asks the final frequency within 100 ppm and 10 % of the start's error, the error within 25 ps, the drift within 2 ps | pytest cases with a free-running clock (`tests/test_measure.py`); the loop bench's own start; at review, the settling run with the loop never closed (`tests/faults/loop_never_closed.patch`-like: the pump's enable tied low, old wiring) | answered: the never-closed settling run at tt kept -580 ppm of its -524 ppm start, error 420 ps: read unlocked |
+| R16 the lock test passes a loop that never closes | every start carries a frequency error (-600 ppm, the preset off the lock voltage) as well as a phase step; the judgement asks the final frequency within 100 ppm and 10 % of the start's error, the error within 25 ps, the drift within 2 ps | pytest cases with a free-running clock (`tests/test_measure.py`); the loop bench's own start; at review, the loop bench on a copy with the loop never closed | answered: the settling run at tt with the pump's enable tied low (before the pump's enable moved to the bias) kept -580 ppm of its -524 ppm start, its error reaching 420 ps: read unlocked. `tests/faults/loop_never_closed.patch` (cp_en held low in the loop decks) is the same case on the present wiring |
 | R17 the lock transient is not the planned loop's | the pump's enable charge measured and modelled (q_enable); the pump's 40 ns UP dead time after the close removed by enabling the pump with the bias (the note on the pump's enable); the loop decks' start held at its preset (the note on the loop runs' start) | `loop` bench: `model_err_pct` against the whole loop at tt and the settling run elsewhere; the model's trajectory written beside the transistors' (settle.csv, loop.csv) | answered (figures in the README) |
 | R18 the duty trim cannot close at the extreme corners | belongs to the corrector's work | detector at ff_cold with an offset; `dcc` bench per seed | not built yet (`bench-dcc`) |
 | R19 CI time | ring bench in one start-up a corner, segments at their own steps (the note on the ring bench's CI time); fits without noise in the loop bench; the two-run form off tt; static bits through resistors; no preset search | each bench prints its wall time; README table from the CI run | answered, with the cbtg bench over twice its share (`ci-cbtg-share`) |
@@ -35,3 +35,24 @@ prints the figure; "not built yet" names the bench that will answer it (listed i
 |---|---|---|---|
 | S1 the reach check rejects legal frequencies that the range rows pass: the range rows measure at 0.20 and 0.50 V at every corner, while the reach taps scale with VDD (0.452 V at ss, 0.228 V at ff) | yes: with the plan's numbers, a ring that passes range_high by 10 % can count 30 or 31 at the upper tap at ss for N = 13, and one that passes range_low exactly counts 34 at the lower tap at ff for N = 8 | the ring must reach 3.25 GHz at 0.68*VDD and 2.0 GHz at 0.31*VDD with one count of 32 to spare at every corner: project rows `reach_tap_high` (band 7 at 0.68*VDD >= 3.36 GHz, N = 13 counts 33) and `reach_tap_low` (band 0 at 0.31*VDD <= 1.93 GHz, N = 8 counts 31) on the `ring` bench; start-up with N = 8 and N = 13 at every corner fit in the logic bench | ring rows built; the logic cases are not built yet (`bench-logic`) |
 | S2 after a cycle slip the lock window needs 1024 cycles of its own, so an acquisition time-out under about 2048 cycles can fire on a loop that is settling | yes | the controller's acquisition time-out of at least 2048 cycles (architecture, Controller), with the logic bench's case of slips before lock | the rule goes to the controller (`rtl-controller`); the model's cold start (`model` bench, `lock_us`) runs the acquisition for up to 2048 cycles |
+
+## Review of the repairs (R12 to R19), held on this change before it landed
+
+One fresh reading of the whole change (cells, benches, model, fit, loop decks, signoff
+configuration, pending list, docs), hunting up to five serious faults. It read the files named in
+each finding and ran pytest and the model on the committed fits; it ran no ngspice deck and no
+bench. The figures it quotes are the cells' headers, the notes and the committed fits.
+
+| finding | state |
+|---|---|
+| F1 the gate's power-up (first 40 ns: 1.28 VDD, 421 mV of forward bias) is outside the gate rows' window, and the rows judge gate, drain and source pairs only: the boosted NMOS gates stand up to 1.95 VDD over their body (vss), the boosted n+ diffusions 1.8 VDD over the substrate | listed: `cbtg-power-up`, `cbtg-body-voltage` (the circuit change, a power-on reset of the refresh clock with the plates precharged, is not made) |
+| F2 the pending list, README and review table still held the first loop's state: rows of benches now built stood pending as "not built", so a miss would print OPEN, not a failure | mended: the pending list rewritten from what is built (rows of the model, cbtg and loop benches left it), README results from the CI run, R12 to R19 in this table |
+| F3 off tt, `model_agreement` compares the model with the settling run, whose ring and divider are the model's own fit; and the ten-cycle run, "started in lock", never judged its start | mended in part: the ten-cycle run's start is now a project row (`cycles_start`, within 0.1 % of 3.0 GHz at the fitted lock voltage, the preset set on the model's vreg); the agreement's scope off tt is the two-run form's by the plan, stated in the README and listed (`model-agreement-start`); the settling deck's divider has no delay (the model's 55 ps adds about 0.1 degree at the crossover), not added |
+| F4 the start that the bench picks (the phase step that the model settles soonest from) pre-pays the frequency correction and excites neither R17's undershoot nor the doublet's tail | listed: `model-agreement-start` (a start of the other sign settles past 320 ns in the model: a whole-loop run of over an hour at tt) |
+| F5 C2's node is 8 to 21 mV from the hold voltage at the close, and the committed ss_hot fit lacked that residue, so its cold start ran on C2 at vf | mended: `hold.vz_err_close` is required by the model's check and the fit; the five fits were made again (ss_hot's cold start 1.67 -> 1.82 us); the hold on C2's node itself stays listed (`vhold-vf`) |
+| also seen: the ring's phase noise near the thermal bound (FOM about 164 dB); the phase buffers' own noise left out of the jitter; ring bench windows 0.4 to 1 % low after a band switch; the spur off tt from ten cycles started 30 ps out; vreg floating to 0.53 V with the ring stopped | not mended: the ring's noise chain has its tests against known answers (tests/test_ringnoise.py) but no cross-check on a known ring; the buffers' noise, the windows and the spur are stated in the README and the notes; the floating vreg joins `ldo-clamp` |
+
+Found while building this change, not by the review (each with its note): the pump gave no UP
+current for some 40 ns after the close (the note on the pump's enable: now enabled with the
+bias), and the loop runs' preset did not hold through the first nanoseconds of `uic` (the note
+on the loop runs' start: now held until the enable).

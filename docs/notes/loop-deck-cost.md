@@ -1,0 +1,20 @@
+# Loop decks: the gate's chgtol made the whole deck four times slower
+
+**Seen.** In the first CI run of the rebuilt cells, the ten-cycle run (the whole transistor deck,
+about 70 ns) took 39 minutes at ss_hot, and the whole loop at tt was on course for well over an
+hour. The first 20 ns of the tt ten-cycle deck, run alone beside the CI run: with the decks'
+options of then (gear, chgtol 1e-17, trtol 20) still unfinished after 19 minutes; with ngspice's
+default truncation control 259 to 289 s (3,095 time points, 5.5 Newton iterations a point); with
+KLU, abstol 100 pA and vntol 10 uV as well, 275 s beside 289 s for the default in the same load.
+
+**Cause.** chgtol 1e-17 was taken over from the gate's own bench, where ngspice stopped with
+"timestep too small" without it (the note on the gate bench's time step). It puts every
+femtofarad node of the ~1,000-device deck under the step control, so the step falls far below the
+6.7 ps maximum that the frequency rule asks at 3.0 GHz. The loop decks, with the reference from a
+PWL source through 200 ohm (the note on the loop decks' reference driver), run at the default.
+
+**Fix.** The loop decks run first at ngspice's default with KLU, abstol 100 pA and vntol 10 uV
+(mirquad.loopdeck.DEFAULT_OPTIONS); a run that stops with "timestep too small" is run again with
+the gate's pairs (benches/pll.py, NUMERICS_TRIED), and says so. The runs now sit at their
+maximum step (3,095 points for 20 ns at 6.7 ps), so the time goes with the simulated length: the
+run after the model's lock window was cut from 60 to 30 ns past it.
