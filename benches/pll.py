@@ -176,7 +176,9 @@ def model_bench(corner, workdir):
 # ---------------------------------------------------------------- the loop bench
 # truncation-error controls tried in turn on a run that stops with "timestep too small"
 # (mirquad.loopdeck, NUMERICS): ngspice's defaults with KLU, then the gate bench's pairs
-NUMERICS_TRIED = (None, loopdeck.NUMERICS[0], loopdeck.NUMERICS[1])
+# (at ff_cold the defaults stop at 5.6 ns in the ten-cycle run; chgtol 1e-16 ran through it at
+# about twice the defaults' cost, 1e-17 at four times and more: the note on the loop decks' cost)
+NUMERICS_TRIED = (None, "chgtol=1e-16", loopdeck.NUMERICS[0], loopdeck.NUMERICS[1])
 
 
 def run_deck(build, workdir, name, timeout):

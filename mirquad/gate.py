@@ -537,13 +537,10 @@ Rtst vc vt {R_TEST}
                           "through its levels, the refresh running")
 
 
-def hold_deck(corner, devices, wires=None, numerics=NUMERICS[0], c_ldo=None):
-    """The cold start: hold on from power-up (hsel 00, VDD/2), close low until T_CLOSED_NS, the
-    hold released at T_CLOSE_NS; then I_TEST into vc."""
-    j1, j2 = _junc(1), _junc(2)
-    tc, tcl = T_CLOSE_NS, T_CLOSED_NS
-    body = _common(j1, j2, regulator=False, c_ldo=c_ldo) + f"""* hold from power-up, released at {tc:g} ns; close rises at {tcl:g} ns (break before make)
-Vho hos 0 pwl(0 0 {RAMP_NS}n {{vdd}} {tc}n {{vdd}} {tc + 0.02}n 0)
+def _hold_and_close(hold_src, close_src):
+    """The hold (vhold, hsel 00: VDD/2) on vf and vc and the close level, each from a source
+    through R_BIT: the lines that the cold start and the hold fit share."""
+    return f"""Vho hos 0 {hold_src}
 Rho hos hold {R_BIT}
 Vs0 hs0 0 0
 Rs0 hs0 hsel0 {R_BIT}
@@ -553,9 +550,19 @@ Xh hold hsel0 hsel1 vf vc vdd 0 vhold
 Cw_hold hold 0 {{cw*cscale}}
 Cw_hsel0 hsel0 0 {{cw*cscale}}
 Cw_hsel1 hsel1 0 {{cw*cscale}}
-Vcl cls 0 pwl(0 0 {tcl}n 0 {tcl + 0.02}n {{vdd}})
+Vcl cls 0 {close_src}
 Rcl cls close {R_BIT}
-* after close: the test current into vc, through the gate into the filter
+"""
+
+
+def hold_deck(corner, devices, wires=None, numerics=NUMERICS[0], c_ldo=None):
+    """The cold start: hold on from power-up (hsel 00, VDD/2), close low until T_CLOSED_NS, the
+    hold released at T_CLOSE_NS; then I_TEST into vc."""
+    j1, j2 = _junc(1), _junc(2)
+    tc, tcl = T_CLOSE_NS, T_CLOSED_NS
+    body = _common(j1, j2, regulator=False, c_ldo=c_ldo) + f"""* hold from power-up, released at {tc:g} ns; close rises at {tcl:g} ns (break before make)
+{_hold_and_close(f"pwl(0 0 {RAMP_NS}n {{vdd}} {tc}n {{vdd}} {tc + 0.02}n 0)",
+                 f"pwl(0 0 {tcl}n 0 {tcl + 0.02}n {{vdd}})")}* after close: the test current into vc, through the gate into the filter
 Itst 0 vc pwl(0 0 {tcl + 0.2}n 0 {tcl + 0.5}n {I_TEST})
 {_control("hold", T_HOLD_STOP_NS, _save_list(devices, ["v(vf)", "v(vc)", "v(vcg)", "i(vam)"]), numerics)}
 """
@@ -775,19 +782,7 @@ def hold_fit_deck(corner, devices, c_ldo, wires=None, numerics=NUMERICS[0]):
     if "Vrf rfs 0 dc 0" not in body:
         raise GateError("the hold fit's deck could not hold the reference")
     body += f"""* hold from power-up, close low throughout
-Vho hos 0 pwl(0 0 {RAMP_NS}n {{vdd}})
-Rho hos hold {R_BIT}
-Vs0 hs0 0 0
-Rs0 hs0 hsel0 {R_BIT}
-Vs1 hs1 0 0
-Rs1 hs1 hsel1 {R_BIT}
-Xh hold hsel0 hsel1 vf vc vdd 0 vhold
-Cw_hold hold 0 {{cw*cscale}}
-Cw_hsel0 hsel0 0 {{cw*cscale}}
-Cw_hsel1 hsel1 0 {{cw*cscale}}
-Vcl cls 0 0
-Rcl cls close {R_BIT}
-"""
+{_hold_and_close(f"pwl(0 0 {RAMP_NS}n {{vdd}})", "0")}"""
     chgtol, trtol = numerics
     body += "\n".join([f".options method=gear chgtol={chgtol} trtol={trtol}", ".control",
                        "set filetype=binary", "save v(vf) v(vc) v(xlf.vz)",

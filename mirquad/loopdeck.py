@@ -82,8 +82,12 @@ DEFAULT_OPTIONS = ".options klu abstol=1e-10 vntol=1e-5"
 
 
 def options(numerics):
+    """The .options line: None, the defaults; a string, the defaults with it added (e.g.
+    "chgtol=1e-16"); a pair or triple, the gate bench's (chgtol, trtol[, method])."""
     if numerics is None:
         return DEFAULT_OPTIONS
+    if isinstance(numerics, str):
+        return f"{DEFAULT_OPTIONS} {numerics}"
     if len(numerics) == 3:
         chgtol, trtol, method = numerics
     else:

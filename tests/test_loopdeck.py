@@ -37,3 +37,9 @@ def test_ref_points_rise_at_each_edge_and_refuse_disorder():
     assert rises == pytest.approx([4e-9 - 7.5e-12, 8e-9 - 7.5e-12], abs=1e-15)
     with pytest.raises(loopdeck.DeckError):
         loopdeck.ref_points([8e-9, 4e-9], 12e-9, 0.7)
+
+
+def test_options_take_the_defaults_an_addition_or_the_gate_pairs():
+    assert loopdeck.options(None) == loopdeck.DEFAULT_OPTIONS
+    assert loopdeck.options("chgtol=1e-16") == loopdeck.DEFAULT_OPTIONS + " chgtol=1e-16"
+    assert loopdeck.options(("1e-17", "20")) == ".options method=gear chgtol=1e-17 trtol=20"

@@ -27,33 +27,104 @@ clocked detector trims `ck_wr`. It is a pre-layout design on the ASAP7 predictiv
 
 ## Results
 
-Figures of the schematic (pre-layout, ASAP7 models, wire loads estimated), from the project's own
-benches; the run that made each is named. Nothing here is from a model or an extracted layout,
-and no jitter or phase noise has been estimated yet.
+Figures of the schematic (pre-layout, ASAP7 models, wire loads estimated) from the project's own
+benches in the signoff run of CI on a clean clone (2026-12-20, 22:47 UTC), each naming its bench; "model" marks
+a figure of the edge model fitted to the schematic's block benches at that corner. Jitter and
+phase noise are estimates from simulated sensitivities (the ring's impulse response to charge
+kicks, `.noise` of the regulator and the pump) and device noise, not a transient measurement.
+Corners: tt (25 C, 0.70 V), ss_cold, ss_hot, ff_cold, ff_hot.
 
-| row | limit | figure | run |
-|---|---|---|---|
-| lock_tt: whole transistor loop locks at tt | 1 | **1**: settles 147 ns after a 50 ps reference step; over the last 10 reference cycles the phase error is -6.2 ps, drifts 1.16 ps, and the output is 3.0 GHz within 28 ppm | `loop` bench, tt, schematic, signoff run on a clean clone (2026-12-20): 312 ns simulated, closed-loop run 64 min, whole bench 90 min |
-| reference_spur | <= -32 dBc | -68.9 dBc at tt (2nd harmonic of 250 MHz, from ck_wr's edge phase modulation) | same run |
-| power | <= 16 mW | 0.80 mW at tt, every block with the corrector and the loaded output buffer | same run |
-| lock_corners, reference_spur at ss and ff | | not run: the tt run takes 90 min, past R10's 30 min, so the two-run form stands in there and is not built yet | `loop` bench |
-| range_low: band 0 at 0.20 V | <= 2.0 GHz | 0.40 (tt), 0.55 (ss_hot), 0.20 (ss_cold), 0.41 (ff_cold), 1.08 GHz (ff_hot) | `ring` bench, schematic, signoff run on a clean clone (2026-12-20) |
-| range_high: band 7 at 0.50 V | >= 3.25 GHz | 6.39 (tt), 4.80 (ss_hot), 5.09 (ss_cold), 8.22 (ff_cold), 7.79 GHz (ff_hot) | same run |
-| band_overlap | >= 15 % | 88.0 to 90.3 % | same run |
-| tuning_monotonic, ring_starts (R7) | 1 | 1 at tt, ss_hot, ff_cold, ff_hot; 0 at ss_cold in that run, where the bench's 2.4 ns window at vc = 0.25 V held one edge of the 0.59 GHz ring (a bench flaw, fixed after it: the note on the ss_cold window) | same run |
-| reach_tap_high / reach_tap_low (project rows) | >= 3.36 / <= 1.93 GHz | worst 4.27 GHz (ss_hot) / worst 1.44 GHz (ff_hot) | same run |
-| search_reach (R6, project row) | 1 | 1 at every corner, least margin 64 mV (ff_hot) | same run |
-| Kvco at 3.0 GHz in the band picked for N = 12 | (8 to 20 GHz/V planned) | 19.3 (tt, band 4), 14.1 (ss_hot, 7), 18.4 (ss_cold, 7), 20.0 (ff_cold, 0) GHz/V | same run |
-| ring's highest frequency (R9: band 7, vc = VDD) | | 8.1 (tt) to 11.0 GHz (ff_cold); the divider was run to 5.5 to 10 GHz only in its development deck | same run |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench, source |
+|---|---|---|---|---|---|---|---|
+| range_low: band 0 at vc 0.20 V | <= 2.0 GHz | 0.99 | 0.66 | 0.82 | 1.33 | 1.52 | `ring`, schematic |
+| range_high: band 7 at vc 0.50 V | >= 3.25 GHz | 5.48 | 4.28 | 4.06 | 7.01 | 6.59 | `ring`, schematic |
+| band_overlap | >= 15 % | 57.8 | 61.2 | 51.9 | 57.3 | 50.3 | `ring`, schematic |
+| tuning_monotonic, ring_starts (R7) | 1 | 1 | 1 | 1 | 1 | 1 | `ring`, schematic |
+| reach_tap_low / reach_tap_high (project) | <= 1.93 / >= 3.36 GHz | 1.08 | 0.70 | 0.87 | 1.48 | 1.66 | `ring` |
+| | | 5.25 | 3.90 | 3.78 | 7.01 | 6.58 | (upper tap) |
+| search_reach margin (R6, project) | >= 20 mV | 109 | 119 | 116 | 96 | 89 | `ring`, schematic |
+| Kvco from vc at 3.0 GHz, band the ring bench's search picks | (4 to 9 GHz/V planned) | 6.58 | 7.71 | 6.24 | 5.97 | 4.64 | `ring`, schematic |
+| band picked for N = 12: the ring bench's search on its curves at VDD/2 | | 3 | 7 | 7 | 1 | 1 | `ring`, schematic |
+| ... and the fit's search on its run at the hold (the loop's band) | | 3 | 7 | 6 | 1 | 1 | `model`, schematic |
+| bandwidth_low / bandwidth_high: -3 dB, least / most of the four R/C extremes | >= 3 / <= 15 MHz | 8.50 | 8.74 | 8.70 | 11.09 | 8.73 | `model`, model |
+| | | 8.54 | 8.79 | 8.77 | 11.36 | 8.77 | |
+| crossover (nominal R, C) | (5.5 MHz planned) | 5.08 | 5.03 | 4.95 | 6.63 | 5.33 | `model`, model |
+| phase_margin, least of the four R/C extremes | >= 45 deg | 59.2 | 58.5 | 57.9 | 55.9 | 59.0 | `model`, model |
+| jitter, 10 kHz to 100 MHz (row at ss only) | <= 5 ps | 2.01 | 2.63 | 2.60 | 1.44 | 1.59 | `model`, model, estimated |
+| ... of it: ring | (2 ps budget) | 0.87 | 0.87 | 0.97 | 0.73 | 0.92 | |
+| ... regulator | (1.5 ps) | 1.05 | 1.50 | 1.47 | 0.62 | 0.73 | |
+| ... R2 / R3 | (2 ps) | 1.07 | 1.42 | 1.24 | 0.70 | 0.71 | |
+| | | 0.70 | 0.93 | 0.87 | 0.45 | 0.50 | |
+| ... pump / divider | (1 ps) | 0.73 | 1.02 | 1.15 | 0.66 | 0.63 | |
+| | | 0.15 | 0.19 | 0.25 | 0.11 | 0.13 | |
+| cold_start_lock (stretch): power-up, search, acquisition | <= 1.5 us | 1.48 | 1.93 | 1.82 | 1.30 | 1.28 | `model`, model |
+| fits_current (project): fit parameters moved from fits/ | 0 | 0 | 0 | 0 | 0 | 0 | `model` |
+| gate_flatness: Ron's worst instant over 0.15 to 0.55 V | <= 5 % | 1.81 | 1.56 | 1.67 | 2.86 | 2.35 | `cbtg`, schematic |
+| third_pole_low / third_pole_high | >= 100 / <= 400 MHz | 164 | 128 | 111 | 223 | 196 | `cbtg`, schematic |
+| | | 167 | 130 | 113 | 229 | 201 | |
+| gate_stress (project, R14): worst g/d/s pair, from 40 ns | <= 1.1 VDD | 1.040 | 1.049 | 1.028 | 1.045 | 1.035 | `cbtg`, schematic |
+| gate_junctions (project, R14): most forward bias, from 40 ns | <= 50 mV | 33 | 29 | 31 | 35 | 38 | `cbtg`, schematic |
+| (not a row) power-up, first 40 ns: worst pair / forward bias | (1.1 VDD / 0) | 1.28 | 1.28 | 1.28 | 1.27 | 1.26 | `cbtg`: `cbtg-power-up` |
+| | | 391 | 406 | 394 | 408 | 388 | |
+| (not a row) NMOS gate to body (vss) | | 1.94 | 1.95 | 1.95 | 1.93 | 1.93 | `cbtg`: `cbtg-body-voltage` |
+| vf / vc from the hold voltage at the first count (R11), mV | (2 mV planned) | -24.4 | -30.3 | -34.8 | -15.3 | -16.9 | `cbtg`, schematic |
+| | | 0.2 | -0.4 | -1.8 | 1.3 | 0.9 | |
+| lock_tt, lock_corners: `locked` (the whole loop at tt and the two-run form; the two-run form elsewhere) | 1 | 0 | 1 | 1 | - | 1 | `loop`, schematic |
+| settle_locks (project): settling run (pllcore on transistors, fitted ring and divider) | 1 | 1 | 1 | 1 | - | 1 | `loop`, schematic |
+| its start's frequency error, ppm | (-600 planned; >= 300 by size) | -612 | -596 | -608 | - | -590 | |
+| cycles_count / cycles_sign (project): ten cycles on transistors started in lock | 1 | 1 | 1 | 1 | - | 1 | `loop`, schematic |
+| | | 1 | 1 | 1 | - | 1 | |
+| cycles_start (project): the ten-cycle run's start, ppm | <= 5000 | 2959 | 3637 | 2777 | - | 2158 | `loop`, schematic |
+| model_agreement: largest model-transistor gap, % of the phase step | <= 20 % | 13.6 | 23.8 | 14.2 | - | 7.1 | `loop` (whole loop at tt, settling run elsewhere) |
+| reference_spur: largest 250 MHz sideband of ck_wr | <= -32 dBc | -61.1 | -56.1 | -57.3 | - | -66.1 | `loop` (whole loop at tt, ten-cycle run elsewhere: reads high) |
+| power (tt only): the locked loop, every block with its loads | <= 16 mW | 3.76 | - | - | - | - | `loop`, schematic |
 
-The signoff run of CI remakes every figure above; `signoff run signoff/mirquad.toml` leaves them
-in `spec/table.md` of its folder. Every other row of the specification is pending, with its
-reason, in `signoff/pending`.
+Wall time of each bench by corner, from the same CI run (minutes; the plan's share in core-minutes
+beside it; the `model` and `loop` benches run two ngspice threads at times; CI ran all of them
+through signoff's pool of eight at once):
 
-Plots (generated by the benches, copied by `make loop` and `make ring`):
-`docs/img/lock_tt.png` (phase error and vc after the step, `loop` bench, tt, schematic) and
-`docs/img/tuning_tt.png` (tuning curves of the eight bands, `ring` bench, tt, schematic), both
-from the signoff run of CI on a clean clone of 2026-12-20.
+| bench | share | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| `ring` | 10 | 15.1 | 16.3 | 13.7 | 18.5 | 15.1 |
+| `model` | 8 | 7.6 | 7.5 | 6.6 | 6.9 | 5.9 |
+| `cbtg` | 4 | 11.4 | 12.6 | 12.1 | 12.7 | 11.5 |
+| `loop` | 45 at tt, 10 elsewhere | 44.2 | 21.9 | 20.0 | - | 20.4 |
+
+Read with the table:
+- **The whole loop at tt did not lock in this run** (`locked` 0 at tt, row lock_tt missed): it
+  started at -3,391 ppm where -600 ppm was planned, since the top-level ring runs 0.2 to 0.4 %
+  slower than the fit's ring at the same vreg (the ten-cycle runs' starts show it at every
+  corner), and its 199 ns run, sized from the model for the planned start, ended with the error
+  at 30 to 40 ps and still falling; the model, started from the measured error, followed it within
+  13.6 % (the note on the whole loop's start).
+- The whole transistor loop runs at tt only (R10: its run took 44 minutes); at every corner, tt included, the
+  specification's two-run form stands in: a settling run of pllcore on transistors with the ring
+  and divider behavioural and fitted at the corner, and ten reference cycles of the whole deck on
+  transistors started in lock. Every start carries a frequency error a dead loop can't hide
+  (-600 ppm planned, the preset set on the model's vreg) and a phase step (R16). Off tt the model
+  is compared with the settling run, whose oscillator is the fit's: there the agreement covers the
+  pump, filter, gate and regulator (listed, `model-agreement-start`).
+- The `loop` bench runs on the committed fits (`fits/`), which the `model` bench's fresh fit at the
+  same corner must match (row fits_current).
+- Jitter is integrated at 3.0 GHz from the model's loop with each source's noise: the ring's phase
+  noise from its impulse sensitivity (charge kicks in one transient) and `.noise` at the cycle's
+  bias points, the regulator's and the pump's `.noise`, R2 and R3 thermal noise, the divider's
+  edge noise. The phase buffers' own noise is not in it.
+- The gate's rows hold from 40 ns after a 1 ns supply ramp; the power-up before it and the body
+  terminal are open items (`cbtg-power-up`, `cbtg-body-voltage`).
+- The `cbtg` bench takes over twice its share (`ci-cbtg-share`); the `ring` bench is within twice its
+  share at every corner.
+- Quadrature: four mismatch seeds at tt (`mirquad.mismatch`, ring and phase buffers, delvtrand
+  sigma 30 mV/sqrt(nfin), schematic, band 3) gave 0.64 degree rms an adjacent pair, worst 1.25
+  degrees; the 16-seed `quad` bench is not built yet.
+
+Every other row of the specification is pending, with its reason, in `signoff/pending`; the
+signoff run leaves every figure in `spec/table.md` of its folder.
+
+Plots (generated by the benches, copied by `make loop` and `make ring`): `docs/img/lock_tt.png`
+(the whole loop's phase error and vc after its start, with the model's trajectory, `loop` bench,
+tt, schematic: not yet settled at the run's end) and `docs/img/tuning_tt.png` (tuning curves of the eight bands, `ring` bench, tt,
+schematic), both from the signoff run of CI above.
 
 ## Set-up: two commands
 

@@ -18,3 +18,10 @@ PWL source through 200 ohm (the note on the loop decks' reference driver), run a
 the gate's pairs (benches/pll.py, NUMERICS_TRIED), and says so. The runs now sit at their
 maximum step (3,095 points for 20 ns at 6.7 ps), so the time goes with the simulated length: the
 run after the model's lock window was cut from 60 to 30 ns past it.
+
+**At ff_cold.** In the second CI run the ten-cycle deck at ff_cold stopped at 5.59 ns with
+"timestep too small" at the defaults, and its retry at chgtol 1e-17 ran on for over half an hour.
+The first 8 ns of that deck, run alone: the defaults with method=gear stopped at 3.8 ns; the
+defaults with chgtol 1e-16 ran through in 175 s (3,347 points); chgtol 1e-17 with gear had not
+finished in twice that. The retries are now the defaults, then chgtol 1e-16, then the gate's
+pairs. Whether chgtol 1e-16 carries the whole ten-cycle run at ff_cold has not been run.
