@@ -97,6 +97,9 @@ Read with the table:
   corner), and its 199 ns run, sized from the model for the planned start, ended with the error
   at 30 to 40 ps and still falling; the model, started from the measured error, followed it within
   13.6 % (the note on the whole loop's start).
+- The loop bench's ff_cold column is empty: its ten-cycle run stopped at ngspice's default step
+  control at 5.6 ns and its retry at chgtol 1e-17 ran past the end of that CI run (the retry at
+  chgtol 1e-16 now comes first; the note on the loop decks' cost).
 - The whole transistor loop runs at tt only (R10: its run took 44 minutes); at every corner, tt included, the
   specification's two-run form stands in: a settling run of pllcore on transistors with the ring
   and divider behavioural and fitted at the corner, and ten reference cycles of the whole deck on
