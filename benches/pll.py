@@ -139,7 +139,13 @@ def model_bench(corner, workdir):
     ext = model.extremes(fit)
     lin = model.linear(fit)
     jit = model.jitter(fit)
-    cs = model.cold_start(fit)
+    try:
+        cs = model.cold_start(fit)
+    except model.OffCurveError as e:
+        # the cold start's loop ran the ring off its measured curve: it never locks (a figure,
+        # not a failure of the bench: a circuit fault with no phase margin does this)
+        log(f"cold start: {e}: never settles")
+        cs = {"lock_us": math.inf}
     figs = {"bw_min_mhz": ext["bw_min_mhz"], "bw_max_mhz": ext["bw_max_mhz"],
             "pm_min_deg": ext["pm_min_deg"]}
     for name, e in ext["extremes"].items():

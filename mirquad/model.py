@@ -50,6 +50,11 @@ class ModelError(ValueError):
     curve or table, a band that never reaches the target), or a garbled argument."""
 
 
+class OffCurveError(ModelError):
+    """The loop drove vreg off the ring's measured curve: a trajectory that runs away (a loop
+    that never locks), not a garbled fit."""
+
+
 # ---------------------------------------------------------------------------- the fit
 BANDS = tuple(str(b) for b in range(8))
 
@@ -352,7 +357,7 @@ class Curve:
         """(f(v), df/dv)."""
         vl = self._vl
         if not vl[0] - 1e-12 <= v <= vl[-1] + 1e-12:
-            raise ModelError(f"{self.what}: vreg = {v:.6f} V lies outside the measured "
+            raise OffCurveError(f"{self.what}: vreg = {v:.6f} V lies outside the measured "
                              f"{vl[0]:.4f} .. {vl[-1]:.4f} V")
         i = min(max(bisect.bisect_right(vl, v) - 1, 0), len(vl) - 2)
         h = self._hl[i]

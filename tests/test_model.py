@@ -497,3 +497,10 @@ def test_agreement_interpolates_onto_the_models_edges_and_skips_before_the_step(
 def test_agreement_garbled_input_raises(args):
     with pytest.raises(ModelError):
         m.agreement(*args)
+
+
+def test_a_vreg_off_the_measured_curve_is_an_off_curve_error():
+    f = fit_of()
+    with pytest.raises(m.OffCurveError):
+        m.ring_f(f, f["ring"]["band"], 5.0)
+    assert issubclass(m.OffCurveError, m.ModelError)

@@ -69,14 +69,14 @@ Corners: tt (25 C, 0.70 V), ss_cold, ss_hot, ff_cold, ff_hot.
 | (not a row) NMOS gate to body (vss) | | 1.94 | 1.95 | 1.95 | 1.93 | 1.93 | `cbtg`: `cbtg-body-voltage` |
 | vf / vc from the hold voltage at the first count (R11), mV | (2 mV planned) | -24.4 | -30.3 | -34.8 | -15.3 | -16.9 | `cbtg`, schematic |
 | | | 0.2 | -0.4 | -1.8 | 1.3 | 0.9 | |
-| lock_tt, lock_corners: `locked` (the whole loop at tt and the two-run form; the two-run form elsewhere) | 1 | 0 | 1 | 1 | - | 1 | `loop`, schematic |
-| settle_locks (project): settling run (pllcore on transistors, fitted ring and divider) | 1 | 1 | 1 | 1 | - | 1 | `loop`, schematic |
-| its start's frequency error, ppm | (-600 planned; >= 300 by size) | -612 | -596 | -608 | - | -590 | |
-| cycles_count / cycles_sign (project): ten cycles on transistors started in lock | 1 | 1 | 1 | 1 | - | 1 | `loop`, schematic |
-| | | 1 | 1 | 1 | - | 1 | |
-| cycles_start (project): the ten-cycle run's start, ppm | <= 5000 | 2959 | 3637 | 2777 | - | 2158 | `loop`, schematic |
-| model_agreement: largest model-transistor gap, % of the phase step | <= 20 % | 13.6 | 23.8 | 14.2 | - | 7.1 | `loop` (whole loop at tt, settling run elsewhere) |
-| reference_spur: largest 250 MHz sideband of ck_wr | <= -32 dBc | -61.1 | -56.1 | -57.3 | - | -66.1 | `loop` (whole loop at tt, ten-cycle run elsewhere: reads high) |
+| lock_tt, lock_corners: `locked` (the whole loop at tt and the two-run form; the two-run form elsewhere) | 1 | 0 | 1 | 1 | 1 | 1 | `loop`, schematic |
+| settle_locks (project): settling run (pllcore on transistors, fitted ring and divider) | 1 | 1 | 1 | 1 | 1 | 1 | `loop`, schematic |
+| its start's frequency error, ppm | (-600 planned; >= 300 by size) | -612 | -596 | -608 | -526 | -590 | |
+| cycles_count / cycles_sign (project): ten cycles on transistors started in lock | 1 | 1 | 1 | 1 | 1 | 1 | `loop`, schematic |
+| | | 1 | 1 | 1 | 1 | 1 | |
+| cycles_start (project): the ten-cycle run's start, ppm | <= 5000 | 2959 | 3637 | 2777 | 287 | 2158 | `loop`, schematic |
+| model_agreement: largest model-transistor gap, % of the phase step | <= 20 % | 13.6 | 23.8 | 14.2 | 9.1 | 7.1 | `loop` (whole loop at tt, settling run elsewhere) |
+| reference_spur: largest 250 MHz sideband of ck_wr | <= -32 dBc | -61.1 | -56.1 | -57.3 | -69.8 | -66.1 | `loop` (whole loop at tt, ten-cycle run elsewhere: reads high) |
 | power (tt only): the locked loop, every block with its loads | <= 16 mW | 3.76 | - | - | - | - | `loop`, schematic |
 
 Wall time of each bench by corner, from the same CI run (minutes; the plan's share in core-minutes
@@ -88,7 +88,7 @@ through signoff's pool of eight at once):
 | `ring` | 10 | 15.1 | 16.3 | 13.7 | 18.5 | 15.1 |
 | `model` | 8 | 7.6 | 7.5 | 6.6 | 6.9 | 5.9 |
 | `cbtg` | 4 | 11.4 | 12.6 | 12.1 | 12.7 | 11.5 |
-| `loop` | 45 at tt, 10 elsewhere | 44.2 | 21.9 | 20.0 | - | 20.4 |
+| `loop` | 45 at tt, 10 elsewhere | 44.2 | 21.9 | 20.0 | 85.6 | 20.4 |
 
 Read with the table:
 - **The whole loop at tt did not lock in this run** (`locked` 0 at tt, row lock_tt missed): it
@@ -97,9 +97,10 @@ Read with the table:
   corner), and its 199 ns run, sized from the model for the planned start, ended with the error
   at 30 to 40 ps and still falling; the model, started from the measured error, followed it within
   13.6 % (the note on the whole loop's start).
-- The loop bench's ff_cold column is empty: its ten-cycle run stopped at ngspice's default step
-  control at 5.6 ns and its retry at chgtol 1e-17 ran past the end of that CI run (the retry at
-  chgtol 1e-16 now comes first; the note on the loop decks' cost).
+- At ff_cold the ten-cycle run stopped at ngspice's default step control at 5.6 ns and its retry
+  at chgtol 1e-17 took the loop bench to 86 minutes (the retry at chgtol 1e-16, which ran through
+  that point at about twice the default's cost in a scratch run, now comes first; the note on the
+  loop decks' cost).
 - The whole transistor loop runs at tt only (R10: its run took 44 minutes); at every corner, tt included, the
   specification's two-run form stands in: a settling run of pllcore on transistors with the ring
   and divider behavioural and fitted at the corner, and ten reference cycles of the whole deck on
