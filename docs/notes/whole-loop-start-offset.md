@@ -20,3 +20,9 @@ top-level ring's offset once at each corner and carry it in the fit), so that th
 start is the planned one and its run, sized from the model, is long enough; or size the whole run
 from the start measured at its alignment (a second segment continued from the first's end). Until
 then the row lock_tt fails in CI.
+
+**After it.** The same whole-loop start at tt run for 290 ns after the step instead of 199 ns (a
+scratch run of the bench's whole_run): still not locked, the error over the last ten cycles
+averaging 14.7 ps and the frequency within 80 ppm, but drifting 3.8 ps (limit 2); the model agreed
+within 13.6 %. The loop settles on the slow tail that the large start excites; the start is what
+to fix.
