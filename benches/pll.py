@@ -214,7 +214,7 @@ def trajectory(ref_e, div_e, t0):
     return t - t0, e
 
 
-def settle_run(corner, fit, det, workdir, start, figs):
+def settle_run(corner, fit, workdir, start, figs):
     """The settling run of the two-run form (see the module's text)."""
     t0 = time.time()
     band = fit["ring"]["band"]
@@ -280,7 +280,7 @@ def preset_like_model(corner, fit, v_model, r_ring, wd, what):
     return v, ops
 
 
-def aligned_run(corner, fit, det, workdir, name, v_model, step, run_after):
+def aligned_run(corner, fit, workdir, name, v_model, step, run_after):
     wd = os.path.join(workdir, name)
     r_ring = fit["ring"]["r_load"]
     v0, ops = preset_like_model(corner, fit, v_model, r_ring, wd, name)
@@ -293,11 +293,11 @@ def aligned_run(corner, fit, det, workdir, name, v_model, step, run_after):
     return d, al
 
 
-def cycles_run(corner, fit, det, workdir, start, figs):
+def cycles_run(corner, fit, workdir, start, figs):
     """Ten reference cycles of the whole deck, started in lock (see the module's text)."""
     t0 = time.time()
     vdd = fit["vdd"]
-    d, al = aligned_run(corner, fit, det, workdir, "cycles", start["v_lock"], STEP_CYCLES,
+    d, al = aligned_run(corner, fit, workdir, "cycles", start["v_lock"], STEP_CYCLES,
                         CYCLES * T_REF + T_REF / 2)
     t_r1 = al["tr1"]
     ref_e = edges(d, "v(refclk)", vdd)
@@ -331,12 +331,12 @@ def cycles_run(corner, fit, det, workdir, start, figs):
                  "cycles_wall_s": time.time() - t0})
 
 
-def whole_run(corner, fit, det, workdir, start, figs):
+def whole_run(corner, fit, workdir, start, figs):
     """The whole transistor loop (tt): the same start as the settling run."""
     t0 = time.time()
     vdd = fit["vdd"]
     step, run_ns = start["step"], start["run_ns"]
-    d, al = aligned_run(corner, fit, det, workdir, "whole", start["v0"], step, run_ns * 1e-9)
+    d, al = aligned_run(corner, fit, workdir, "whole", start["v0"], step, run_ns * 1e-9)
     t_r1 = al["tr1"]
     t_end = t_r1 + run_ns * 1e-9
     ref_e = edges(d, "v(refclk)", vdd)
@@ -401,7 +401,6 @@ def committed_fit(corner):
 def loop_bench(corner, workdir, whole):
     # the committed fit, not a fresh one: the model bench at the same corner fits afresh and
     # fails where the committed fit moved (R19: no fit repeated from one bench to the next)
-    det = {}
     fit = committed_fit(corner)
     lin = model.linear(fit)
     start = choose_start(fit)
@@ -414,15 +413,15 @@ def loop_bench(corner, workdir, whole):
         f"step {start['step'] * 1e12:+.0f} ps, runs {start['run_ns']:.0f} ns")
 
     def two_run():
-        settle_run(corner, fit, det, workdir, start, figs)
-        cycles_run(corner, fit, det, workdir, start, figs)
+        settle_run(corner, fit, workdir, start, figs)
+        cycles_run(corner, fit, workdir, start, figs)
 
     from concurrent.futures import ThreadPoolExecutor
     # the whole loop (tt) and the two-run form side by side: two ngspice runs at once
     with ThreadPoolExecutor(2) as pool:
         jobs = [pool.submit(two_run)]
         if whole:
-            jobs.append(pool.submit(whole_run, corner, fit, det, workdir, start, figs))
+            jobs.append(pool.submit(whole_run, corner, fit, workdir, start, figs))
         for j in jobs:
             j.result()
     locked = figs["settle_locked"] and figs["cycles_count"] and figs["cycles_sign"]
