@@ -209,8 +209,8 @@ def preset_on_vreg(corner, code, v_guess, vreg_target, alpha, r_ring, workdir, w
     """preset() at the vc that puts the transistor regulator's vreg on vreg_target (the model's
     vreg for the start it wants): the fitted law vreg = alpha vc + offset carries a few tenths of
     a mV of error, a thousand ppm of frequency, which would move the start that the model and
-    the transistors share. Newton steps of dvc = dvreg / alpha on the DC operating point alone
-    (no transient). Returns (vc, ops)."""
+    the transistors share. Newton steps of dvc = dvreg / alpha on preset()'s operating point
+    (or its power-on run where ngspice finds none). Returns (vc, ops)."""
     if not (math.isfinite(alpha) and alpha > 0):
         raise DeckError(f"preset_on_vreg: alpha {alpha!r}")
     v = v_guess
@@ -229,8 +229,7 @@ def ic_lines(ops, prefix, vreg_net):
     ("xdut.xcore." in the top level, "xcore." in the settling run); vreg, a port of pllcore, is
     the net vreg_net ("xdut.vreg", "vreg")."""
     out, cur = [], ".ic"
-    for node, v in sorted(ops.items()):
-        name = vreg_net if node == "vreg" else prefix + node
+    for name, v in preset_levels(ops, prefix, vreg_net):
         item = f" v({name})={v:.6f}"
         if len(cur) + len(item) > 200:
             out.append(cur)
