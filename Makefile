@@ -44,8 +44,10 @@ tables:
 model: .venv/ok
 	$(PY) benches/pll.py model --corner $(CORNER) --dir build/model/$(CORNER)
 
-# fits of the loop model at the five corners, from the schematic (generated files, committed):
-# the logic bench reads them; the model bench fails where its fresh fit moved from them
+# fits of the loop model at the five corners, from the schematic (generated files, committed),
+# each with the top-level ring's offset from the fitted one (ring.top_ratio, a short run of the
+# whole transistor deck): the logic bench reads them; the model bench fails where its fresh fit
+# moved from them, the loop bench's row cycles_start where the offset did
 .PHONY: fits
 fits: .venv/ok
 	$(PY) tools/fits.py --corners tt,ss_cold,ss_hot,ff_cold,ff_hot --out fits

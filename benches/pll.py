@@ -31,19 +31,25 @@ fresh fit moved from it, so a green run never holds a stale one) and runs:
           start that a dead loop can't hide, R16) with the phase step of STEPS that the model
           settles soonest from (choose_start), run to the model's lock window end plus
           RUN_MARGIN_NS; settle_* figures, and the model's trajectory from the same start;
-  cycles  ten reference cycles of the whole transistor deck, started in lock (the fitted lock
-          voltage, a 30 ps phase step): the right count (N output periods in each divider
+  cycles  ten reference cycles of the whole transistor deck, started in lock (the preset at
+          which the fit, with its top-level offset ring.top_ratio, puts the top-level ring on
+          3.0 GHz; a 100 ps phase step): the right count (N output periods in each divider
           period), a correction of the right sign (the filter's net charge has the sign and
           size, within half, that the PFD's measured errors ask of the pump), and the start
-          itself in lock: cycles_start_err_ppm, the transistor ring's frequency error at the
-          fitted lock voltage (the fit of the ring and regulator against the top level);
+          itself in lock: cycles_start_err_ppm, the transistor ring's frequency error there
+          (the fit of the ring, the regulator and the top-level offset against the top level),
+          and top_offset_ppm, the top-level ring's distance from the fitted ring's frequency read
+          afresh there (|1 - ring.top_ratio (1 + start error)|, what the offset folds away);
           cycles_*;
   whole   (tt only, the whole transistor loop: R10) the top level from the same start as the
-          settling run, aligned and closed to the same length; whole_*.
+          settling run (START_PPM, the preset carrying ring.top_ratio), aligned and closed to
+          RUN_MARGIN_WHOLE_NS past the model's lock window end; whole_*.
+  Each run prints *_q_start_fc beside its figures: the charge that the deck puts on the filter
+  around the enable beyond the fitted enable charge (start_charge; information).
   It prints form (1 where the whole loop ran, 2 for the two-run form alone), locked (the
   conjunction of the runs' lock figures), spur_dbc (the largest 250 MHz sideband of ck_wr: the
   whole loop's last ten reference cycles at tt, the cycles run elsewhere, where the loop
-  starts 30 ps out and so reads high), power_mw (tt, the whole loop's last ten cycles),
+  starts 100 ps out and so reads high), power_mw (tt, the whole loop's last ten cycles),
   model_err_pct (the largest gap between the model's and the transistors' phase error after
   the start, as a share of the phase step, as the row states it; the response's peak, which
   the start's frequency error can lift past the step, is printed beside it; against the whole
@@ -77,11 +83,23 @@ STEPS = (-100e-12, -75e-12, -50e-12, 50e-12, 75e-12, 100e-12)   # phase steps (R
 RUN_MARGIN_NS = 30.0     # a run goes on this long past the model's lock window (the end of its first
                          # good 10-cycle window): in the settling runs at tt, ss and ff_hot the
                          # error was within 2 ps of its final value some 30 ns before that end
+RUN_MARGIN_WHOLE_NS = 50.0   # the whole loop's margin past the model's window end: the whole
+                             # loop's error approaches its static offset on the filter's slow
+                             # tail, which the model lacks (at tt, 30 ns past the window end it
+                             # still drifted 3.4 ps over the last ten cycles, from a start that
+                             # the deck disturbed: the note on the whole loop's start)
 RUN_MAX_NS = 320.0       # and no longer than this after the step
-STEP_CYCLES = 30e-12     # phase step of the cycles run, started in lock
-T_A = 12e-9              # the aligned runs wait this long for the gate's refresh, the ring
-                         # and the divider (bias, regulator and pump start at their DC point)
-T_R1_SETTLE = 16e-9      # the settling run's first reference edge after the start
+STEP_CYCLES = 100e-12    # phase step of the cycles run, started in lock (R10's largest): with the
+                         # start in lock the correction asked is this step's alone (at 30 ps, 3.6
+                         # fC at tt, beside a 2 to 3 fC draw of the gate's refresh at the enable
+                         # in the deck of then: the note on the loop decks' reference gap)
+T_A = 28e-9              # the aligned runs wait this long for the gate's refresh, the ring
+                         # and the divider (bias, regulator and pump start at their DC point):
+                         # six refresh swaps under the preset's hold (the first few swaps draw
+                         # 1 to 3 fC from vf each, later ones about 0.1 fC: the note on the loop
+                         # decks' reference gap)
+T_R1_SETTLE = 32e-9      # the settling run's first reference edge after the start: six swaps
+                         # under the hold, as in the aligned runs
 CYCLES = 10              # cycles run: reference cycles after the step
 TMAX_WHOLE = 1 / (50 * F_OUT)   # 50 points a 3.0 GHz cycle (known-here: the frequency rule)
 TMAX_SETTLE = 10e-12     # settling run: no GHz node; 20 ps stopped it (timestep too small),
@@ -104,6 +122,17 @@ def fig_print(figs):
 
 
 # ---------------------------------------------------------------- the start (R10, R16)
+def top_vc(fit, f_top):
+    """The model's vc whose vreg runs the top-level transistor ring at f_top: the fitted ring
+    (its supply an ideal source) at f_top / ring.top_ratio, the top level's offset that `make
+    fits` measures (measure_top_ratio). The loop decks' presets put vreg on the model's vreg
+    at this vc (preset_like_model), so the transistors start where the bench plans."""
+    r = fit["ring"].get("top_ratio")
+    if r is None:
+        raise BenchError("the fit has no ring.top_ratio (run make fits again)")
+    return model.Params(fit).vc_for(f_top / r)
+
+
 def choose_start(fit):
     """The preset and phase step that the model settles soonest from: the preset gives a start
     frequency error of START_PPM (R16), the step is one of STEPS (R10). Returns v0, step, the
@@ -126,7 +155,10 @@ def choose_start(fit):
         raise BenchError(f"the model does not settle within {RUN_MAX_NS:.0f} ns from any start")
     run_ns = min(RUN_MAX_NS, end * 1e9 + RUN_MARGIN_NS)
     return {"v0": v0, "v_lock": v_lock, "step": step, "run_ns": run_ns,
-            "model_lock_ns": end * 1e9}
+            "run_ns_whole": min(RUN_MAX_NS, end * 1e9 + RUN_MARGIN_WHOLE_NS),
+            "model_lock_ns": end * 1e9,
+            "v0_top": top_vc(fit, F_OUT * (1 + START_PPM * 1e-6)),
+            "v_lock_top": top_vc(fit, F_OUT)}
 
 
 # ---------------------------------------------------------------- the model bench
@@ -185,20 +217,33 @@ def model_bench(corner, workdir):
 # (at ff_cold the defaults stop at 5.6 ns in the ten-cycle run; chgtol 1e-16 ran through it at
 # about twice the defaults' cost, 1e-17 at four times and more: the note on the loop decks' cost)
 NUMERICS_TRIED = (None, "chgtol=1e-16", loopdeck.NUMERICS[0], loopdeck.NUMERICS[1])
+_FIRST_TRY = {}   # corner: 1 once a run of this process stopped at the defaults there; later
+                  # runs at that corner start from chgtol 1e-16 (at ff_cold the defaults stop in
+                  # the settling run and the ten-cycle run alike, minutes lost each time); the
+                  # gate's pairs, four times slower, are never where a run starts
 
 
-def run_deck(build, workdir, name, timeout):
+def run_deck(build, workdir, name, timeout, corner):
     """Run the deck build(numerics) in workdir; a run that stops with "timestep too small" is
-    run again with the next of NUMERICS_TRIED (each try logged), and the last failure raised."""
+    run again with the next of NUMERICS_TRIED (each try logged), and the last failure raised.
+    A run starts at chgtol 1e-16 where an earlier run at the corner stopped at the defaults
+    (_FIRST_TRY)."""
     os.makedirs(workdir, exist_ok=True)
     kit.write(loopdeck.KIT_CELLS, workdir)
-    for k, num in enumerate(NUMERICS_TRIED):
+    k0 = _FIRST_TRY.get(corner, 0)
+    if k0:
+        log(f"{name}: starts with numerics {NUMERICS_TRIED[k0]}: an earlier run at {corner} "
+            "stopped at the defaults")
+    for k in range(k0, len(NUMERICS_TRIED)):
+        num = NUMERICS_TRIED[k]
         try:
             return spice.run(build(num), workdir, name=name, timeout=timeout)
         except spice.SimError as e:
             log_path = os.path.join(workdir, f"{name}.log")
             if k == len(NUMERICS_TRIED) - 1 or not tuning.stalled(log_path):
                 raise
+            if k == 0:
+                _FIRST_TRY[corner] = 1
             log(f"{name}: {e}; timestep too small with numerics {num}, run again with "
                 f"{NUMERICS_TRIED[k + 1]}")
 
@@ -212,6 +257,18 @@ def trajectory(ref_e, div_e, t0):
     ref = ref_e[ref_e >= t0 - 1e-12]
     t, e = measure.phase_error(ref, div_e, period=T_REF)
     return t - t0, e
+
+
+def start_charge(fit, t, vf, vz, vc, t_en, t_r1, step):
+    """Charge on the filter from 0.2 ns before the pump's enable to 20 ps before the first
+    PFD edge (the reference's at t_r1 or the divider's at t_r1 + step), less the fitted enable
+    charge q_enable: what the deck puts on the filter at the start beyond what the model
+    carries (the refresh swap half a period before t_r1 falls inside it). Information: the
+    note on the loop decks' reference gap."""
+    flt = fit["filter"]
+    q = loopcheck.filter_charge(flt["c1"], flt["c2"], flt["c3"], t, vf, vz, vc, t_en - 0.2e-9,
+                                t_r1 + min(0.0, step) - 20e-12)
+    return q - float(fit["cp"]["q_enable"])
 
 
 def settle_run(corner, fit, workdir, start, figs):
@@ -228,7 +285,7 @@ def settle_run(corner, fit, workdir, start, figs):
     run_deck(lambda num: loopdeck.settle(corner, fit["cp"]["code"], v0, step, T_R1_SETTLE,
                                          run_ns * 1e-9, table, r_ring, TMAX_SETTLE, ops,
                                          numerics=num),
-             wd, "settle", timeout=3 * 3600)
+             wd, "settle", timeout=3 * 3600, corner=corner)
     d = raw.read(os.path.join(wd, "settle.raw"))
     vdd = fit["vdd"]
     t_r1 = T_R1_SETTLE
@@ -255,6 +312,8 @@ def settle_run(corner, fit, workdir, start, figs):
     except measure.MeasureError as e:
         log(f"settling run: {e}")
         st = 1e3
+    q_start = start_charge(fit, d["time"], d["v(vf)"], d["v(xcore.xlf.vz)"], d["v(vc)"], t_en,
+                           t_r1, step)
     vc_t = np.interp(tt + t_r1, d["time"], d["v(vc)"])
     write_csv(os.path.join(workdir, "settle.csv"), "settling run (two-run form), schematic "
               f"pllcore with the fitted ring and divider, corner {corner}", tt, err, vc_t, sim)
@@ -266,6 +325,7 @@ def settle_run(corner, fit, workdir, start, figs):
                  "settle_err_mean_ps": ldet["err_mean"] * 1e12,
                  "settle_drift_ps": ldet["err_drift"] * 1e12,
                  "settle_f_err_ppm": ldet["f_err_rel"] * 1e6,
+                 "settle_q_start_fc": q_start * 1e15,
                  "settle_wall_s": time.time() - t0})
 
 
@@ -287,9 +347,12 @@ def aligned_run(corner, fit, workdir, name, v_model, step, run_after):
     out = run_deck(lambda num: loopdeck.whole(corner, fit["ring"]["band"], fit["cp"]["code"],
                                               v0, step, T_A, run_after, TMAX_WHOLE, ops,
                                               numerics=num),
-                   wd, name, timeout=3 * 3600)
+                   wd, name, timeout=3 * 3600, corner=corner)
     al = loopdeck.parse_align(out)
     d = raw.read(os.path.join(wd, "loop.raw"))
+    if float(d["time"][-1]) < al["tr1"] + run_after - 1e-12:
+        raise BenchError(f"{name}: the run ended at {float(d['time'][-1]) * 1e9:.3f} ns, before "
+                         f"the step's {al['tr1'] * 1e9:.3f} ns plus {run_after * 1e9:.3f} ns")
     return d, al
 
 
@@ -297,7 +360,7 @@ def cycles_run(corner, fit, workdir, start, figs):
     """Ten reference cycles of the whole deck, started in lock (see the module's text)."""
     t0 = time.time()
     vdd = fit["vdd"]
-    d, al = aligned_run(corner, fit, workdir, "cycles", start["v_lock"], STEP_CYCLES,
+    d, al = aligned_run(corner, fit, workdir, "cycles", start["v_lock_top"], STEP_CYCLES,
                         CYCLES * T_REF + T_REF / 2)
     t_r1 = al["tr1"]
     ref_e = edges(d, "v(refclk)", vdd)
@@ -316,6 +379,8 @@ def cycles_run(corner, fit, workdir, start, figs):
     q = loopcheck.filter_charge(flt["c1"], flt["c2"], flt["c3"], d["time"], d["v(xdut.vf)"],
                                 d[f"v({loopdeck.VZ})"], d["v(xdut.vc)"], al["ten"] - 0.2e-9, t_b)
     sign_ok = loopcheck.charge_ok(q, q_exp, 0.5)
+    q_start = start_charge(fit, d["time"], d["v(xdut.vf)"], d[f"v({loopdeck.VZ})"],
+                           d["v(xdut.vc)"], al["ten"], t_r1, STEP_CYCLES)
     oe = out_e[(out_e >= t_r1 + T_REF) & (out_e <= t_b)]
     spur, harm = measure.spur_dbc(oe, F_REF)
     log(f"cycles run: divider periods hold {counts} output periods; charge {q * 1e15:.2f} fC "
@@ -324,6 +389,8 @@ def cycles_run(corner, fit, workdir, start, figs):
                  "cycles_q_fc": q * 1e15, "cycles_q_expected_fc": q_exp * 1e15,
                  "cycles_f_start_ppm": f_start * 1e6,
                  "cycles_start_err_ppm": abs(f_start) * 1e6,
+                 "top_offset_ppm": abs(1 - fit["ring"]["top_ratio"] * (1 + f_start)) * 1e6,
+                 "cycles_q_start_fc": q_start * 1e15,
                  "cycles_err_first_ps": float(err[0]) * 1e12 if len(err) else float("nan"),
                  "cycles_err_last_ps": float(err[-1]) * 1e12 if len(err) else float("nan"),
                  "cycles_spur_dbc": spur, "cycles_spur_harmonic": harm,
@@ -335,8 +402,8 @@ def whole_run(corner, fit, workdir, start, figs):
     """The whole transistor loop (tt): the same start as the settling run."""
     t0 = time.time()
     vdd = fit["vdd"]
-    step, run_ns = start["step"], start["run_ns"]
-    d, al = aligned_run(corner, fit, workdir, "whole", start["v0"], step, run_ns * 1e-9)
+    step, run_ns = start["step"], start["run_ns_whole"]
+    d, al = aligned_run(corner, fit, workdir, "whole", start["v0_top"], step, run_ns * 1e-9)
     t_r1 = al["tr1"]
     t_end = t_r1 + run_ns * 1e-9
     ref_e = edges(d, "v(refclk)", vdd)
@@ -358,6 +425,8 @@ def whole_run(corner, fit, workdir, start, figs):
     except measure.MeasureError as e:
         log(f"whole loop: {e}")
         st = 1e3
+    q_start = start_charge(fit, d["time"], d["v(xdut.vf)"], d[f"v({loopdeck.VZ})"],
+                           d["v(xdut.vc)"], al["ten"], t_r1, step)
     w0 = t_end - CYCLES * T_REF
     spur, harm = measure.spur_dbc(out_e[out_e >= w0], F_REF)
     pw = measure.power(d["time"], -d["i(vvdd)"], vdd, w0, t_end, F_REF)
@@ -376,9 +445,27 @@ def whole_run(corner, fit, workdir, start, figs):
                  "whole_err_mean_ps": ldet["err_mean"] * 1e12,
                  "whole_drift_ps": ldet["err_drift"] * 1e12,
                  "whole_f_err_ppm": ldet["f_err_rel"] * 1e6,
+                 "whole_q_start_fc": q_start * 1e15,
                  "whole_spur_dbc": spur, "whole_spur_harmonic": harm, "power_mw": pw * 1e3,
                  "whole_sim_ns": float(d["time"][-1]) * 1e9,
                  "whole_wall_s": time.time() - t0})
+
+
+def measure_top_ratio(corner, fit, workdir):
+    """ring.top_ratio of a fit (`make fits`): the whole transistor deck preset as the loop
+    bench presets it, at the model's lock voltage, runs to its alignment (the divider's period
+    after the preset lets go, as the loop runs read their start) and stops a nanosecond after
+    the enable. The top-level ring's frequency there over the fitted ring's (3.0 GHz at the
+    model's lock voltage). The fit measures the ring group on an ideal vreg source; at the
+    top level the regulator supplies it with the ring's current ripple on vreg, and the ring
+    ran 0.2 to 0.4 % slower (the note on the whole loop's start)."""
+    v_lock, _ = model.Params(fit).operating_point()
+    _, al = aligned_run(corner, fit, workdir, "top", v_lock, STEP_CYCLES, 1e-9)
+    r = N / al["tdp"] / F_OUT
+    if not 0.9 <= r <= 1.1:
+        raise BenchError(f"the top-level ring runs at {r:.4f} of the fitted ring's frequency: "
+                         "not an offset, a different circuit")
+    return r
 
 
 def committed_fit(corner):
@@ -392,8 +479,9 @@ def committed_fit(corner):
     vdd = spice.corner_values(corner)["vdd"]
     if abs(fit.get("vdd", -1) - vdd) > 1e-9:
         raise BenchError(f"{path}: vdd {fit.get('vdd')!r}, not the corner's {vdd}")
-    if "r_load" not in fit.get("ring", {}):
-        raise BenchError(f"{path} has no ring.r_load (run make fits again)")
+    for k in ("r_load", "top_ratio"):
+        if k not in fit.get("ring", {}):
+            raise BenchError(f"{path} has no ring.{k} (run make fits again)")
     model.check_fit(fit, noise=False)
     return fit
 
@@ -410,7 +498,8 @@ def loop_bench(corner, workdir, whole):
     log(f"{corner}: band {figs['band']}, code {figs['icp_code']}, lock voltage "
         f"{start['v_lock'] * 1e3:.2f} mV, crossover {lin['fc_mhz']:.2f} MHz, margin "
         f"{lin['pm_deg']:.1f} deg; start {(start['v0'] - start['v_lock']) * 1e3:+.3f} mV, "
-        f"step {start['step'] * 1e12:+.0f} ps, runs {start['run_ns']:.0f} ns")
+        f"step {start['step'] * 1e12:+.0f} ps, runs {start['run_ns']:.0f} ns"
+        + (f" (the whole loop {start['run_ns_whole']:.0f} ns)" if whole else ""))
 
     def two_run():
         settle_run(corner, fit, workdir, start, figs)

@@ -1372,6 +1372,8 @@ TOLERANCES = (
     ("ring.curves.vreg", 0, 3e-3, "the hold's vreg of a one-point band: 3 mV"),
     ("ring.kvreg", 0.10, 0, "a slope from differences of frequencies: 10 %"),
     ("ring.r_load", 0.05, 0, "a supply current's resistance: 5 % as for currents"),
+    ("ring.top_ratio", None, None, "measured on the top level by `make fits` alone, not by a "
+     "fresh fit: the loop bench's row cycles_start holds it"),
     ("ring.pn_f", 1e-9, 0, "the phase-noise run's grid"),
     ("ring.pn_sphi", 0.10, 0, "a noise density (power): 10 %"),
     ("div.delay", 0.05, 1e-12, "a delay read from edges: 5 %, and 1 ps"),

@@ -16,17 +16,21 @@ filter's nodes preset by .ic:
 
 Alignment (whole and cycles). The reference comes from a PWL source with 15 ps edges through
 R_CLK (a real source impedance; a kit inverter's parasitic network stopped these runs with
-"timestep too small", as it did the gate's bench): rising edges at FIRST_REF_NS + k T until t_a, then held low.
-The control block runs to t_a with the pump off (cp_en low clears the PFD), waits for two
-rising edges of div_clk (t_d1, t_d2, their spacing T_d gives the ring's start frequency
-N / T_d), and then alters the reference's PWL and cp_en's so that
-    t_r1 = t_d2 + 2 T_d - step      (the reference edge at which the model's time is 0),
-    t_en = t_d2 + 2 T_d - 2 ns      (the pump's enable, 2 ns ahead of the divider's edge),
-the reference rising at t_r1 + k T from then on, with the source impedance's delay (measured
-on the last edge before t_a) taken off the source's times. The loop then runs closed to
-t_r1 + run_after. One run does what the first loop's bench did with open-loop runs ahead of
-the closed one (R19: no search of presets on the whole deck). The control block prints
-`MQL align td1 td2 tdp dref tr1 ten` for the bench.
+"timestep too small", as it did the gate's bench): rising edges at FIRST_REF_NS + k T until t_a,
+the last one not falling: the reference is held high through the alignment. (Held low, its last
+fall swapped the gate's bootstrap capacitors at the preset's release, and with no edge after it
+for 14 ns vf sat 0.4 to 0.6 mV low through the divider periods that read the start: a start
+read 600 ppm off its true value; the note on the loop runs' start.) The control block runs to
+t_a with the pump off (cp_en low clears the PFD), waits for ALIGN_PERIODS + 1 rising edges of
+div_clk (t_d1 .. t_dl; their mean spacing T_d gives the ring's start frequency N / T_d), and
+then alters the reference's PWL and cp_en's so that
+    t_r1 = t_dl + 2 T_d - step      (the reference edge at which the model's time is 0),
+    t_en = t_dl + 2 T_d - 2 ns      (the pump's enable, 2 ns ahead of the divider's edge),
+the reference falling half a period before t_r1 and rising at t_r1 + k T from then on, with the
+source impedance's delay (measured on the last edge before t_a) taken off the source's times.
+The loop then runs closed to t_r1 + run_after. One run does what the first loop's bench did with
+open-loop runs ahead of the closed one (R19: no search of presets on the whole deck). The
+control block prints `MQL align td1 tdl tdp dref tr1 ten` for the bench (tdl as td2).
 
 Start. The bias block, the regulator (its Vb filter among them) and the pump take tens of ns
 to come up from a supply ramp, which every run would simulate again. preset() runs their DC
@@ -61,7 +65,11 @@ F_OUT = N * F_REF
 R_BIT = "{1k*rscale}"
 FIRST_REF_NS = 1.0
 RST_NS = 3.0
-BASE_OFF = 1e-9     # the new reference's points are composed from this offset (positive numbers)
+BASE_OFF = 4e-9     # the new reference's points are composed from this offset (positive numbers;
+                    # its first fall lies half a period before the first new edge)
+ALIGN_PERIODS = 4   # divider periods read before the enable: the start's frequency is their mean
+                    # (one period reads +-500 ppm about it: vreg carries the duty detector's
+                    # 16 ns clock, four periods; the note on the loop runs' start)
 R_CLK = 200            # source impedance of the reference and the detector's clock (ohm)
 KIT_CELLS = ["BUFx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
 G_HOLD = 0.1           # the preset's hold on vf and vc (S): 10 ohm, under 1 mV for the gate's start
@@ -114,17 +122,27 @@ def level(name, node, high):
             f"R{name} {node}_s {node} {R_BIT}"]
 
 
-def ref_points(edges, t_end, vdd, tr=15e-12, t0=0.0):
+def ref_points(edges, t_end, vdd, tr=15e-12, t0=0.0, end_high=False, start_high=False):
     """(t, v) points of the reference source: low from t0, rising at each time in `edges`,
-    falling half a period later, and low after the last fall until t_end."""
-    pts = [(t0, 0.0)]
-    for t in edges:
+    falling half a period later, and low after the last fall until t_end. end_high: the last
+    edge does not fall, the source stays high until t_end. start_high: high from t0, falling
+    half a period before the first edge."""
+    if start_high:
+        if not edges or edges[0] - T_REF / 2 - tr / 2 <= t0:
+            raise DeckError("reference: a start high needs its fall after t0")
+        f = edges[0] - T_REF / 2
+        pts = [(t0, vdd), (f - tr / 2, vdd), (f + tr / 2, 0.0)]
+    else:
+        pts = [(t0, 0.0)]
+    for i, t in enumerate(edges):
         if t - tr / 2 <= pts[-1][0]:
             raise DeckError(f"reference edge at {t:.4e} s comes before the one before it")
-        pts += [(t - tr / 2, 0.0), (t + tr / 2, vdd), (t + T_REF / 2 - tr / 2, vdd),
-                (t + T_REF / 2 + tr / 2, 0.0)]
+        pts += [(t - tr / 2, 0.0), (t + tr / 2, vdd)]
+        if end_high and i == len(edges) - 1:
+            break
+        pts += [(t + T_REF / 2 - tr / 2, vdd), (t + T_REF / 2 + tr / 2, 0.0)]
     if t_end > pts[-1][0]:
-        pts.append((t_end, 0.0))
+        pts.append((t_end, pts[-1][1]))
     return pts
 
 
@@ -295,10 +313,14 @@ def whole(corner, band, code, v0, step, t_a, run_after, tmax, ops, wires=None, t
     vdd = spice.corner_values(corner)["vdd"]
     # the reference until t_a: rising edges from FIRST_REF_NS, the last one at least half a
     # period before t_a, then held low
+    # period before t_a, then held high (see the module's text: no refresh swap in the gap)
     k_last = math.floor((t_a - T_REF / 2 - FIRST_REF_NS * 1e-9) / T_REF)
-    old = ref_points([FIRST_REF_NS * 1e-9 + k * T_REF for k in range(k_last + 1)], t_a, vdd)
-    t_stop = t_a + 3 * T_REF + run_after + 5e-9
-    lines = [options(numerics)] + _common(code, pwl(old + [(t_stop + 1e-9, 0.0)]))
+    old = ref_points([FIRST_REF_NS * 1e-9 + k * T_REF for k in range(k_last + 1)], t_a, vdd,
+                     end_high=True)
+    # the control block's guard lets the divider's period reach 2 T: the alignment needs up
+    # to ALIGN_PERIODS + 3 of them after t_a, then run_after (the bench checks the run's end)
+    t_stop = t_a + (ALIGN_PERIODS + 3) * 2 * T_REF + run_after + 5e-9
+    lines = [options(numerics)] + _common(code, pwl(old + [(t_stop + 1e-9, old[-1][1])]))
     lines += bits("band", "band", band, 3) + bits("nsel", "nsel", N - 8, 3)
     lines += bits("trim", "trim", trim, 7) + level("chop", "dcd_chop", False)
     lines += ["Vrst rst_s 0 pwl(0 {vdd} %gn {vdd} %gn 0)" % (RST_NS, RST_NS + 0.02),
@@ -329,7 +351,7 @@ def _control(vdd, old, step, t_a, run_after, t_stop, tmax):
     # offsets from tr1 - dref - BASE_OFF: every number that `compose` reads must be positive
     # (it reads "a -b" as one difference)
     base = ref_points([BASE_OFF + k * T_REF for k in range(n_new)], 0.0, vdd,
-                      t0=BASE_OFF - 20e-12)
+                      t0=BASE_OFF - T_REF / 2 - 20e-12, start_high=True)
     base.append((BASE_OFF + n_new * T_REF + 1e-9, 0.0))
     oldv = [x for t, v in old for x in (t, v)]
     newt = [t for t, _ in base]
@@ -337,15 +359,16 @@ def _control(vdd, old, step, t_a, run_after, t_stop, tmax):
     c = [".control", "set filetype=binary", "save " + " ".join(PROBES),
          f"stop when time > {t_a * 1e9:.4f}n",
          f"tran {tmax:.4g} {t_stop * 1e9:.4f}n 0 {tmax:.4g} uic"]
-    for i in (1, 2):
+    last = ALIGN_PERIODS + 1
+    for i in range(1, last + 1):
         c += ["delete all", f"stop when v(div_clk) < {vh:.6g}", "resume",
               "delete all", f"stop when v(div_clk) > {vh:.6g}", "resume",
               f"meas tran qtd{i} when v(div_clk)={vh:.6g} rise=last"]
     c += [f"meas tran qts when v(ref_s)={vh:.6g} rise=last",
           f"meas tran qtr when v(refclk)={vh:.6g} rise=last",
-          "let qtp = qtd2 - qtd1", "let qdref = qtr - qts",
-          f"let qtr1 = qtd2 + 2*qtp - {step:.6e}", "let qten = qtd2 + 2*qtp - 2e-9",
-          "echo MQL align $&qtd1 $&qtd2 $&qtp $&qdref $&qtr1 $&qten",
+          f"let qtp = (qtd{last} - qtd1) / {ALIGN_PERIODS}", "let qdref = qtr - qts",
+          f"let qtr1 = qtd{last} + 2*qtp - {step:.6e}", f"let qten = qtd{last} + 2*qtp - 2e-9",
+          f"echo MQL align $&qtd1 $&qtd{last} $&qtp $&qdref $&qtr1 $&qten",
           "if qtp lt 1e-9", "  echo MQL fail the divider's period before the enable is under 1 ns",
           "  quit", "end",
           f"if qtp gt {2 * T_REF:.6e}",

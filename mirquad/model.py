@@ -176,7 +176,10 @@ def check_fit(fit, noise=True):
         (>= 0, as many);
       ring: band (0 .. 7), curves {"0" .. "7"}: [[vreg, f], ...] sorted by vreg with f rising
         (band `band` at least 2 points, the others at least 1), kvreg > 0, pn_f (> 0, strictly
-        increasing) and pn_sphi (>= 0, as many);
+        increasing) and pn_sphi (>= 0, as many); optional r_load > 0 (the ring's supply as a
+        resistance, for the loop decks) and top_ratio (0.9 .. 1.1: the top-level ring's
+        frequency over the fitted ring's at the same vreg, measured by `make fits`; the loop
+        decks' presets carry it, the model does not);
       div: delay >= 0, jitter >= 0;
       hold: v_hold > 0, vf_err_first, vc_err_first, vf_err_close, vc_err_close; optional
         vz_err_close (C2's node at the close).
@@ -244,7 +247,7 @@ def check_fit(fit, noise=True):
     p = ("ring",)
     d = _get(fit, "ring", ())
     _get(d, "band", p)
-    _keys(d, p, ("band", "curves", "kvreg", "pn_f", "pn_sphi"), ("r_load",))
+    _keys(d, p, ("band", "curves", "kvreg", "pn_f", "pn_sphi"), ("r_load", "top_ratio"))
     b = _int(d, "band", p, 0, 7)
     curves = _get(d, "curves", p)
     if not isinstance(curves, dict):
@@ -257,6 +260,8 @@ def check_fit(fit, noise=True):
     _num(d, "kvreg", p, 0, True)
     if "r_load" in d:
         _num(d, "r_load", p, 0, True)
+    if "top_ratio" in d:
+        _num(d, "top_ratio", p, 0.9, True, 1.1)
     if has("ring", "pn_f") or has("ring", "pn_sphi"):
         pf = _array(d, "pn_f", p, 2, increasing=True, lo=0, lo_open=True)
         if _array(d, "pn_sphi", p, 2, lo=0).size != pf.size:

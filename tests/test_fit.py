@@ -687,3 +687,13 @@ def test_a_module_without_its_function_raises(monkeypatch, tmp_path):
     monkeypatch.delattr(sys.modules["mirquad.gate"], "hold_fit")
     with pytest.raises(fit.FitError, match="has no hold_fit"):
         fit.measure("tt", str(tmp_path), parts=("hold",))
+
+
+def test_compare_leaves_out_the_top_level_offset_of_make_fits():
+    # ring.top_ratio is measured by make fits alone: a fresh fit without it has not moved
+    old = _example()
+    old["ring"]["top_ratio"] = 0.997
+    new = _example()
+    assert fit.compare(new, old) == []
+    new["ring"]["top_ratio"] = 0.9
+    assert fit.compare(new, old) == []

@@ -43,3 +43,33 @@ def test_options_take_the_defaults_an_addition_or_the_gate_pairs():
     assert loopdeck.options(None) == loopdeck.DEFAULT_OPTIONS
     assert loopdeck.options("chgtol=1e-16") == loopdeck.DEFAULT_OPTIONS + " chgtol=1e-16"
     assert loopdeck.options(("1e-17", "20")) == ".options method=gear chgtol=1e-17 trtol=20"
+
+
+def test_ref_points_end_high_keeps_the_last_edge_up():
+    pts = loopdeck.ref_points([4e-9, 8e-9], 12e-9, 0.7, end_high=True)
+    assert pts[-1] == (12e-9, 0.7)
+    falls = [t for (t, v), (t2, v2) in zip(pts, pts[1:]) if v == 0.7 and v2 == 0.0]
+    assert len(falls) == 1 and falls[0] == pytest.approx(6e-9 - 7.5e-12, abs=1e-15)
+
+
+def test_ref_points_start_high_falls_half_a_period_before_the_first_edge():
+    pts = loopdeck.ref_points([4e-9, 8e-9], 12e-9, 0.7, t0=1e-9, start_high=True)
+    assert pts[0] == (1e-9, 0.7)
+    falls = [t for (t, v), (t2, v2) in zip(pts, pts[1:]) if v == 0.7 and v2 == 0.0]
+    assert falls[0] == pytest.approx(2e-9 - 7.5e-12, abs=1e-15)
+    rises = [t for (t, v), (t2, v2) in zip(pts, pts[1:]) if v == 0.0 and v2 == 0.7]
+    assert rises == pytest.approx([4e-9 - 7.5e-12, 8e-9 - 7.5e-12], abs=1e-15)
+    with pytest.raises(loopdeck.DeckError):
+        loopdeck.ref_points([2e-9], 12e-9, 0.7, t0=1e-9, start_high=True)
+
+
+def test_whole_deck_holds_the_reference_high_and_reads_four_periods():
+    ops = {"vreg": 0.41, "xldo.vb": 0.45}
+    text = loopdeck.whole("tt", 3, 7, 0.36, 100e-12, 12e-9, 20e-9, 6.667e-12, ops)
+    vref = [l for l in text.splitlines() if l.startswith("Vref ")][0]
+    # the last old edge rises at 9 ns and the source stays high to the end of the PWL
+    assert vref.rstrip(")").split()[-1] == "0.7"
+    assert "9.007500n 0.7" in vref and "10.992500n" not in vref
+    n = loopdeck.ALIGN_PERIODS
+    assert f"let qtp = (qtd{n + 1} - qtd1) / {n}" in text
+    assert f"echo MQL align $&qtd1 $&qtd{n + 1} " in text

@@ -504,3 +504,11 @@ def test_a_vreg_off_the_measured_curve_is_an_off_curve_error():
     with pytest.raises(m.OffCurveError):
         m.ring_f(f, f["ring"]["band"], 5.0)
     assert issubclass(m.OffCurveError, m.ModelError)
+
+
+def test_check_fit_top_ratio_optional_within_ten_percent():
+    f = fit_of(ring={"top_ratio": 0.997})
+    assert m.check_fit(f) is f
+    for bad in (1.2, 0.85, "0.997", float("nan")):
+        with pytest.raises(FitError, match="top_ratio"):
+            m.check_fit(fit_of(ring={"top_ratio": bad}))

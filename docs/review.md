@@ -56,3 +56,21 @@ Found while building this change, not by the review (each with its note): the pu
 current for some 40 ns after the close (the note on the pump's enable: now enabled with the
 bias), and the loop runs' preset did not hold through the first nanoseconds of `uic` (the note
 on the loop runs' start: now held until the enable).
+
+## Review of the loop's start (the top-level offset and the alignment), held on this change
+
+One reading of the change that made the whole loop's start the planned one (the top-level ring's
+offset in the fits, the reference held high through the alignment, the start read over four
+divider periods, the ten-cycle run's 100 ps step, the whole loop's longer margin, the numerics
+carried between runs, `cycles_start` at 300 ppm), hunting up to five serious faults. It read the
+changed code, the notes and the design documents, read the waveforms that the change's own runs
+left in `build/` with Python, ran the model on the committed fits and the touched tests; it ran
+no ngspice deck.
+
+| finding | state |
+|---|---|
+| G1 the new reference's first fall (half a period before t_r1, 0.1 ns before the enable) is only the third swap of the gate's refresh since power-on, and drew 2.4 to 4.0 fC from the filter at the enable in the ratio runs, 1,500 times the fitted enable charge: the start-up draw had moved from the gap into the closed loop's first cycle, and the reasons given for the 100 ps step and the 50 ns margin rested on it | mended: six swaps under the preset's hold (T_A 28 ns in the aligned runs, the settling run's first edge at 32 ns; the same draw had stood 0.1 ns before the settling run's enable too); every run prints `*_q_start_fc`, the charge around the enable beyond the fitted one (settling runs 0.16 to 0.24 fC, which now agree with the model within 1.4 to 3.3 %); the two comments corrected; the check stays information, not a row (the note on the loop decks' reference gap) |
+| G2 the committed ff_cold ratio came from the old deck, and nothing records which deck measured a ratio | mended: the five ratios measured again with the final deck (`tools/fits.py --top-only`); a stale ratio fails `cycles_start` (300 ppm); the deck's identity is not stored beside it |
+| G3 no row bounds how far the top-level ring is from the fitted one any longer: `make fits` folds any top-level fault into `top_ratio`, and the note's "same preset" reason was wrong (the ten-cycle preset is about 1 mV of vc above the ratio run's) | mended: `top_offset_ppm` (the offset read afresh at the ten-cycle start) with the project row `top_offset` at the old 5,000 ppm; the note corrected |
+| G4 an aligned run could end before its step plus run length without failing: t_stop was sized for a nominal divider period, the guard allows two reference periods | mended: t_stop sized from the guard, and the bench fails a run that ends before t_r1 + run_after |
+| G5 the ratio's measurement and the numerics carried between runs had no tests | mended: `tests/test_pllstart.py` (a known divider period in both signs, a ratio out of range, the numerics per corner) |

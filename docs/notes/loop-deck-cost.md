@@ -25,3 +25,14 @@ The first 8 ns of that deck, run alone: the defaults with method=gear stopped at
 defaults with chgtol 1e-16 ran through in 175 s (3,347 points); chgtol 1e-17 with gear had not
 finished in twice that. The retries are now the defaults, then chgtol 1e-16, then the gate's
 pairs. Whether chgtol 1e-16 carries the whole ten-cycle run at ff_cold has not been run.
+
+**ff_cold, the defaults' stop.** The platform's CI run that followed took 87 minutes; the first 9
+ns of the ff_cold ten-cycle deck, run alone beside other work: at the defaults the step collapses
+at 5.59 ns, on a fast output edge of the kit BUFx2 that loads ph180 (its extracted network swings
+0.75 V in about 14 ps; the node ngspice names moves with the deck: en, refclk, band0). A 0.15 or
+2 fF capacitor on en, 1 fF on each kit load's open output, or every kit resistor under 1 ohm
+raised to 1 ohm: still stopped (at 5.59 or 4.25 ns). trtol 3 ran the 9 ns in 131 s (1,466
+points) against 227 s (3,913 points) at chgtol 1e-16, but stopped later in the whole runs (13.9
+ns in the ten-cycle deck, 28 ns in the settling deck). So chgtol 1e-16 stays the retry; a run
+that stopped at the defaults now makes every later run of the bench at that corner start at
+chgtol 1e-16 (benches/pll.py, run_deck), which saves the failed first try of the second run.

@@ -25,3 +25,14 @@ vc and C2 at one voltage and no such current, does not see the drop: the transis
 **Left.** The gate's average current from vf, as the loop sees it after a close, belongs in the
 fit (a gate parameter measured over refresh cycles) and in the model's filter; or the gate's draw
 must come down. The row stays pending at ss_cold with its best figure, 23.8 %.
+
+**Found.** The "draw" was the refresh's start-up, not a steady current of the gate. The
+settling deck's reference ran from 4 ns, so its third fall (a swap of the gate's bootstrap
+capacitors) came 0.1 ns before the enable, and the first few swaps of each capacitor draw 1 to
+3 fC from vf where later ones draw about 0.1 fC (the note on the loop decks' reference gap).
+With the first reference edge at 32 ns instead of 16 (six swaps under the preset's hold), the
+settling runs at the five corners agree with the model within 1.4 to 3.3 % of the step
+(settle_err_pct: tt 1.9, ss_cold 3.1, ss_hot 3.3, ff_cold 1.4, ff_hot 3.0; scratch runs of
+benches/pll.py's settle_run on the committed fits, schematic), each locked, with 0.16 to 0.24 fC
+on the filter around the enable beyond the fitted enable charge (settle_q_start_fc). The row
+left the pending list.

@@ -15,11 +15,25 @@ measures the ring group's f(vreg) with vreg from an ideal source through 0.2 ohm
 level the same average vreg, supplied by the regulator with the ring's current ripple on it, gives
 a ring 0.2 to 0.4 % slower. The fit's tolerance (5 % on the curves) never saw it.
 
-**Fix (not made yet).** Fit the ring on its regulator at the operating point (or measure the
-top-level ring's offset once at each corner and carry it in the fit), so that the whole loop's
-start is the planned one and its run, sized from the model, is long enough; or size the whole run
-from the start measured at its alignment (a second segment continued from the first's end). Until
-then the row lock_tt fails in CI.
+**Fix.** The offset is measured on the top level and carried in the fit: `make fits` runs the
+whole transistor deck preset at the model's lock voltage to its alignment (the divider's period
+after the preset lets go, as the loop runs read their start) and stores the top-level ring's
+frequency over the fitted ring's as `ring.top_ratio` (benches/pll.py, measure_top_ratio; `tools/fits.py --top-only` refreshes it alone).
+The loop bench presets the whole loop and the ten-cycle run at the model's vc for the frequency
+wanted over that ratio (top_vc), so the transistors start where the bench plans; the settling
+run, whose ring is the fit's, keeps the model's own preset. The ratios, first read from one divider
+period during the dip that the alignment's reference gap caused (the note on the loop decks'
+reference gap), were 0.99704 (tt) to 0.99957 (ff_cold); read again from four periods with the
+reference held high (schematic, one run each): tt 0.99792, ss_cold 0.99783, ss_hot 0.99800,
+ff_hot 0.99804, ff_cold 0.99988; then once more with six refresh swaps under the hold (the committed values): tt 0.99796,
+ss_cold 0.99782, ss_hot 0.99800, ff_cold 0.99989, ff_hot 0.99805. So the top-level ring runs about 0.2 % slower than the fitted
+one; the rest of the 0.34 % seen first was the deck. The model
+bench's fresh fit does not measure it (about 6 minutes of the whole deck a corner). The loop
+bench's ten-cycle run reads it afresh: its preset (the model's vc for 3.0 GHz over the ratio,
+about 1 mV of vc above the ratio run's) starts within `cycles_start` (now 300 ppm at most) only
+while the committed ratio is current, and `top_offset_ppm` (row `top_offset`, 5000 ppm at most,
+the old bound of `cycles_start`) holds the offset itself, so that a fault at the top level alone
+is not folded away by the next `make fits`.
 
 **After it.** The same whole-loop start at tt run for 290 ns after the step instead of 199 ns (a
 scratch run of the bench's whole_run): still not locked, the error over the last ten cycles
