@@ -28,7 +28,7 @@ clocked detector trims `ck_wr`. It is a pre-layout design on the ASAP7 predictiv
 ## Results
 
 Figures of the schematic (pre-layout, ASAP7 models, wire loads estimated) from the project's own
-benches in the signoff run of CI on a clean clone (2026-12-20, 22:47 UTC), each naming its bench; "model" marks
+benches in the signoff run of CI on a clean clone (2026-12-21), each naming its bench; "model" marks
 a figure of the edge model fitted to the schematic's block benches at that corner. Jitter and
 phase noise are estimates from simulated sensitivities (the ring's impulse response to charge
 kicks, `.noise` of the regulator and the pump) and device noise, not a transient measurement.
@@ -69,15 +69,21 @@ Corners: tt (25 C, 0.70 V), ss_cold, ss_hot, ff_cold, ff_hot.
 | (not a row) NMOS gate to body (vss) | | 1.94 | 1.95 | 1.95 | 1.93 | 1.93 | `cbtg`: `cbtg-body-voltage` |
 | vf / vc from the hold voltage at the first count (R11), mV | (2 mV planned) | -24.4 | -30.3 | -34.8 | -15.3 | -16.9 | `cbtg`, schematic |
 | | | 0.2 | -0.4 | -1.8 | 1.3 | 0.9 | |
-| lock_tt, lock_corners: `locked` (the whole loop at tt and the two-run form; the two-run form elsewhere) | 1 | 0 | 1 | 1 | 1 | 1 | `loop`, schematic |
+| lock_tt, lock_corners: `locked` (the whole loop at tt and the two-run form; the two-run form elsewhere) | 1 | 1 | 1 | 1 | 1 | 1 | `loop`, schematic |
 | settle_locks (project): settling run (pllcore on transistors, fitted ring and divider) | 1 | 1 | 1 | 1 | 1 | 1 | `loop`, schematic |
-| its start's frequency error, ppm | (-600 planned; >= 300 by size) | -612 | -596 | -608 | -526 | -590 | |
+| its start's frequency error, ppm | (-600 planned; >= 300 by size) | -612 | -592 | -605 | -527 | -589 | |
 | cycles_count / cycles_sign (project): ten cycles on transistors started in lock | 1 | 1 | 1 | 1 | 1 | 1 | `loop`, schematic |
 | | | 1 | 1 | 1 | 1 | 1 | |
-| cycles_start (project): the ten-cycle run's start, ppm | <= 5000 | 2959 | 3637 | 2777 | 287 | 2158 | `loop`, schematic |
-| model_agreement: largest model-transistor gap, % of the phase step | <= 20 % | 13.6 | 23.8 | 14.2 | 9.1 | 7.1 | `loop` (whole loop at tt, settling run elsewhere) |
-| reference_spur: largest 250 MHz sideband of ck_wr | <= -32 dBc | -61.1 | -56.1 | -57.3 | -69.8 | -66.1 | `loop` (whole loop at tt, ten-cycle run elsewhere: reads high) |
-| power (tt only): the locked loop, every block with its loads | <= 16 mW | 3.76 | - | - | - | - | `loop`, schematic |
+| cycles_start (project): the ten-cycle run's start, ppm | <= 300 | 102 | 25 | 70 | 43 | 30 | `loop`, schematic |
+| top_offset (project): top-level ring against the fitted ring, read at that start, ppm | <= 5000 | 2141 | 2158 | 2073 | 65 | 1976 | `loop`, schematic |
+| (not a row) charge around the enable beyond the fitted one, settling run / ten-cycle run, fC | | -0.17 | -0.16 | -0.18 | -0.23 | -0.24 | `loop`, schematic |
+| | | -0.19 | -0.18 | -0.16 | -0.26 | -0.20 | |
+| (not a row) settling run's agreement with the model, % of the step | | 1.9 | 3.1 | 3.3 | 1.4 | 3.0 | `loop` |
+| the whole loop at tt: its start, ppm / settling time, ns | (-600 planned) | -662 | - | - | - | - | `loop`, schematic |
+| | | 86 | - | - | - | - | |
+| model_agreement: largest model-transistor gap, % of the phase step | <= 20 % | 2.7 | 3.1 | 3.3 | 1.4 | 3.0 | `loop` (whole loop at tt, settling run elsewhere) |
+| reference_spur: largest 250 MHz sideband of ck_wr | <= -32 dBc | -67.6 | -51.7 | -53.3 | -49.4 | -53.4 | `loop` (whole loop at tt, ten-cycle run elsewhere: reads high) |
+| power (tt only): the locked loop, every block with its loads | <= 16 mW | 3.75 | - | - | - | - | `loop`, schematic |
 
 Wall time of each bench by corner, from the same CI run (minutes; the plan's share in core-minutes
 beside it; the `model` and `loop` benches run two ngspice threads at times; CI ran all of them
@@ -85,39 +91,40 @@ through signoff's pool of eight at once):
 
 | bench | share | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| `ring` | 10 | 15.1 | 16.3 | 13.7 | 18.5 | 15.1 |
-| `model` | 8 | 7.6 | 7.5 | 6.6 | 6.9 | 5.9 |
-| `cbtg` | 4 | 11.4 | 12.6 | 12.1 | 12.7 | 11.5 |
-| `loop` | 45 at tt, 10 elsewhere | 44.2 | 21.9 | 20.0 | 85.6 | 20.4 |
+| `ring` | 10 | 13.9 | 15.3 | 13.1 | 17.0 | 13.9 |
+| `model` | 8 | 7.4 | 7.6 | 6.7 | 6.1 | 5.1 |
+| `cbtg` | 4 | 8.2 | 8.1 | 7.4 | 8.2 | 7.4 |
+| `loop` | 45 at tt, 10 elsewhere | 45.5 | 23.0 | 20.2 | 54.2 | 22.9 |
 
 Read with the table:
-- **The whole loop at tt did not lock in this run** (`locked` 0 at tt, row lock_tt missed): it
-  started at -3,391 ppm where -600 ppm was planned, since the top-level ring runs 0.2 to 0.4 %
-  slower than the fit's ring at the same vreg (the ten-cycle runs' starts show it at every
-  corner), and its 199 ns run, sized from the model for the planned start, ended with the error
-  at 30 to 40 ps and still falling; the model, started from the measured error, followed it within
-  13.6 % (the note on the whole loop's start).
-- At ff_cold the ten-cycle run stopped at ngspice's default step control at 5.6 ns and its retry
-  at chgtol 1e-17 took the loop bench to 86 minutes (the retry at chgtol 1e-16, which ran through
-  that point at about twice the default's cost in a scratch run, now comes first; the note on the
-  loop decks' cost).
-- The whole transistor loop runs at tt only (R10: its run took 44 minutes); at every corner, tt included, the
-  specification's two-run form stands in: a settling run of pllcore on transistors with the ring
-  and divider behavioural and fitted at the corner, and ten reference cycles of the whole deck on
-  transistors started in lock. Every start carries a frequency error a dead loop can't hide
-  (-600 ppm planned, the preset set on the model's vreg) and a phase step (R16). Off tt the model
-  is compared with the settling run, whose oscillator is the fit's: there the agreement covers the
+- **The whole transistor loop locks at tt** from a start -662 ppm off with a +100 ps phase
+  step, settled in 86 ns, and the model, started from the same measured error, follows it
+  within 2.7 % of the step. Its start is the planned one since the fits carry the top-level
+  ring's offset from the fitted ring (about 0.2 % slower at the same vreg: `ring.top_ratio`,
+  measured on the whole deck by `make fits`; row top_offset reads it afresh) and since the decks no
+  longer disturb their own start: six refresh swaps of the gate run under the preset's hold, and the
+  reference is held high through the alignment (the notes on the whole loop's start and on the loop
+  decks' reference gap).
+- The whole transistor loop runs at tt only (R10: 45.5 minutes in this run); at every corner, tt
+  included, the specification's two-run form stands in: a settling run of pllcore on transistors
+  with the ring and divider behavioural and fitted at the corner, and ten reference cycles of the
+  whole deck on transistors started in lock with a 100 ps step. Every start carries a frequency
+  error a dead loop can't hide (-600 ppm planned) and a phase step (R16). Off tt the model is
+  compared with the settling run, whose oscillator is the fit's: there the agreement covers the
   pump, filter, gate and regulator (listed, `model-agreement-start`).
+- At ff_cold the loop decks stop at ngspice's default step control on a fast edge of a kit load
+  cell and run at chgtol 1e-16, about twice the cost (the note on the loop decks' cost).
 - The `loop` bench runs on the committed fits (`fits/`), which the `model` bench's fresh fit at the
-  same corner must match (row fits_current).
+  same corner must match (row fits_current); the top-level offset in them is held by rows
+  cycles_start and top_offset.
 - Jitter is integrated at 3.0 GHz from the model's loop with each source's noise: the ring's phase
   noise from its impulse sensitivity (charge kicks in one transient) and `.noise` at the cycle's
   bias points, the regulator's and the pump's `.noise`, R2 and R3 thermal noise, the divider's
   edge noise. The phase buffers' own noise is not in it.
 - The gate's rows hold from 40 ns after a 1 ns supply ramp; the power-up before it and the body
   terminal are open items (`cbtg-power-up`, `cbtg-body-voltage`).
-- The `cbtg` bench takes over twice its share (`ci-cbtg-share`); the `ring` bench is within twice its
-  share at every corner.
+- CI took 79 minutes on 8 cores (R19: 60 at most; listed, `ci-time`); the `cbtg` bench takes
+  over twice its share (`ci-cbtg-share`).
 - Quadrature: four mismatch seeds at tt (`mirquad.mismatch`, ring and phase buffers, delvtrand
   sigma 30 mV/sqrt(nfin), schematic, band 3) gave 0.64 degree rms an adjacent pair, worst 1.25
   degrees; the 16-seed `quad` bench is not built yet.
@@ -127,7 +134,7 @@ signoff run leaves every figure in `spec/table.md` of its folder.
 
 Plots (generated by the benches, copied by `make loop` and `make ring`): `docs/img/lock_tt.png`
 (the whole loop's phase error and vc after its start, with the model's trajectory, `loop` bench,
-tt, schematic: not yet settled at the run's end) and `docs/img/tuning_tt.png` (tuning curves of the eight bands, `ring` bench, tt,
+tt, schematic) and `docs/img/tuning_tt.png` (tuning curves of the eight bands, `ring` bench, tt,
 schematic), both from the signoff run of CI above.
 
 ## Set-up: two commands
@@ -153,7 +160,7 @@ benches at the five corners and holds each figure to the locked limits. Only a l
 | `benches/loop_behavioural.sp` | the development loop with behavioural PFD, pump, ring and divider (`make loop-behavioural`) |
 | `benches/dev/` | development decks of each block (`python3 tools/rundeck.py benches/dev/NAME.sp --corner tt`) |
 | `mirquad/` | deck runner, raw-file reader, measurements, tuning runs and band search figures, pump table, junction rule, the gate's measurements, the fit of the model (`fit.py`), the edge model (`model.py`), the loop decks (`loopdeck.py`) and their judgements (`loopcheck.py`), ring phase noise, regulator noise, seeded mismatch |
-| `fits/` | the model's fit at each corner (generated by `make fits`; the `model` bench fails where a fresh fit moved from it; the `loop` bench and the controller's bench run on them) |
+| `fits/` | the model's fit at each corner, with the top-level ring's offset from the fitted ring (`ring.top_ratio`, a short run of the whole deck) (generated by `make fits`; the `model` bench fails where a fresh fit moved from it, the `loop` bench's rows cycles_start and top_offset where the offset did; the `loop` bench and the controller's bench run on them) |
 | `tables/` | gm/ID and FO4 delay tables and the ring's band plan, generated by `tools/sweep.py` (`make tables`) |
 | `signoff/` | the sign-off configuration, the locked limits (a byte-equal copy) and the pending list |
 | `docs/review.md` | the design reviews' findings and the runs that answer them |

@@ -25,9 +25,9 @@ prints the figure; "not built yet" names the bench that will answer it (listed i
 | R14 the gate can't be built in this kit; oxide overstress | NMOS bodies on vss, negative nodes on p+ only, boosted nodes held within 1.1 VDD (cells/cbtg.sp, cbtg_clk.sp; the note on R14) | `cbtg` bench: `stress_max_vdd` and `fwd_max_mv` over the refresh cycle and a long close low, every corner (project rows gate_stress, gate_junctions) | answered from 40 ns after the supply ramp: at most 1.049 VDD and 38 mV. Open: the first 40 ns (1.28 VDD, 421 mV forward: `cbtg-power-up`), and the body pairs, which the rows do not judge (`cbtg-body-voltage`) |
 | R15 no junction areas | one rule from the fin count (mirquad/junction.py: A = nfin 27 nm x 34 nm, P = 2 (nfin 27 nm + 34 nm)) on every device of every cell and the kit cells the decks include | `tests/test_junctions.py` over `cells/`; every bench rerun | answered |
 | R16 the lock test passes a loop that never closes | every start carries a frequency error (-600 ppm, the preset off the lock voltage) as well as a phase step; the judgement asks the final frequency within 100 ppm and 10 % of the start's error, the error within 25 ps, the drift within 2 ps | pytest cases with a free-running clock (`tests/test_measure.py`); the loop bench's own start; at review, the loop bench on a copy with the loop never closed | answered: the loop bench at tt on a copy with `tests/faults/loop_never_closed.patch` (cp_en held low in the loop decks, `--whole no`): the settling run kept -725 ppm of its -612 ppm start, its error reaching 235 ps, and the ten-cycle run's charge was -1.7 fC where the errors asked +25.0 fC: settle_locked 0, cycles_sign 0, locked 0. (Before the pump's enable moved to the bias, the same run with the pump's enable tied low kept -580 ppm of -524 ppm.) |
-| R17 the lock transient is not the planned loop's | the pump's enable charge measured and modelled (q_enable); the pump's 40 ns UP dead time after the close removed by enabling the pump with the bias (the note on the pump's enable); the loop decks' start held at its preset (the note on the loop runs' start) | `loop` bench: `model_err_pct` against the whole loop at tt and the settling run elsewhere; the model's trajectory written beside the transistors' (settle.csv, loop.csv) | answered in part: the model follows the settling run within 7 to 14 % at tt, ss_hot and ff_hot and the whole loop at tt within 13.6 %, but by 23.8 % at ss_cold (pending, three attempts: the note on the model's agreement at ss_cold); the whole loop at tt did not lock in its run (the note on the whole loop's start) |
+| R17 the lock transient is not the planned loop's | the pump's enable charge measured and modelled (q_enable); the pump's 40 ns UP dead time after the close removed by enabling the pump with the bias (the note on the pump's enable); the loop decks' start held at its preset (the note on the loop runs' start); the decks' own start disturbances removed: six refresh swaps of the gate under the preset's hold and the reference held high through the alignment, the start read over four divider periods, the top-level ring's offset carried in the fits (the notes on the loop decks' reference gap and on the whole loop's start) | `loop` bench: `model_err_pct` against the whole loop at tt and the settling run elsewhere; the model's trajectory written beside the transistors' (settle.csv, loop.csv); `*_q_start_fc`, the charge around the enable beyond the fitted one | answered: in the CI run the model follows the whole loop at tt within 2.7 % and the settling runs within 1.4 to 3.3 %; the undershoot and the slow tail were the decks' start (the refresh's start-up draw at the release or the enable, 2 to 4 fC), not the loop |
 | R18 the duty trim cannot close at the extreme corners | belongs to the corrector's work | detector at ff_cold with an offset; `dcc` bench per seed | not built yet (`bench-dcc`) |
-| R19 CI time | ring bench in one start-up a corner, segments at their own steps (the note on the ring bench's CI time); fits without noise in the loop bench; the two-run form off tt; static bits through resistors; no preset search | each bench prints its wall time; README table from the CI run | not met: CI took 114 minutes in its last run (`ci-time`); the ring bench is within twice its share, the cbtg bench over it (`ci-cbtg-share`); wall times in the README |
+| R19 CI time | ring bench in one start-up a corner, segments at their own steps (the note on the ring bench's CI time); fits without noise in the loop bench; the two-run form off tt; static bits through resistors; no preset search; a corner's later loop runs start at the numerics an earlier one needed | each bench prints its wall time; README table from the CI run | not met: CI took 79 minutes in its last run (`ci-time`): the whole loop at tt (45.5 minutes) starts about 15 minutes in, behind the block benches in signoff's pool; the `cbtg` bench is over twice its share (`ci-cbtg-share`); wall times in the README |
 
 ## Second review of the plan (cases read from the plan, nothing simulated by that review)
 

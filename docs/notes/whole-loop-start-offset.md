@@ -40,3 +40,18 @@ scratch run of the bench's whole_run): still not locked, the error over the last
 averaging 14.7 ps and the frequency within 80 ppm, but drifting 3.8 ps (limit 2); the model agreed
 within 13.6 %. The loop settles on the slow tail that the large start excites; the start is what
 to fix.
+
+**With the fix.** The loop bench at tt (`signoff sim signoff/mirquad.toml loop --corner tt`,
+schematic, on the committed fits with the final deck, run beside the CI run): the whole loop
+started at -662 ppm with a +100 ps step and locked (settled in 86 ns; over its last ten cycles
+the error averaged -0.03 ps, drifted 0.67 ps, and the frequency was within 1.8 ppm); the model,
+from the same measured start, followed it within 2.7 % of the step; 246.8 ns simulated in 50
+minutes. The ten-cycle run started 102 ppm from 3.0 GHz (top_offset 2,141 ppm) and its filter
+took 22.6 fC where the PFD's errors asked 23.4 fC.
+
+**In CI.** The run on a clean clone that followed gave the same figures at tt (the runs are
+deterministic) in 45.5 minutes of the loop bench. The offsets read afresh at the ten-cycle starts
+were 1,976 to 2,158 ppm at tt, ss_cold, ss_hot and ff_hot but 65 ppm at ff_cold, where the
+committed ratio is 0.99989 as well: why the fitted and top-level rings agree at ff_cold alone is
+not found; the loop decks run at chgtol 1e-16 there, the others at the defaults, and whether
+the numerics account for it was not run.
