@@ -100,7 +100,7 @@ Read with the table:
 - **The whole transistor loop locks at tt** from a start -662 ppm off with a +100 ps phase
   step, settled in 86 ns, and the model, started from the same measured error, follows it
   within 2.7 % of the step. Its start is the planned one since the fits carry the top-level
-  ring's offset from the fitted ring (about 0.2 % slower at the same vreg: `ring.top_ratio`,
+  ring's offset from the fitted ring (about 0.2 % slower at the same vreg, 0.01 % at ff_cold: `ring.top_ratio`,
   measured on the whole deck by `make fits`; row top_offset reads it afresh) and since the decks no
   longer disturb their own start: six refresh swaps of the gate run under the preset's hold, and the
   reference is held high through the alignment (the notes on the whole loop's start and on the loop
