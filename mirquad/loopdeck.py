@@ -20,7 +20,7 @@ R_CLK (a real source impedance; a kit inverter's parasitic network stopped these
 the last one not falling: the reference is held high through the alignment. (Held low, its last
 fall swapped the gate's bootstrap capacitors at the preset's release, and with no edge after it
 for 14 ns vf sat 0.4 to 0.6 mV low through the divider periods that read the start: a start
-read 600 ppm off its true value; the note on the loop runs' start.) The control block runs to
+read 600 ppm off its true value; the note on the loop decks' reference gap.) The control block runs to
 t_a with the pump off (cp_en low clears the PFD), waits for ALIGN_PERIODS + 1 rising edges of
 div_clk (t_d1 .. t_dl; their mean spacing T_d gives the ring's start frequency N / T_d), and
 then alters the reference's PWL and cp_en's so that
@@ -68,8 +68,9 @@ RST_NS = 3.0
 BASE_OFF = 4e-9     # the new reference's points are composed from this offset (positive numbers;
                     # its first fall lies half a period before the first new edge)
 ALIGN_PERIODS = 4   # divider periods read before the enable: the start's frequency is their mean
-                    # (one period reads +-500 ppm about it: vreg carries the duty detector's
-                    # 16 ns clock, four periods; the note on the loop runs' start)
+                    # (16 ns, a whole period of the duty detector's clock on vreg; with the
+                    # reference held high four periods read within 15 ppm of each other: the
+                    # note on the loop decks' reference gap)
 R_CLK = 200            # source impedance of the reference and the detector's clock (ohm)
 KIT_CELLS = ["BUFx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
 G_HOLD = 0.1           # the preset's hold on vf and vc (S): 10 ohm, under 1 mV for the gate's start
@@ -312,7 +313,6 @@ def whole(corner, band, code, v0, step, t_a, run_after, tmax, ops, wires=None, t
         raise DeckError(f"whole: band {band} or pump code {code} out of range")
     vdd = spice.corner_values(corner)["vdd"]
     # the reference until t_a: rising edges from FIRST_REF_NS, the last one at least half a
-    # period before t_a, then held low
     # period before t_a, then held high (see the module's text: no refresh swap in the gap)
     k_last = math.floor((t_a - T_REF / 2 - FIRST_REF_NS * 1e-9) / T_REF)
     old = ref_points([FIRST_REF_NS * 1e-9 + k * T_REF for k in range(k_last + 1)], t_a, vdd,
