@@ -2,14 +2,15 @@
 """cbtg bench: the bootstrapped gate (R3 and the loop switch SW1) with its refresh clock, loaded as
 in the top level, at one corner (schematic). The design review's R4, R11 and R14.
 
-Two runs through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (mirquad.gate builds them):
+Two runs side by side through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (mirquad.gate builds them):
   Ron run     the gate closed, vf held by a source at 0.15 to 0.55 V in turn (the filter on it), vc
               pulled 20 mV below vf through 2 kohm (C3, the regulator's input and the wire on it),
               the refresh running; Ron = (vf - vc) / i at every time point of one whole reference
               cycle a level, the current i taken through a 0 V source at the gate's vc port
-  cold start  the hold on from power-up (vhold, the filter, C3 and the regulator), close low through
-              the search, the hold released at 768 ns and close raised one cycle later; then 20 uA
-              into vc flows through the gate into the filter
+  cold start  the hold on from power-up (vhold, the filter, C3 and the regulator's input as its
+              capacitance, measured by a short run of its own), close low through the
+              search, the hold released at 768 ns and close raised one cycle later; then
+              20 uA into vc flows through the gate into the filter
 
 Prints, as `name = value`:
   ron_var_pct        (max - min) / min of Ron over every instant of the cycle at every level
@@ -41,6 +42,7 @@ import argparse
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -60,8 +62,14 @@ def main():
     t0 = time.time()
     try:
         cv = dict(spice.corner_values(corner), name=corner)
-        r = gate.run_ron(corner, os.path.join(workdir, "ron"), gate.LEVELS_BENCH, wires)
-        h = gate.run_hold(corner, os.path.join(workdir, "hold"), wires, c_ldo=r["c_ldo"])
+        # the two runs side by side, two ngspice runs at once (R19); the cold start takes the
+        # regulator's input from its own short run (gate.regulator_input, the fit's hold run's
+        # measure), the Ron run measures it afresh for the pole figures
+        with ThreadPoolExecutor(2) as pool:
+            ron = pool.submit(gate.run_ron, corner, os.path.join(workdir, "ron"),
+                              gate.LEVELS_BENCH, wires)
+            hold = pool.submit(gate.run_hold, corner, os.path.join(workdir, "hold"), wires)
+            r, h = ron.result(), hold.result()
         fig, notes = figures(r, h, cv, wires)
     except (spice.SimError, gate.GateError) as e:
         print(f"cbtg: {e}", file=sys.stderr)

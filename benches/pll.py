@@ -83,11 +83,13 @@ STEPS = (-100e-12, -75e-12, -50e-12, 50e-12, 75e-12, 100e-12)   # phase steps (R
 RUN_MARGIN_NS = 30.0     # a run goes on this long past the model's lock window (the end of its first
                          # good 10-cycle window): in the settling runs at tt, ss and ff_hot the
                          # error was within 2 ps of its final value some 30 ns before that end
-RUN_MARGIN_WHOLE_NS = 50.0   # the whole loop's margin past the model's window end: the whole
+RUN_MARGIN_WHOLE_NS = 20.0   # the whole loop's margin past the model's window end: the whole
                              # loop's error approaches its static offset on the filter's slow
-                             # tail, which the model lacks (at tt, 30 ns past the window end it
-                             # still drifted 3.4 ps over the last ten cycles, from a start that
-                             # the deck disturbed: the note on the whole loop's start)
+                             # tail, which the model lacks. The CI run's whole loop at tt (50 ns
+                             # margin), judged on its first part: locked from 10 ns past the
+                             # window end (drift 1.64 ps, frequency 33 ppm), and at 20, 30 and 50
+                             # ns past it drift 0.72, 0.72, 0.67 ps, frequency 8.0, 8.8, -1.8 ppm
+                             # (the note on CI time)
 RUN_MAX_NS = 320.0       # and no longer than this after the step
 STEP_CYCLES = 100e-12    # phase step of the cycles run, started in lock (R10's largest): with the
                          # start in lock the correction asked is this step's alone (at 30 ps, 3.6
@@ -164,7 +166,13 @@ def choose_start(fit):
 # ---------------------------------------------------------------- the model bench
 def model_bench(corner, workdir):
     det = {}
-    fit = fitting.measure(corner, os.path.join(workdir, "fit"), parts=fitting.ALL, details=det)
+    committed = os.path.join(ROOT, "fits", f"{corner}.json")
+    # the committed fit only places the early runs of the pump and the ring's phase noise (the
+    # fresh ring part checks its point, mirquad.fit.measure); every figure is the fresh fit's.
+    # A missing or garbled committed fit: said on stderr, those parts run after the ring part
+    early = fitting.early_point(committed)
+    fit = fitting.measure(corner, os.path.join(workdir, "fit"), parts=fitting.ALL, details=det,
+                          early=early)
     with open(os.path.join(workdir, "fit.json"), "w") as f:
         json.dump(fit, f, indent=1)
     model.check_fit(fit)
@@ -196,7 +204,6 @@ def model_bench(corner, workdir):
     figs["lock_us"] = cs["lock_us"] if math.isfinite(cs["lock_us"]) else 1e3
     figs["band"] = fit["ring"]["band"]
     figs["icp_code"] = fit["cp"]["code"]
-    committed = os.path.join(ROOT, "fits", f"{corner}.json")
     try:
         old = fitting.load_committed(committed)
         moved = fitting.compare(fit, old)
@@ -213,27 +220,32 @@ def model_bench(corner, workdir):
 
 # ---------------------------------------------------------------- the loop bench
 # truncation-error controls tried in turn on a run that stops with "timestep too small"
-# (mirquad.loopdeck, NUMERICS): ngspice's defaults with KLU, then the gate bench's pairs
-# (at ff_cold the defaults stop at 5.6 ns in the ten-cycle run; chgtol 1e-16 ran through it at
-# about twice the defaults' cost, 1e-17 at four times and more: the note on the loop decks' cost)
+# (mirquad.loopdeck, NUMERICS): ngspice's defaults with KLU, then chgtol 1e-16, then the gate
+# bench's pairs. At ff_cold the defaults stop 3 to 6 ns into the ten-cycle deck; chgtol 1e-16
+# runs it at 3.6 times tt's time points. Looser settings that ran through cost the frequency:
+# trtol 14 (25 % fewer Newton iterations) put the ten-cycle run's start 1,156 ppm off where
+# trtol 7 read 43 ppm (the note on the loop decks' cost)
 NUMERICS_TRIED = (None, "chgtol=1e-16", loopdeck.NUMERICS[0], loopdeck.NUMERICS[1])
-_FIRST_TRY = {}   # corner: 1 once a run of this process stopped at the defaults there; later
-                  # runs at that corner start from chgtol 1e-16 (at ff_cold the defaults stop in
-                  # the settling run and the ten-cycle run alike, minutes lost each time); the
-                  # gate's pairs, four times slower, are never where a run starts
+START_TRY = {"ff_cold": 1}   # where a corner's runs start in NUMERICS_TRIED: the defaults
+                             # stopped at ff_cold in the settling and the ten-cycle run of every
+                             # CI run so far, minutes lost each time
+_FIRST_TRY = dict(START_TRY)  # corner: 1 also once a run of this process stopped at the
+                              # defaults there; the gate's pairs, four times slower, are never
+                              # where a run starts
 
 
 def run_deck(build, workdir, name, timeout, corner):
     """Run the deck build(numerics) in workdir; a run that stops with "timestep too small" is
     run again with the next of NUMERICS_TRIED (each try logged), and the last failure raised.
-    A run starts at chgtol 1e-16 where an earlier run at the corner stopped at the defaults
-    (_FIRST_TRY)."""
+    A run starts at the second entry where the corner's runs stop at the defaults (START_TRY)
+    or an earlier run at the corner stopped there (_FIRST_TRY)."""
     os.makedirs(workdir, exist_ok=True)
     kit.write(loopdeck.KIT_CELLS, workdir)
     k0 = _FIRST_TRY.get(corner, 0)
     if k0:
-        log(f"{name}: starts with numerics {NUMERICS_TRIED[k0]}: an earlier run at {corner} "
-            "stopped at the defaults")
+        why = ("the defaults stop at this corner" if START_TRY.get(corner) else
+               f"an earlier run at {corner} stopped at the defaults")
+        log(f"{name}: starts with numerics {NUMERICS_TRIED[k0]}: {why}")
     for k in range(k0, len(NUMERICS_TRIED)):
         num = NUMERICS_TRIED[k]
         try:
@@ -506,11 +518,15 @@ def loop_bench(corner, workdir, whole):
         cycles_run(corner, fit, workdir, start, figs)
 
     from concurrent.futures import ThreadPoolExecutor
-    # the whole loop (tt) and the two-run form side by side: two ngspice runs at once
+    # two ngspice runs at once (R19): at tt the whole loop beside the two-run form (the settling
+    # run, then the ten cycles); elsewhere the settling run beside the ten-cycle run
     with ThreadPoolExecutor(2) as pool:
-        jobs = [pool.submit(two_run)]
         if whole:
-            jobs.append(pool.submit(whole_run, corner, fit, workdir, start, figs))
+            jobs = [pool.submit(two_run),
+                    pool.submit(whole_run, corner, fit, workdir, start, figs)]
+        else:
+            jobs = [pool.submit(settle_run, corner, fit, workdir, start, figs),
+                    pool.submit(cycles_run, corner, fit, workdir, start, figs)]
         for j in jobs:
             j.result()
     locked = figs["settle_locked"] and figs["cycles_count"] and figs["cycles_sign"]

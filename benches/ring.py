@@ -3,9 +3,12 @@
 
 Runs the ring, its regulator and its eight phase buffers, each buffer loaded by its next
 stage's input (mirquad.tuning), through $SIGNOFF_HEADER and $SIGNOFF_NETLIST: one start-up from
-a supply ramp with every node at 0 and no .ic (R7), the ring starting in band 0 at vc = 0.20 V,
-then vc stepped up through the levels that the figures need, every band measured at each level
-with the band bits switched during the run (the design review, R19):
+a supply ramp with every node at 0 and no .ic (R7), the ring starting in band 0 at vc = 0.20 V
+and run until it oscillates; then the regulator's and its bias block's nodes set to their levels
+after their own start-up (a run of those blocks alone, the ring's current drawn by a resistor),
+so that the first window need not wait 32 to 48 ns for the regulator to settle; then vc stepped
+up through the levels that the figures need, every band measured at each level with the band
+bits switched during the run (the design review, R19):
   every band   0.20 and 0.50 V (the window's ends), VDD/2 (the search's hold) and one level
                midway on each side of VDD/2 (monotonicity, the search's reach, Kvco)
   band 0       the lower reach tap 0.31*VDD
@@ -115,6 +118,9 @@ def main():
     for k, v in fig.items():
         print(f"{k} = {v:.6g}")
     print(f"ring_wall_s = {wall:.0f}", file=sys.stderr)
+    print(f"ring: running {info['run_ns']:.0f} ns after the ramp; regulator preset "
+          f"{info['presets']} time(s), last with a {info['r_load']:.0f} ohm load; first window at "
+          f"{info['start_ns']:.0f} ns", file=sys.stderr)
     print(f"ring: steps {', '.join(f'{x:.3g}' for x in info['steps_ps'])} ps by segment, "
           f"{info['reruns']} segment(s) run again; {info['timepoints']:.0f} time points, "
           f"{info['iterations'] / max(info['timepoints'], 1):.2f} Newton iterations a point, "

@@ -24,6 +24,11 @@ Order (a part runs after the parts it needs):
   filter  R2, C1, C2 read from cells/lf.sp's text at the corner's rscale and cscale; C3 is the
           gate's c3 (C3 of lf.sp plus the regulator's input and the wires on vc);
   ring_pn mirquad.ringnoise.phase_noise of the picked band at the vreg of 3.0 GHz.
+Given the committed fit's point (early_point: its band and vreg of 3.0 GHz), cp and ring_pn
+start at once on it, beside the ring part, and the fresh ring part only checks that point:
+the pump runs again when the fresh band has another code, the phase noise when the band
+differs or the vreg of 3.0 GHz moved past PN_VREG_TOL (measure() states why that is small
+enough). The figures are the fresh fit's either way.
 The pump's noise (cp_noise) and the ring's phase noise (ring_pn) are for the jitter estimate
 only; LOOP_PARTS leave them out (a fit for the loop's runs alone lacks their keys). The `loop`
 bench itself runs on the committed fits (fits/<corner>.json), which hold every part.
@@ -35,6 +40,8 @@ Wall time of one core, outside signoff, at tt and at ss_hot (the cells of the da
 first run, other simulations on the machine): ring 187 s (25 to 30 ns simulated, 8,300 to 9,700
 time points, the divider path's noise run included), cp 10 s, pfd 10 to 11 s, the regulator's
 fit (mirquad.ldonoise) under 1 s; the ring's phase noise (mirquad.ringnoise) 280 to 290 s.
+In CI at tt (JOBS 2, no early runs): ldo 17 s, ring 240 s, cp 12 s, ring_pn 164 s after the
+ring part, 424 s in all; with the early runs the ring part's line alone sets the wall time.
 """
 import ast
 import fnmatch
@@ -72,7 +79,11 @@ HOLD_VREG_MOVE = 3e-3       # the hold's vreg may move this much between the two
                             # over a few mV on the picked band's shape
 
 R_BIT = "{1k*rscale}"       # source impedance of every static control level (R19)
-JOBS = 2                    # ngspice runs at once in measure(): the ring part and one beside it
+JOBS = 3                    # ngspice runs at once in measure(): the ring part, the parts beside
+                            # it, and the ring's phase noise started early (committed_point)
+PN_VREG_TOL = 0.1e-3        # the early phase-noise run serves a fresh fit whose vreg of 3.0 GHz is
+                            # within this of its own (V): the jitter figures move by 0.25 % at
+                            # most (measured at tt); see measure() for the reasoning
 R_VREG = 0.2                # vreg from an ideal source through 0.2 ohm (ring part): 0.2 mV a mA
 # transient options of every deck: trap; 100 pA and 10 uV of absolute tolerance, far below the
 # blocks' microamps and millivolts (the note on the ring bench's time step: the default 1 pA
@@ -1175,14 +1186,109 @@ def vreg_of(ldo, vc):
     return ldo["alpha"] * vc + ldo["offset"]
 
 
-def measure(corner, workdir, parts=ALL, wires=None, details=None, jobs=JOBS):
+# ============================================================ the early runs
+def committed_point(committed):
+    """Where measure()'s early runs are taken: (band, vreg of 3.0 GHz) of a committed fit's
+    ring entries. The band is ring.band; the vreg is the point of that band's curve whose
+    frequency is nearest 3.0 GHz: the ring part's level C, measured at the vreg that its
+    control block interpolated for 3.0 GHz (ring_readings puts it on the curve; it ran within
+    F_C_TOL of 3.0 GHz). committed: a fit dict or the path of one (load_committed). FitError
+    when it is missing or garbled, or has no such point."""
+    if isinstance(committed, (str, os.PathLike)):
+        committed = load_committed(committed)
+    if not isinstance(committed, dict):
+        raise FitError(f"a committed fit is a dict, not {type(committed).__name__}")
+    ring = committed.get("ring")
+    if not isinstance(ring, dict):
+        raise FitError("the committed fit has no ring entries")
+    band = ring.get("band")
+    if isinstance(band, bool) or not isinstance(band, int) or band not in cptable.TABLE:
+        raise FitError(f"the committed fit's ring.band is {band!r}, not a band 0..7")
+    curves = ring.get("curves")
+    curve = curves.get(str(band)) if isinstance(curves, dict) else None
+    if not isinstance(curve, list) or not curve:
+        raise FitError(f"the committed fit has no curve of its band {band}")
+    pts = []
+    for p in curve:
+        if (not isinstance(p, (list, tuple)) or len(p) != 2 or
+                any(isinstance(x, bool) or not isinstance(x, (int, float)) for x in p) or
+                not all(math.isfinite(x) and x > 0 for x in p)):
+            raise FitError(f"the committed fit's curve of band {band} holds {p!r}, not a "
+                           "point (vreg, f)")
+        pts.append((float(p[0]), float(p[1])))
+    v, f = min(pts, key=lambda q: abs(q[1] - F_OUT))
+    if abs(f / F_OUT - 1) > F_C_TOL:
+        raise FitError(f"the committed fit's band {band} has no point within "
+                       f"{F_C_TOL * 100:.0f} % of 3.0 GHz (nearest {f / 1e9:.4f} GHz)")
+    return band, v
+
+
+def early_point(path):
+    """committed_point of the committed fit at path, or None, said on stderr, when that fit is
+    missing or garbled: measure() then runs the pump and the ring's phase noise after the
+    ring part, at the fresh point, as without a committed fit."""
+    try:
+        return committed_point(path)
+    except FitError as e:
+        _log(f"no early runs: {e}; the pump and the ring's phase noise run after the ring "
+             "part, at the fresh point")
+        return None
+
+
+def pn_moved(early, band, vreg):
+    """None when the ring's phase noise taken at the early point (band, vreg) serves a fresh
+    ring part that picked `band` and runs at 3.0 GHz at `vreg`; else the reason to run it
+    again at the fresh point: another band, or a vreg more than PN_VREG_TOL away."""
+    eb, ev = early
+    if int(band) != int(eb):
+        return f"the fresh ring part picked band {band}, the committed fit band {eb}"
+    d = float(vreg) - float(ev)
+    if not abs(d) <= PN_VREG_TOL:
+        return (f"the fresh vreg of 3.0 GHz {vreg:.6f} V lies {d * 1e3:+.3f} mV from the "
+                f"committed fit's {ev:.6f} V (tolerance {PN_VREG_TOL * 1e3:g} mV)")
+    return None
+
+
+def measure(corner, workdir, parts=ALL, wires=None, details=None, jobs=JOBS, early=None):
     """The fit of one corner (module text): runs the parts asked (and those they need) in
     subfolders of workdir and returns the fit dict. details, if a dict, receives each part's
     readings beyond the fit (wall times, the ring's supply current, the PFD's two widths...).
 
     jobs: ngspice runs at once (one thread each). The parts that don't need the ring (the PFD,
-    the gate, the hold) run beside the ring part, and the ring's phase noise beside the pump;
-    every part's deck and figures are the same as when they run one after another."""
+    the gate, the hold) run beside the regulator's fit and the ring part; every part's deck
+    and figures are the same as when they run one after another.
+
+    early: (band, vreg of 3.0 GHz) where the committed fit puts the ring (early_point), or
+    None. With it and jobs of 3 or more, the two parts that wait for the ring's point start
+    at once on the committed one, and the fresh ring part only checks it:
+      cp       at the pump table's code of the committed band, after the parts beside the
+               ring; it serves when the fresh band has the same code (its deck depends on the
+               code alone: the same deck, the same figures), else it runs again at the fresh
+               code (in the subfolder fresh/);
+      ring_pn  at the committed band and vreg, in a worker of its own beside the ring part; it
+               serves when the fresh band is the same and its vreg of 3.0 GHz lies within
+               PN_VREG_TOL of the committed one (pn_moved), else it runs again at the fresh
+               point (subfolder ring_pn_fresh). Every rerun is said on stderr. The fresh fit
+               is what every figure is made from; the committed one only chooses where the
+               early runs are taken.
+    PN_VREG_TOL holds the jitter figures within 0.5 %: the ring's phase noise enters them as
+    jitter_ring_ps, the root of pn_sphi's integral, and through it the total, their root sum
+    of squares (at tt 0.87 of 2.01 ps: the total moves by a fifth of the ring's share). The
+    phase noise is scaled to 3.0 GHz at any vreg; what moves with vreg is the ring's power
+    (P ~ f C vreg^2, and S_phi ~ 1/P at a given carrier), so jitter_ring_ps falls by about
+    (2/vreg + kvreg/f) / 2 per volt: 0.46 %/mV at tt, 0.37 to 0.54 %/mV over the committed
+    corners. Over small steps the estimate is rougher than that trend (its kicks and time
+    points move with the period). Measured at tt, band 3, from vreg 0.406983 V (jitter_ring_ps
+    0.873189 ps, jitter_ps 2.01384 ps), jitter_ring_ps / jitter_ps moved by
+      -5 mV  +2.59 / +0.49 %     -0.5 mV  +0.93 / +0.18 %     -0.1 mV  +0.21 / +0.04 %
+      +5 mV  -1.89 / -0.35 %     +0.5 mV  +0.18 / +0.03 %     +0.1 mV  -0.13 / -0.02 %
+    so 0.5 mV can move the ring's share past 0.5 %, and 0.1 mV moved it by 0.21 % at most
+    (the trend's part 0.05 % at the steepest corner, ss_cold), the total by a fifth of that.
+    A fresh fit whose ring is unchanged measures the committed vreg to the last digit (the
+    same deck gives the same numbers), so the early run then is the fresh run: the tolerance
+    matters only for a ring changed since `make fits`, which then mostly runs again.
+    Without early (or with fewer than 3 jobs) the pump runs after the ring part and the
+    ring's phase noise beside it, at the fresh point."""
     from concurrent.futures import ThreadPoolExecutor
     t_all = time.time()
     want = _resolve(parts)
@@ -1195,7 +1301,21 @@ def measure(corner, workdir, parts=ALL, wires=None, details=None, jobs=JOBS):
            "cscale": float(c["cscale"]), "f_ref": F_REF, "n": N_DIV}
     ldo_keys = ("alpha", "offset", "pole_hz", "noise_f", "noise_v")
     code = None
-    pool = ThreadPoolExecutor(max(1, int(jobs) - 1))
+    jobs = int(jobs)
+    use_early = early is not None and jobs >= 3 and bool({"cp", "ring_pn"} & want)
+    if early is not None and not use_early and jobs < 3:
+        _log(f"no early runs with {jobs} ngspice runs at once (3 needed): the pump and the "
+             "ring's phase noise run after the ring part")
+    if use_early:
+        eb, ev = early
+        if eb not in cptable.TABLE or not (isinstance(ev, (int, float)) and 0 < ev < vdd):
+            raise FitError(f"the early point {early!r} is not a band 0..7 and a vreg within "
+                           "0 to VDD")
+        det["early_point"] = [int(eb), float(ev)]
+    # the parts beside the ring share `pool`; the early phase noise has a worker of its own,
+    # so that at most `jobs` runs go at once (the main line, pool's workers, pn_pool's)
+    pool = ThreadPoolExecutor(max(1, jobs - (2 if use_early else 1)))
+    pn_pool = ThreadPoolExecutor(1) if use_early else pool
     side = {}
 
     def gate_part():
@@ -1214,16 +1334,18 @@ def measure(corner, workdir, parts=ALL, wires=None, details=None, jobs=JOBS):
         _wall("hold", corner, t0)
         return out, time.time() - t0
 
+    def pn_part(band, vreg, sub):
+        t0 = time.time()
+        pn = _call("ringnoise", "phase_noise", corner, band, vreg, os.path.join(workdir, sub),
+                   wires=wires, scale_to=F_OUT)
+        got = _take(pn, ("pn_f", "pn_sphi"), "mirquad.ringnoise.phase_noise")
+        _wall("ring_pn", corner, t0)
+        return got, time.time() - t0
+
+    pn_future = cp_future = None
     try:
-        if "ldo" in want:
-            t0 = time.time()
-            ldo = _take(_call("ldonoise", "fit", corner, LDO_LOAD_FIRST_A,
-                              os.path.join(workdir, "ldo"), wires=wires), ldo_keys,
-                        "mirquad.ldonoise.fit")
-            det["ldo_load_a"] = LDO_LOAD_FIRST_A
-            det["ldo_wall_s"] = time.time() - t0
-            _wall("ldo", corner, t0)
-            fit["ldo"] = ldo
+        if use_early and "ring_pn" in want:
+            pn_future = pn_pool.submit(pn_part, early[0], early[1], "ring_pn")
         # the parts that don't need the ring, beside it (the PFD's load, the pump's switch
         # drivers, is the same at every code: it runs at the table's smallest code)
         if "pfd" in want:
@@ -1233,6 +1355,18 @@ def measure(corner, workdir, parts=ALL, wires=None, details=None, jobs=JOBS):
             side["gate"] = pool.submit(gate_part)
         if "hold" in want:
             side["hold"] = pool.submit(hold_part)
+        if use_early and "cp" in want:
+            cp_future = pool.submit(cp, corner, cptable.TABLE[early[0]], workdir,
+                                    noise="cp_noise" in want, wires=wires)
+        if "ldo" in want:
+            t0 = time.time()
+            ldo = _take(_call("ldonoise", "fit", corner, LDO_LOAD_FIRST_A,
+                              os.path.join(workdir, "ldo"), wires=wires), ldo_keys,
+                        "mirquad.ldonoise.fit")
+            det["ldo_load_a"] = LDO_LOAD_FIRST_A
+            det["ldo_wall_s"] = time.time() - t0
+            _wall("ldo", corner, t0)
+            fit["ldo"] = ldo
         if "ring" in want:
             ldo = fit["ldo"]
             hold = vreg_of(ldo, vdd / 2)
@@ -1258,19 +1392,34 @@ def measure(corner, workdir, parts=ALL, wires=None, details=None, jobs=JOBS):
                 det["ldo_load_a"] = i_load
                 det["ldo_refit_wall_s"] = time.time() - t0
                 _wall("ldo (at the ring's load)", corner, t0)
-        pn_future = None
         if "ring_pn" in want:
-            def pn_part():
-                t0 = time.time()
-                pn = _call("ringnoise", "phase_noise", corner, fit["ring"]["band"],
-                           det["ring"]["vreg_c"], os.path.join(workdir, "ring_pn"),
-                           wires=wires, scale_to=F_OUT)
-                got = _take(pn, ("pn_f", "pn_sphi"), "mirquad.ringnoise.phase_noise")
-                _wall("ring_pn", corner, t0)
-                return got, time.time() - t0
-            pn_future = pool.submit(pn_part)
+            band, vreg = fit["ring"]["band"], det["ring"]["vreg_c"]
+            if pn_future is not None:
+                why = pn_moved(early, band, vreg)
+                det["ring_pn_rerun"] = why or ""
+                if why:
+                    _log(f"ring_pn at {corner}: {why}: the phase noise of the committed point "
+                         "is dropped and runs again at the fresh point")
+                    pn_future = pn_pool.submit(pn_part, band, vreg, "ring_pn_fresh")
+                else:
+                    _log(f"ring_pn at {corner}: the fresh ring part runs at 3.0 GHz at band "
+                         f"{band} and {vreg:.6f} V, {(vreg - early[1]) * 1e3:+.3f} mV from "
+                         "the committed point that the phase noise ran at: it serves")
+            else:
+                pn_future = pn_pool.submit(pn_part, band, vreg, "ring_pn")
+            det["ring_pn_point"] = [int(band), float(vreg)]
         if "cp" in want:
-            res, cdet = cp(corner, code, workdir, noise="cp_noise" in want, wires=wires)
+            if cp_future is not None and cptable.TABLE[early[0]] == code:
+                res, cdet = cp_future.result()
+            else:
+                if cp_future is not None:
+                    det["cp_rerun"] = (f"the fresh band {fit['ring']['band']} has code {code}, "
+                                       f"the committed band {early[0]} code "
+                                       f"{cptable.TABLE[early[0]]}")
+                    _log(f"cp at {corner}: {det['cp_rerun']}: the pump runs again at the "
+                         "fresh code")
+                res, cdet = cp(corner, code, os.path.join(workdir, "fresh") if cp_future
+                               is not None else workdir, noise="cp_noise" in want, wires=wires)
             fit["cp"] = res
             det["cp"] = cdet
         if "pfd" in side:
@@ -1292,11 +1441,12 @@ def measure(corner, workdir, parts=ALL, wires=None, details=None, jobs=JOBS):
                                "input and the wires on vc was expected")
             fit["filter"] = {"r2": lf["r2"], "c1": lf["c1"], "c2": lf["c2"], "c3": c3}
             det["filter_c3_ideal"] = lf["c3"]
-        if pn_future is not None:
+        if pn_future is not None and "ring_pn" in want:
             got, det["ring_pn_wall_s"] = pn_future.result()
             fit["ring"].update(got)
     finally:
         pool.shutdown(wait=True)
+        pn_pool.shutdown(wait=True)
     check_partial(fit)
     det["wall_s"] = time.time() - t_all
     _log(f"all parts at {corner}: {det['wall_s']:.1f} s wall")

@@ -24,8 +24,8 @@ read 600 ppm off its true value; the note on the loop decks' reference gap.) The
 t_a with the pump off (cp_en low clears the PFD), waits for ALIGN_PERIODS + 1 rising edges of
 div_clk (t_d1 .. t_dl; their mean spacing T_d gives the ring's start frequency N / T_d), and
 then alters the reference's PWL and cp_en's so that
-    t_r1 = t_dl + 2 T_d - step      (the reference edge at which the model's time is 0),
-    t_en = t_dl + 2 T_d - 2 ns      (the pump's enable, 2 ns ahead of the divider's edge),
+    t_r1 = t_dl + T_d - step      (the reference edge at which the model's time is 0),
+    t_en = t_dl + T_d - 2 ns      (the pump's enable, 2 ns ahead of the divider's edge),
 the reference falling half a period before t_r1 and rising at t_r1 + k T from then on, with the
 source impedance's delay (measured on the last edge before t_a) taken off the source's times.
 The loop then runs closed to t_r1 + run_after. One run does what the first loop's bench did with
@@ -68,6 +68,9 @@ RST_NS = 3.0
 BASE_OFF = 4e-9     # the new reference's points are composed from this offset (positive numbers;
                     # its first fall lies half a period before the first new edge)
 ALIGN_PERIODS = 4   # divider periods read before the enable: the start's frequency is their mean
+MIN_PERIOD = 2.5e-9  # a shorter divider period fails the run: the enable (2 ns before the next
+                     # divider edge) and the reference's fall half a period before t_r1 must lie
+                     # after the last edge read (the start's true period is 4 ns within 0.1 %)
                     # (16 ns, a whole period of the duty detector's clock on vreg; with the
                     # reference held high four periods read within 15 ppm of each other: the
                     # note on the loop decks' reference gap)
@@ -367,9 +370,11 @@ def _control(vdd, old, step, t_a, run_after, t_stop, tmax):
     c += [f"meas tran qts when v(ref_s)={vh:.6g} rise=last",
           f"meas tran qtr when v(refclk)={vh:.6g} rise=last",
           f"let qtp = (qtd{last} - qtd1) / {ALIGN_PERIODS}", "let qdref = qtr - qts",
-          f"let qtr1 = qtd{last} + 2*qtp - {step:.6e}", f"let qten = qtd{last} + 2*qtp - 2e-9",
+          f"let qtr1 = qtd{last} + qtp - {step:.6e}", f"let qten = qtd{last} + qtp - 2e-9",
           f"echo MQL align $&qtd1 $&qtd{last} $&qtp $&qdref $&qtr1 $&qten",
-          "if qtp lt 1e-9", "  echo MQL fail the divider's period before the enable is under 1 ns",
+          f"if qtp lt {MIN_PERIOD:.6e}",
+          "  echo MQL fail the divider's period before the enable is under "
+          f"{MIN_PERIOD * 1e9:g} ns",
           "  quit", "end",
           f"if qtp gt {2 * T_REF:.6e}",
           "  echo MQL fail the divider's period before the enable is over two reference periods",

@@ -18,8 +18,10 @@ through R_BIT, a real source impedance; the levels ramp up with the supply. vc c
 staircase source through 100 ohm onto C3's 1.47 pF, as the filter would hold it.
 
 A run is one start-up: a supply ramp with every node at 0 and no .ic, the ring's rst held over
-the ramp (R7), then the points of a sequence of (vc, band), the band bits switched during the
-run. One walk of the sequence (walk) gives both the sources' waveforms and the measurement
+the ramp (R7), run until the ring oscillates; then the bias block's and the regulator's nodes
+set to where a run of those blocks alone leaves them after their own start-up (start_up,
+regulator_preset); then the points of a sequence of (vc, band), the band bits switched during
+the run. One walk of the sequence (walk) gives both the sources' waveforms and the measurement
 windows, so that a window can never fall off its level. A window opens a settling time after
 the change that set its point (SETTLE_VC_NS after a vc step, SETTLE_BAND_NS after a band switch;
 the first once the regulator has settled after the start-up, start_up) and lasts one period at
@@ -55,7 +57,7 @@ VC_AT_NS = 3.0       # vc reaches the first level here (a 1 ns ramp from 0)
 EDGE_NS = 0.02       # edge of a vc step and of a band bit's level
 R_BIT = "{1k*rscale}"  # source impedance of every control bit
 # Schedule (the note on the bench's CI time gives the runs that set these):
-START_NS = 55.0      # walk's first window, unless given (run finds its own: CHUNK_NS)
+START_NS = 55.0      # walk's first window, unless given (run finds its own: start_up)
 SETTLE_VC_NS = 3.5   # after a vc step
 SETTLE_BAND_NS = 0.6  # after a band switch
 WINDOW_NS = 1.2      # the first window, unless the caller gives one
@@ -73,13 +75,34 @@ W_MIN_NS = 0.3       # shortest window
 START_STEP_PS = 6.0
 START_SPLIT_NS = 35.0
 MAX_STEP_PS = 8.0
-# The first window opens when the regulator has settled after the start-up: from START_SPLIT_NS
-# the run goes on by CHUNK_NS at a time until vreg's mean over the last 2 ns of a chunk moves by
-# less than SETTLED_V from the chunk before (the regulator's tail shrinks about threefold in
-# 8 ns, so about half that is left: 0.25 mV, 0.16 % of frequency), MAX_CHUNKS at most.
+# The start-up (start_up): from START_SPLIT_NS the run goes on by CHUNK_NS at a time until the
+# ring runs (three merged rising edges of the quadrature outputs in the last RUN_CHECK_NS; at
+# ss_cold the ring starts after 35 ns), MAX_CHUNKS at most. The regulator and its bias block
+# would then take another 32 (tt) to 48 ns (ss_cold) to settle (the Vb filter, charged through
+# the start-up bypass until pulse 2 ends, 68 ns after the ramp at tt, 92 ns at ss_cold): their
+# nodes are set instead to where a run of those blocks alone (regulator_preset: PRESET_NS from
+# the same ramp, the ring replaced by a resistor that draws its current) leaves them, once both
+# start-up pulses are over and Vb is held on its filter, as in the run from then on. The run
+# then goes on by SETTLE_CHUNK_NS until vreg's mean over the last 2 ns of a chunk lies within
+# SETTLED_V of that of the chunk before (of the preset's vreg for the first chunk), MAX_CHUNKS
+# at most. The ring's current at the preset's vreg is known only after a chunk (it rises as
+# vreg^3.6 to vreg^4.3 near the start: the first preset drew 0.21 mA at ss_cold, the ring then
+# 0.30 mA): a chunk whose ring draws more than LOAD_TOL away from the preset's load sets the
+# preset again at the current it measured, MAX_PRESETS at most (that light preset left vreg
+# 0.3 mV low and rising 8 ns later, the first window 0.3 % slow).
 CHUNK_NS = 8.0
+SETTLE_CHUNK_NS = 4.0
 SETTLED_V = 0.5e-3
 MAX_CHUNKS = 12
+RUN_CHECK_NS = 2.0
+PRESET_NS = 200.0      # pulse 1 ends 85 ns after the ramp at tt, about 120 ns at ss_cold, ss_hot
+PRESET_STEP_PS = 100.0  # no ring in that run: vreg within 10 uV of a 20 ps run's at tt
+PRESET_SETTLED_V = 50e-6  # the preset's vreg may move at most this over its last 50 ns
+LOAD_TOL = 0.05
+MAX_PRESETS = 3
+# nodes that the preset sets: the regulator's and the bias block's, and their outputs
+PRESET_PREFIXES = ("xldo.", "xbias.")
+PRESET_NETS = ("vreg", "vring", "iref_ldo", "iref_cp", "iref_dcd")
 
 
 def step_for(f_hz, points=50):
@@ -199,7 +222,9 @@ def ring_group(bits, trim=64, ramp=True):
              f"Vvdd vdd 0 {hi}", f"Vddb vddb 0 {hi}",
              "Xbias en iref_cp iref_ldo iref_dcd vdd 0 bias",
              "Xldo vc en iref_ldo vreg vdd 0 ldo",
-             "Xring band0 band1 band2 ring_rst a0 a1 a2 a3 a0b a1b a2b a3b vreg 0 ring",
+             # vring: vreg through an ammeter, the ring's current for the start-up's preset
+             "Vring vreg vring dc 0",
+             "Xring band0 band1 band2 ring_rst a0 a1 a2 a3 a0b a1b a2b a3b vring 0 ring",
              "Xb000 a0 a0b ph0 vdd 0 phbuf", "Xb045 a1 a1b ph45 vdd 0 phbuf",
              "Xb090 a2 a2b ph90 vdd 0 phbuf", "Xb135 a3 a3b ph135 vdd 0 phbuf",
              "Xb180 a0b a0 ph180 vdd 0 phbuf", "Xb225 a1b a1 ph225 vdd 0 phbuf",
@@ -299,7 +324,7 @@ def segment_body(vc, bits, t_len, step_ps, name, ic=None, checkpoint=False):
     body += [".options klu abstol=1e-10 vntol=1e-5",
              f".tran {step_ps:.4g}p {t_len:.4f}n 0 {step_ps:.4g}p" + (" uic" if first else ""),
              ".control", "set filetype=binary", "run", "rusage all",
-             f"write {name}.raw " + " ".join(f"v({p})" for p in QUAD) + " v(vreg) v(vc)"]
+             f"write {name}.raw " + " ".join(f"v({p})" for p in QUAD) + " v(vreg) v(vc) i(vring)"]
     if checkpoint:
         body.append(f"write {name}_end.raw all")
     body += [f"echo {spice.SENTINEL}", ".endc"]
@@ -354,7 +379,8 @@ def run_part(corner, workdir, name, vc, bits, t0, t1, step, ic, checkpoint, info
     """One part of a run, from t0 to t1 (ns) of the walk's waveforms vc and bits, at maximum
     step `step` (ps), from the .ic lines ic (None: the start-up). A part that stops with
     "timestep too small" runs again at half its step, twice at most. Returns (data, step,
-    ic of its end or None): data the rawfile's time, quadrature outputs and vreg."""
+    ic of its end or None): data the rawfile's time, quadrature outputs, vreg and the ring's
+    current from it (i(vring))."""
     for attempt in range(3):
         body = segment_body(from_time(vc, t0), [from_time(b, t0, hold=True) for b in bits],
                             t1 - t0, step, name, ic, checkpoint=checkpoint)
@@ -370,7 +396,7 @@ def run_part(corner, workdir, name, vc, bits, t0, t1, step, ic, checkpoint, info
     for key, val in run_counts(log).items():
         info[key] += val
     data = raw.read(os.path.join(workdir, name + ".raw"),
-                    ["time"] + [f"v({p})" for p in QUAD] + ["v(vreg)"])
+                    ["time"] + [f"v({p})" for p in QUAD] + ["v(vreg)", "i(vring)"])
     end = None
     if checkpoint:
         path = os.path.join(workdir, name + "_end.raw")
@@ -379,33 +405,169 @@ def run_part(corner, workdir, name, vc, bits, t0, t1, step, ic, checkpoint, info
     return data, step, end
 
 
+def running(data, vdd, span=RUN_CHECK_NS):
+    """True if the ring runs at the end of a part's record: three merged rising edges of the
+    quadrature outputs (ring_frequency) in its last `span` ns."""
+    t = data["time"]
+    return ring_frequency(t, [data[f"v({p})"] for p in QUAD], vdd / 2,
+                          t[-1] - span * 1e-9, t[-1]) > 0
+
+
+def preset_body(v0, r_load, name):
+    """Body of the preset's deck: the bias block and the regulator as in ring_group (supply,
+    en and vc as the run's start-up drives them, the outputs' wires), vreg loaded by r_load
+    (ohm) in place of the ring, PRESET_NS from the ramp with every node at 0 (uic); every node
+    voltage is written to NAME.raw."""
+    if not (0 < v0 < 2 and 0 < r_load < 1e9):
+        raise ValueError(f"preset: vc {v0!r} V and load {r_load!r} ohm")
+    vc = [(0.0, 0.0), (VC_AT_NS - 1.0, 0.0), (VC_AT_NS, float(v0))]
+    body = ["* bias block and regulator alone, the ring's mean current drawn by Rload",
+            f"Vvdd vdd 0 pwl(0 0 {RAMP_NS}n {{vdd}})",
+            "Vvc vcs 0 " + pwl_volts(vc), "Rvc vcs vc {100*rscale}", "Cvc vc 0 {1.47p*cscale}",
+            "Xbias en iref_cp iref_ldo iref_dcd vdd 0 bias",
+            "Xldo vc en iref_ldo vreg vdd 0 ldo",
+            f"Rload vreg 0 {r_load:.6g}"]
+    body += [f"Cw_{n} {n} 0 {{cw*cscale}}" for n in ("vreg", "iref_cp", "iref_dcd")]
+    body += bit("en", "en", f"pwl(0 0 {RAMP_NS}n {{vdd}})")
+    body += [".options klu abstol=1e-10 vntol=1e-5",
+             f".tran {PRESET_STEP_PS / 10:.4g}p {PRESET_NS:.4f}n 0 {PRESET_STEP_PS:.4g}p uic",
+             ".control", "set filetype=binary", "run", f"write {name}.raw all",
+             f"echo {spice.SENTINEL}", ".endc"]
+    return "\n".join(body)
+
+
+def preset_levels(data, vdd):
+    """The preset nodes' voltages {node: V} (PRESET_PREFIXES, PRESET_NETS; vring = vreg) at the
+    last point of the preset's record, once its start-up is over: both of the regulator's
+    start-up pulses ended (its pulse gates pcb1 and pcb2 high) and vreg moved under
+    PRESET_SETTLED_V over the last 50 ns. Raises ValueError otherwise."""
+    t = data.get("time")
+    vr = data.get("v(vreg)")
+    if t is None or vr is None or t.size < 2 or t[-1] < 60e-9:
+        raise ValueError("preset: no record of vreg over 60 ns and more")
+    for g in ("pcb1", "pcb2"):
+        v = data.get(f"v(xldo.{g})")
+        if v is None or not v[-1] > 0.9 * vdd:
+            raise ValueError(f"preset: the regulator's start-up pulse ({g}) is not over")
+    moved = abs(float(vr[-1]) - float(np.interp(t[-1] - 50e-9, t, vr)))
+    if moved > PRESET_SETTLED_V:
+        raise ValueError(f"preset: vreg still moves {moved * 1e6:.0f} uV in its last 50 ns")
+    out = {}
+    for k, v in data.items():
+        if not (k.startswith("v(") and k.endswith(")")) or "#" in k:
+            continue
+        n = k[2:-1]
+        if n.startswith(PRESET_PREFIXES) or n in PRESET_NETS:
+            out[n] = float(v[-1])
+    out["vring"] = out["vreg"]
+    return out
+
+
+def preset_ic(ic, levels):
+    """The .ic lines ic (checkpoint_ic's form: `.ic v(n)=V`, then `+ v(n)=V` a line) with the
+    nodes of levels {node: V} set to those levels. Raises ValueError on a line of another form
+    or a node of levels that ic does not hold (the two decks' nodes would differ)."""
+    out, seen = [], set()
+    for k, line in enumerate(ic):
+        head = ".ic " if k == 0 else "+ "
+        if not line.startswith(head) or line.count("=") != 1:
+            raise ValueError(f"not a checkpoint's .ic line: {line!r}")
+        key, val = line[len(head):].split("=")
+        if not (key.startswith("v(") and key.endswith(")")):
+            raise ValueError(f"not a node voltage: {line!r}")
+        float(val)
+        n = key[2:-1]
+        if n in levels:
+            seen.add(n)
+            line = f"{head}{key}={levels[n]:.10g}"
+        out.append(line)
+    missing = set(levels) - seen
+    if not out or missing:
+        raise ValueError(f"the checkpoint holds no node {sorted(missing)[:5]}")
+    return out
+
+
+def regulator_preset(corner, workdir, name, v0, r_load, wires=None, timeout=600):
+    """Run the preset's deck (preset_body) at the first point's vc v0 and return its levels
+    (preset_levels). Raises SimError when the run fails or its start-up is not over."""
+    text = spice.assemble(preset_body(v0, r_load, name), corner, wires,
+                          title=f"ring group tuning, {name}: bias block and regulator alone")
+    spice.run(text, workdir, name=name, timeout=timeout)
+    path = os.path.join(workdir, name + ".raw")
+    try:
+        return preset_levels(raw.read(path), spice.corner_values(corner)["vdd"])
+    except ValueError as e:
+        raise spice.SimError(f"{name}: {e}")
+    finally:
+        if os.path.exists(path):
+            os.remove(path)
+
+
 def start_up(corner, workdir, name, point, step, info, wires=None, timeout=3600):
-    """The start-up of a run, in band and vc of its first point: from a supply ramp with every
-    node at 0 to START_SPLIT_NS at START_STEP_PS at most, then CHUNK_NS at a time at `step` until
-    vreg has settled (SETTLED_V), MAX_CHUNKS at most. Returns (t_ns, ic): the time at which the
-    first window may open and the .ic lines of the run at that time. Raises SimError if vreg
-    has not settled by then."""
+    """The start-up of a run, in band and vc of its first point. From a supply ramp with every
+    node at 0 and no .ic to START_SPLIT_NS at START_STEP_PS at most, then CHUNK_NS at a time at
+    `step` until the ring runs (running). Then the bias block's and the regulator's nodes are
+    set to their levels after their own start-up (regulator_preset, the ring's load from its
+    current and vreg over the last RUN_CHECK_NS) and the run goes on by SETTLE_CHUNK_NS until
+    vreg has settled (SETTLED_V), the preset set again at the load that a chunk measures if it
+    lies more than LOAD_TOL off (MAX_PRESETS at most). Returns (t_ns, ic): the time at which
+    the first window may open and the .ic lines of the run at that time; info gets the time at
+    which the ring was seen running (run_ns), the number of presets (presets) and the last
+    one's load (r_load). Raises SimError if the ring has not started or vreg has not settled
+    within MAX_CHUNKS chunks."""
+    vdd = spice.corner_values(corner)["vdd"]
     # the sources hold their first levels from VC_AT_NS until the first window's end
-    horizon = START_SPLIT_NS + (MAX_CHUNKS + 1) * CHUNK_NS
+    horizon = START_SPLIT_NS + MAX_CHUNKS * (CHUNK_NS + SETTLE_CHUNK_NS) + CHUNK_NS
     vc, bits, _, _ = walk([point], start=horizon)
 
-    def settled_vreg(data):
-        return mean_over(data["time"], data["v(vreg)"], data["time"][-1] - 2e-9,
+    def mean_end(data, key, span):
+        return mean_over(data["time"], data[key], data["time"][-1] - span * 1e-9,
                          data["time"][-1])
 
     data, _, ic = run_part(corner, workdir, f"{name}_start", vc, bits, 0.0, START_SPLIT_NS,
                            min(step, START_STEP_PS), None, True, info, wires, timeout)
-    t, prev = START_SPLIT_NS, settled_vreg(data)
-    for n in range(MAX_CHUNKS):
-        data, _, ic = run_part(corner, workdir, f"{name}_settle{n}", vc, bits, t, t + CHUNK_NS,
+    t = START_SPLIT_NS
+    for n in range(MAX_CHUNKS + 1):
+        if running(data, vdd):
+            break
+        if n == MAX_CHUNKS:
+            raise spice.SimError(f"the ring has not started {t:.0f} ns after the ramp")
+        data, _, ic = run_part(corner, workdir, f"{name}_wait{n}", vc, bits, t, t + CHUNK_NS,
                                step, ic, True, info, wires, timeout)
         t += CHUNK_NS
-        cur = settled_vreg(data)
+
+    def load_of(data):
+        current = mean_end(data, "i(vring)", RUN_CHECK_NS)
+        if not current > 0:
+            raise spice.SimError(f"the running ring draws {current!r} A from vreg")
+        return mean_end(data, "v(vreg)", RUN_CHECK_NS) / current
+
+    def preset(ic, r_load):
+        levels = regulator_preset(corner, workdir, f"{name}_preset{len(loads)}", point[0],
+                                  r_load, wires)
+        loads.append(r_load)
+        try:
+            return preset_ic(ic, levels), levels["vreg"]
+        except ValueError as e:
+            raise spice.SimError(f"{name}: {e}")
+
+    loads = []
+    info["run_ns"] = t
+    ic, prev = preset(ic, load_of(data))
+    for n in range(MAX_CHUNKS):
+        data, _, ic = run_part(corner, workdir, f"{name}_settle{n}", vc, bits, t,
+                               t + SETTLE_CHUNK_NS, step, ic, True, info, wires, timeout)
+        t += SETTLE_CHUNK_NS
+        cur, r_ring = mean_end(data, "v(vreg)", 2.0), load_of(data)
+        info["r_load"], info["presets"] = loads[-1], len(loads)
+        if abs(loads[-1] / r_ring - 1) > LOAD_TOL and len(loads) < MAX_PRESETS:
+            ic, prev = preset(ic, r_ring)
+            continue
         if abs(cur - prev) < SETTLED_V:
             return t, ic
         prev = cur
     raise spice.SimError(f"vreg still moved {abs(cur - prev) * 1e3:.2f} mV in the "
-                         f"{CHUNK_NS} ns before {t:.0f} ns: the regulator has not settled")
+                         f"{SETTLE_CHUNK_NS} ns before {t:.0f} ns: the regulator has not settled")
 
 
 def run(corner, points, workdir, f_first, window=WINDOW_NS, name="tune", wires=None,

@@ -73,3 +73,16 @@ def test_whole_deck_holds_the_reference_high_and_reads_four_periods():
     n = loopdeck.ALIGN_PERIODS
     assert f"let qtp = (qtd{n + 1} - qtd1) / {n}" in text
     assert f"echo MQL align $&qtd1 $&qtd{n + 1} " in text
+
+
+def test_whole_deck_steps_one_divider_period_after_the_last_edge_read():
+    ops = {"vreg": 0.41, "xldo.vb": 0.45}
+    text = loopdeck.whole("tt", 3, 7, 0.36, 100e-12, 12e-9, 20e-9, 6.667e-12, ops)
+    n = loopdeck.ALIGN_PERIODS
+    # the reference edge of the model's time 0 one period after the last edge read, less the
+    # step; the pump's enable 2 ns before the divider's next edge
+    assert f"let qtr1 = qtd{n + 1} + qtp - 1.000000e-10" in text
+    assert f"let qten = qtd{n + 1} + qtp - 2e-9" in text
+    # a period too short for the enable to follow the last edge read fails the run
+    assert f"if qtp lt {loopdeck.MIN_PERIOD:.6e}" in text
+    assert 2e-9 < loopdeck.MIN_PERIOD < loopdeck.T_REF

@@ -86,3 +86,19 @@ def test_run_deck_starts_at_the_finer_numerics_once_a_corner_stopped(monkeypatch
     with pytest.raises(pll.spice.SimError):
         pll.run_deck(build, str(tmp_path), "c", 10, "other_corner")
     assert [t for _, t in tried] == ["deck None"]
+
+
+def test_run_deck_starts_past_the_defaults_where_the_corner_needs_it(monkeypatch, tmp_path):
+    tried = []
+
+    def fake_run(text, workdir, name, timeout):
+        tried.append(text)
+        return "ok"
+    monkeypatch.setattr(pll.spice, "run", fake_run)
+    monkeypatch.setattr(pll.kit, "write", lambda cells, wd: None)
+    monkeypatch.setattr(pll, "_FIRST_TRY", dict(pll.START_TRY))
+    build = lambda num: f"deck {num}"  # noqa: E731
+    assert pll.run_deck(build, str(tmp_path), "a", 10, "ff_cold") == "ok"
+    assert pll.run_deck(build, str(tmp_path), "b", 10, "tt") == "ok"
+    assert tried == ["deck chgtol=1e-16", "deck None"]
+    assert pll.NUMERICS_TRIED[0] is None

@@ -181,6 +181,8 @@ def test_first_segment_has_no_kit_driver_no_ic_and_a_resistor_on_every_bit():
     assert re.search(r"^Vvdd vdd 0 pwl\(0 0 1\.0n \{vdd\}\)$", body, re.M)
     # the 45-degree phase drives one 2/3 cell, not the divider chain
     assert "div23" in body and not re.search(r" div$", body, re.M)
+    # the ring draws its supply through an ammeter from vreg
+    assert "Vring vreg vring dc 0" in body and re.search(r" vring 0 ring$", body, re.M)
     assert "_end.raw" not in body
 
 
@@ -311,35 +313,182 @@ def test_stalled_reads_a_log(tmp_path):
     assert not tuning.stalled(str(tmp_path / "missing.log"))
 
 
-def fake_parts(monkeypatch, vregs):
-    """run_part stand-in: each call returns a 4 ns record whose vreg sits at the next value."""
-    calls = []
+def fake_parts(monkeypatch, vregs, ring_from=0, current=lambda v: v / 300.0,
+               preset_vreg=0.3245):
+    """run_part stand-in: each call returns a 4 ns record whose vreg sits at the next value and
+    whose quadrature outputs run at 1 GHz from call ring_from on (flat before); the ring draws
+    current(vreg). regulator_preset stand-in: vreg and one regulator node at preset_vreg, its
+    load recorded in the calls."""
+    calls, parts = [], []
 
     def part(corner, workdir, name, vc, bits, t0, t1, step, ic, checkpoint, info, *a):
-        v = vregs[min(len(calls), len(vregs) - 1)]
-        calls.append((name, t0, t1, step))
-        t = np.linspace(0, (t1 - t0) * 1e-9, 401)
-        return {"time": t, "v(vreg)": np.full_like(t, v)}, step, [f".ic v(x)={v}"]
+        n = len(parts)
+        v = vregs[min(n, len(vregs) - 1)]
+        parts.append(name)
+        calls.append((name, t0, t1, step, ic))
+        t = np.linspace(0, (t1 - t0) * 1e-9, 4001)
+        ph = quad(1e9, t) if n >= ring_from else [np.zeros_like(t)] * 4
+        data = {"time": t, "v(vreg)": np.full_like(t, v), "i(vring)": np.full_like(t, current(v))}
+        data.update({f"v({q})": x for q, x in zip(tuning.QUAD, ph)})
+        return data, step, [f".ic v(xldo.vb)={n}", f"+ v(vreg)={v}", "+ v(a0)=0.1"]
+
+    def preset(corner, workdir, name, v0, r_load, *a):
+        calls.append((name, v0, r_load))
+        return {"vreg": preset_vreg, "xldo.vb": 0.45}
 
     monkeypatch.setattr(tuning, "run_part", part)
+    monkeypatch.setattr(tuning, "regulator_preset", preset)
     return calls
 
 
-def test_start_up_opens_the_first_window_once_vreg_settles(monkeypatch):
-    # vreg 0.300 at the split, then 0.320, 0.3245, 0.3247: 0.2 mV, settled after three chunks
-    calls = fake_parts(monkeypatch, [0.300, 0.320, 0.3245, 0.3247, 0.3247])
-    t, ic = tuning.start_up("tt", "w", "x", (0.20, 0), 20.0, {})
-    assert t == pytest.approx(tuning.START_SPLIT_NS + 3 * tuning.CHUNK_NS)
-    assert ic == [".ic v(x)=0.3247"]
-    # the start-up part runs at START_STEP_PS at most, the chunks at the step given, capped
-    assert calls[0][0] == "x_start" and calls[0][3] == tuning.START_STEP_PS
-    assert [c[3] for c in calls[1:]] == [20.0] * 3
-    assert [c[1] for c in calls] == [0.0] + [tuning.START_SPLIT_NS + n * tuning.CHUNK_NS
-                                             for n in range(3)]
+def test_start_up_runs_from_zero_presets_the_regulator_and_waits_for_vreg(monkeypatch):
+    # the ring runs at the split (0.30 V, 1 mA: a 300 ohm load, as later); after the preset
+    # vreg reads 0.3260, 1.5 mV off the preset's 0.3245, then 0.3262: settled after two chunks
+    calls = fake_parts(monkeypatch, [0.300, 0.3260, 0.3262, 0.3262])
+    info = {}
+    t, ic = tuning.start_up("tt", "w", "x", (0.20, 0), 20.0, info)
+    assert t == pytest.approx(tuning.START_SPLIT_NS + 2 * tuning.SETTLE_CHUNK_NS)
+    assert info["run_ns"] == pytest.approx(tuning.START_SPLIT_NS)
+    assert info["r_load"] == pytest.approx(300.0)
+    names = [c[0] for c in calls]
+    assert names == ["x_start", "x_preset0", "x_settle0", "x_settle1"]
+    assert info["presets"] == 1
+    # the start-up part runs from no .ic at START_STEP_PS at most, the chunks at the step given
+    assert calls[0][4] is None and calls[0][3] == tuning.START_STEP_PS
+    assert calls[1][1:] == (0.20, pytest.approx(300.0))
+    # the first chunk after the preset continues from the start-up's end, the regulator's
+    # nodes set to the preset's levels and every other node kept
+    assert calls[2][4] == [".ic v(xldo.vb)=0.45", "+ v(vreg)=0.3245", "+ v(a0)=0.1"]
+    assert [c[3] for c in calls[2:]] == [20.0, 20.0]
+    assert ic[1] == "+ v(vreg)=0.3262"
+
+
+def test_start_up_waits_for_the_ring_before_the_preset(monkeypatch):
+    # the ring runs from the third part on: two CHUNK_NS chunks before the preset; vreg then
+    # within SETTLED_V of the preset's after one chunk
+    calls = fake_parts(monkeypatch, [0.10, 0.20, 0.28, 0.3247], ring_from=2,
+                       current=lambda v: v / 400.0)
+    info = {}
+    t, _ = tuning.start_up("ss_cold", "w", "x", (0.20, 0), 8.0, info)
+    assert [c[0] for c in calls] == ["x_start", "x_wait0", "x_wait1", "x_preset0", "x_settle0"]
+    assert info["run_ns"] == pytest.approx(tuning.START_SPLIT_NS + 2 * tuning.CHUNK_NS)
+    assert info["r_load"] == pytest.approx(400.0)
+    assert t == pytest.approx(info["run_ns"] + tuning.SETTLE_CHUNK_NS)
+
+
+def test_start_up_of_a_ring_that_never_runs_fails(monkeypatch):
+    from mirquad import spice
+    calls = fake_parts(monkeypatch, [0.30], ring_from=10 ** 6)
+    with pytest.raises(spice.SimError):
+        tuning.start_up("tt", "w", "x", (0.20, 0), 5.0, {})
+    assert not any(c[0].startswith("x_preset") for c in calls)
 
 
 def test_start_up_that_never_settles_fails(monkeypatch):
-    fake_parts(monkeypatch, [0.30 + 0.001 * n for n in range(tuning.MAX_CHUNKS + 2)])
+    fake_parts(monkeypatch, [0.30] + [0.32 + 0.001 * n for n in range(tuning.MAX_CHUNKS + 2)])
     from mirquad import spice
     with pytest.raises(spice.SimError):
         tuning.start_up("tt", "w", "x", (0.20, 0), 5.0, {})
+
+
+def test_start_up_sets_the_preset_again_at_the_load_that_a_chunk_measures(monkeypatch):
+    # the ring draws 1 mA throughout: 300 ohm at the start's 0.30 V, 326 ohm at 0.326 V after
+    # the preset, 8 % off: a second preset at 326 ohm, within LOAD_TOL from then on
+    calls = fake_parts(monkeypatch, [0.300, 0.3260, 0.3253, 0.3254], current=lambda v: 1e-3)
+    info = {}
+    t, _ = tuning.start_up("tt", "w", "x", (0.20, 0), 8.0, info)
+    presets = [c for c in calls if c[0].startswith("x_preset")]
+    assert [c[0] for c in presets] == ["x_preset0", "x_preset1"]
+    assert [c[2] for c in presets] == [pytest.approx(300.0), pytest.approx(326.0)]
+    assert info["presets"] == 2 and info["r_load"] == pytest.approx(326.0)
+    assert presets[1][1] == 0.20
+    # vreg then 0.3253, 0.8 mV off the second preset's 0.3245, then 0.3254: settled
+    assert t == pytest.approx(tuning.START_SPLIT_NS + 3 * tuning.SETTLE_CHUNK_NS)
+    # with a ring whose current never matches, the presets stop at MAX_PRESETS
+    calls = fake_parts(monkeypatch, [0.30, 0.33, 0.36, 0.3601, 0.3601, 0.3601],
+                       current=lambda v: 1e-3)
+    tuning.start_up("tt", "w", "x", (0.20, 0), 8.0, info)
+    assert info["presets"] == tuning.MAX_PRESETS
+
+
+def test_start_up_refuses_a_ring_that_draws_no_current(monkeypatch):
+    fake_parts(monkeypatch, [0.30], current=lambda v: -1e-4)
+    from mirquad import spice
+    with pytest.raises(spice.SimError):
+        tuning.start_up("tt", "w", "x", (0.20, 0), 5.0, {})
+
+
+# ---- the regulator's preset -----------------------------------------------------------------
+
+def test_running_tells_a_running_ring_from_a_stopped_one():
+    t = np.linspace(0, 10e-9, 20001)
+    data = {"time": t}
+    data.update({f"v({q})": x for q, x in zip(tuning.QUAD, quad(1e9, t))})
+    assert tuning.running(data, 0.7)
+    # stopped before the last RUN_CHECK_NS: no edge there
+    late = {k: (np.where(t < 10e-9 - tuning.RUN_CHECK_NS * 1e-9 - 0.1e-9, v, v[0])
+                if k != "time" else v) for k, v in data.items()}
+    assert not tuning.running(late, 0.7)
+    # a ring three times too slow for the span shows too few edges
+    slow = {"time": t}
+    slow.update({f"v({q})": x for q, x in zip(tuning.QUAD, quad(0.2e9, t))})
+    assert not tuning.running(slow, 0.7)
+    with pytest.raises(KeyError):
+        tuning.running({"time": t}, 0.7)
+
+
+def test_preset_ic_sets_the_preset_nodes_and_keeps_the_others():
+    ic = [".ic v(a0)=0.1", "+ v(vreg)=0.31", "+ v(xldo.vb)=0.44", "+ v(vring)=0.31"]
+    out = tuning.preset_ic(ic, {"vreg": 0.3245, "vring": 0.3245, "xldo.vb": 0.4525})
+    assert out == [".ic v(a0)=0.1", "+ v(vreg)=0.3245", "+ v(xldo.vb)=0.4525",
+                   "+ v(vring)=0.3245"]
+    # a preset node that the checkpoint lacks, a garbled line or nothing at all must fail
+    with pytest.raises(ValueError):
+        tuning.preset_ic(ic, {"vreg": 0.3245, "xldo.nosuch": 0.1})
+    with pytest.raises(ValueError):
+        tuning.preset_ic([".ic v(a0)=0.1", "v(vreg)=0.31"], {"vreg": 0.3})
+    with pytest.raises(ValueError):
+        tuning.preset_ic([".ic v(a0)=zero"], {"a0": 0.3})
+    with pytest.raises(ValueError):
+        tuning.preset_ic([], {"vreg": 0.3})
+
+
+def preset_record(vdd=0.7, pulse=True, drift=0.0):
+    t = np.linspace(0, 200e-9, 2001)
+    high = np.full_like(t, vdd if pulse else 0.0)
+    return {"time": t, "v(vreg)": 0.3248 + drift * t / 200e-9,
+            "v(xldo.vb)": np.full_like(t, 0.4525), "v(xldo.pcb1)": high,
+            "v(xldo.pcb2)": high, "v(iref_ldo)": np.full_like(t, 0.24),
+            "v(vc)": np.full_like(t, 0.2), "v(xldo.#inner)": np.zeros_like(t),
+            "i(vvdd)": np.full_like(t, -1e-3)}
+
+
+def test_preset_levels_known_answer():
+    lv = tuning.preset_levels(preset_record(), 0.7)
+    assert lv == {"vreg": pytest.approx(0.3248), "vring": pytest.approx(0.3248),
+                  "xldo.vb": 0.4525, "xldo.pcb1": 0.7, "xldo.pcb2": 0.7, "iref_ldo": 0.24}
+
+
+def test_preset_levels_refuses_a_start_up_not_over():
+    with pytest.raises(ValueError):          # a pulse still on
+        tuning.preset_levels(preset_record(pulse=False), 0.7)
+    with pytest.raises(ValueError):          # vreg still moving: 0.5 mV in 200 ns
+        tuning.preset_levels(preset_record(drift=0.5e-3), 0.7)
+    rec = preset_record()
+    del rec["v(vreg)"]
+    with pytest.raises(ValueError):
+        tuning.preset_levels(rec, 0.7)
+    with pytest.raises(ValueError):          # a record too short to tell
+        tuning.preset_levels({k: v[:100] for k, v in preset_record().items()}, 0.7)
+
+
+def test_preset_body_is_the_regulator_alone_from_a_ramp():
+    body = tuning.preset_body(0.20, 320.0, "p")
+    assert re.search(r"^Rload vreg 0 320$", body, re.M)
+    assert "Xldo vc en iref_ldo vreg vdd 0 ldo" in body and not re.search(r" ring$", body, re.M)
+    assert re.search(r"^\.tran \S+p 200\.0000n 0 100p uic$", body, re.M)
+    assert re.search(r"^R_en en_s en \{1k\*rscale\}$", body, re.M)
+    assert ".ic" not in body and "write p.raw all" in body
+    for bad in ((0.0, 320.0), (0.2, 0.0), (0.2, float("nan"))):
+        with pytest.raises(ValueError):
+            tuning.preset_body(*bad, "p")

@@ -36,3 +36,31 @@ points) against 227 s (3,913 points) at chgtol 1e-16, but stopped later in the w
 ns in the ten-cycle deck, 28 ns in the settling deck). So chgtol 1e-16 stays the retry; a run
 that stopped at the defaults now makes every later run of the bench at that corner start at
 chgtol 1e-16 (benches/pll.py, run_deck), which saves the failed first try of the second run.
+
+**ff_cold, looser settings.** The loop bench at ff_cold was the longest job of the next CI runs
+(60 minutes: its ten-cycle run at chgtol 1e-16 took 52,391 time points for 97 ns, 3.6 times tt's
+14,429). Over the first 20 ns of that deck, run alone: chgtol 1e-16 with the default trtol 7,
+10,227 points and 38,645 Newton iterations; with trtol 14, 6,577 and 30,296; chgtol 2e-16, 8,230
+and 33,481. What stopped: the defaults at a 5 ps maximum step (at 23 ns, a refresh swap; the
+first 20 ns ran in 4,103 points), chgtol 1e-15 (3.2 ns), reltol 3e-3 (7.2 ns), itl4 50 and the
+ring's reset released over 0.2 or 1 ns (4.3 to 5.5 ns), and chgtol 3e-16 in the settling deck
+(32 ns), which has no kit load and no transistor ring: the stop is not the kit load's edge
+alone, and the gate bench's cause (the cards' gate tunnelling with femtofarad nodes that the
+default chgtol leaves out of the step control: the note on the gate bench's time step) fits it.
+ngspice's `option` command between a stop and `resume` does not reach the running transient (a
+test deck kept its first chgtol), so a run can't change its step control part way. The whole
+ten-cycle run at chgtol 1e-16 with trtol 14 (the loop bench at ff_cold, two-run form, run
+alone): 31,932 points and 151,039 iterations where trtol 7 took 202,758 in CI, count and sign
+right, but its start read -1,156 ppm where trtol 7 reads +43 ppm: the looser step control moved
+the ring's frequency by about 0.12 %, past row cycles_start's 300 ppm. Not taken: ff_cold stays
+at chgtol 1e-16 with trtol 7, and its runs now start there (benches/pll.py, START_TRY) rather
+than lose a first try at the defaults in each of its two runs.
+
+**The top-level offset may be numerical.** That 0.12 % for a looser truncation control is the
+size of the top-level ring's offset from the fitted ring (`ring.top_ratio`: 0.2 % at tt, ss and
+ff_hot, where the loop decks run at the defaults, and 65 ppm at ff_cold, the one corner that runs
+at chgtol 1e-16; the note on the whole loop's start). The default chgtol leaves the femtofarad
+nodes out of the step control, so part or all of that offset may be the whole deck's numerical
+error rather than the regulator's ripple. Not run: the tt ten-cycle deck at chgtol 1e-16 (about
+50 minutes); the offset is carried in the fits and held by rows cycles_start and top_offset
+either way (listed, `top-offset-numerics`).
