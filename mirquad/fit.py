@@ -82,8 +82,9 @@ R_BIT = "{1k*rscale}"       # source impedance of every static control level (R1
 JOBS = 3                    # ngspice runs at once in measure(): the ring part, the parts beside
                             # it, and the ring's phase noise started early (committed_point)
 PN_VREG_TOL = 0.1e-3        # the early phase-noise run serves a fresh fit whose vreg of 3.0 GHz is
-                            # within this of its own (V): the jitter figures move by 0.25 % at
-                            # most (measured at tt); see measure() for the reasoning
+                            # within this of its own (V): the aim is 0.5 % of the jitter figures;
+                            # at tt a 0.1 mV move shifted the ring's share by 0.21 % at most and
+                            # the total by 0.04 %; see measure() for the reasoning
 R_VREG = 0.2                # vreg from an ideal source through 0.2 ohm (ring part): 0.2 mV a mA
 # transient options of every deck: trap; 100 pA and 10 uV of absolute tolerance, far below the
 # blocks' microamps and millivolts (the note on the ring bench's time step: the default 1 pA

@@ -36,14 +36,14 @@ Corners: tt (25 C, 0.70 V), ss_cold, ss_hot, ff_cold, ff_hot.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench, source |
 |---|---|---|---|---|---|---|---|
-| range_low: band 0 at vc 0.20 V | <= 2.0 GHz | 0.99 | 0.66 | 0.82 | 1.33 | 1.52 | `ring`, schematic |
+| range_low: band 0 at vc 0.20 V | <= 2.0 GHz | 1.00 | 0.66 | 0.82 | 1.33 | 1.52 | `ring`, schematic |
 | range_high: band 7 at vc 0.50 V | >= 3.25 GHz | 5.48 | 4.28 | 4.06 | 7.01 | 6.59 | `ring`, schematic |
-| band_overlap | >= 15 % | 57.8 | 61.2 | 51.9 | 57.3 | 50.3 | `ring`, schematic |
+| band_overlap | >= 15 % | 57.8 | 61.2 | 52.1 | 57.2 | 50.4 | `ring`, schematic |
 | tuning_monotonic, ring_starts (R7) | 1 | 1 | 1 | 1 | 1 | 1 | `ring`, schematic |
 | reach_tap_low / reach_tap_high (project) | <= 1.93 / >= 3.36 GHz | 1.08 | 0.70 | 0.87 | 1.48 | 1.66 | `ring` |
-| | | 5.25 | 3.90 | 3.78 | 7.01 | 6.58 | (upper tap) |
-| search_reach margin (R6, project) | >= 20 mV | 109 | 119 | 116 | 96 | 89 | `ring`, schematic |
-| Kvco from vc at 3.0 GHz, band the ring bench's search picks | (4 to 9 GHz/V planned) | 6.58 | 7.71 | 6.24 | 5.97 | 4.64 | `ring`, schematic |
+| | | 5.25 | 3.91 | 3.78 | 7.00 | 6.59 | (upper tap) |
+| search_reach margin (R6, project) | >= 20 mV | 108 | 120 | 115 | 97 | 89 | `ring`, schematic |
+| Kvco from vc at 3.0 GHz, band the ring bench's search picks | (4 to 9 GHz/V planned) | 6.53 | 7.62 | 6.15 | 5.90 | 4.61 | `ring`, schematic |
 | band picked for N = 12: the ring bench's search on its curves at VDD/2 | | 3 | 7 | 7 | 1 | 1 | `ring`, schematic |
 | ... and the fit's search on its run at the hold (the loop's band) | | 3 | 7 | 6 | 1 | 1 | `model`, schematic |
 | bandwidth_low / bandwidth_high: -3 dB, least / most of the four R/C extremes | >= 3 / <= 15 MHz | 8.50 | 8.74 | 8.70 | 11.09 | 8.73 | `model`, model |
@@ -77,54 +77,62 @@ Corners: tt (25 C, 0.70 V), ss_cold, ss_hot, ff_cold, ff_hot.
 | cycles_start (project): the ten-cycle run's start, ppm | <= 300 | 102 | 25 | 70 | 43 | 30 | `loop`, schematic |
 | top_offset (project): top-level ring against the fitted ring, read at that start, ppm | <= 5000 | 2141 | 2158 | 2073 | 65 | 1976 | `loop`, schematic |
 | (not a row) charge around the enable beyond the fitted one, settling run / ten-cycle run, fC | | -0.17 | -0.16 | -0.18 | -0.23 | -0.24 | `loop`, schematic |
-| | | -0.19 | -0.18 | -0.16 | -0.26 | -0.20 | |
+| | | -0.19 | -0.18 | -0.16 | -0.26 | -0.21 | |
 | (not a row) settling run's agreement with the model, % of the step | | 1.9 | 3.1 | 3.3 | 1.4 | 3.0 | `loop` |
 | the whole loop at tt: its start, ppm / settling time, ns | (-600 planned) | -662 | - | - | - | - | `loop`, schematic |
-| | | 86 | - | - | - | - | |
-| model_agreement: largest model-transistor gap, % of the phase step | <= 20 % | 2.7 | 3.1 | 3.3 | 1.4 | 3.0 | `loop` (whole loop at tt, settling run elsewhere) |
-| reference_spur: largest 250 MHz sideband of ck_wr | <= -32 dBc | -67.6 | -51.7 | -53.3 | -49.4 | -53.4 | `loop` (whole loop at tt, ten-cycle run elsewhere: reads high) |
+| | | 85 | - | - | - | - | |
+| model_agreement: largest model-transistor gap, % of the phase step | <= 20 % | 2.1 | 3.1 | 3.3 | 1.4 | 3.0 | `loop` (whole loop at tt, settling run elsewhere) |
+| reference_spur: largest 250 MHz sideband of ck_wr | <= -32 dBc | -70.2 | -50.3 | -54.2 | -48.8 | -52.9 | `loop` (whole loop at tt, ten-cycle run elsewhere: reads high) |
 | power (tt only): the locked loop, every block with its loads | <= 16 mW | 3.75 | - | - | - | - | `loop`, schematic |
 
 Wall time of each bench by corner, from the same CI run (minutes; the plan's share in core-minutes
-beside it; the `model` and `loop` benches run two ngspice threads at times; CI ran all of them
-through signoff's pool of eight at once):
+beside it; the `cbtg` and `loop` benches run two ngspice threads at times, the `model` bench up
+to three; CI ran all of them through signoff's pool of eight at once, in the order of the rows
+that first name them: the note on CI time):
 
 | bench | share | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| `ring` | 10 | 13.9 | 15.3 | 13.1 | 17.0 | 13.9 |
-| `model` | 8 | 7.4 | 7.6 | 6.7 | 6.1 | 5.1 |
-| `cbtg` | 4 | 8.2 | 8.1 | 7.4 | 8.2 | 7.4 |
-| `loop` | 45 at tt, 10 elsewhere | 45.5 | 23.0 | 20.2 | 54.2 | 22.9 |
+| `ring` | 10 | 16.4 | 14.8 | 14.4 | 17.5 | 16.4 |
+| `model` | 8 | 6.3 | 5.9 | 5.0 | 5.9 | 4.6 |
+| `cbtg` | 4 | 10.3 | 8.8 | 7.9 | 8.7 | 8.2 |
+| `loop` | 45 at tt, 10 elsewhere | 47.8 | 18.2 | 16.0 | 53.1 | 18.4 |
 
 Read with the table:
 - **The whole transistor loop locks at tt** from a start -662 ppm off with a +100 ps phase
-  step, settled in 86 ns, and the model, started from the same measured error, follows it
-  within 2.7 % of the step. Its start is the planned one since the fits carry the top-level
-  ring's offset from the fitted ring (about 0.2 % slower at the same vreg, 0.01 % at ff_cold: `ring.top_ratio`,
-  measured on the whole deck by `make fits`; row top_offset reads it afresh) and since the decks no
-  longer disturb their own start: six refresh swaps of the gate run under the preset's hold, and the
-  reference is held high through the alignment (the notes on the whole loop's start and on the loop
-  decks' reference gap).
-- The whole transistor loop runs at tt only (R10: 45.5 minutes in this run); at every corner, tt
-  included, the specification's two-run form stands in: a settling run of pllcore on transistors
-  with the ring and divider behavioural and fitted at the corner, and ten reference cycles of the
-  whole deck on transistors started in lock with a 100 ps step. Every start carries a frequency
-  error a dead loop can't hide (-600 ppm planned) and a phase step (R16). Off tt the model is
-  compared with the settling run, whose oscillator is the fit's: there the agreement covers the
-  pump, filter, gate and regulator (listed, `model-agreement-start`).
-- At ff_cold the loop decks stop at ngspice's default step control on a fast edge of a kit load
-  cell and run at chgtol 1e-16, about twice the cost (the note on the loop decks' cost).
+  step, settled in 85 ns, and the model, started from the same measured error, follows it
+  within 2.1 % of the step. Its start is the planned one since the fits carry the top-level
+  ring's offset from the fitted ring (about 0.2 % slower at the same vreg, 0.01 % at ff_cold:
+  `ring.top_ratio`, measured on the whole deck by `make fits`; row top_offset reads it afresh;
+  very likely the decks' numerical error, listed `top-offset-numerics`) and since the
+  decks no longer disturb their own start: six refresh swaps of the gate run under the preset's
+  hold, and the reference is held high through the alignment (the notes on the whole loop's start
+  and on the loop decks' reference gap).
+- The whole transistor loop runs at tt only (R10: 47.8 minutes for 213 ns in this run); at every
+  corner, tt included, the specification's two-run form stands in: a settling run of pllcore on
+  transistors with the ring and divider behavioural and fitted at the corner, and ten reference
+  cycles of the whole deck on transistors started in lock with a 100 ps step. Every start carries
+  a frequency error a dead loop can't hide (-600 ppm planned) and a phase step (R16). Off tt the
+  model is compared with the settling run, whose oscillator is the fit's: there the agreement
+  covers the pump, filter, gate and regulator (listed, `model-agreement-start`).
+- At ff_cold the loop decks stop at ngspice's default step control (3 to 6 ns into the ten-cycle
+  deck; the gate bench's cause, its femtofarad nodes under the cards' gate tunnelling, fits it)
+  and run at chgtol 1e-16, 3.6 times tt's time points; a looser control that ran through moved
+  the ring's frequency by 0.12 % (the note on the loop decks' cost).
 - The `loop` bench runs on the committed fits (`fits/`), which the `model` bench's fresh fit at the
-  same corner must match (row fits_current); the top-level offset in them is held by rows
-  cycles_start and top_offset.
+  same corner must match (row fits_current); rows cycles_start and top_offset hold the top-level
+  offset in them against the loop's deck, but can't see an offset that `make fits` and the bench
+  share (`top-offset-numerics`).
 - Jitter is integrated at 3.0 GHz from the model's loop with each source's noise: the ring's phase
   noise from its impulse sensitivity (charge kicks in one transient) and `.noise` at the cycle's
   bias points, the regulator's and the pump's `.noise`, R2 and R3 thermal noise, the divider's
   edge noise. The phase buffers' own noise is not in it.
 - The gate's rows hold from 40 ns after a 1 ns supply ramp; the power-up before it and the body
   terminal are open items (`cbtg-power-up`, `cbtg-body-voltage`).
-- CI took 79 minutes on 8 cores (R19: 60 at most; listed, `ci-time`); the `cbtg` bench takes
-  over twice its share (`ci-cbtg-share`).
+- CI took 77 minutes on 8 cores (spec 71, faults 6; R19: 60 at most; listed, `ci-time`, with
+  three recorded attempts and its floor: the whole loop at tt and the ten-cycle run at ff_cold
+  take 43 to 53 minutes of one core each and start 17 to 18 minutes in, behind the ring jobs in
+  signoff's pool; the note on CI time). The `cbtg` bench takes over twice its share
+  (`ci-cbtg-share`).
 - Quadrature: four mismatch seeds at tt (`mirquad.mismatch`, ring and phase buffers, delvtrand
   sigma 30 mV/sqrt(nfin), schematic, band 3) gave 0.64 degree rms an adjacent pair, worst 1.25
   degrees; the 16-seed `quad` bench is not built yet.

@@ -27,7 +27,7 @@ prints the figure; "not built yet" names the bench that will answer it (listed i
 | R16 the lock test passes a loop that never closes | every start carries a frequency error (-600 ppm, the preset off the lock voltage) as well as a phase step; the judgement asks the final frequency within 100 ppm and 10 % of the start's error, the error within 25 ps, the drift within 2 ps | pytest cases with a free-running clock (`tests/test_measure.py`); the loop bench's own start; at review, the loop bench on a copy with the loop never closed | answered: the loop bench at tt on a copy with `tests/faults/loop_never_closed.patch` (cp_en held low in the loop decks, `--whole no`): the settling run kept -725 ppm of its -612 ppm start, its error reaching 235 ps, and the ten-cycle run's charge was -1.7 fC where the errors asked +25.0 fC: settle_locked 0, cycles_sign 0, locked 0. (Before the pump's enable moved to the bias, the same run with the pump's enable tied low kept -580 ppm of -524 ppm.) |
 | R17 the lock transient is not the planned loop's | the pump's enable charge measured and modelled (q_enable); the pump's 40 ns UP dead time after the close removed by enabling the pump with the bias (the note on the pump's enable); the loop decks' start held at its preset (the note on the loop runs' start); the decks' own start disturbances removed: six refresh swaps of the gate under the preset's hold and the reference held high through the alignment, the start read over four divider periods, the top-level ring's offset carried in the fits (the notes on the loop decks' reference gap and on the whole loop's start) | `loop` bench: `model_err_pct` against the whole loop at tt and the settling run elsewhere; the model's trajectory written beside the transistors' (settle.csv, loop.csv); `*_q_start_fc`, the charge around the enable beyond the fitted one | answered: in the CI run the model follows the whole loop at tt within 2.7 % and the settling runs within 1.4 to 3.3 %; the undershoot and the slow tail were the decks' start (the refresh's start-up draw at the release or the enable, 2 to 4 fC), not the loop |
 | R18 the duty trim cannot close at the extreme corners | belongs to the corrector's work | detector at ff_cold with an offset; `dcc` bench per seed | not built yet (`bench-dcc`) |
-| R19 CI time | ring bench in one start-up a corner, segments at their own steps (the note on the ring bench's CI time); fits without noise in the loop bench; the two-run form off tt; static bits through resistors; no preset search; a corner's later loop runs start at the numerics an earlier one needed | each bench prints its wall time; README table from the CI run | not met: CI took 79 minutes in its last run (`ci-time`): the whole loop at tt (45.5 minutes) starts about 15 minutes in, behind the block benches in signoff's pool; the `cbtg` bench is over twice its share (`ci-cbtg-share`); wall times in the README |
+| R19 CI time | ring bench in one start-up a corner, segments at their own steps, its regulator preset after the ring starts (the note on the ring bench's CI time); fits without noise in the loop bench; the two-run form off tt, its two runs side by side; static bits through resistors; no preset search; a corner's loop runs start at the numerics that the corner needs; the whole loop 20 ns past the model's window; the cbtg and model benches' runs side by side (the note on CI time) | each bench prints its wall time; README table from the CI run | not met after three recorded attempts: CI took 77 minutes in its last run (`ci-time`): the whole loop at tt (47.8 minutes) and the ten-cycle run at ff_cold (53.1) start 17 to 18 minutes in, behind the ring jobs in signoff's pool; the note on CI time gives the floor and the cut that would meet it (a preset of the gate's bootstrap nodes); the `cbtg` bench is over twice its share (`ci-cbtg-share`); wall times in the README |
 
 ## Second review of the plan (cases read from the plan, nothing simulated by that review)
 
@@ -74,3 +74,20 @@ no ngspice deck.
 | G3 no row bounds how far the top-level ring is from the fitted one any longer: `make fits` folds any top-level fault into `top_ratio`, and the note's "same preset" reason was wrong (the ten-cycle preset is about 1 mV of vc above the ratio run's) | mended: `top_offset_ppm` (the offset read afresh at the ten-cycle start) with the project row `top_offset` at the old 5,000 ppm; the note corrected |
 | G4 an aligned run could end before its step plus run length without failing: t_stop was sized for a nominal divider period, the guard allows two reference periods | mended: t_stop sized from the guard, and the bench fails a run that ends before t_r1 + run_after |
 | G5 the ratio's measurement and the numerics carried between runs had no tests | mended: `tests/test_pllstart.py` (a known divider period in both signs, a ratio out of range, the numerics per corner) |
+
+## Review of the CI-time change, held on this change
+
+One reading of the change that cut CI's time (R19: the loop's two runs side by side, ff_cold's
+numerics, the one-period alignment, the whole loop's 20 ns margin, the cbtg bench's runs side
+by side, the model bench's early runs on the committed fit's point, the ring bench's start-up
+preset), hunting up to five serious faults. It read the whole diff, the touched files, the notes,
+the design documents and the earlier CI runs' folders, ran pytest and a Python re-judgement of
+the last CI run's whole loop cut at 0 to 50 ns past the model's window; it ran no ngspice deck.
+
+| finding | state |
+|---|---|
+| H1 the top-level ring's offset is very likely numerical (0.2 % at the four corners at the default step control, a ratio of 0.99989 at ff_cold at chgtol 1e-16 with the same band and code as ff_hot and about its vreg; trtol 14 moved ff_cold the same way), and neither `cycles_start` nor `top_offset` can see an offset that `make fits` and the bench share: the note's "held either way" was wrong; `START_TRY` fixes ff_cold at other numerics than the other corners | the claim corrected (note on the loop decks' cost, pending `top-offset-numerics`); listed: the decisive run (the short ratio deck at tt at chgtol 1e-16, then the loop decks at chgtol 1e-16 everywhere if the ratio goes to 1) |
+| H2 the ring bench's start-up preset: the regulator's two start-up pulses now end only in the regulator-alone preset deck, not with the ring as its load (R7's run covers the ring to 35 to 43 ns); the settled-vreg test compares 4 ns chunks at the 0.5 mV set for 8 ns chunks and starts from the preset's own vreg; the +0.12 % rise after a preset is not traced; before/after compared at tt and ss_cold only | listed (`ring-preset`); the other three corners were run since with the preset and compared (frequencies within 0.4 %, Kvco 0.6 to 1.4 % lower, reach margins within 0.4 mV: the note on the ring bench's CI time) |
+| H3 the CI-time note compared times taken under different loads (cbtg 571 s in CI against 327 s beside other runs; the side-by-side runs can save at most the Ron run's 107 s); the added threads (model up to 3 runs, cbtg and loop 2) are invisible to signoff's one-core-per-job pool, so its first wave is 14 runs on 8 cores | mended in the note: each row says what it can give, and the CI run's wall times stand beside them; the oversubscription is stated (the README's wall-time table) |
+| H4 the cbtg bench's cold start takes the regulator's input from its own short run, the pole figures from the Ron run's, and the two are not compared | listed (`cbtg-cin-two-measures`) |
+| H5 `mirquad/fit.py`: `ring_pn_point` in the details records the fresh point where the phase noise ran at the committed one; the early phase noise's tolerance was stated as 0.25, 0.21 and 0.5 %; an early pump run beside a fresh rerun makes four runs at once | the tolerance's text made one (the aim 0.5 %, measured 0.21 % at most for the ring's share); listed: the details' point and the fourth run (`fit-early-details`) |

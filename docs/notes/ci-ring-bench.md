@@ -89,6 +89,26 @@ its first bands, low in its last). The preset is
 taken after both pulses, so no window sees them now. Kvco moved with its band's points at those
 levels and next to them.
 
+**The other corners (change 6).** Run since at ss_hot, ff_cold and ff_hot (`benches/ring.py
+--corner C`, beside other runs), against the last CI run's figures (change 5): time points
+25,556 / 29,106 / 26,384 before, 20,538 / 24,971 / 24,879 after (Newton iterations a point 3.67 /
+4.01 / 3.98 before, 3.62 / 4.24 / 3.92 after). Every row holds with the same margin: after
+against before, fmin +0.08 / -0.13 / -0.02 %, fmax within 0.06 %, overlap within 0.15 points,
+the taps within 0.36 % (the lower tap at ff_cold), reach margins within 0.4 mV, Kvco 1.4 / 1.1 /
+0.6 % lower (at tt and ss_cold traced to the levels that the change-5 run read during the
+regulator's pulse 1; not traced at these three corners).
+
+| figure | ss_hot before / after | ff_cold before / after | ff_hot before / after |
+|---|---|---|---|
+| fmin_ghz | 0.822006 / 0.82265 | 1.32997 / 1.32827 | 1.52181 / 1.52149 |
+| fmax_ghz | 4.06193 / 4.0597 | 7.01022 / 7.00726 | 6.58631 / 6.58775 |
+| overlap_pct | 51.9363 / 52.0756 | 57.268 / 57.1887 | 50.3353 / 50.3548 |
+| f_tap_lo_ghz | 0.871204 / 0.870848 | 1.48376 / 1.47849 (-0.36 %) | 1.66051 / 1.6618 |
+| f_tap_hi_ghz | 3.77903 / 3.77788 | 7.00776 / 7.00478 | 6.58437 / 6.5858 |
+| reach_margin_mv | 115.778 / 115.404 | 96.2827 / 96.557 | 88.9708 / 89.1144 |
+| kvco_ghz_per_v | 6.24292 / 6.15405 | 5.96703 / 5.90003 | 4.63772 / 4.61032 |
+| monotonic, reach, started; band_n12 | 1, 1, 1; 7 both | 1, 1, 1; 1 both | 1, 1, 1; 1 both |
+
 **Windows and their error.** A window opens SETTLE_VC_NS after a vc step, SETTLE_BAND_NS after a
 band switch, the first once the start-up has found vreg settled, and lasts one period of the
 point's floor (the band's own frequency at the level before, or the fastest lower band's), at

@@ -24,11 +24,11 @@ iterations from ngspice's `rusage` carry no load):
 | change | before | after |
 |---|---|---|
 | loop: the settling run beside the ten-cycle run off tt (two ngspice runs, as at tt) | serial: ff_cold 755 + 2,856 s | the longer of the two |
-| loop: ff_cold's runs start at chgtol 1e-16 (benches/pll.py, START_TRY) | each run lost a first try at the defaults (3 to 6 ns into the ten-cycle deck, 45 to 96 ns into the settling deck) | no first try at the defaults |
+| loop: ff_cold's runs start at chgtol 1e-16 (benches/pll.py, START_TRY) | each run lost a first try at the defaults (3 to 6 ns into the ten-cycle deck, about 45 ns into the settling deck) | no first try at the defaults |
 | loop: the step one divider period after the last edge read, not two (mirquad/loopdeck.py) | | 4 ns less in every aligned run |
 | loop: the whole loop 20 ns past the model's window, not 50 | 247 ns at tt | 213 ns |
-| cbtg: the Ron run beside the cold start; the cold start measures the regulator's input itself | 571 s at tt in CI (Ron 107 s, then the cold start 463 s) | 327 s at tt beside other runs, every figure within 0.02 % |
-| model: the pump and the ring's phase noise start at once on the committed fit's point, checked against the fresh ring part (mirquad/fit.py, early_point) | 256 s at tt beside other runs | 142 s, the fit identical |
+| cbtg: the Ron run beside the cold start; the cold start measures the regulator's input itself | 571 s at tt in CI: Ron 107 s, then the cold start 463 s | at most the Ron run's 107 s less, the regulator-input run's 20 s more (327 s at tt beside other runs, not comparable with CI's load); every figure within 0.02 % |
+| model: the pump and the ring's phase noise start at once on the committed fit's point, checked against the fresh ring part (mirquad/fit.py, early_point) | 256 s at tt beside other runs (CI: 424 s) | 142 s beside other runs, the fit identical: the phase noise's 164 s (CI) beside the ring part |
 | ring: the start-up preset (the note on the ring bench's CI time, change 6) | 26,061 points at tt, 28,329 at ss_cold | 23,213 and 21,498 |
 
 Tried and not taken, at ff_cold on the ten-cycle deck (the note on the loop decks' cost): a
@@ -40,6 +40,50 @@ Nor a shorter preset: the aligned runs' T_A of 20 ns instead of 28 (four refresh
 hold, not six) put 0.60 fC on the filter around the enable where 28 ns puts 0.19 fC (ten-cycle
 run at tt, `cycles_q_start_fc`).
 
+These runs take more than one core inside a job (the model bench up to three ngspice runs, the
+cbtg and loop benches two), which signoff's pool does not count: its first wave, five ring jobs
+and three model jobs, is 14 runs on 8 cores. What a cut gives in CI is what the CI run's wall
+times show (the README), not the sums above.
+
 **Check.** The whole loop's lock, judged on the second CI run's own waveforms cut short: locked
 from 10 ns past the model's window (drift 1.64 ps, frequency 33 ppm), at 20 ns drift 0.72 ps and
-8.0 ppm, as at 30 and 50 ns. The CI run after these changes gives the wall times in the README.
+8.0 ppm, as at 30 and 50 ns (it fails at 5 ns past: drift 2.15 ps). The whole loop at tt with
+the one-period alignment and the 20 ns margin, run alone before CI: locked, 212.8 ns simulated
+(32,217 time points, 183,795 Newton iterations where the 247 ns run took 212,420), settled in
+85 ns, agreement 2.1 %, drift 0.85 ps, frequency -17.6 ppm from a -662 ppm start. The ten-cycle
+run at tt with the one-period alignment: the same count, start (-102.5 ppm) and charge (22.66 fC
+against 23.31 asked) as before, 90.8 ns instead of 94.8. The CI run after these changes gives
+the wall times in the README.
+
+**The CI run after these cuts** (clean clone, README): 77 minutes (spec 71, faults 6), against 79
+and 86 before. The loop's runs off tt came down from 24 to 27 minutes a corner to 16 to 18, and
+the model bench to 4.6 to 6.3; but the first wave's extra threads stretched the ring jobs to
+14.4 to 17.5 minutes (12.6 to 16.3 before), so the loop at tt and ff_cold started 17 and 18
+minutes in (14 and 17 before), and the cbtg bench gained nothing under that load (7.9 to 10.3).
+The whole loop at tt took 47.8 minutes for 213 ns (49.3 for 247 before), the ten-cycle run at
+ff_cold 53.1 beside the settling run's first 10 (47.6 alone before).
+
+**Floor.** The loop's runs off tt now
+take 16 to 18 minutes a corner; the whole loop at tt and the ten-cycle run at ff_cold set CI's
+length, and neither can come in under R19's 60 minutes in its present form:
+- the whole loop at tt is 183,795 Newton iterations of a deck of about 1,250 BSIM-CMG instances
+  (about 14 ms an iteration, 5.7 iterations a point, every point at the rule's 6.67 ps): 43 to
+  48 minutes of one core; the ten-cycle run at ff_cold, at chgtol 1e-16, about as long;
+- their jobs are the pool's sixteenth and nineteenth, and start when eight and eleven jobs have
+  ended: the five ring jobs alone hold five cores for 10 to 11 minutes each, and the first
+  wave's extra threads (the model and cbtg benches' runs side by side) stretched them to 15 to
+  18 minutes in this run (14 to 16 before);
+- the faults group adds the model bench, 4 to 5 minutes, after the last spec job.
+That is 57 minutes or more before any loss to scheduling. Each aligned run's first 50 ns are its
+start (28 ns of preset for six refresh swaps under the hold, five divider edges read, one period
+to the step): the cut that would bring both long runs down by about a fifth is a preset of the
+gate's bootstrap nodes at their steady levels (a short run of the gate and its clock alone, as
+the ring bench's regulator preset), so that the swaps under the hold are not needed (four
+swaps put 0.6 fC on the filter at the enable, six 0.19 fC); not built.
+
+**Attempts at R19's 60 minutes, recorded.** (1) The ring bench rebuilt: one start-up a corner,
+segments at their own steps (61 to 70 minutes a corner to 14: the note on the ring bench's CI
+time); the cbtg cold start on the regulator's measured input (the note on its wall time). (2) The
+loop decks at ngspice's default step control instead of the gate's chgtol 1e-17, the run past the
+model's window cut, the numerics carried between a corner's runs (the note on the loop decks'
+cost): 79 and 86 minutes on clean clones, 73 on the platform. (3) This note's cuts: 77 minutes.

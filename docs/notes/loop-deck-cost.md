@@ -56,11 +56,14 @@ the ring's frequency by about 0.12 %, past row cycles_start's 300 ppm. Not taken
 at chgtol 1e-16 with trtol 7, and its runs now start there (benches/pll.py, START_TRY) rather
 than lose a first try at the defaults in each of its two runs.
 
-**The top-level offset may be numerical.** That 0.12 % for a looser truncation control is the
-size of the top-level ring's offset from the fitted ring (`ring.top_ratio`: 0.2 % at tt, ss and
-ff_hot, where the loop decks run at the defaults, and 65 ppm at ff_cold, the one corner that runs
-at chgtol 1e-16; the note on the whole loop's start). The default chgtol leaves the femtofarad
-nodes out of the step control, so part or all of that offset may be the whole deck's numerical
-error rather than the regulator's ripple. Not run: the tt ten-cycle deck at chgtol 1e-16 (about
-50 minutes); the offset is carried in the fits and held by rows cycles_start and top_offset
-either way (listed, `top-offset-numerics`).
+**The top-level offset is very likely numerical.** That 0.12 % for a looser truncation control
+is the size of the top-level ring's offset from the fitted ring (`ring.top_ratio` 0.9978 to
+0.9981 at tt, ss_cold, ss_hot and ff_hot, where the loop decks run at the defaults; 0.99989 at
+ff_cold, the one corner that runs at chgtol 1e-16, with ff_hot's band and pump code and about
+its vreg; the two ss corners agree with each other, so temperature does not explain it; the note
+on the whole loop's start). The default chgtol leaves the femtofarad nodes out of the step
+control, so that offset is very likely the whole deck's numerical error rather than the
+regulator's ripple. Rows cycles_start and top_offset can't see it: `make fits` measures the
+ratio on the same deck with the same numerics as the bench. Not run: the short ratio deck
+(`measure_top_ratio`, about 53 ns) at tt at chgtol 1e-16; if the ratio goes to about 1 there,
+the loop decks should run at chgtol 1e-16 at every corner (listed, `top-offset-numerics`).
