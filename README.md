@@ -103,7 +103,7 @@ Read with the table:
   within 2.1 % of the step. Its start is the planned one since the fits carry the top-level
   ring's offset from the fitted ring (about 0.2 % slower at the same vreg, 0.01 % at ff_cold:
   `ring.top_ratio`, measured on the whole deck by `make fits`; row top_offset reads it afresh;
-  very likely the decks' numerical error, listed `top-offset-numerics`) and since the
+  0.11 % of tt's 0.20 % is the decks' default step control, listed `top-offset-numerics`) and since the
   decks no longer disturb their own start: six refresh swaps of the gate run under the preset's
   hold, and the reference is held high through the alignment (the notes on the whole loop's start
   and on the loop decks' reference gap).

@@ -86,7 +86,7 @@ the last CI run's whole loop cut at 0 to 50 ns past the model's window; it ran n
 
 | finding | state |
 |---|---|
-| H1 the top-level ring's offset is very likely numerical (0.2 % at the four corners at the default step control, a ratio of 0.99989 at ff_cold at chgtol 1e-16 with the same band and code as ff_hot and about its vreg; trtol 14 moved ff_cold the same way), and neither `cycles_start` nor `top_offset` can see an offset that `make fits` and the bench share: the note's "held either way" was wrong; `START_TRY` fixes ff_cold at other numerics than the other corners | the claim corrected (note on the loop decks' cost, pending `top-offset-numerics`); listed: the decisive run (the short ratio deck at tt at chgtol 1e-16, then the loop decks at chgtol 1e-16 everywhere if the ratio goes to 1) |
+| H1 the top-level ring's offset is very likely numerical (0.2 % at the four corners at the default step control, a ratio of 0.99989 at ff_cold at chgtol 1e-16 with the same band and code as ff_hot and about its vreg; trtol 14 moved ff_cold the same way), and neither `cycles_start` nor `top_offset` can see an offset that `make fits` and the bench share: the note's "held either way" was wrong; `START_TRY` fixes ff_cold at other numerics than the other corners | the claim corrected (note on the loop decks' cost); the short ratio deck run at tt at chgtol 1e-16: 0.999071 against 0.997962 at the defaults, so about half of tt's offset is the step control; listed: the loop decks at chgtol 1e-16 everywhere, or a control between (`top-offset-numerics`) |
 | H2 the ring bench's start-up preset: the regulator's two start-up pulses now end only in the regulator-alone preset deck, not with the ring as its load (R7's run covers the ring to 35 to 43 ns); the settled-vreg test compares 4 ns chunks at the 0.5 mV set for 8 ns chunks and starts from the preset's own vreg; the +0.12 % rise after a preset is not traced; before/after compared at tt and ss_cold only | listed (`ring-preset`); the other three corners were run since with the preset and compared (frequencies within 0.4 %, Kvco 0.6 to 1.4 % lower, reach margins within 0.4 mV: the note on the ring bench's CI time) |
 | H3 the CI-time note compared times taken under different loads (cbtg 571 s in CI against 327 s beside other runs; the side-by-side runs can save at most the Ron run's 107 s); the added threads (model up to 3 runs, cbtg and loop 2) are invisible to signoff's one-core-per-job pool, so its first wave is 14 runs on 8 cores | mended in the note: each row says what it can give, and the CI run's wall times stand beside them; the oversubscription is stated (the README's wall-time table) |
 | H4 the cbtg bench's cold start takes the regulator's input from its own short run, the pole figures from the Ron run's, and the two are not compared | listed (`cbtg-cin-two-measures`) |

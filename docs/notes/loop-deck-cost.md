@@ -56,14 +56,18 @@ the ring's frequency by about 0.12 %, past row cycles_start's 300 ppm. Not taken
 at chgtol 1e-16 with trtol 7, and its runs now start there (benches/pll.py, START_TRY) rather
 than lose a first try at the defaults in each of its two runs.
 
-**The top-level offset is very likely numerical.** That 0.12 % for a looser truncation control
+**The top-level offset is partly numerical.** That 0.12 % for a looser truncation control
 is the size of the top-level ring's offset from the fitted ring (`ring.top_ratio` 0.9978 to
 0.9981 at tt, ss_cold, ss_hot and ff_hot, where the loop decks run at the defaults; 0.99989 at
 ff_cold, the one corner that runs at chgtol 1e-16, with ff_hot's band and pump code and about
 its vreg; the two ss corners agree with each other, so temperature does not explain it; the note
 on the whole loop's start). The default chgtol leaves the femtofarad nodes out of the step
-control, so that offset is very likely the whole deck's numerical error rather than the
+control, so part of that offset could be the whole deck's numerical error rather than the
 regulator's ripple. Rows cycles_start and top_offset can't see it: `make fits` measures the
-ratio on the same deck with the same numerics as the bench. Not run: the short ratio deck
-(`measure_top_ratio`, about 53 ns) at tt at chgtol 1e-16; if the ratio goes to about 1 there,
-the loop decks should run at chgtol 1e-16 at every corner (listed, `top-offset-numerics`).
+ratio on the same deck with the same numerics as the bench. Run since: the short ratio deck
+(`measure_top_ratio`, 51 ns) at tt at chgtol 1e-16 read a ratio of 0.999071 against the committed
+0.997962 at the defaults: 0.11 % of tt's 0.20 % offset is the default step control, and 0.09 %
+remains at chgtol 1e-16 (0.01 % at ff_cold). So the whole loop at tt, at the defaults, runs its
+ring about 0.1 % slow for numerical reasons, which the fits' ratio folds away. Open: the loop decks
+at chgtol 1e-16 at every corner (at ff_cold 3.6 times tt's time points at the defaults) or a step control between
+(listed, `top-offset-numerics`).

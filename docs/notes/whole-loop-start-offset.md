@@ -55,3 +55,8 @@ were 1,976 to 2,158 ppm at tt, ss_cold, ss_hot and ff_hot but 65 ppm at ff_cold,
 committed ratio is 0.99989 as well: why the fitted and top-level rings agree at ff_cold alone is
 not found; the loop decks run at chgtol 1e-16 there, the others at the defaults, and whether
 the numerics account for it was not run.
+
+**Run since.** The ratio deck at tt at chgtol 1e-16 read 0.999071 against 0.997962 at the
+defaults: about half of tt's offset (0.11 % of 0.20 %) is the default step control of the whole
+deck, and 0.09 % remains at chgtol 1e-16, which the ripple may explain; the Cause above holds
+for that part only (the note on the loop decks' cost, `top-offset-numerics`).
