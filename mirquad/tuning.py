@@ -308,14 +308,19 @@ def checkpoint_ic(path):
     return [".ic " + items[0]] + ["+ " + x for x in items[1:]]
 
 
+def vc_source(vc):
+    """vc's source: the PWL points vc through 100 ohm onto C3's 1.47 pF, as the filter would
+    hold it; the same in the run's segments and in the regulator's preset."""
+    return ["Vvc vcs 0 " + pwl_volts(vc), "Rvc vcs vc {100*rscale}", "Cvc vc 0 {1.47p*cscale}"]
+
+
 def segment_body(vc, bits, t_len, step_ps, name, ic=None, checkpoint=False):
     """Body of one segment's deck: sources from vc and bits (shifted to the segment's start),
     the ring group and the transient. The first segment (ic None) starts from a supply ramp
     with every node at 0 and no .ic; a later one from the .ic lines of its predecessor's end.
     With checkpoint, every node voltage is written to NAME_end.raw for the next segment."""
     first = ic is None
-    body = ["Vvc vcs 0 " + pwl_volts(vc), "Rvc vcs vc {100*rscale}",
-            "Cvc vc 0 {1.47p*cscale}", ".include kitcells.sp"]
+    body = vc_source(vc) + [".include kitcells.sp"]
     body += ring_group([pwl_bit(b, ramp=first) for b in bits], ramp=first)
     body += list(ic or [])
     # abstol 100 pA and vntol 10 uV: far below the ring's milliamps and millivolts, and they stop
@@ -423,7 +428,7 @@ def preset_body(v0, r_load, name):
     vc = [(0.0, 0.0), (VC_AT_NS - 1.0, 0.0), (VC_AT_NS, float(v0))]
     body = ["* bias block and regulator alone, the ring's mean current drawn by Rload",
             f"Vvdd vdd 0 pwl(0 0 {RAMP_NS}n {{vdd}})",
-            "Vvc vcs 0 " + pwl_volts(vc), "Rvc vcs vc {100*rscale}", "Cvc vc 0 {1.47p*cscale}",
+            *vc_source(vc),
             "Xbias en iref_cp iref_ldo iref_dcd vdd 0 bias",
             "Xldo vc en iref_ldo vreg vdd 0 ldo",
             f"Rload vreg 0 {r_load:.6g}"]
