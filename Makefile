@@ -7,7 +7,7 @@ CORNER ?= tt
 export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
 export PIP_CACHE_DIR := $(CURDIR)/build/pipcache
 
-.PHONY: all loop model loop-behavioural ring test pytest signoff tables plots clean
+.PHONY: all loop model loop-behavioural ring rtl logic wires-report test pytest signoff tables plots clean
 
 all: test
 
@@ -51,6 +51,22 @@ model: .venv/ok
 .PHONY: fits
 fits: .venv/ok
 	$(PY) tools/fits.py --corners tt,ss_cold,ss_hot,ff_cold,ff_hot --out fits
+
+# the controller's RTL: its pump table is the one in mirquad/cptable.py, and it lints clean
+rtl:
+	python3 tools/cptable_sv.py --check
+	verilator --lint-only -Wall --top-module mirquad_ctrl rtl/*.sv
+	iverilog -g2012 -Wall -s mirquad_ctrl -o /dev/null rtl/*.sv
+
+# the controller's bench: rtl/ in Icarus (cocotb) around the plant on the five committed fits,
+# and the reset test
+logic: .venv/ok
+	$(PY) benches/logic.py --dir build/logic
+
+# the doubled-wire-load report (docs/wires.md, docs/img/wires.png, generated) from the last
+# signoff run
+wires-report: .venv/ok
+	$(PY) tools/wires_report.py build/signoff/mirquad
 
 pytest: .venv/ok
 	$(PY) -m pytest -q -p no:cacheprovider tests

@@ -90,7 +90,7 @@ def figures(r, h, cv, wires):
     lo = min(x["min"] for x in lv)
     hi = max(x["max"] for x in lv)
     means = [x["mean"] for x in lv]
-    c_vc = gate.c_vc(r, cv["name"], wires)
+    pole = poles(r, cv, wires)
     mid = [x for x in lv if abs(x["vf"] - 0.35) < 1e-6]
     if not mid:
         raise gate.GateError("the Ron run has no level at 0.35 V")
@@ -102,12 +102,7 @@ def figures(r, h, cv, wires):
         "ron_var_pct": 100 * (hi - lo) / lo,
         "ron_mean_var_pct": 100 * (max(means) - min(means)) / min(means),
         "ron_mean_ohm": mid[-1]["mean"],
-        "pole_min_mhz": gate.pole_hz(hi, c_vc) / 1e6,
-        "pole_max_mhz": gate.pole_hz(lo, c_vc) / 1e6,
-        "pole_mean_min_mhz": gate.pole_hz(max(means), c_vc) / 1e6,
-        "pole_mean_max_mhz": gate.pole_hz(min(means), c_vc) / 1e6,
-        "c_vc_ff": c_vc * 1e15,
-        "c_ldo_ff": r["c_ldo"] * 1e15,
+        **pole,
         "stress_max_vdd": st[0] / vdd,
         "fwd_max_mv": fw[0] * 1e3,
         "vgb_max_vdd": gb[0] / vdd,
@@ -131,6 +126,29 @@ def figures(r, h, cv, wires):
         notes.append(f"vf {x['vf']:.2f} V: Ron {x['min']:.1f} to {x['max']:.1f} ohm, mean "
                      f"{x['mean']:.2f} ohm")
     return fig, notes
+
+
+def poles(r, cv, wires):
+    """The third pole's figures from a Ron run's result (mirquad.gate.ron_figures), the corner's
+    values and the wire factors: pole_min_mhz and pole_max_mhz from the highest and the lowest
+    instant's Ron over every level, pole_mean_min_mhz and pole_mean_max_mhz from the cycle
+    means, each with the capacitance that R3 drives (mirquad.gate.c_vc: C3, the regulator's
+    input and the wire on vc), c_vc_ff, and c_ldo_ff, the regulator's share of it."""
+    lv = r["levels"]
+    if not lv:
+        raise gate.GateError("the Ron run has no level")
+    lo = min(x["min"] for x in lv)
+    hi = max(x["max"] for x in lv)
+    means = [x["mean"] for x in lv]
+    c_vc = gate.c_vc(r, cv["name"], wires)
+    return {
+        "pole_min_mhz": gate.pole_hz(hi, c_vc) / 1e6,
+        "pole_max_mhz": gate.pole_hz(lo, c_vc) / 1e6,
+        "pole_mean_min_mhz": gate.pole_hz(max(means), c_vc) / 1e6,
+        "pole_mean_max_mhz": gate.pole_hz(min(means), c_vc) / 1e6,
+        "c_vc_ff": c_vc * 1e15,
+        "c_ldo_ff": r["c_ldo"] * 1e15,
+    }
 
 
 if __name__ == "__main__":

@@ -516,6 +516,11 @@ def level_windows(levels):
     return out
 
 
+def ron_stop_ns(levels):
+    """The Ron run's simulated length (ns): 0.2 ns past its last level's window."""
+    return level_windows(levels)[-1][1][1] + 0.2
+
+
 def ron_deck(corner, levels, devices, wires=None, numerics=NUMERICS[0]):
     """The Ron run: vf held by an ideal source at each level in turn (the filter on it), vc
     pulled V_TEST below vf through R_TEST, the gate closed, the refresh running."""
@@ -524,7 +529,7 @@ def ron_deck(corner, levels, devices, wires=None, numerics=NUMERICS[0]):
     pts = [(0, 0.0), (RAMP_NS, levels[0])]
     for (ramp, _), v0, v1 in zip(wins[1:], levels, levels[1:]):
         pts += [(ramp, v0), (ramp + 0.5, v1)]
-    tstop = wins[-1][1][1] + 0.2
+    tstop = ron_stop_ns(levels)
     body = _common(j1, j2) + f"""* close high (static) through R_BIT; vf at each level; the test pull on vc
 Vcl cls 0 pwl(0 0 {RAMP_NS}n {{vdd}})
 Rcl cls close {R_BIT}

@@ -576,10 +576,12 @@ def start_up(corner, workdir, name, point, step, info, wires=None, timeout=3600)
 
 
 def run(corner, points, workdir, f_first, window=WINDOW_NS, name="tune", wires=None,
-        timeout=3600, **schedule):
+        timeout=3600, bounds=None, **schedule):
     """One tuning run of the ring group over the points [(vc, band)] in that order (see
     sequence), continued in segments. f_first bounds the frequency of the first point, for the
-    first segment's step; `window` is the first point's window (ns). Every later window lasts
+    first segment's step; bounds ({segment index: Hz}) may bound a later segment's highest
+    frequency in place of guess's bound (a segment that measures more still runs again at its
+    own step); `window` is the first point's window (ns). Every later window lasts
     one period at its point's floor (floor), at least W_MIN_NS. The first window opens when
     the start-up has settled (start_up); schedule may set settle_vc and settle_band. Returns
     (results, info): results as [(vc, band, f_hz, vreg_v)], one a point; info with each
@@ -598,7 +600,12 @@ def run(corner, points, workdir, f_first, window=WINDOW_NS, name="tune", wires=N
         for i in seg[(1 if k == 0 else 0):]:
             f = floor(points, i, measured)
             lengths[i] = max(W_MIN_NS, 1e9 / f) if f else window
-        bound = f_first if k == 0 else guess(points, seg, measured)
+        if k == 0:
+            bound = f_first
+        elif bounds and k in bounds:
+            bound = bounds[k]
+        else:
+            bound = guess(points, seg, measured)
         step = min(step_for(bound), MAX_STEP_PS)
         if k == 0:
             start, ic = start_up(corner, workdir, name, points[0], step, info, wires, timeout)

@@ -60,7 +60,7 @@ Corners: tt (25 C, 0.70 V), ss_cold, ss_hot, ff_cold, ff_hot.
 | cold_start_lock (stretch): power-up, search, acquisition | <= 1.5 us | 1.48 | 1.93 | 1.82 | 1.30 | 1.28 | `model`, model |
 | fits_current (project): fit parameters moved from fits/ | 0 | 0 | 0 | 0 | 0 | 0 | `model` |
 | gate_flatness: Ron's worst instant over 0.15 to 0.55 V | <= 5 % | 1.81 | 1.56 | 1.67 | 2.86 | 2.35 | `cbtg`, schematic |
-| third_pole_low / third_pole_high | >= 100 / <= 400 MHz | 164 | 128 | 111 | 223 | 196 | `cbtg`, schematic |
+| third_pole_low / third_pole_high | >= 100 / <= 250 MHz | 164 | 128 | 111 | 223 | 196 | `cbtg`, schematic |
 | | | 167 | 130 | 113 | 229 | 201 | |
 | gate_stress (project, R14): worst g/d/s pair, from 40 ns | <= 1.1 VDD | 1.040 | 1.049 | 1.028 | 1.045 | 1.035 | `cbtg`, schematic |
 | gate_junctions (project, R14): most forward bias, from 40 ns | <= 50 mV | 33 | 29 | 31 | 35 | 38 | `cbtg`, schematic |

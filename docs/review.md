@@ -11,17 +11,17 @@ prints the figure; "not built yet" names the bench that will answer it (listed i
 |---|---|---|---|
 | R1 bandwidth: crossover vs -3 dB, gain spread | crossover 5.5 MHz; Icp reference V/R through an ideal resistor scaled like R2 (`cells/bias.sp`); band -> Icp table (`mirquad/cptable.py`) | `model` bench: crossover, -3 dB bandwidth and phase margin at the four R/C extremes, every corner | answered: the `model` bench prints `bw_min_mhz`, `bw_max_mhz`, `pm_min_deg` and the crossover at every corner (rows bandwidth_low, bandwidth_high, phase_margin; figures in the README) |
 | R2 jitter: filter thermal floor, R3 | C2 200 pF, C1 = C2/34, C3 = C1/4, R3 near R2 (`cells/lf.sp`, `cells/cbtg.sp`) | `model` bench: jitter by source, estimated | answered: the `model` bench prints `jitter_ps` and each source's share at every corner, estimated (row jitter at ss). C2 is 100 pF and R2 1.7 kohm since the regulator's alpha = 0.5 (the note on the pump's range) |
-| R3 quadrature: the 0-degree buffer drove the corrector | ck_wr from the 225-degree buffer, divider from the 45-degree one, copies of both loads on 135 and 315 degrees (`cells/mirquad.sp`) | `quad` bench, mismatch off: systematic error, beside the seed loop | built in; run not built yet (`bench-quad`) |
+| R3 quadrature: the 0-degree buffer drove the corrector | ck_wr from the 225-degree buffer, divider from the 45-degree one, copies of both loads on 135 and 315 degrees (`cells/mirquad.sp`) | `quad` bench, mismatch off: systematic error, beside the seed loop | answered: the `quad` bench's run without mismatch puts every adjacent pair within 0.0002 to 0.0019 degree of 90 at the five corners (`sys_err_deg`, schematic, at 3.0 GHz in the band that the committed fit's search picks) |
 | R4 gate refresh stepped R3 within a cycle | two bootstrap capacitors a half, used in turn, swapped break-before-make once a reference cycle away from the pump pulse (`cells/cbtg.sp`, `cells/cbtg_clk.sp`) | `cbtg` bench: Ron sampled through the whole cycle, worst instant and mean, 0.15 to 0.55 V | answered: the `cbtg` bench prints `ron_var_pct`, `pole_min_mhz`, `pole_max_mhz` at every corner (rows gate_flatness, third_pole_low, third_pole_high) |
-| R5 duty trim: chopping each decision | chop ahead of the averagers in the detector (`cells/dcd.sp`); two-pass trim in the controller | `dcc` bench per seed; logic bench two-pass case | detector's chop built in; trim logic and runs not built yet (`bench-dcc`, `rtl-controller`) |
-| R6 band search judged reach at VDD/2 only | compare b with b+1; reach check at 0.31*VDD and 0.68*VDD; acquisition time-out | `ring` bench prints `reach` and `reach_margin_mv`; logic bench every N at every corner fit | ring figure answered (rows `search_reach`, `reach_tap_high`, `reach_tap_low`); logic not built yet (`bench-logic`) |
-| R7 the ring could start latched | `rst` pulls a0 low and a0b high, matched off copies on the other taps (`cells/ring.sp`) | `ring` bench starts every band from a supply ramp with all nodes at 0 and no .ic | answered: `ring.started` (row `ring_starts`) |
-| R8 per-window count match claims lock on a slip | free-running counters compared in Gray code, +-1 over 1024 cycles | logic bench with the model detuned 0.1 % and 0.3 % | not built yet (`rtl-controller`, `bench-logic`) |
-| R9 divider qualified near the window only | chain sized for the ring's lowest to highest frequency plus 10 % | `ring` bench prints `fring_lo_ghz` and `fring_hi_ghz`; a divider bench prints the range it divides right | ring figures answered; divider bench not built yet (`bench-divider`) |
+| R5 duty trim: chopping each decision | chop ahead of the averagers in the detector (`cells/dcd.sp`); two-pass trim in the controller (`rtl/dcc_trim.sv`: chop 0 then 1, decisions de-chopped by XOR, the rounded mean, `trim_fail` at an end code, 96 cycles after each step) | `dcc` bench per seed; logic bench two-pass case | the controller's trim built and its logic-bench cases pass (trim_p, trim_m: offsets of both signs, the final code within one LSB of the true one; trim_end: `trim_fail`); the `dcc` bench per seed is not built yet (`bench-dcc`) |
+| R6 band search judged reach at VDD/2 only | compare b with b+1; reach check at 0.31*VDD and 0.68*VDD; acquisition time-out (`rtl/bandcal.sv`, `rtl/seq.sv`: 4096 cycles) | `ring` bench prints `reach` and `reach_margin_mv`; logic bench every N at every corner fit | answered: ring rows `search_reach`, `reach_tap_high`, `reach_tap_low`; the `logic` bench starts up and locks at N = 8 to 13 on each of the five committed fits (30 cases, the band among the model search's outcomes), and a target outside every band at each end gives `cal_fail` with the loop never closed and no lock claimed (cases reach_low, reach_high) |
+| R7 the ring could start latched | `rst` pulls a0 low and a0b high, matched off copies on the other taps (`cells/ring.sp`) | `ring` bench starts every band from a supply ramp with all nodes at 0 and no .ic | answered: `ring.started` (row `ring_starts`); the controller pulses `ring_rst` at power-up and before each search, and a zero count retries once then raises `ring_fail` (`logic` bench cases dead_ring, dead_revives) |
+| R8 per-window count match claims lock on a slip | free-running counters compared in Gray code (`rtl/lockdet.sv`, `rtl/divcount.sv`): within +-1 over 1024 cycles and back at its zero at the window's end (a steady error of 0.1 % moves it by one over a window), lost outside +-2; the divider count sampled half a reference period from the locked divider edge | logic bench with the model detuned 0.1 % and 0.3 % | answered: the `logic` bench's loop stuck 0.3 % slow and 0.1 % fast (cases stuck_m0p3, stuck_p0p1) never reads locked and ends in `lock_fail`; the fault `tests/faults/lockdet_no_end_check.patch` (the window's end check dropped, as the architecture's one-line wording reads) reads the 0.1 % loop locked and is caught (row logic_bench) |
+| R9 divider qualified near the window only | chain sized for the ring's lowest to highest frequency plus 10 % | `ring` bench prints `fring_lo_ghz` and `fring_hi_ghz`; the `divider` bench measures the ring group's lowest (band 0, vc = 0) and highest (band 7, vc = VDD) frequencies itself and drives the 45-degree buffer and the chain at the lowest and 1.1 times the highest, N = 8 and 13 | divider bench built (project row `divider_range`): divides right at both ends at tt, ss_hot, ff_cold and ff_hot; at ss_cold N = 13 divides by 12 at 1.1 times the ring's top (5.73 GHz against the chain's 5.6): the regulator's clamp is not built (`ldo-clamp`; the note on the first cell's swallow at ss_cold). The ring bench's `fring_hi_ghz` reads 7 to 11 % under the divider bench's settled top (`ring-fring-hi`) |
 | R10 CI time of the transistor loop | preset start within 2 mV of lock, 50 to 100 ps phase step; the whole loop at tt only, the two-run form at every corner (R19) | `loop` bench prints `sim_ns` and `wall_s` | answered |
 | R11 hold must settle the filter before the first count | hold from power-up; low source impedance (`cells/vhold.sp`) | `cbtg` bench with `vhold` and the filter: distance of vf and vc from the hold voltage at the first count | answered: the `cbtg` bench's cold start prints `vf_hold_err_mv` and `vc_hold_err_mv` (at the first count) and their values at close at every corner, and the model's cold start (`model` bench, `lock_us`) carries the step at close that the fit's hold run measures. The hold's development deck (schematic, tt, ss_hot, ff_hot, ff_cold) puts vc within 2 mV of its tap in 33 to 78 ns, but vf only within 21 to 71 mV at 150 ns: C2 sits behind R2 (171 ns), whatever drives vf; vf is within 1 to 9 mV at 768 ns, when the loop closes after a cold start (the note on vf's settling), a step that the model's cold start must carry |
 | R12 jitter: ring too small, regulator noise at full gain | ring scaled (base 56 fins, legs 28/64/128, 65 fF taps: 0.96 mW at 3.0 GHz, tt); regulator rebuilt with alpha = 0.5 (vreg = (vc + Vb)/2 by matched pairs, Vb = 0.65 VDD filtered), Kvco from vc 4.2 to 8.5 GHz/V; filter R2 1.7 kohm, C2 100 pF (the note on the pump's range); pump table from the band plan | before resizing at ss_hot: regulator `.noise` and the ring's kicks (mirquad.ldonoise, mirquad.ringnoise; ring 2.90 ps); after: the `model` bench's `jitter_ps` by source at every corner, estimated | answered: 2.6 ps at ss_hot and ss_cold (model, estimated from the schematic's sensitivities and device noise), row jitter met; the regulator's noise (3.2 to 3.8 nV/rtHz) stays over its 3 nV target (`ldo-noise`) |
-| R13 quadrature: 2-fin buffer inputs | phase buffers with 80-fin pairs and mirrors, their gates the taps' load; the ring scaled (R12) | sensitivities at tt after resizing (+30 mV on a buffer input: +2.35 before, +1.95 degrees after; on a ring pull-down +0.30 / -0.60 before, +0.16 / -0.30 after); four seeds at tt (mirquad.mismatch): 0.64 degree rms an adjacent pair, worst 1.25 | fix built in; the `quad` bench with 16 seeds at every corner is not built yet (`bench-quad`) |
+| R13 quadrature: 2-fin buffer inputs | phase buffers with 80-fin pairs and mirrors, their gates the taps' load; the ring scaled (R12) | sensitivities at tt after resizing (+30 mV on a buffer input: +2.35 before, +1.95 degrees after; on a ring pull-down +0.30 / -0.60 before, +0.16 / -0.30 after); four seeds at tt (mirquad.mismatch): 0.64 degree rms an adjacent pair, worst 1.25 | not met after three recorded attempts: the `quad` bench (16 seeds, every corner, schematic) reads a worst adjacent pair of 3.12 degrees at tt, 3.68 ss_cold, 4.05 ss_hot, 2.34 ff_cold, 2.47 ff_hot (row 2.5; sigma 0.89 to 1.42 a pair against the 0.7 budget); the buffers' mirror and first inverter lead; three attempts on copies reached 2.59 at ss_hot at best and none was adopted (the note on the quadrature's mismatch spread; `mirquad:spec:quadrature` pending) |
 | R14 the gate can't be built in this kit; oxide overstress | NMOS bodies on vss, negative nodes on p+ only, boosted nodes held within 1.1 VDD (cells/cbtg.sp, cbtg_clk.sp; the note on R14) | `cbtg` bench: `stress_max_vdd` and `fwd_max_mv` over the refresh cycle and a long close low, every corner (project rows gate_stress, gate_junctions) | answered from 40 ns after the supply ramp: at most 1.049 VDD and 38 mV. Open: the first 40 ns (1.28 VDD, 421 mV forward: `cbtg-power-up`), and the body pairs, which the rows do not judge (`cbtg-body-voltage`) |
 | R15 no junction areas | one rule from the fin count (mirquad/junction.py: A = nfin 27 nm x 34 nm, P = 2 (nfin 27 nm + 34 nm)) on every device of every cell and the kit cells the decks include | `tests/test_junctions.py` over `cells/`; every bench rerun | answered |
 | R16 the lock test passes a loop that never closes | every start carries a frequency error (-600 ppm, the preset off the lock voltage) as well as a phase step; the judgement asks the final frequency within 100 ppm and 10 % of the start's error, the error within 25 ps, the drift within 2 ps | pytest cases with a free-running clock (`tests/test_measure.py`); the loop bench's own start; at review, the loop bench on a copy with the loop never closed | answered: the loop bench at tt on a copy with `tests/faults/loop_never_closed.patch` (cp_en held low in the loop decks, `--whole no`): the settling run kept -725 ppm of its -612 ppm start, its error reaching 235 ps, and the ten-cycle run's charge was -1.7 fC where the errors asked +25.0 fC: settle_locked 0, cycles_sign 0, locked 0. (Before the pump's enable moved to the bias, the same run with the pump's enable tied low kept -580 ppm of -524 ppm.) |
@@ -33,8 +33,8 @@ prints the figure; "not built yet" names the bench that will answer it (listed i
 
 | case | held for the plan? | what answers it | state |
 |---|---|---|---|
-| S1 the reach check rejects legal frequencies that the range rows pass: the range rows measure at 0.20 and 0.50 V at every corner, while the reach taps scale with VDD (0.452 V at ss, 0.228 V at ff) | yes: with the plan's numbers, a ring that passes range_high by 10 % can count 30 or 31 at the upper tap at ss for N = 13, and one that passes range_low exactly counts 34 at the lower tap at ff for N = 8 | the ring must reach 3.25 GHz at 0.68*VDD and 2.0 GHz at 0.31*VDD with one count of 32 to spare at every corner: project rows `reach_tap_high` (band 7 at 0.68*VDD >= 3.36 GHz, N = 13 counts 33) and `reach_tap_low` (band 0 at 0.31*VDD <= 1.93 GHz, N = 8 counts 31) on the `ring` bench; start-up with N = 8 and N = 13 at every corner fit in the logic bench | ring rows built; the logic cases are not built yet (`bench-logic`) |
-| S2 after a cycle slip the lock window needs 1024 cycles of its own, so an acquisition time-out under about 2048 cycles can fire on a loop that is settling | yes | the controller's acquisition time-out of at least 2048 cycles (architecture, Controller), with the logic bench's case of slips before lock | the rule goes to the controller (`rtl-controller`); the model's cold start (`model` bench, `lock_us`) runs the acquisition for up to 2048 cycles |
+| S1 the reach check rejects legal frequencies that the range rows pass: the range rows measure at 0.20 and 0.50 V at every corner, while the reach taps scale with VDD (0.452 V at ss, 0.228 V at ff) | yes: with the plan's numbers, a ring that passes range_high by 10 % can count 30 or 31 at the upper tap at ss for N = 13, and one that passes range_low exactly counts 34 at the lower tap at ff for N = 8 | the ring must reach 3.25 GHz at 0.68*VDD and 2.0 GHz at 0.31*VDD with one count of 32 to spare at every corner: project rows `reach_tap_high` (band 7 at 0.68*VDD >= 3.36 GHz, N = 13 counts 33) and `reach_tap_low` (band 0 at 0.31*VDD <= 1.93 GHz, N = 8 counts 31) on the `ring` bench; start-up with N = 8 and N = 13 at every corner fit in the logic bench | answered: ring rows built; the `logic` bench starts up with N = 8 and N = 13 (and 9 to 12) at every corner's fit and locks |
+| S2 after a cycle slip the lock window needs 1024 cycles of its own, so an acquisition time-out under about 2048 cycles can fire on a loop that is settling | yes | the controller's acquisition time-out of at least 2048 cycles (architecture, Controller), with the logic bench's case of slips before lock | answered: the controller's acquisition time-out is 4096 cycles (`rtl/seq.sv`); the `logic` bench's case slips (the count difference moves by 5 before lock) locks with no `lock_fail`, and a time-out at 1024 cycles, tried on a copy, failed 41 cases |
 
 ## Review of the repairs (R12 to R19), held on this change before it landed
 
