@@ -35,8 +35,10 @@ the design review, R5 to R8; the second review's cases 1 and 2):
   slips          a start 80 mV off the hold (vz, vf and vc) at the close: the count difference
                  moves by two or more before lock, then lock with no lock_fail (second review,
                  case 2)
-  lost_ref       the reference stopped for 2 us in lock, CTRL.relock set: lock_lost (sticky,
-                 read twice, cleared by write-1), a new search and lock again
+  lost_ref       the reference stopped for 2 us in lock, CTRL.relock set: the locked pin falls
+                 during the outage (the div_clk domain's reference check, within 100 periods of
+                 the stop) and stays low to its end; once the reference is back, lock_lost
+                 (sticky, read twice, cleared by write-1), a new search and lock again
   jump_norelock  the ring's curve 30 % up in lock, CTRL.relock clear: lock_lost, the loop stays
                  closed, no new search and no lock claimed for 2500 cycles
   jump_relock    the same with CTRL.relock set: a new search and lock again
@@ -79,10 +81,11 @@ ACQ_TIMEOUT = 4096
 LIMIT_LOCK = 32 + 5 * 72 + 16 + ACQ_TIMEOUT + 256   # power-up, search, close, time-out, margin
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 FITS = {c: model.load_fit(os.path.join(ROOT, "fits", f"{c}.json")) for c in CORNERS}
-# outputs at their reset values (the contract: IDLE's codes, icp = cp_table[0], N = 12);
+# outputs at their reset values (the contract: IDLE's codes, the hold off, icp = cp_table[0],
+# N = 12);
 # trim and dcd_chop are compared with their values at the case's own first reset
 RESET = {"prdata": 0, "pready": 1, "pslverr": 0, "en": 0, "band": 0, "icp": cptable.TABLE[0],
-         "nsel": 4, "hold": 1, "hsel": 0, "close": 0, "cp_en": 0, "ring_rst": 0, "dcd_clk": 0,
+         "nsel": 4, "hold": 0, "hsel": 0, "close": 0, "cp_en": 0, "ring_rst": 0, "dcd_clk": 0,
          **{k: 0 for k in STATUS_PINS}}
 HL = str.maketrans("HLhl", "1010")          # weak drives read as their values
 RESULTS = os.environ.get("LOGIC_RESULTS", os.path.join(os.getcwd(), "logic_results.jsonl"))
@@ -477,7 +480,7 @@ async def _regs(dut):
     e = await b.write(A_CTRL, 0)
     await b.cycles(3)
     st, _ = await b.status()
-    c.check(e == 0 and (st >> 8) & 0xF == S_IDLE and b.out["en"] == 0 and b.out["hold"] == 1,
+    c.check(e == 0 and (st >> 8) & 0xF == S_IDLE and b.out["en"] == 0 and b.out["hold"] == 0,
             f"CTRL.start = 0 did not return to IDLE (state {st >> 8})")
     # NDIV: every legal N; the refused ones keep the last legal N
     for n in range(8, 14):
@@ -793,9 +796,32 @@ def loss_case(name, relock, kind):
         w = Watch(b)
 
         async def stop_ref(bb):
+            # the pin is read at each of the bench's reference instants, which go on (the
+            # plant's periods) while refclk itself stays low
             bb.ref_on = False
-            await bb.cycles(500)
+            t_stop = bb.cycle
+            fell = await bb.until(lambda x: x.out["locked"] == 0, 100)
+            c.check(fell is not None, "the locked pin did not fall within 100 periods of the "
+                    "reference's stop")
+            c.check(bb.out["lock_lost"] == 0 and bb.out["close"] == 1,
+                    "the refclk domain moved while the reference was missing")
+            low = []
+
+            def mon(x):                 # the pin until lock_lost rises after the return
+                if not x.out["lock_lost"]:
+                    low.append(x.out["locked"])
+            bb.monitors.append(mon)
+            await bb.cycles(500 - (bb.cycle - t_stop))
+            c.check(not any(low), "the locked pin read 1 during the outage, after its fall")
+            c.info["locked_fell_after_stop_cycles"] = fell
             bb.ref_on = True
+            got = await bb.until(lambda x: x.out["lock_lost"] == 1, 50)
+            bb.monitors.remove(mon)
+            c.check(got is not None, "lock_lost did not rise within 50 cycles of the "
+                    "reference's return")
+            c.check(not any(low), "the locked pin read 1 after the reference's return, before "
+                    "lock_lost")
+            c.info["lock_lost_after_return_cycles"] = got
 
         async def jump(bb):
             bb.plant.scale = 1.3

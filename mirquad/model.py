@@ -1025,8 +1025,11 @@ def cold_start(fit, *, phases=(0.125, 0.375, 0.625, 0.875), timeout=ACQUIRE_TIME
     of vf and vc at the fit's distances from v_hold at the close (the design review, R11),
     C2's node at hold.vz_err_close (it lags vf: the note on vf's settling), vreg at its
     law; the gate conducts from then
-    on. The fit's figures are for a close at 768 ns; after a fifth (reach-check) slot they
-    are used as they are, which overstates the step a little. The pump is enabled at the next reference edge, t_en = t_close + T, with q_enable on
+    on. The fit's figures are for a close at 768 ns with the hold at VDD/2 throughout. After a
+    fifth (reach-check) slot they are used as they are, which understates the step: the hold's
+    window-edge tap moves vf's divider as well as vc's (the vhold cell), so C2 follows the tap
+    for that slot and sits some tens of mV from v_hold at the close (listed, reach-close). The
+    pump is enabled at the next reference edge, t_en = t_close + T, with q_enable on
     vf and the PFD cleared until then; that edge is the first that the PFD sees. The ring
     has run free through the search, so its phase is unknown: each start phase p puts the
     divider's first edge after the enable at t_en + p T (had nothing moved), and the worst is

@@ -5,15 +5,16 @@
 // that exactly one bit of `gray` changes per edge: the refclk side may sample it at any instant
 // and reads either the old or the new count, never a mix.
 // Reset: rst_n synchronised into this domain (asserted asynchronously, so the count is defined
-// with div_clk stopped; released on the second div_clk edge).
+// with div_clk stopped; released on the second div_clk edge). The same reset serves the
+// div-domain part of the reference check (refmon).
 module divcount #(
   parameter int CW = 8
 ) (
   input  logic          div_clk,
   input  logic          rst_n,
-  output logic [CW-1:0] gray
+  output logic [CW-1:0] gray,
+  output logic          rst_div_n   // the div domain's reset, also for refmon
 );
-  logic          rst_div_n;
   logic [CW-1:0] bin;
   logic [CW-1:0] bin_nx;
 

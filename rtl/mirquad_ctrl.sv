@@ -1,13 +1,17 @@
 `timescale 1ns/1ps
 // mirquad_ctrl: the PLL's controller (the architecture, section Controller): sequence, band search,
 // lock detector, duty trim and APB3 registers, all on refclk (250 MHz) except the divider-edge
-// counter on div_clk. Every output to the analog core is a flop in the refclk domain.
+// counter and the reference-activity check (refmon) on div_clk. Every output to the analog core
+// is a flop in the refclk domain; the `locked` pin is locked_q & !ref_lost, the AND of a refclk
+// flop and a div_clk flop, so it falls while the reference is missing (refmon).
 // Clock-domain crossings (all of them, each named where it is made):
 //   rst_n -> refclk      two-flop synchroniser (reset release), below
 //   rst_n -> div_clk     two-flop synchroniser (reset release), in divcount
 //   div count -> refclk  Gray code through a two-flop synchroniser, first flop on the falling
 //                        edge of refclk, below
 //   dcd_out -> refclk    two-flop synchroniser, in dcc_trim
+//   refclk/2 -> div_clk  two-flop synchroniser, in refmon (the reference-activity check)
+//   ref_lost -> refclk   two-flop synchroniser, below
 module mirquad_ctrl (
   input  logic        refclk,
   input  logic        rst_n,
@@ -50,7 +54,8 @@ module mirquad_ctrl (
   // the BAND register's count never needs to saturate; lockdet's d moves within +-2 in lock.
   localparam int CW = 8;
 
-  logic          rst_ref_n;
+  logic          rst_ref_n, rst_div_n;
+  logic          ref_lost, ref_lost_s, locked_q;
   logic [CW-1:0] div_gray, gray_s, divcnt;
   logic          start, relock, trim_en;
   logic [3:0]    ndiv;
@@ -71,7 +76,23 @@ module mirquad_ctrl (
   sync2 #(.W(1)) u_rst_sync (.clk(refclk), .rst_n(rst_n), .d(1'b1), .q(rst_ref_n));
 
   // divider-edge counter, div_clk domain, Gray coded there
-  divcount #(.CW(CW)) u_divcount (.div_clk(div_clk), .rst_n(rst_n), .gray(div_gray));
+  divcount #(.CW(CW)) u_divcount (.div_clk(div_clk), .rst_n(rst_n), .gray(div_gray),
+                                  .rst_div_n(rst_div_n));
+
+  // reference-activity check, div_clk domain: ref_lost after 16 divider periods without a
+  // change of refclk/2 (refmon says why 16 and what a stopped div_clk leaves)
+  refmon u_refmon (.refclk(refclk), .rst_ref_n(rst_ref_n), .div_clk(div_clk),
+                   .rst_div_n(rst_div_n), .ref_lost(ref_lost));
+
+  // crossing: ref_lost into refclk, two-flop synchroniser. It only moves the refclk domain once
+  // the reference is back: ref_lost is 1 at the first two edges back (refmon holds it for four
+  // reference periods), so seq sees it at the second and counts a loss of lock (lock_lost,
+  // relock if enabled).
+  sync2 #(.W(1)) u_lost_sync (.clk(refclk), .rst_n(rst_ref_n), .d(ref_lost), .q(ref_lost_s));
+
+  // the pin falls while the reference is missing; STATUS, read on refclk, takes the
+  // synchronised copy (a raw div-domain flop never feeds refclk logic)
+  assign locked = locked_q & ~ref_lost;
 
   // crossing: divider count into refclk, Gray code through a two-flop synchroniser whose first
   // flop samples on the FALLING edge of refclk: in lock the divider's edge sits at the
@@ -91,7 +112,8 @@ module mirquad_ctrl (
     .prdata(prdata), .pslverr(pslverr),
     .start(start), .relock(relock), .trim_en(trim_en), .ndiv(ndiv),
     .lock_lost(lock_lost), .lost_evt(lost_evt),
-    .locked(locked), .flags({trim_done, trim_fail, lock_fail, ring_fail, cal_fail}),
+    .locked(locked_q & ~ref_lost_s),
+    .flags({trim_done, trim_fail, lock_fail, ring_fail, cal_fail}),
     .state(state), .band(band), .icp(icp), .count(last_count),
     .trim(trim), .c0(c0), .c1(c1));
 
@@ -100,10 +122,10 @@ module mirquad_ctrl (
     .start(start), .relock(relock), .trim_en(trim_en), .ndiv(ndiv),
     .bc_done(bc_done), .bc_cal_fail(bc_cal_fail), .bc_ring_fail(bc_ring_fail),
     .bc_go(bc_go), .bc_stop(bc_stop),
-    .ld_locked(ld_locked), .ld_lost(ld_lost),
+    .ld_locked(ld_locked), .ld_lost(ld_lost), .ref_lost(ref_lost_s),
     .tr_done(tr_done), .tr_fail(tr_fail), .tr_run(tr_run), .tr_clear(tr_clear),
     .en(en), .hold(hold), .close(close), .cp_en(cp_en), .ring_rst(seq_ring_rst), .nsel(nsel),
-    .locked(locked), .lost_evt(lost_evt),
+    .locked(locked_q), .lost_evt(lost_evt),
     .cal_fail(cal_fail), .ring_fail(ring_fail), .lock_fail(lock_fail),
     .trim_fail(trim_fail), .trim_done(trim_done), .state(state));
 

@@ -3,7 +3,8 @@
 //   0x00 CTRL   RW [0] start [1] relock [2] trim_en; reset 0
 //   0x04 NDIV   RW [3:0] N, legal 8..13 (the divider's three 2/3 cells make 8..15; the
 //                  architecture, section Loop plan, refuses 14 and 15); reset 12
-//   0x08 STATUS RO [0] locked [1] lock_lost (sticky, write 1 to clear: the only writable bit)
+//   0x08 STATUS RO [0] locked (seq's, and 0 while the synchronised ref_lost is 1)
+//                  [1] lock_lost (sticky, write 1 to clear: the only writable bit)
 //                  [2] cal_fail [3] ring_fail [4] lock_fail [5] trim_fail [6] trim_done
 //                  [11:8] seq state: 0 IDLE, 1 POWERUP, 2 SEARCH, 3 CLOSE, 4 ACQUIRE, 5 LOCKED,
 //                  6 TRIM, 7 LOST, 8 OPEN (opening the loop for a relock or a failure), 9 FAIL

@@ -3,8 +3,8 @@
 // timer; every output to the analog core is a flop loaded from the NEXT state and timer, so it
 // changes at the same edge as the state and never glitches.
 // State codes (STATUS[11:8]): see regs.
-//   IDLE     core off, hold at VDD/2, loop open.
-//   POWERUP  32 cycles (128 ns, the architecture, section Budgets): en, hold on from the start
+//   IDLE     core off, hold off (its dividers draw about 0.6 mA, the vhold cell), loop open.
+//   POWERUP  32 cycles (128 ns, the architecture, section Budgets): en, hold on from its start
 //            so the filter precharges (R11), ring_rst for the first 8 (R7). Also the start of a
 //            relock: the ring is reset before each search (R7) and the filter is held again for
 //            as long as at a cold start, before the first count (R11).
@@ -14,13 +14,15 @@
 //   ACQUIRE  lockdet's window restarts at cp_en; ACQ_TIMEOUT = 4096 cycles without lock:
 //            lock_fail (at least 2048: after a slip the lock window needs 1024 cycles of its own,
 //            the second review, case 2).
-//   LOCKED   locked; runs TRIM once after a start if CTRL.trim_en. On loss of lock: lock_lost
-//            (sticky, in regs); with CTRL.relock OPEN then POWERUP and SEARCH, else LOST.
+//   LOCKED   locked; runs TRIM once after a start if CTRL.trim_en. On loss of lock (lockdet's,
+//            or ref_lost from refmon, seen once the reference is back): lock_lost (sticky, in
+//            regs); with CTRL.relock OPEN then POWERUP and SEARCH, else LOST.
 //   TRIM     dcc_trim with the loop closed and lock still watched; then LOCKED, trim_done.
 //   LOST     loop stays closed, no lock claimed until a new start.
 //   OPEN     opening the loop over three cycles: cp_en off, then close off, then hold on;
 //            then POWERUP (relock) or FAIL (lock_fail).
 //   FAIL     hold at VDD/2, loop open; until CTRL.start is written 0.
+// The `locked` output here is locked_q in mirquad_ctrl, which gates it with refmon's ref_lost.
 // CTRL.start = 0 returns to IDLE from any state at the next edge.
 module seq (
   input  logic       clk,
@@ -38,6 +40,7 @@ module seq (
   // lockdet
   input  logic       ld_locked,
   input  logic       ld_lost,
+  input  logic       ref_lost,   // refmon's, through its synchroniser into this domain
   // dcc_trim
   input  logic       tr_done,
   input  logic       tr_fail,
@@ -74,7 +77,7 @@ module seq (
   logic        leave_idle;
   logic        loss;
 
-  assign loss       = (st == S_LOCKED || st == S_TRIM) && ld_lost;
+  assign loss       = (st == S_LOCKED || st == S_TRIM) && (ld_lost || ref_lost);
   assign leave_idle = (st == S_IDLE) && (ns != S_IDLE);
 
   always_comb begin
@@ -119,7 +122,7 @@ module seq (
       to_fail   <= 1'b0;
       trim_ran  <= 1'b0;
       en        <= 1'b0;
-      hold      <= 1'b1;
+      hold      <= 1'b0;               // off in reset and IDLE: its dividers draw current
       close     <= 1'b0;
       cp_en     <= 1'b0;
       ring_rst  <= 1'b0;
@@ -136,7 +139,7 @@ module seq (
       to_fail <= to_fail_nx;
 
       en       <= (ns != S_IDLE);
-      hold     <= (ns == S_IDLE) || (ns == S_POWERUP) || (ns == S_SEARCH) || (ns == S_FAIL) ||
+      hold     <= (ns == S_POWERUP) || (ns == S_SEARCH) || (ns == S_FAIL) ||
                   (ns == S_OPEN && tmr_nx == 12'd2);
       close    <= (ns == S_CLOSE && tmr_nx == 12'd1) || (ns == S_OPEN && tmr_nx == 12'd0) ||
                   (ns == S_ACQUIRE) || (ns == S_LOCKED) || (ns == S_TRIM) || (ns == S_LOST);

@@ -20,7 +20,7 @@ def sources():
     files = sorted(glob.glob(os.path.join(RTL, "*.sv")))
     names = {os.path.basename(f) for f in files}
     need = {"mirquad_ctrl.sv", "seq.sv", "bandcal.sv", "lockdet.sv", "regs.sv", "cp_table.sv",
-            "dcc_trim.sv", "sync2.sv"}
+            "dcc_trim.sv", "sync2.sv", "divcount.sv", "refmon.sv"}
     assert need <= names, f"rtl/ lacks {sorted(need - names)}"
     return files
 

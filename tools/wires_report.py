@@ -198,7 +198,11 @@ def markdown(tab, rows, run, run_dir, img_rel, netlists):
              "degrees). The ring bench reads range high 3.5 ns after a 75 mV step of vc, the "
              "wires bench 12 ns after its one 0.30 V step (its text): the ring bench's reading "
              "carries up to about 1 % of settling error, low (the note on the ring bench's CI "
-             "time), which range high's move holds beside the wires' own.", "",
+             "time), which range high's move holds beside the wires' own. Against the wires "
+             "bench's own procedure run at single loads (development runs outside signoff at "
+             "the five corners, not this run), doubling the wires moved range low by -0.53 to "
+             "-0.73 %, range high by -0.57 to -0.77 % and the poles by under 0.4 %; that "
+             "single-load run is not part of the bench (listed, wires-range-procedure).", "",
              "| figure | row with loads doubled | " + " | ".join(corners) + " | doubled: holds |",
              "|---|---|" + "---|" * len(corners) + "---|"]
     for label, f1, f2, kind, per in tab:

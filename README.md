@@ -11,7 +11,7 @@ clocked detector trims `ck_wr`. It is a pre-layout design on the ASAP7 predictiv
 `cells/`.
 
 ```
- refclk 250 MHz -+---------------------------------------------> controller (not built yet)
+ refclk 250 MHz -+---------------------------------------------> controller (rtl/, SystemVerilog)
                  |                                  band[2:0] icp[3:0] nsel[2:0] hold hsel[1:0] close
                  v                                  cp_en ring_rst trim[6:0] dcd_clk dcd_chop ^ div_clk dcd_out
  +-----+ up,dn +----+ vf +--------------+ vc +-----+ vreg +---------------+ 8 taps +---------+
@@ -84,6 +84,18 @@ Corners: tt (25 C, 0.70 V), ss_cold, ss_hot, ff_cold, ff_hot.
 | model_agreement: largest model-transistor gap, % of the phase step | <= 20 % | 2.1 | 3.1 | 3.3 | 1.4 | 3.0 | `loop` (whole loop at tt, settling run elsewhere) |
 | reference_spur: largest 250 MHz sideband of ck_wr | <= -32 dBc | -70.2 | -50.3 | -54.2 | -48.8 | -52.9 | `loop` (whole loop at tt, ten-cycle run elsewhere: reads high) |
 | power (tt only): the locked loop, every block with its loads | <= 16 mW | 3.75 | - | - | - | - | `loop`, schematic |
+| quadrature: worst adjacent pair over 16 seeds, 3.0 GHz, untrimmed | <= 2.5 deg | 3.12 | 3.68 | 4.05 | 2.34 | 2.47 | `quad`, schematic (pending) |
+| ... with no mismatch (R3) | (0.3 deg) | 0.0003 | 0.0005 | 0.0002 | 0.0019 | 0.0005 | `quad`, schematic |
+| ... sigma an adjacent pair | (0.7 deg) | 1.03 | 1.21 | 1.42 | 0.89 | 0.95 | `quad`, schematic |
+| range_low_wires2x / range_high_wires2x: wire loads doubled | <= 2.0 / >= 3.25 GHz | 0.99 | 0.66 | 0.82 | 1.32 | 1.51 | `wires`, schematic |
+| | | 5.45 | 4.25 | 4.04 | 7.00 | 6.59 | |
+| third_pole_low_wires2x / third_pole_high_wires2x | >= 100 / <= 250 MHz | 165 | 128 | 111 | 224 | 196 | `wires`, schematic |
+| | | 167 | 130 | 113 | 228 | 200 | |
+| quadrature_wires2x (stretch) | <= 2.5 deg | 3.10 | 3.68 | 4.03 | 2.35 | 2.47 | `wires`, schematic |
+| divider_range (project, R9): the chain with the 45-degree buffer divides right, N = 8 and 13 | 1 | 1 | 0 | 1 | 1 | 1 | `divider`, schematic (ss_cold pending) |
+| ... at the ring's lowest (band 0, vc = 0) / 1.1 times its highest (band 7, vc = VDD), GHz | | 0.33 | 0.16 | 0.41 | 0.38 | 0.71 | |
+| | | 7.22 | 5.73 | 5.06 | 9.40 | 8.37 | |
+| logic_bench / logic_cases / logic_reset: the controller around the model (no corner) | 0 / >= 6 / 0 | 0 / 46 / 0 | | | | | `logic`, RTL in Icarus and the model |
 
 Wall time of each bench by corner, from the same CI run (minutes; the plan's share in core-minutes
 beside it; the `cbtg` and `loop` benches run two ngspice threads at times, the `model` bench up
@@ -133,9 +145,27 @@ Read with the table:
   take 43 to 53 minutes of one core each and start 17 to 18 minutes in, behind the ring jobs in
   signoff's pool; the note on CI time). The `cbtg` bench takes over twice its share
   (`ci-cbtg-share`).
-- Quadrature: four mismatch seeds at tt (`mirquad.mismatch`, ring and phase buffers, delvtrand
-  sigma 30 mV/sqrt(nfin), schematic, band 3) gave 0.64 degree rms an adjacent pair, worst 1.25
-  degrees; the 16-seed `quad` bench is not built yet.
+- Quadrature (`quad` bench: the ring and its eight buffers with their loads at an ideal vreg, 3.0
+  GHz in the band that the committed fit's search picks, delvtrand of sigma 30 mV/sqrt(nfin) on
+  every device from seeds 1 to 16, each seed a short run from the run without mismatch's state):
+  the row is missed at tt and ss (sigma 0.89 to 1.42 degree a pair against the 0.7 budget), led by
+  the phase buffers' mirror and first inverter; three recorded attempts on copies reached 2.59
+  degrees at ss_hot at best and none was adopted (the note on the quadrature's mismatch spread;
+  pending). Doubled wires move it by under 0.02 degree (`docs/wires.md`).
+- The controller (`rtl/`, `mirquad_ctrl`: start-up, the band search with b against b+1 and the
+  reach check, the dead-ring retry, the lock detector on free-running counters across the
+  divider's domain in Gray code, the acquisition time-out of 4096 cycles, APB3 registers, the pump
+  table generated from `mirquad/cptable.py`, the two-pass duty trim) passes its `logic` bench:
+  cocotb on Icarus closes it around the edge model (`mirquad/plant.py`) on each corner's
+  committed fit, 46 cases (start-up to lock at N = 8 to 13 on every corner's fit, targets outside
+  every band at each end, a dead ring, loops stuck 0.1 % and 0.3 % off that never read locked,
+  slips before lock, a lost reference, a loss of lock with and without the restart, the register
+  map, the duty trim against a detector with an offset, a reset in a search), and the reset test
+  (no unknown output bit). Its fault, the lock detector without its end-of-window check, is caught.
+- The divider (`divider` bench, R9) divides right from the ring's lowest frequency to 1.1 times
+  its highest at four corners; at ss_cold N = 13 divides by 12 at 5.73 GHz, past the first two
+  cells' 5.6 GHz, and the regulator's clamp that R9 names is not built (`ldo-clamp`; the note on
+  the first cell's swallow at ss_cold).
 
 Every other row of the specification is pending, with its reason, in `signoff/pending`; the
 signoff run leaves every figure in `spec/table.md` of its folder.
@@ -150,11 +180,13 @@ schematic), both from the signoff run of CI above.
     make loop     # the main job: the whole transistor loop at tt, from its preset start, with its plot
     make test     # the tests (pytest) and the sign-off (signoff run signoff/mirquad.toml)
 
-`make` installs the Python packages that the project imports (numpy, matplotlib, pytest) into
-`.venv`; `.ci/run` also installs the Debian packages it needs and then calls `make test`.
+`make` installs the Python packages that the project imports (numpy, matplotlib, pytest, cocotb)
+into `.venv`; `.ci/run` also installs the Debian packages it needs (Icarus Verilog among them) and
+then calls `make test`.
 
 The project needs these tools of this machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model
-under `$PDK_ROOT/asap7`, and **`signoff`**, the sign-off command, which runs the project's
+under `$PDK_ROOT/asap7`, Yosys with its built-in `read_slang` (the controller's synthesis test),
+Verilator (`make rtl`), and **`signoff`**, the sign-off command, which runs the project's
 benches at the five corners and holds each figure to the locked limits. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list
 (`signoff/pending`, printed by `make signoff`), and the design is not signed off.
@@ -164,10 +196,11 @@ benches at the five corners and holds each figure to the locked limits. Only a l
 | path | what |
 |---|---|
 | `cells/` | one transistor subcircuit a block (leaves), `div.sp` (the divider chain) and `mirquad.sp` (`pllcore`: bias, PFD, pump, filter, gate, hold, regulator; `mirquad`: the top level) |
-| `benches/ring.py`, `benches/cbtg.py`, `benches/pll.py` | the signoff benches `ring`, `cbtg`, and `model` and `loop` (one script), all command benches |
+| `benches/ring.py`, `benches/cbtg.py`, `benches/pll.py`, `benches/quad.py`, `benches/wires.py`, `benches/divider.py`, `benches/logic.py` | the signoff benches `ring`, `cbtg`, `model` and `loop` (one script), `quad`, `wires`, `divider` and `logic` (with `benches/logic_tb.py`, its cocotb cases), all command benches |
+| `rtl/` | the controller `mirquad_ctrl`, synthesisable SystemVerilog (`cp_table.sv` generated by `tools/cptable_sv.py` from `mirquad/cptable.py`; `make rtl` checks it and lints) |
 | `benches/loop_behavioural.sp` | the development loop with behavioural PFD, pump, ring and divider (`make loop-behavioural`) |
 | `benches/dev/` | development decks of each block (`python3 tools/rundeck.py benches/dev/NAME.sp --corner tt`) |
-| `mirquad/` | deck runner, raw-file reader, measurements, tuning runs and band search figures, pump table, junction rule, the gate's measurements, the fit of the model (`fit.py`), the edge model (`model.py`), the loop decks (`loopdeck.py`) and their judgements (`loopcheck.py`), ring phase noise, regulator noise, seeded mismatch |
+| `mirquad/` | deck runner, raw-file reader, measurements, the quadrature seed loop (`quad.py`), the divider's range runs (`divrange.py`), the controller's plant (`plant.py`), tuning runs and band search figures, pump table, junction rule, the gate's measurements, the fit of the model (`fit.py`), the edge model (`model.py`), the loop decks (`loopdeck.py`) and their judgements (`loopcheck.py`), ring phase noise, regulator noise, seeded mismatch |
 | `fits/` | the model's fit at each corner, with the top-level ring's offset from the fitted ring (`ring.top_ratio`, a short run of the whole deck) (generated by `make fits`; the `model` bench fails where a fresh fit moved from it, the `loop` bench's rows cycles_start and top_offset where the offset did; the `loop` bench and the controller's bench run on them) |
 | `tables/` | gm/ID and FO4 delay tables and the ring's band plan, generated by `tools/sweep.py` (`make tables`) |
 | `signoff/` | the sign-off configuration, the locked limits (a byte-equal copy) and the pending list |

@@ -91,3 +91,21 @@ the last CI run's whole loop cut at 0 to 50 ns past the model's window; it ran n
 | H3 the CI-time note compared times taken under different loads (cbtg 571 s in CI against 327 s beside other runs; the side-by-side runs can save at most the Ron run's 107 s); the added threads (model up to 3 runs, cbtg and loop 2) are invisible to signoff's one-core-per-job pool, so its first wave is 14 runs on 8 cores | mended in the note: each row says what it can give, and the CI run's wall times stand beside them; the oversubscription is stated (the README's wall-time table) |
 | H4 the cbtg bench's cold start takes the regulator's input from its own short run, the pole figures from the Ron run's, and the two are not compared | listed (`cbtg-cin-two-measures`) |
 | H5 `mirquad/fit.py`: `ring_pn_point` in the details records the fresh point where the phase noise ran at the committed one; the early phase noise's tolerance was stated as 0.25, 0.21 and 0.5 %; an early pump run beside a fresh rerun makes four runs at once | the tolerance's text made one (the aim 0.5 %, measured 0.21 % at most for the ring's share); listed: the details' point and the fourth run (`fit-early-details`) |
+
+## Review of the controller, quadrature, divider and wires change, held on this change
+
+One reading of the change that added the controller (`rtl/`), its `logic` bench around the plant,
+the `quad`, `divider` and `wires` benches and the wires report's generator, hunting up to five
+serious faults. It read the whole diff, the design documents and the new notes, ran pytest on the
+new tests, the logic bench (as committed, and on a copy whose plant keeps vf's divider at VDD/2),
+Verilator, Yosys and a short plant script of the filter voltages at the close; it ran no ngspice
+deck and none of the ngspice benches.
+
+| finding | state |
+|---|---|
+| K1 a lost reference was not flagged while it was gone: every flop but the divider counter is clocked by refclk, so `locked` stayed 1 through an outage (the PFD holds DN, vc runs down), and the case lost_ref checked only after the return | mended: a reference-activity check in the divider's domain (`rtl/refmon.sv`: refclk/2 through a two-flop synchroniser, 16 divider periods with no change -> ref_lost); the `locked` pin is the sequencer's lock and not ref_lost, and ref_lost brought back through a synchroniser is a loss of lock; lost_ref now checks the pin during the outage (it falls 23 divider periods after the stop; lock_lost 3 cycles after the return; relock) (the note on the lost reference). Not covered: a loss during the search |
+| K2 the reach check leaves the filter at the window-edge tap: the vhold cell moves vf's divider as well as vc's with hsel, so C2 follows the tap for the reach slot and the loop closes one cycle after hsel returns (C2 about +67 mV from v_hold at band 7, ss; -114 mV at band 0, ff); the model's cold start does not carry it and its docstring said the reverse | listed (`reach-close`): the fix, vf's divider kept at VDD/2 in the vhold cell, is a cell change not made here; the model's docstring corrected. On a copy of the plant with that fix the eight reach-path starts settled sooner (ss_cold N = 12: 344 -> 159 cycles) |
+| K3 the wires report's range-high move compares two procedures: the ring bench reads 3.5 ns after a 75 mV step, the wires bench 12 ns after a 0.30 V step (0.06 to 0.7 % apart at single loads), so the move at ff holds the procedure's gap | mended in part: the report states the gap and the moves that the wires bench's own procedure gave at single loads in development runs (range high -0.57 to -0.77 %); listed (`wires-range-procedure`): the bench does not run its single-load point |
+| K4 the hold was on in IDLE and in reset: about 0.6 mA in the vhold cell's dividers with the PLL off | mended: hold 0 in reset and IDLE, 1 from POWERUP on (`rtl/seq.sv`); the logic bench's reset values expect it; every start case still locks (the note on the hold in IDLE) |
+| K5 the CI-time claims were stale: four benches were added (quad, wires, divider, logic) and the divider bench has no share in the plan | mended: `ci-time` and R19 carry this change's CI run; listed (`divider-share`) |
+| also seen | listed: `status-w1c` (STATUS's write-1-to-clear refuses a write-back of the whole register), `band-ss_cold` (the search at ss_cold for N = 12 may end in band 6 or 7); the end-of-window check catches a steady error of 1/1024 or more, so a loop 0.09 % off reads locked in some windows (R8 asks 0.1 %); the falling-edge first flop of the count's synchroniser leaves half a period for metastability, which the flow must constrain; the quad and wires benches take their operating point from the committed fits, as the loop bench does (row fits_current holds them to each fresh fit); the reach cases use a ring 2.2 and 0.5 times off, not one count past the tap |
