@@ -87,3 +87,12 @@ time); the cbtg cold start on the regulator's measured input (the note on its wa
 loop decks at ngspice's default step control instead of the gate's chgtol 1e-17, the run past the
 model's window cut, the numerics carried between a corner's runs (the note on the loop decks'
 cost): 79 and 86 minutes on clean clones, 73 on the platform. (3) This note's cuts: 77 minutes.
+
+**With the controller's, quadrature, divider and wires benches (a later CI run).** The next clean
+clone's CI took 84 minutes: spec 4,599 s, faults 392 s (the model's C2 slip at five corners and
+the logic bench's lock-detector fault). The new jobs follow the loop's in the pool (quad 7.5 to
+11.0 minutes a corner, wires 14.1 to 16.7, divider 4.9 to 10.1, logic 1.9), so they did not
+delay the loop's start, but their threads beside the loop's two-thread jobs slowed all of them:
+the loop at ss_cold, ss_hot and ff_hot 22.8 to 26.0 minutes (16.0 to 18.4 before), at tt 53.5
+(47.8) and at ff_cold 58.4 (53.1). This is not a new attempt at the limit; the floor and the cut
+above stand.
