@@ -244,19 +244,12 @@ def regulator_preset(corner, workdir, name, vc_v, r_load, t_ns, wires=None, time
 def _first_part(corner, workdir, name, vc_v, band, t_len, levels, info, wires, timeout):
     """Run a point's first part (ring_start_body), twice more at half the step if it stops
     with "timestep too small". Returns (data, ic of its end, step)."""
-    step = tuning.MAX_STEP_PS
-    for attempt in range(3):
+    def deck_of(step):
         body = ring_start_body(vc_v, band, t_len, step, name, ring_ic(levels, vc_v))
-        deck = spice.assemble(body, corner, wires,
+        return spice.assemble(body, corner, wires,
                               title=f"divider bench, ring group at band {band}, vc {vc_v} V")
-        try:
-            log = spice.run(deck, workdir, name=name, timeout=timeout)
-            break
-        except spice.SimError:
-            if not tuning.stalled(os.path.join(workdir, name + ".log")) or attempt == 2:
-                raise
-            info["reruns"] += 1
-            step /= 2
+
+    log, step = tuning.run_halving(deck_of, tuning.MAX_STEP_PS, workdir, name, timeout, info)
     for key, val in tuning.run_counts(log).items():
         info[key] += val
     data = raw.read(os.path.join(workdir, name + ".raw"),
@@ -478,16 +471,12 @@ def run_chain(corner, workdir, f_hz, n, vtap, name, wires=None, timeout=1800):
     os.makedirs(workdir, exist_ok=True)
     step = min(tuning.step_for(f_hz), tuning.MAX_STEP_PS)
     t_ns = (RUN_PERIODS * n + 4) / f_hz * 1e9
-    for attempt in range(3):
-        text = spice.assemble(chain_body(f_hz, n, vtap, vdd, step, t_ns, name), corner, wires,
+
+    def deck_of(step):
+        return spice.assemble(chain_body(f_hz, n, vtap, vdd, step, t_ns, name), corner, wires,
                               title=f"divider bench, {name}")
-        try:
-            log = spice.run(text, workdir, name=name, timeout=timeout)
-            break
-        except spice.SimError:
-            if not tuning.stalled(os.path.join(workdir, name + ".log")) or attempt == 2:
-                raise
-            step /= 2
+
+    log, step = tuning.run_halving(deck_of, step, workdir, name, timeout)
     data = raw.read(os.path.join(workdir, name + ".raw"),
                     ["v(a1)", "v(a1b)", "v(ph45)", "v(div_clk)", "i(vvdd)"])
     t = data["time"]

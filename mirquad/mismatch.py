@@ -146,6 +146,25 @@ def copies(seed, instances, text=None):
 
 
 # ---------------------------------------------------------------- quadrature
+GROUP_CELLS = ("ring", "phbuf")   # the ring group's cells that take a draw
+BUFS = ("Xb000", "Xb045", "Xb090", "Xb135", "Xb180", "Xb225", "Xb270", "Xb315")
+
+
+def group_copies(seed, cells=GROUP_CELLS, text=None):
+    """The ring group's mismatched copies for a seed, on the instances of the cells named in
+    `cells` (the ring, the eight buffers, or both). Returns (lines of the copies' subcircuits,
+    the ring's subcircuit name, {buffer instance: its copy's name}); with seed None, no copy."""
+    if not cells or set(cells) - set(GROUP_CELLS):
+        raise MismatchError(f"cells must name ring, phbuf or both, not {cells!r}")
+    if seed is None:
+        return [], "ring", {}
+    inst = {"Xring": "ring"} if "ring" in cells else {}
+    if "phbuf" in cells:
+        inst.update({b: "phbuf" for b in BUFS})
+    extra, names, _ = copies(seed, inst, text)
+    return extra, names.pop("Xring", "ring"), names
+
+
 def quad_phases(t, waves, level, t0, periods):
     """Phases (degrees) of ph90, ph180, ph270 after ph0, from their rising crossings at `level`
     over `periods` periods of ph0 from t0, and the four adjacent-pair deviations from 90.
@@ -191,20 +210,10 @@ def quadrature(corner, band, vreg, workdir, seed=None, offsets=None, wires=None,
     workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
     text = cell_source()
-    extra, bufmap, ringname = [], {}, "ring"
-    bufs = ["Xb000", "Xb045", "Xb090", "Xb135", "Xb180", "Xb225", "Xb270", "Xb315"]
-    if set(cells) - {"ring", "phbuf"} or not cells:
-        raise MismatchError(f"cells must name ring, phbuf or both, not {cells!r}")
-    if seed is not None:
-        inst = {"Xring": "ring"} if "ring" in cells else {}
-        if "phbuf" in cells:
-            inst.update({b: "phbuf" for b in bufs})
-        extra, names, _ = copies(seed, inst, text)
-        ringname = names.pop("Xring", "ring")
-        bufmap = names
+    extra, ringname, bufmap = group_copies(seed, cells, text)
     for inst, offs in (offsets or {}).items():
         cell = "ring" if inst == "Xring" else "phbuf"
-        if inst != "Xring" and inst not in bufs:
+        if inst != "Xring" and inst not in BUFS:
             raise MismatchError(f"unknown instance {inst}")
         new = f"{cell}_off_{inst.lower()}"
         extra += with_offsets(subckt_text(text, cell), new, offs)

@@ -66,8 +66,7 @@ MARGIN_PERIODS = 0.3     # simulated past the last measured edge (a run up to 5 
 # cubic interpolation halves that, and moves the four-period mean by 0.007 degree). Runs from
 # all nodes at 0 agree with the runs from the state within 0.027 degree (module text).
 DRIFT_TOL_DEG = 0.15
-CELLS = ("ring", "phbuf")  # the cells whose instances get the draw
-BUFS = ("Xb000", "Xb045", "Xb090", "Xb135", "Xb180", "Xb225", "Xb270", "Xb315")
+CELLS = mismatch.GROUP_CELLS  # the cells whose instances get the draw
 # the group's sources as group_lines writes them, and their final levels for a run from a state
 STEADY = {"vdd": "Vdd vdd 0 {vdd}", "vddb": "Vddb vddb 0 {vdd}", "vreg": None,
           "vrst": "Vrst rst_s 0 0"}
@@ -217,18 +216,10 @@ def deck_body(band, vreg, tstop, tmax, rawname, seed=None, ic=None, tstart=0.0,
     `cells`), the group, the .ic lines of a state (ic, sources then at their final levels) and
     a transient to tstop at maximum step tmax, kept from tstart, written to rawname (every
     vector with write_all, else the four outputs)."""
-    extra, names = [], {}
-    if not cells or set(cells) - set(CELLS):
-        raise QuadError(f"cells must name ring, phbuf or both, not {cells!r}")
-    if seed is not None:
-        inst = {"Xring": "ring"} if "ring" in cells else {}
-        if "phbuf" in cells:
-            inst.update({b: "phbuf" for b in BUFS})
-        try:
-            extra, names, _ = mismatch.copies(seed, inst, text)
-        except mismatch.MismatchError as e:
-            raise QuadError(str(e)) from None
-    ring = names.pop("Xring", "ring")
+    try:
+        extra, ring, names = mismatch.group_copies(seed, cells, text)
+    except mismatch.MismatchError as e:
+        raise QuadError(str(e)) from None
     try:
         lines = ringnoise.group_lines(band, vreg, ring=ring, phbuf=names)
     except ringnoise.NoiseError as e:

@@ -386,18 +386,12 @@ def run_part(corner, workdir, name, vc, bits, t0, t1, step, ic, checkpoint, info
     "timestep too small" runs again at half its step, twice at most. Returns (data, step,
     ic of its end or None): data the rawfile's time, quadrature outputs, vreg and the ring's
     current from it (i(vring))."""
-    for attempt in range(3):
+    def deck_of(step):
         body = segment_body(from_time(vc, t0), [from_time(b, t0, hold=True) for b in bits],
                             t1 - t0, step, name, ic, checkpoint=checkpoint)
-        deck = spice.assemble(body, corner, wires, title=f"ring group tuning, {name}")
-        try:
-            log = spice.run(deck, workdir, name=name, timeout=timeout)
-            break
-        except spice.SimError:
-            if not stalled(os.path.join(workdir, name + ".log")) or attempt == 2:
-                raise
-            info["reruns"] += 1
-            step /= 2
+        return spice.assemble(body, corner, wires, title=f"ring group tuning, {name}")
+
+    log, step = run_halving(deck_of, step, workdir, name, timeout, info)
     for key, val in run_counts(log).items():
         info[key] += val
     data = raw.read(os.path.join(workdir, name + ".raw"),
@@ -641,6 +635,22 @@ def run(corner, points, workdir, f_first, window=WINDOW_NS, name="tune", wires=N
     info["step_ps"] = min(info["steps_ps"])
     info["sim_ns"] = t_end
     return out, info
+
+
+def run_halving(deck_of, step, workdir, name, timeout, info=None):
+    """Run the deck that deck_of(step) writes; a run that stops with "timestep too small"
+    runs again at half its step, twice at most (info["reruns"] counts them, if given).
+    Returns (ngspice's log, the step that ran)."""
+    for attempt in range(3):
+        deck = deck_of(step)
+        try:
+            return spice.run(deck, workdir, name=name, timeout=timeout), step
+        except spice.SimError:
+            if not stalled(os.path.join(workdir, name + ".log")) or attempt == 2:
+                raise
+            if info is not None:
+                info["reruns"] += 1
+            step /= 2
 
 
 def stalled(log_path):

@@ -492,3 +492,44 @@ def test_preset_body_is_the_regulator_alone_from_a_ramp():
     for bad in ((0.0, 320.0), (0.2, 0.0), (0.2, float("nan"))):
         with pytest.raises(ValueError):
             tuning.preset_body(*bad, "p")
+
+
+def _fake_runs(monkeypatch, tmp_path, outcomes, seen):
+    """spice.run stand-in: each call takes the next outcome ("ok", "stall" or "fail"); a stall
+    writes the log line that ngspice writes when the step collapses."""
+    from mirquad import spice
+
+    def run(deck, workdir, name, timeout):
+        seen.append(deck)
+        what = outcomes.pop(0)
+        if what == "ok":
+            return "log"
+        (tmp_path / (name + ".log")).write_text(
+            "doAnalyses: TRAN:  Timestep too small\n" if what == "stall" else "error\n")
+        raise spice.SimError(what)
+    monkeypatch.setattr(spice, "run", run)
+
+
+def test_run_halving_halves_the_step_on_a_stall(monkeypatch, tmp_path):
+    seen, info = [], {"reruns": 0}
+    _fake_runs(monkeypatch, tmp_path, ["stall", "stall", "ok"], seen)
+    log, step = tuning.run_halving(lambda s: f"step {s}", 4.0, str(tmp_path), "x", 10, info)
+    assert (log, step) == ("log", 1.0)
+    assert seen == ["step 4.0", "step 2.0", "step 1.0"]
+    assert info["reruns"] == 2
+
+
+def test_run_halving_gives_up_after_two_halvings(monkeypatch, tmp_path):
+    from mirquad import spice
+    _fake_runs(monkeypatch, tmp_path, ["stall", "stall", "stall"], [])
+    with pytest.raises(spice.SimError):
+        tuning.run_halving(lambda s: "d", 4.0, str(tmp_path), "x", 10)
+
+
+def test_run_halving_raises_other_failures_at_once(monkeypatch, tmp_path):
+    from mirquad import spice
+    seen = []
+    _fake_runs(monkeypatch, tmp_path, ["fail", "ok"], seen)
+    with pytest.raises(spice.SimError):
+        tuning.run_halving(lambda s: "d", 4.0, str(tmp_path), "x", 10)
+    assert len(seen) == 1
