@@ -7,7 +7,8 @@ CORNER ?= tt
 export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
 export PIP_CACHE_DIR := $(CURDIR)/build/pipcache
 
-.PHONY: all loop model loop-behavioural ring rtl logic wires-report test pytest signoff tables plots clean
+.PHONY: all loop model loop-behavioural ring rtl logic wires-report test pytest signoff tables plots clean \
+	datasheet pn-plot
 
 all: test
 
@@ -68,13 +69,23 @@ logic: .venv/ok
 wires-report: .venv/ok
 	$(PY) tools/wires_report.py build/signoff/mirquad
 
+# the phase noise by source, an estimate from the edge model's linearised loop on the committed
+# fits of ss_hot and tt (docs/img/phase_noise_<corner>.png, generated)
+pn-plot: .venv/ok
+	$(PY) -m mirquad.pnplot --fit fits/ss_hot.json --fit fits/tt.json --out-dir docs/img
+
+# the datasheet (docs/datasheet.md, generated) from docs/datasheet.in.md and the last signoff run
+datasheet: .venv/ok
+	$(PY) tools/datasheet.py build/signoff/mirquad
+
 pytest: .venv/ok
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
 signoff: .venv/ok
 	@echo "signoff/pending (rows not met yet, and parts not built yet):"
 	@cat signoff/pending
-	signoff run signoff/mirquad.toml
+	/usr/bin/time -f "signoff run: wall %e s, user %U s, system %S s (signoff and every bench it ran; R19 holds the user time)" \
+	  signoff run signoff/mirquad.toml
 
 test: pytest signoff
 

@@ -27,6 +27,8 @@ clocked detector trims `ck_wr`. It is a pre-layout design on the ASAP7 predictiv
 
 ## Results
 
+The datasheet, [docs/datasheet.md](docs/datasheet.md) (pins, registers, start-up, integration, every row by corner with its margin, jitter by source), is generated from a signoff run by `make datasheet`.
+
 Figures of the schematic (pre-layout, ASAP7 models, wire loads estimated) from the project's own
 benches in the signoff run of CI on a clean clone of the commit before this table's (2026-12-21, SIGNOFF OPEN, 84 minutes), each naming its bench; "model" marks
 a figure of the edge model fitted to the schematic's block benches at that corner. Jitter and
