@@ -64,6 +64,16 @@ rtl:
 logic: .venv/ok
 	$(PY) benches/logic.py --dir build/logic
 
+# the controller through OpenROAD-flow-scripts' stock asap7 flow (flow/config.mk, two threads),
+# timed on its routed layout one corner at a time; then the layout's picture
+# (docs/img/ctrl_layout.png, generated) from that run
+.PHONY: flow flow-plot
+flow: .venv/ok
+	$(PY) benches/flow.py --dir build/flow/run
+
+flow-plot:
+	$${PYTHON_EXE:?the Python with the klayout module} tools/flow_plot.py build/flow/run docs/img/ctrl_layout.png
+
 # the doubled-wire-load report (docs/wires.md, docs/img/wires.png, generated) from the last
 # signoff run
 wires-report: .venv/ok
