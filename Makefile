@@ -74,6 +74,13 @@ flow: .venv/ok
 flow-plot:
 	$${PYTHON_EXE:?the Python with the klayout module} tools/flow_plot.py build/flow/run docs/img/ctrl_layout.png
 
+# the duty trim of ck_wr at one corner (default tt): inputs of 44, 50 and 56 %, seeds 1 to 8 of
+# the corrector, its buffer and the detector, the controller's two chopped passes on the
+# detector's decisions (benches/dcc.py)
+.PHONY: dcc
+dcc: .venv/ok
+	$(PY) benches/dcc.py --corner $(CORNER) --dir build/dcc/$(CORNER)
+
 # the doubled-wire-load report (docs/wires.md, docs/img/wires.png, generated) from the last
 # signoff run
 wires-report: .venv/ok

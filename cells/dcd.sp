@@ -1,24 +1,37 @@
 * dcd: clocked, chopped duty detector of mirquad on ck_wr.
 * ck    ck_wr (3.0 GHz); clk  slow comparator clock from the controller (62.5 MHz or slower)
 * chop  VDD level: 0 compares ck against its complement, 1 swaps them ahead of the averagers
-* dout  1 when the duty of ck is above 50 % with chop = 0; inverted sense with chop = 1 (the
-*       controller XORs with chop, so averager, comparator and SR-latch offsets cancel between passes)
-* ck and its complement (one balanced inverter) go through a transmission-gate chopper into two
-* second-order RC averagers (300k/100f then 300k/30f: poles about 42 ns and 6.5 ns; 3 GHz ripple at
-* the comparator below 0.02 mV), then a StrongARM comparator and a NAND SR latch.
+* dout  1 when the mean of ck is above its threshold (about VDD/2) with chop = 0; inverted sense
+*       with chop = 1 (the controller XORs with chop, so offsets after the chopper cancel
+*       between its two passes: averagers, preamplifier, comparator)
+* ck and its complement (one inverter, N/P 6/8) go through a transmission-gate chopper into two
+* second-order RC averagers (300k/100f then 300k/30f; 3 GHz ripple at the comparator below
+* 0.02 mV), then a resistively loaded preamplifier (gain ~10), a StrongARM comparator, an
+* inverter on each of its outputs and a NOR SR latch.
 * 1 % duty gives 14 mV between the averages at 0.7 V; 0.15 % gives 2.1 mV.
-* Budget: part of DCC + outbuf + dcd 1.2 mW at 3 GHz, tt.
-* Measured at tt on scratch decks (ideal 3 GHz clock through a kit BUFx4; clk 250 MHz), no mismatch:
-*   va - vb with exactly 50 % in: +1.20 mV at 20 ns, +2.34 mV at 40 ns from equal starts, still
-*   settling (about +0.2 to +0.3 % duty; the complement inverter's skew, not removed by chop);
-*   averagers started 20 mV apart: correct decision. Started 2.1 mV apart (0.15 %): WRONG sign in
-*   both directions, so the comparator path has a systematic input offset between 2.1 and 20 mV
-*   that is not yet explained; resolution of 0.15 % is not shown. Power 1.85 uW with clk at 250 MHz.
-* 35 transistors, 4 ideal resistors, 4 ideal capacitors.
+* Budget: part of DCC + outbuf + dcd 0.5 mW at 3 GHz, tt; comparator offset <= 5 mV sigma (R18).
+* Measured (schematic; `python -m mirquad.dcd offset|thresholds|common|power CORNER [--seeds A B]`,
+* seeds 0 up; the step response and the hysteresis on scratch decks):
+*   comparator offset (preamplifier and StrongARM, va - vb), seeded delvtrand 30 mV/sqrt(nfin):
+*     sigma 3.40 mV at tt (64 seeds), 3.84 mV at ss_hot, 3.13 mV at ff_cold (32 seeds each);
+*     Pelgrom on the preamplifier's pair alone 3.06 mV, so the StrongARM adds about 1.5 mV at tt.
+*     (With 8-fin StrongARM inputs and a 2-fin latch: 3.83 mV at tt, 4.60 mV at ss_hot.)
+*   without mismatch, threshold on ck_wr's mean less 0.5, chop 0 / 1 (the corrector at code 64
+*     ahead; cause in the note on the dcd's decision offset): tt -0.012 / -0.024 %, ff_cold
+*     +0.008 / -0.004 %, ss_hot -0.021 / -0.040 %, ss_cold -0.036 / -0.051 %, ff_hot +0.041 /
+*     +0.025 %; the comparator's own threshold on va - vb within +-0.13 mV in both chop states.
+*   with the detector's mismatch (16 seeds, tt): part ahead of the chop (not cancelled, mostly
+*     the complement inverter) sigma 0.058 %, mean -0.046 %, worst 0.153 %; part after
+*     it (cancelled by the two passes) sigma 0.199 %; each chop state 0.21 % sigma.
+*   power at tt, 3 GHz ck, clk 62.5 MHz: 8.9 uW from vdd (the preamplifier 5.5 uW, 7.9 uA)
+*     and 2.7 uW that the ck pin draws from its driver (1.3 fC a period).
+*   averager step response at tt: 1.9 % left at 200 ns, under 0.15 % at 300 ns (the trim waits
+*     384 ns a step).
+* 41 transistors, 7 ideal resistors, 4 ideal capacitors.
 .subckt dcd ck clk chop dout vdd vss
 * complements of the clock and of chop
-Nckn ckb ck vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ complement of ck, 2 fins: light load on ck_wr
-NckP ckb ck vdd vdd pmos_slvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ P/N 3/2 from the 34/42 uA per fin of the gmid table: balanced edges (an edge skew here is not chopped)
+Nckn ckb ck vss vss nmos_slvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ complement of ck, N/P 6/8: mean(ckb) = VDD - mean(ck) within 0.045 % duty at the five corners (3/2 gave +0.13 %, 2/4 +0.38 % at tt: not chopped)
+NckP ckb ck vdd vdd pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ P/N 8/6 from the detector's threshold runs by size; 6/8 rather than 3/4 (also balanced): its mismatch is ahead of the chop, 0.06 % sigma against 0.09 %
 Nchn chopb chop vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static complement of chop, minimum size
 NchP chopb chop vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ minimum size
 * chopper: ma = chop ? ckb : ck, mb = chop ? ck : ckb
@@ -34,32 +47,52 @@ Ntg4p ck chopb mb vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.
 Ra1 ma va1 {300k*rscale} $ first averager pole; 300k keeps the driver resistance error below 0.05 %
 Ca1 va1 vss {100f*cscale} $ 30 ns with Ra1: ripple at va1 ~2 mV p-p
 Ra2 va1 va {300k*rscale} $ second section: removes the 3 GHz ripple
-Ca2 va vss {30f*cscale} $ 30 fF holds the comparator kickback to a few mV, common mode
+Ca2 va vss {30f*cscale} $ second pole with the preamplifier's gates on va (no kickback reaches it now); a step settles to 0.15 % in 300 ns
 Rb1 mb vb1 {300k*rscale} $ as Ra1
 Cb1 vb1 vss {100f*cscale} $ as Ca1
 Rb2 vb1 vb {300k*rscale} $ as Ra2
 Cb2 vb vss {30f*cscale} $ as Ca2
-* StrongARM comparator
-Ntail tl clk vss vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ clocked tail, 4 fins: inputs sit at VDD/2, so the pair needs the tail in triode
-Ninp dp va tl vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ input pair 4 fins slvt: gm/ID ~8 at Vgs 0.35 (gmid table), offset is chopped out
-Ninn dn vb tl vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ as Ninp
-Nlp outn outp dp vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ NMOS half of the cross-coupled regenerating pair
-Nln outp outn dn vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as Nlp
-NlPp outn outp vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ PMOS half of the regenerating pair
-NlPn outp outn vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ as NlPp
+* preamplifier: resistively loaded pair in weak inversion. Its inputs carry the offset (R18:
+* <= 5 mV sigma at 30 mV/sqrt(nfin)): 192 fins a side give 2.2 mV a device, 3.1 mV the pair.
+* Its gain (~10) divides the StrongARM's offset and keeps the StrongARM's kickback off the
+* averagers (the pair's gates see only the preamplifier's own, static, outputs).
+* Per side 4 uA: 21 nA/fin, Vgs ~0.08 V, gm/ID 38/V at tt, 29/V at ss_hot, 42/V at ff_cold (gmid
+* tables, Vds 0.35); gain gm*RL = 38 * 4u * 70k ~ 10.6 at tt, ~8 at ss_hot.
+* The tail is a resistor: the cell has no bias port. I ~ (VDD/2 - Vgs)/Rt, and the output common
+* mode VDD - I*RL does not move with rscale (Rt and RL scale together): ~0.42 V at tt.
+Npa pa va pt vss nmos_slvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=1.044e-05 pdej=1.044e-05 $ preamplifier input, va side: 192 fins for 3.1 mV sigma the pair
+Npb pb vb pt vss nmos_slvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=1.044e-05 pdej=1.044e-05 $ as Npa
+Rla vdd pa {70k*rscale} $ load: 4 uA gives 0.28 V of drop, gain ~10
+Rlb vdd pb {70k*rscale} $ as Rla
+Rt pt vss {34k*rscale} $ tail: (0.35 - 0.08) V / 34k ~ 8 uA, both sides
+* StrongARM comparator on the preamplifier's outputs: pb rises when va > vb
+Ntail tl clk vss vss nmos_slvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07 $ clocked tail
+Ninp dp pb tl vss nmos_slvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07 $ input pair 16 fins: 10.6 mV sigma the pair, divided by the preamplifier's gain (~1 to 1.3 mV at the averagers)
+Ninn dn pa tl vss nmos_slvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07 $ as Ninp
+Nlp outn outp dp vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ NMOS half of the cross-coupled regenerating pair; 4 fins for its share of the offset
+Nln outp outn dn vss nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ as Nlp
+NlPp outn outp vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ PMOS half of the regenerating pair, 4 fins
+NlPn outp outn vdd vdd pmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ as NlPp
 NrPa outn clk vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ reset of the outputs to VDD while clk is low
 NrPb outp clk vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as NrPa
 NrPc dp clk vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ reset of the internal nodes (no memory between decisions)
 NrPd dn clk vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as NrPc
-* SR latch of two NANDs: q = nand(outn, qb), qb = nand(outp, q)
-Nq1 q outn sq1 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ SR latch NAND q, minimum size
-Nq2 sq1 qb vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND stack
-NqP1 q outn vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND pull-up
-NqP2 q qb vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND pull-up
-Nqb1 qb outp sqb1 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ SR latch NAND qb, mirror of q so outp and outn see one load
-Nqb2 sqb1 q vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND stack
-NqbP1 qb outp vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND pull-up
-NqbP2 qb q vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NAND pull-up
+* buffers between the StrongARM and the latch: outn and outp each see one inverter's gate, whose
+* load does not depend on the latch's state. (The latch's NAND gates hung on outn and outp
+* directly gave a load that followed the held decision: +-3 mV of hysteresis at tt.)
+Nia ia outn vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ ia = not outn: rises when va > vb
+NiPa ia outn vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ minimum size
+Nib ib outp vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ ib = not outp: rises when va < vb
+NiPb ib outp vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ minimum size
+* SR latch of two NORs: q = nor(ib, qb), qb = nor(ia, q); ia = ib = 0 while clk is low: hold
+Nq1 q ib vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NOR q
+Nq2 q qb vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NOR q
+NqP1 sq1 ib vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NOR q pull-up stack
+NqP2 q qb sq1 vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NOR q pull-up stack
+Nqb1 qb ia vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NOR qb, mirror of q
+Nqb2 qb q vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NOR qb
+NqbP1 sqb1 ia vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NOR qb pull-up stack
+NqbP2 qb q sqb1 vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ NOR qb pull-up stack
 * output inverters: dout = q (from qb), and a dummy on q
 Non dout qb vss vss nmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ output driver of dout = q
 NoP dout qb vdd vdd pmos_slvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ output driver
@@ -74,6 +107,11 @@ Cw_vb1 vb1 vss {cw*cscale}
 Cw_va va vss {cw*cscale}
 Cw_vb vb vss {cw*cscale}
 Cw_tl tl vss {cw*cscale}
+Cw_pa pa vss {cw*cscale}
+Cw_pb pb vss {cw*cscale}
+Cw_pt pt vss {cw*cscale}
+Cw_ia ia vss {cw*cscale}
+Cw_ib ib vss {cw*cscale}
 Cw_dp dp vss {cw*cscale}
 Cw_dn dn vss {cw*cscale}
 Cw_outp outp vss {cw*cscale}

@@ -13,7 +13,7 @@ prints the figure; "not built yet" names the bench that will answer it (listed i
 | R2 jitter: filter thermal floor, R3 | C2 200 pF, C1 = C2/34, C3 = C1/4, R3 near R2 (`cells/lf.sp`, `cells/cbtg.sp`) | `model` bench: jitter by source, estimated | answered: the `model` bench prints `jitter_ps` and each source's share at every corner, estimated (row jitter at ss). C2 is 100 pF and R2 1.7 kohm since the regulator's alpha = 0.5 (the note on the pump's range) |
 | R3 quadrature: the 0-degree buffer drove the corrector | ck_wr from the 225-degree buffer, divider from the 45-degree one, copies of both loads on 135 and 315 degrees (`cells/mirquad.sp`) | `quad` bench, mismatch off: systematic error, beside the seed loop | answered: the `quad` bench's run without mismatch puts every adjacent pair within 0.0002 to 0.0019 degree of 90 at the five corners (`sys_err_deg`, schematic, at 3.0 GHz in the band that the committed fit's search picks) |
 | R4 gate refresh stepped R3 within a cycle | two bootstrap capacitors a half, used in turn, swapped break-before-make once a reference cycle away from the pump pulse (`cells/cbtg.sp`, `cells/cbtg_clk.sp`) | `cbtg` bench: Ron sampled through the whole cycle, worst instant and mean, 0.15 to 0.55 V | answered: the `cbtg` bench prints `ron_var_pct`, `pole_min_mhz`, `pole_max_mhz` at every corner (rows gate_flatness, third_pole_low, third_pole_high) |
-| R5 duty trim: chopping each decision | chop ahead of the averagers in the detector (`cells/dcd.sp`); two-pass trim in the controller (`rtl/dcc_trim.sv`: chop 0 then 1, decisions de-chopped by XOR, the rounded mean, `trim_fail` at an end code, 96 cycles after each step) | `dcc` bench per seed; logic bench two-pass case | the controller's trim built and its logic-bench cases pass (trim_p, trim_m: offsets of both signs, the final code within one LSB of the true one; trim_end: `trim_fail`); the `dcc` bench per seed is not built yet (`bench-dcc`) |
+| R5 duty trim: chopping each decision | chop ahead of the averagers in the detector (`cells/dcd.sp`); two-pass trim in the controller (`rtl/dcc_trim.sv`: chop 0 then 1, decisions de-chopped by XOR, the rounded mean, `trim_fail` at an end code, 96 cycles after each step) | `dcc` bench per seed; logic bench two-pass case | the controller's trim built and its logic-bench cases pass (trim_p, trim_m: offsets of both signs, the final code within one LSB of the true one; trim_end: `trim_fail`); the `dcc` bench runs the same rule (`mirquad/trim.py`, tested against `rtl/dcc_trim.sv` in Icarus on 32 decision sequences: codes and flags equal) on the detector's decisions for seeds 1 to 8 and inputs of 44, 50 and 56 % at every corner, printing each seed's codes: see R18 |
 | R6 band search judged reach at VDD/2 only | compare b with b+1; reach check at 0.31*VDD and 0.68*VDD; acquisition time-out (`rtl/bandcal.sv`, `rtl/seq.sv`: 4096 cycles) | `ring` bench prints `reach` and `reach_margin_mv`; logic bench every N at every corner fit | answered: ring rows `search_reach`, `reach_tap_high`, `reach_tap_low`; the `logic` bench starts up and locks at N = 8 to 13 on each of the five committed fits (30 cases, the band among the model search's outcomes), and a target outside every band at each end gives `cal_fail` with the loop never closed and no lock claimed (cases reach_low, reach_high) |
 | R7 the ring could start latched | `rst` pulls a0 low and a0b high, matched off copies on the other taps (`cells/ring.sp`) | `ring` bench starts every band from a supply ramp with all nodes at 0 and no .ic | answered: `ring.started` (row `ring_starts`); the controller pulses `ring_rst` at power-up and before each search, and a zero count retries once then raises `ring_fail` (`logic` bench cases dead_ring, dead_revives) |
 | R8 per-window count match claims lock on a slip | free-running counters compared in Gray code (`rtl/lockdet.sv`, `rtl/divcount.sv`): within +-1 over 1024 cycles and back at its zero at the window's end (a steady error of 0.1 % moves it by one over a window), lost outside +-2; the divider count sampled half a reference period from the locked divider edge | logic bench with the model detuned 0.1 % and 0.3 % | answered: the `logic` bench's loop stuck 0.3 % slow and 0.1 % fast (cases stuck_m0p3, stuck_p0p1) never reads locked and ends in `lock_fail`; the fault `tests/faults/lockdet_no_end_check.patch` (the window's end check dropped, as the architecture's one-line wording reads) reads the 0.1 % loop locked and is caught (row logic_bench) |
@@ -26,7 +26,7 @@ prints the figure; "not built yet" names the bench that will answer it (listed i
 | R15 no junction areas | one rule from the fin count (mirquad/junction.py: A = nfin 27 nm x 34 nm, P = 2 (nfin 27 nm + 34 nm)) on every device of every cell and the kit cells the decks include | `tests/test_junctions.py` over `cells/`; every bench rerun | answered |
 | R16 the lock test passes a loop that never closes | every start carries a frequency error (-600 ppm, the preset off the lock voltage) as well as a phase step; the judgement asks the final frequency within 100 ppm and 10 % of the start's error, the error within 25 ps, the drift within 2 ps | pytest cases with a free-running clock (`tests/test_measure.py`); the loop bench's own start; at review, the loop bench on a copy with the loop never closed | answered: the loop bench at tt on a copy with `tests/faults/loop_never_closed.patch` (cp_en held low in the loop decks, `--whole no`): the settling run kept -725 ppm of its -612 ppm start, its error reaching 235 ps, and the ten-cycle run's charge was -1.7 fC where the errors asked +25.0 fC: settle_locked 0, cycles_sign 0, locked 0. (Before the pump's enable moved to the bias, the same run with the pump's enable tied low kept -580 ppm of -524 ppm.) |
 | R17 the lock transient is not the planned loop's | the pump's enable charge measured and modelled (q_enable); the pump's 40 ns UP dead time after the close removed by enabling the pump with the bias (the note on the pump's enable); the loop decks' start held at its preset (the note on the loop runs' start); the decks' own start disturbances removed: six refresh swaps of the gate under the preset's hold and the reference held high through the alignment, the start read over four divider periods, the top-level ring's offset carried in the fits (the notes on the loop decks' reference gap and on the whole loop's start) | `loop` bench: `model_err_pct` against the whole loop at tt and the settling run elsewhere; the model's trajectory written beside the transistors' (settle.csv, loop.csv); `*_q_start_fc`, the charge around the enable beyond the fitted one | answered: in the CI run the model follows the whole loop at tt within 2.7 % and the settling runs within 1.4 to 3.3 %; the undershoot and the slow tail were the decks' start (the refresh's start-up draw at the release or the enable, 2 to 4 fC), not the loop |
-| R18 the duty trim cannot close at the extreme corners | belongs to the corrector's work | detector at ff_cold with an offset; `dcc` bench per seed | not built yet (`bench-dcc`) |
+| R18 the duty trim cannot close at the extreme corners | the corrector widened (`cells/dcc.sp`: 12 fF, 7 kohm always-on paths, legs scaled by 0.72; the chain amplifies its input's duty error 1.7 to 2 times, so the range asked is more than 6 %: the note on the trim's range); the detector given a resistively loaded 192-fin preamplifier ahead of a 16-fin StrongARM, and its latch's state-dependent load (a 2 to 4 mV hysteresis that the chop could not cancel) removed; the complement inverter balanced, N/P 6/8 (the note on the detector's decision offset) | detector at ff_cold with +21 mV on one preamplifier input; `dcc` bench per seed | answered: the comparator's offset sigma 3.4 mV at tt, 3.8 at ss_hot, 3.1 at ff_cold (seeded runs of `python -m mirquad.dcd offset`, schematic; R18 asks under 5); the systematic threshold without mismatch within 0.05 % of 50 % in both chop states at the five corners; at ff_cold +21 mV on one input moves the two chop states' thresholds to -1.448 and +1.455 %, whose mean (+0.004 %) the two passes take. Row duty_cycle met at every corner, see the README's table for the CI run's figures; the trim's LSB is over 0.3 % at the ss corners (`dcc-lsb`) |
 | R19 CI time | ring bench in one start-up a corner, segments at their own steps, its regulator preset after the ring starts (the note on the ring bench's CI time); fits without noise in the loop bench; the two-run form off tt, its two runs side by side; static bits through resistors; no preset search; a corner's loop runs start at the numerics that the corner needs; the whole loop 20 ns past the model's window; the cbtg and model benches' runs side by side (the note on CI time) | each bench prints its wall time; README table from the CI run | not met after three recorded attempts: CI took 84 minutes in its last run, with the quad, wires, divider and logic benches added (77 before them; `ci-time`): the whole loop at tt (53.5 minutes of the bench) and the ten-cycle run at ff_cold (58.4) start behind the ring jobs in signoff's pool; the note on CI time gives the floor and the cut that would meet it (a preset of the gate's bootstrap nodes); the `cbtg` bench is over twice its share (`ci-cbtg-share`), `quad` and `wires` over theirs, under twice (`ci-wires-share`); wall times in the README |
 
 ## Second review of the plan (cases read from the plan, nothing simulated by that review)
