@@ -44,7 +44,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
-from mirquad import kit, measure, mismatch, raw, spice, trim  # noqa: E402
+from mirquad import kit, measure, mismatch, raw, ringnoise, spice, trim  # noqa: E402
 
 T = 1.0 / 3.0e9                 # the clock's period
 EDGE = 15e-12                   # the ideal clock's edges, as in the development deck
@@ -175,15 +175,7 @@ def deck_body(chains, copies, rawname):
         names = copies[s][1]
         body += chain_lines(n, din, code, names["Xdcc"], names["Xob"])
         vecs.append(f"v(ck{n})")
-    body += [".options method=trap abstol=1e-10 vntol=1e-5",
-             ".control",
-             "save " + " ".join(vecs),
-             f"tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g} uic",
-             "set filetype=binary",
-             f"write {rawname} " + " ".join(vecs),
-             f"echo {spice.SENTINEL}",
-             ".endc"]
-    return body
+    return body + ringnoise.control(tstop, tmax, vecs, rawname, uic=True)
 
 
 def run_chains(corner, workdir, name, chains, copies):

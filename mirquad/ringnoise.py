@@ -124,13 +124,13 @@ def group_lines(band, vreg, ring="ring", phbuf=None, loads="next", vreg_pwl=None
     return out
 
 
-def control(tstop, tmax, vectors, rawname):
-    """A control block: one transient from the all-zero operating point, vectors to a binary
-    rawfile, then the sentinel."""
+def control(tstop, tmax, vectors, rawname, uic=False):
+    """A control block: one transient from the all-zero operating point (with uic, from every
+    node at 0 with no operating point), vectors to a binary rawfile, then the sentinel."""
     return [".options method=trap abstol=1e-10 vntol=1e-5",
             ".control",
             "save " + " ".join(vectors),
-            f"tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}",
+            f"tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}" + (" uic" if uic else ""),
             "set filetype=binary",
             f"write {rawname} " + " ".join(vectors),
             f"echo {spice.SENTINEL}",
