@@ -11,7 +11,7 @@ mean, trim_fail at an end code) with the detector's decisions:
 
 - ck_wr of each trial code comes from a short ngspice run of the chain driver -> dcc -> outbuf
   -> ck_wr (10 fF of wire, a kit BUFx4 input and the detector's input devices as its load):
-  1.25 ns from all nodes at 0, two periods to settle and one measured, at 200 points a period;
+  2.6 ns from all nodes at 0, six periods to settle and one measured, at 200 points a period;
   every seed's and input's chains of one step, the two passes' trials together, in two decks
   run side by side (a code that an earlier step ran for the same seed and input is not run
   again);
@@ -53,8 +53,10 @@ SEEDS = tuple(range(1, 9))      # the architecture's budgets: dcc 8 seeds
 DINS = (0.44, 0.50, 0.56)
 INSTANCES = {"Xdcc": "dcc", "Xob": "outbuf", "Xdcd": "dcd"}   # as in cells/mirquad.sp
 KIT_CELLS = ["BUFx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
-SETTLE_PERIODS = 2              # periods from the first input edge before the measured window (from
-#                                 all nodes at 0: 2 settle within 0.04 % duty of 5, tt)
+SETTLE_PERIODS = 6              # periods from the first input edge before the measured window, from
+#                                 all nodes at 0: the off legs' nodes settle slowest at ss; at
+#                                 ss_hot the bench's figure read 0.3220 % after 2, 0.3710 after 6
+#                                 and 0.3710 after 10 (the note on the bench's chains)
 PERIODS = 1                     # whole periods measured
 POINTS = 200                    # time points a period at most (duty: the rule of 200)
 JOBS = 2                        # ngspice runs at once, one thread each

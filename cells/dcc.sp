@@ -31,9 +31,9 @@
 * Single steps over codes 0..127 (seed 1, 50 % in, the same chains): largest 0.517 % at tt (3->4,
 * bit 2's carries: bit 2 has no carry correction), 0.359 % at ff_cold (3->4), 0.746 % at ss_hot
 * (15->16); smallest 0.174, 0.112, 0.192 %; monotonic at all three.
-* dcc bench (signoff sim, schematic, seeds 1..8, inputs 44/50/56 %), worst |duty - 50 %| after the
-* trim and the codes used: tt 0.209 % (codes 15..111), ss_cold 0.335 % (17..103), ss_hot 0.322 %
-* (12..103), ff_cold 0.250 % (10..122), ff_hot 0.188 % (7..123); no trim at an end code.
+* dcc bench (schematic, seeds 1..8, inputs 44/50/56 % at 3.0 GHz): codes used 15..111 at tt,
+* 17..103 ss_cold, 12..103 ss_hot, 10..122 ff_cold, 7..123 ff_hot in its first runs, no trim at
+* an end code; the worst duty after trim by corner is in the README's results (CI run).
 * Power 24.1 uW at tt and 21.4 uW at ss_hot (code 65, 50 % in, 3 GHz, the bench's chain without
 * mismatch; 26 uW with the first networks).
 * 18 transistors, 16 ideal resistors, 1 ideal capacitor.

@@ -209,7 +209,7 @@ the state and never glitches.
 
 | step | state | cycles | the macro's inputs | what happens |
 |---|---|---|---|---|
-| reset | IDLE | `rst_n` low; released at the second edge | `en` 0, `hold` 0, `close` 0, `cp_en` 0, band 0, `icp` 10, `nsel` 4 (N = 12), `trim` 64 | everything off, no static current but leakage (except the phase buffers: section 8) |
+| reset | IDLE | `rst_n` low; released at the second edge | `en` 0, `hold` 0, `close` 0, `cp_en` 0, band 0, `icp` 10, `nsel` 4 (N = 12), `trim` 64 | everything off, no static current but leakage (except the phase buffers and the duty detector's preamplifier: section 8) |
 | wait | IDLE | until CTRL.start = 1 | as in reset | a start clears `cal_fail`, `ring_fail`, `lock_fail`, `trim_fail`, `trim_done` (not `lock_lost`) |
 | power-up | POWERUP | 32 (128 ns) | `en` 1, `hold` 1 at VDD/2, `ring_rst` 1 for the first 8 | bias, regulator and pump come up; the hold precharges the filter |
 | search, bits 2, 1, 0 | SEARCH | 3 × (8 + 32) = 120 | `hold` 1 at VDD/2, `close` 0, `cp_en` 0, band = trial | each bit from the MSB: set it, settle 8 cycles, count divider edges over W = 32 cycles, keep the bit if the count ≤ 32 |
@@ -255,8 +255,9 @@ ripple or noise.
 **Power.** The row `power` gives the locked loop at 3.0 GHz at tt (every block with its loads,
 the corrector included). With `en` low the IP is not quiet: the phase buffers' tails conduct with
 the taps at 0 V, 2.95 to 5.0 mA for the eight over the corners (the design review, R23; their
-enable is not built), and the hold's dividers draw 0.6 mA while `hold` is 1 (from power-up to the
-close, and in FAIL).
+enable is not built), the duty detector's preamplifier draws 6.8 µA at tt and 9.7 µA at ff_hot
+through its resistor tail (no enable; the design review of this change, schematic), and the
+hold's dividers draw 0.6 mA while `hold` is 1 (from power-up to the close, and in FAIL).
 
 **Reference clock.** 250 MHz, full-rail CMOS at VDD, 50 % duty. The rising edge is the PFD's; the
 falling edge swaps the gate's bootstrap capacitors, which must happen at least 1 ns from any
@@ -330,8 +331,10 @@ Phase noise by source: section 5 (model, estimated).
 
 ![the controller's routed layout](img/ctrl_layout.png)
 
-*The controller's routed layout through the kit's OpenROAD flow (`flow` bench, layout). The flow
-is not built yet: until it is, this plot does not exist and the flow's rows are pending.*
+*The controller's routed layout through the kit's stock OpenROAD flow (asap7 standard cells,
+25.9 × 25.9 µm die, 1,763 cells; `make flow` then `make flow-plot`, the same configuration as the
+`flow` bench; routed layout of the standard cells, its timing from the layout's extracted
+parasitics).*
 
 ## 10. Not built, not met
 
@@ -343,13 +346,20 @@ Parts of the design review's third reading (R20 to R25) not built, with what the
 - R21: the regulator's supply rejection (section 8) and its clamp (R9: the divider misses at
   ss_cold at 1.1 times the ring's top).
 - R22: an N written while locked is not applied (section 6).
-- R23: the phase buffers draw 3 to 5 mA with `en` low (section 8).
+- R23: the phase buffers draw 3 to 5 mA with `en` low, the duty detector 7 to 10 µA (section 8).
 - R24: the quadrature row is not met (section 4); the buffers' biased tail is not built.
 - R25: the reach check moves vf and C2 as well as vc, so the loop closes from a frequency step
   after it; the search may end in band 6 or 7 at ss_cold and ss_hot for N = 12.
 
-The duty-cycle row (`duty_cycle`) has no bench yet, so the trim loop on transistors is not
-characterised; the controller's flow (layout, timing) is not built. Every open item of the run's
-pending list:
+The duty trim is characterised at 3.0 GHz only, with the ±6 % distortion applied at the
+corrector's input (the `dcc` bench: an ideal clock through a kit BUFx2). The design review of this
+change found, in its own schematic runs (seeds 1 to 8, the bench's chains), that:
+- at 2.0 to 2.5 GHz at ff_cold and ff_hot the corrector's end codes no longer reach 50 % for a
+  44 % or 56 % input (worst 48.3 and 51.0 % at 2.0 GHz): the trim ends with `trim_fail` and up
+  to 1.7 % error (`dcc-range-frequency`);
+- the 225° phase buffer ahead of the corrector gives 45.2 to 47.7 % from ideal 50 % taps, so a
+  −6 % distortion at the taps reaches the corrector as about 41 %, which the worst seed trims only
+  to 47.4 % at ff (`dcc-bench-source`).
+Every open item of the run's pending list:
 
 <!-- datasheet:open -->

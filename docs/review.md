@@ -109,3 +109,22 @@ deck and none of the ngspice benches.
 | K4 the hold was on in IDLE and in reset: about 0.6 mA in the vhold cell's dividers with the PLL off | mended: hold 0 in reset and IDLE, 1 from POWERUP on (`rtl/seq.sv`); the logic bench's reset values expect it; every start case still locks (the note on the hold in IDLE) |
 | K5 the CI-time claims were stale: four benches were added (quad, wires, divider, logic) and the divider bench has no share in the plan | mended: `ci-time` and R19 carry this change's CI run; listed (`divider-share`) |
 | also seen | listed: `status-w1c` (STATUS's write-1-to-clear refuses a write-back of the whole register), `band-ss_cold` (the search at ss_cold for N = 12 may end in band 6 or 7); the end-of-window check catches a steady error of 1/1024 or more, so a loop 0.09 % off reads locked in some windows (R8 asks 0.1 %); the falling-edge first flop of the count's synchroniser leaves half a period for metastability, which the flow must constrain; the quad and wires benches take their operating point from the committed fits, as the loop bench does (row fits_current holds them to each fresh fit); the reach cases use a ring 2.2 and 0.5 times off, not one count past the tap |
+
+## Review of the flow, corrector and datasheet change, held on this change
+
+One reading of the change that added the controller's flow bench and its layout fault, the widened
+corrector and the rebuilt detector, the detector's decision module, the trim rule, the `dcc` bench
+and its circuit fault, and the datasheet generator, hunting up to five serious faults. It read the
+diff, the design documents and the new notes, ran pytest on the new tests and its own short
+ngspice runs of the bench's chains, a phase buffer with the corrector's load, and the detector
+with its clock stopped (about 6 CPU-minutes, one run at a time); it ran no signoff run, no whole
+bench, no fault and no OpenROAD run.
+
+| finding | state |
+|---|---|
+| L1 the corrector's reach is an RC delay fixed in picoseconds, so its reach in duty shrinks as the period grows: at 2.0 to 2.5 GHz at ff_cold and ff_hot its end codes miss 50 % for a 44 or 56 % input (48.29 and 50.96 % at 2.0 GHz, ff_cold, worst of seeds 1 to 8), and the `dcc` bench runs 3.0 GHz only | listed (`dcc-range-frequency`); the datasheet states the trim at 3.0 GHz only. The mend (a coarse range bit set from nsel, or legs whose reach tracks the period) is a corrector redesign not made here |
+| L2 the bench's source is an ideal clock through a kit BUFx2, not the IP's path: the 225-degree phase buffer gives 45.2 to 47.7 % from ideal 50 % taps, so -6 % at the taps reaches the corrector as about 41 %, which the worst seed trims only to 47.4 % at ff (3.0 GHz) | listed (`dcc-bench-source`), with the datasheet's statement; the buffer's systematic duty goes with the phase buffers' biased rebuild (R24) |
+| L3 the rebuilt detector's preamplifier has a resistor tail and no enable: 6.8 uA at tt and 9.7 uA at ff_hot with the clock stopped (0.03 and 0.5 before), against R23's 10 uA for the whole IP with en low | listed (`dcd-off-current`) for the off-state work (R23), which adds the enables; the datasheet's power and reset lines say so |
+| L4 the bench's chains were measured after two periods from all nodes at 0, settled at tt but not at ss: at ss_hot the duty moved 0.14 to 0.19 % with eight, so the figure understated the residue; and the decisions are taken on the bench's chain with a stand-in of the detector's input as load (+0.09 % of mean at ss_hot against the detector's own chain) | mended in part: six settling periods (the bench at ss_hot: 0.3220 after two, 0.3710 after six, 0.3710 after ten; the note on the bench's chains); the load's stand-in is the detector's complement inverter at its size (N/P 6/8) with the chopper's diffusions as 0.3 fF, its remaining +0.09 % of mean not mended |
+| L5 the committed datasheet was a partial one from a logic-only run, every analog row "not in this run" and the flow and duty rows "not built yet"; the README's table had no duty or flow rows | mended: the datasheet generated from the CI run of this change, and the README's table given the duty and flow rows with their run |
+| also seen | the detector's threshold is bisected on the first comparator clock from reset (the 24-clock check ran at tt without mismatch only); the flow report logs max-slew and max-capacitance violators without counting them (none in the runs); the Icarus test of the trim rule compares final codes and flags, not the trial sequence |

@@ -15,5 +15,12 @@ stepping).
 
 **Fix.** The chain decks run with `abstol=1e-10 vntol=1e-5`, as the ring group's decks do: six
 chains in 3.9 s with duties within 0.01 % of the default tolerances' run, 24 chains in 15.6 s.
-From all nodes at 0 the chain settles in two periods (duty within 0.04 % of the value after five,
-tt), so each run is 1.25 ns: two periods settling, one measured.
+From all nodes at 0 the chain settles in two periods at tt (duty within 0.04 % of the value after
+five), so each run was first 1.25 ns: two periods settling, one measured.
+
+**Second failure.** Two periods do not settle at ss: the off legs' nodes behind their resistors
+(up to 645 kohm) settle slowest, and at ss_hot the chain's duty after two periods read 0.14 to
+0.19 % from its value after eight (the design review of this change, its own runs of the bench's
+chains), so the bench's figure understated the residue. The whole bench at ss_hot (make dcc,
+schematic) read duty_err_pct 0.3220 after two settling periods, 0.3710 after six and 0.3710 after
+ten. **Fix:** six settling periods, 2.6 ns a run (about 6.5 core-minutes a corner).
