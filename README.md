@@ -30,7 +30,7 @@ clocked detector trims `ck_wr`. It is a pre-layout design on the ASAP7 predictiv
 The datasheet, [docs/datasheet.md](docs/datasheet.md) (pins, registers, start-up, integration, every row by corner with its margin, jitter by source), is generated from a signoff run by `make datasheet`.
 
 Figures of the schematic (pre-layout, ASAP7 models, wire loads estimated) from the project's own
-benches in the signoff run of CI on a clean clone of the commit before this table's (2026-12-21, SIGNOFF OPEN, 84 minutes), each naming its bench; "model" marks
+benches in the signoff run of CI (`.ci/run`) on a clean clone of commit cbe5365, the last before this table's, which changed only documents, plots and the pending list's text (2026-12-22, SIGNOFF OPEN, 48.9 minutes wall on 8 cores, 298.5 core-minutes of user time with another signoff run beside it), each naming its bench; "model" marks
 a figure of the edge model fitted to the schematic's block benches at that corner. Jitter and
 phase noise are estimates from simulated sensitivities (the ring's impulse response to charge
 kicks, `.noise` of the regulator and the pump) and device noise, not a transient measurement.
@@ -76,16 +76,16 @@ Corners: tt (25 C, 0.70 V), ss_cold, ss_hot, ff_cold, ff_hot.
 | its start's frequency error, ppm | (-600 planned; >= 300 by size) | -612 | -592 | -605 | -527 | -589 | |
 | cycles_count / cycles_sign (project): ten cycles on transistors started in lock | 1 | 1 | 1 | 1 | 1 | 1 | `loop`, schematic |
 | | | 1 | 1 | 1 | 1 | 1 | |
-| cycles_start (project): the ten-cycle run's start, ppm | <= 300 | 102 | 25 | 70 | 43 | 30 | `loop`, schematic |
-| top_offset (project): top-level ring against the fitted ring, read at that start, ppm | <= 5000 | 2141 | 2158 | 2073 | 65 | 1976 | `loop`, schematic |
+| cycles_start (project): the ten-cycle run's start, ppm | <= 300 | 102 | 25 | 70 | 5 | 30 | `loop`, schematic |
+| top_offset (project): top-level ring against the fitted ring, read at that start, ppm | <= 5000 | 2141 | 2158 | 2073 | 102 | 1976 | `loop`, schematic |
 | (not a row) charge around the enable beyond the fitted one, settling run / ten-cycle run, fC | | -0.17 | -0.16 | -0.18 | -0.23 | -0.24 | `loop`, schematic |
 | | | -0.19 | -0.18 | -0.16 | -0.26 | -0.21 | |
 | (not a row) settling run's agreement with the model, % of the step | | 1.9 | 3.1 | 3.3 | 1.4 | 3.0 | `loop` |
 | the whole loop at tt: its start, ppm / settling time, ns | (-600 planned) | -662 | - | - | - | - | `loop`, schematic |
 | | | 85 | - | - | - | - | |
-| model_agreement: largest model-transistor gap, % of the phase step | <= 20 % | 2.1 | 3.1 | 3.3 | 1.4 | 3.0 | `loop` (whole loop at tt, settling run elsewhere) |
-| reference_spur: largest 250 MHz sideband of ck_wr | <= -32 dBc | -70.2 | -50.3 | -54.2 | -48.8 | -52.9 | `loop` (whole loop at tt, ten-cycle run elsewhere: reads high) |
-| power (tt only): the locked loop, every block with its loads | <= 16 mW | 3.75 | - | - | - | - | `loop`, schematic |
+| model_agreement: largest model-transistor gap, % of the phase step | <= 20 % | 2.0 | 3.1 | 3.3 | 1.4 | 3.0 | `loop` (whole loop at tt, settling run elsewhere) |
+| reference_spur: largest 250 MHz sideband of ck_wr | <= -32 dBc | -70.9 | -49.6 | -54.6 | -48.3 | -51.7 | `loop` (whole loop at tt, ten-cycle run elsewhere: reads high) |
+| power (tt only): the locked loop, every block with its loads | <= 16 mW | 3.76 | - | - | - | - | `loop`, schematic |
 | quadrature: worst adjacent pair over 16 seeds, 3.0 GHz, untrimmed | <= 2.5 deg | 3.12 | 3.68 | 4.05 | 2.34 | 2.47 | `quad`, schematic (pending) |
 | ... with no mismatch (R3) | (0.3 deg) | 0.0003 | 0.0005 | 0.0002 | 0.0019 | 0.0005 | `quad`, schematic |
 | ... sigma an adjacent pair | (0.7 deg) | 1.03 | 1.21 | 1.42 | 0.89 | 0.95 | `quad`, schematic |
@@ -97,7 +97,11 @@ Corners: tt (25 C, 0.70 V), ss_cold, ss_hot, ff_cold, ff_hot.
 | divider_range (project, R9): the chain with the 45-degree buffer divides right, N = 8 and 13 | 1 | 1 | 0 | 1 | 1 | 1 | `divider`, schematic (ss_cold pending) |
 | ... at the ring's lowest (band 0, vc = 0) / 1.1 times its highest (band 7, vc = VDD), GHz | | 0.33 | 0.16 | 0.41 | 0.38 | 0.71 | |
 | | | 7.22 | 5.73 | 5.06 | 9.40 | 8.37 | |
+| duty_cycle: worst \|duty - 50 %\| of ck_wr after the trim, inputs 44/50/56 % at the corrector, seeds 1 to 8, 3.0 GHz | <= 1 % | 0.23 | 0.42 | 0.37 | 0.25 | 0.18 | `dcc`, schematic |
 | logic_bench / logic_cases / logic_reset: the controller around the model (no corner) | 0 / >= 6 / 0 | 0 / 46 / 0 | | | | | `logic`, RTL in Icarus and the model |
+| flow_violations: routing DRC, antenna, unrouted nets of the controller (no corner) | 0 | 0 | | | | | `flow`, routed layout |
+| slack_setup_slow / slack_hold_slow (SS 0.63 V 100 C, 5 % derate), ns | >= 0 | 0.225 / 0.050 | | | | | `flow`, routed layout |
+| slack_setup_fast / slack_hold_fast (FF 0.77 V 25 C, 5 % derate), ns | >= 0 | 0.497 / 0.022 | | | | | `flow`, routed layout |
 
 Wall time of each bench by corner, from the same CI run (minutes; the plan's share in core-minutes
 beside it; the `cbtg` and `loop` benches run two ngspice threads at times, the `model` bench up
@@ -107,26 +111,28 @@ time; the `divider` bench has no share in the plan, listed `divider-share`):
 
 | bench | share | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| `ring` | 10 | 16.7 | 14.6 | 13.8 | 18.2 | 17.0 |
-| `model` | 8 | 5.3 | 5.4 | 4.7 | 5.0 | 4.2 |
-| `cbtg` | 4 | 10.7 | 10.8 | 10.3 | 12.9 | 11.8 |
-| `loop` | 45 at tt, 10 elsewhere | 53.5 | 25.9 | 22.8 | 58.4 | 26.0 |
-| `quad` | 8 | 11.0 | 9.0 | 8.8 | 8.3 | 7.5 |
-| `wires` | 10 | 15.0 | 14.7 | 14.1 | 16.7 | 15.6 |
-| `divider` | - | 7.1 | 10.1 | 6.2 | 6.8 | 4.9 |
-| `logic` (no corner) | 5 | 1.9 | | | | |
+| `ring` | 10 | 8.6 | 7.2 | 5.2 | 6.1 | 5.4 |
+| `model` | 8 | 2.8 | 2.8 | 2.5 | 2.5 | 2.1 |
+| `cbtg` | 4 | 3.6 | 3.7 | 3.5 | 3.4 | 2.9 |
+| `loop` | 45 at tt, 10 elsewhere | 27.2 (whole loop) | 12.2 | 11.2 | 30.8 | 12.4 |
+| `quad` | 8 | 2.6 | 2.7 | 2.9 | 3.4 | 3.6 |
+| `wires` | 10 | 5.9 | 6.0 | 5.6 | 6.8 | 6.1 |
+| `divider` | - | 3.5 | 3.5 | 2.3 | 2.5 | 2.0 |
+| `dcc` | 8 | 6.2 | 6.3 | 6.1 | 6.8 | 6.6 |
+| `logic` (no corner) | 5 | 1.6 | | | | |
+| `flow` (no corner) | 15 | 4.3 | | | | |
 
 Read with the table:
 - **The whole transistor loop locks at tt** from a start -662 ppm off with a +100 ps phase
   step, settled in 85 ns, and the model, started from the same measured error, follows it
-  within 2.1 % of the step. Its start is the planned one since the fits carry the top-level
+  within 2.0 % of the step. Its start is the planned one since the fits carry the top-level
   ring's offset from the fitted ring (about 0.2 % slower at the same vreg, 0.01 % at ff_cold:
   `ring.top_ratio`, measured on the whole deck by `make fits`; row top_offset reads it afresh;
   0.11 % of tt's 0.20 % is the decks' default step control, listed `top-offset-numerics`) and since the
   decks no longer disturb their own start: six refresh swaps of the gate run under the preset's
   hold, and the reference is held high through the alignment (the notes on the whole loop's start
   and on the loop decks' reference gap).
-- The whole transistor loop runs at tt only (R10: the bench took 53.5 minutes at tt for 213 ns in this run); at every
+- The whole transistor loop runs at tt only (R10: the bench took 27.2 minutes at tt for 213 ns in this run); at every
   corner, tt included, the specification's two-run form stands in: a settling run of pllcore on
   transistors with the ring and divider behavioural and fitted at the corner, and ten reference
   cycles of the whole deck on transistors started in lock with a 100 ps step. Every start carries
@@ -147,12 +153,14 @@ Read with the table:
   edge noise. The phase buffers' own noise is not in it.
 - The gate's rows hold from 40 ns after a 1 ns supply ramp; the power-up before it and the body
   terminal are open items (`cbtg-power-up`, `cbtg-body-voltage`).
-- CI took 84 minutes on 8 cores with the four new benches (spec 77, faults 6.5; R19: 60 at most;
-  listed, `ci-time`, with three recorded attempts and its floor: the whole loop at tt and the
-  ten-cycle run at ff_cold take 53 to 58 minutes of the pool each and start behind the ring jobs;
-  the quad, wires, divider and logic jobs run beside them, and their threads slowed the loop's
-  jobs; the note on CI time). The `cbtg` bench takes over twice its share (`ci-cbtg-share`); the
-  `quad` and `wires` benches are over their shares, under twice (`ci-wires-share`).
+- CI took 48.9 minutes wall on 8 cores (signoff run 48.3: spec 33.4, faults 14.9; R19: 60 at
+  most, 30 as the target) and 298.5 core-minutes of user time (R19: 240 at most), with a release
+  run of signoff beside it at nice 19 on the same cores, which slowed the CI's runs (the `dcc`
+  bench's chains took about twice the CPU seconds they took outside CI): the CPU figure is not a
+  clean one and stays listed (`ci-time`). The run before took 84 minutes wall on a busier machine;
+  wall time varies about five times between machines. The whole loop at tt (27.2 minutes) and the
+  ten-cycle run at ff_cold (30.8) set the floor. The `cbtg` bench runs two threads for 2.9 to 3.7
+  minutes a corner, over its 4 core-minutes (`ci-cbtg-share`).
 - Quadrature (`quad` bench: the ring and its eight buffers with their loads at an ideal vreg, 3.0
   GHz in the band that the committed fit's search picks, delvtrand of sigma 30 mV/sqrt(nfin) on
   every device from seeds 1 to 16, each seed a short run from the run without mismatch's state):
@@ -170,6 +178,20 @@ Read with the table:
   slips before lock, a lost reference, a loss of lock with and without the restart, the register
   map, the duty trim against a detector with an offset, a reset in a search), and the reset test
   (no unknown output bit). Its fault, the lock detector without its end-of-window check, is caught.
+- The duty trim (`dcc` bench, R5, R18): the corrector (`cells/dcc.sp`), its output buffer and the
+  detector (`cells/dcd.sp`: a chopper, two averagers, a preamplifier and a StrongARM, offset sigma
+  3.1 to 3.8 mV) with seeds 1 to 8 each, inputs of 44, 50 and 56 % duty at the corrector's input
+  at 3.0 GHz, trimmed by the controller's rule (`mirquad/trim.py`, tested against
+  `rtl/dcc_trim.sv` in Icarus: two passes, chop 0 then 1, the rounded mean): worst 0.18 to 0.42 %
+  after trim, no pass at an end code. Not covered: below about 2.6 GHz at ff the corrector's end
+  codes miss a 44 or 56 % input (`dcc-range-frequency`), and the 225-degree phase buffer ahead of
+  it adds -2.3 to -4.8 % of duty that the bench's source does not carry (`dcc-bench-source`), both
+  from the design review of this change (docs/review.md); the trim step is over 0.3 % at ss
+  (`dcc-lsb`). Its fault, the upper trim legs' weights reversed, is caught.
+- The controller's flow (`flow` bench): `rtl/` through OpenROAD-flow-scripts' stock asap7 flow,
+  slow and fast corners with a 5 % derate and the clock at the reference, routed with no
+  violation, 1,763 cells on a 25.9 um square die; setup slack 0.225 ns (slow) and 0.497 ns (fast),
+  hold 0.050 and 0.022 ns. Its fault, the flow's hold margin with its sign slipped, is caught.
 - The divider (`divider` bench, R9) divides right from the ring's lowest frequency to 1.1 times
   its highest at four corners; at ss_cold N = 13 divides by 12 at 5.73 GHz, past the first two
   cells' 5.6 GHz, and the regulator's clamp that R9 names is not built (`ldo-clamp`; the note on
@@ -181,7 +203,10 @@ signoff run leaves every figure in `spec/table.md` of its folder.
 Plots (generated by the benches, copied by `make loop` and `make ring`): `docs/img/lock_tt.png`
 (the whole loop's phase error and vc after its start, with the model's trajectory, `loop` bench,
 tt, schematic) and `docs/img/tuning_tt.png` (tuning curves of the eight bands, `ring` bench, tt,
-schematic), both from the signoff run of CI above.
+schematic), both from the signoff run of CI above; `docs/img/ctrl_layout.png`, the controller's
+routed layout (`make flow` and `make flow-plot`, the `flow` bench's configuration); and
+`docs/img/phase_noise_tt.png`, `docs/img/phase_noise_ss_hot.png`, the phase noise by source, an
+estimate from the model's linearised loop on the committed fits (`make pn-plot`).
 
 ## Set-up: two commands
 
@@ -204,14 +229,16 @@ benches at the five corners and holds each figure to the locked limits. Only a l
 | path | what |
 |---|---|
 | `cells/` | one transistor subcircuit a block (leaves), `div.sp` (the divider chain) and `mirquad.sp` (`pllcore`: bias, PFD, pump, filter, gate, hold, regulator; `mirquad`: the top level) |
-| `benches/ring.py`, `benches/cbtg.py`, `benches/pll.py`, `benches/quad.py`, `benches/wires.py`, `benches/divider.py`, `benches/logic.py` | the signoff benches `ring`, `cbtg`, `model` and `loop` (one script), `quad`, `wires`, `divider` and `logic` (with `benches/logic_tb.py`, its cocotb cases), all command benches |
+| `benches/ring.py`, `benches/cbtg.py`, `benches/pll.py`, `benches/quad.py`, `benches/wires.py`, `benches/divider.py`, `benches/logic.py`, `benches/flow.py`, `benches/dcc.py` | the signoff benches `ring`, `cbtg`, `model` and `loop` (one script), `quad`, `wires`, `divider`, `logic` (with `benches/logic_tb.py`, its cocotb cases), `flow` (the controller through the stock OpenROAD flow) and `dcc` (the duty trim with the controller's rule), all command benches |
+| `flow/` | the controller's flow configuration for OpenROAD-flow-scripts' asap7 platform, its constraints (ps) and the timer script of the `flow` bench (`make flow`; `make flow-plot` draws `docs/img/ctrl_layout.png` from that run) |
 | `rtl/` | the controller `mirquad_ctrl`, synthesisable SystemVerilog (`cp_table.sv` generated by `tools/cptable_sv.py` from `mirquad/cptable.py`; `make rtl` checks it and lints) |
 | `benches/loop_behavioural.sp` | the development loop with behavioural PFD, pump, ring and divider (`make loop-behavioural`) |
 | `benches/dev/` | development decks of each block (`python3 tools/rundeck.py benches/dev/NAME.sp --corner tt`) |
-| `mirquad/` | deck runner, raw-file reader, measurements, the quadrature seed loop (`quad.py`), the divider's range runs (`divrange.py`), the controller's plant (`plant.py`), tuning runs and band search figures, pump table, junction rule, the gate's measurements, the fit of the model (`fit.py`), the edge model (`model.py`), the loop decks (`loopdeck.py`) and their judgements (`loopcheck.py`), ring phase noise, regulator noise, seeded mismatch |
+| `mirquad/` | deck runner, raw-file reader, measurements, the duty detector's decisions (`dcd.py`), the trim rule (`trim.py`), the flow's report reader (`flowreport.py`), the phase noise by source (`pnplot.py`), the quadrature seed loop (`quad.py`), the divider's range runs (`divrange.py`), the controller's plant (`plant.py`), tuning runs and band search figures, pump table, junction rule, the gate's measurements, the fit of the model (`fit.py`), the edge model (`model.py`), the loop decks (`loopdeck.py`) and their judgements (`loopcheck.py`), ring phase noise, regulator noise, seeded mismatch |
 | `fits/` | the model's fit at each corner, with the top-level ring's offset from the fitted ring (`ring.top_ratio`, a short run of the whole deck) (generated by `make fits`; the `model` bench fails where a fresh fit moved from it, the `loop` bench's rows cycles_start and top_offset where the offset did; the `loop` bench and the controller's bench run on them) |
 | `tables/` | gm/ID and FO4 delay tables and the ring's band plan, generated by `tools/sweep.py` (`make tables`) |
 | `signoff/` | the sign-off configuration, the locked limits (a byte-equal copy) and the pending list |
+| `docs/datasheet.md` | the datasheet (generated by `tools/datasheet.py` from `docs/datasheet.in.md` and a signoff run, `make datasheet`) |
 | `docs/review.md` | the design reviews' findings and the runs that answer them |
 | `docs/wires.md` | the doubled-wire-load report: range, third pole and quadrature at single and doubled wire loads by corner, with its plot (generated by `tools/wires_report.py` from a signoff run, `make wires-report`) |
 | `docs/notes/` | each design failure met, with its cause and fix |

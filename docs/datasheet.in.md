@@ -283,13 +283,17 @@ frequency / N: 250 MHz in lock, down to about 52 MHz at the bottom of a band dur
 divider count crosses to `refclk` in Gray code through a synchroniser whose first flop samples on
 `refclk`'s falling edge (half a period from the count's change in lock), and `refclk`/2 crosses to
 `div_clk` for the reference check: both paths need their constraints in the flow. The
-controller's flow is not built yet.
+`flow` bench's constraints (`flow/mirquad_ctrl.sdc`, ps) give `div_clk` a 750 ps period (the
+ring's top over N = 8 with R9's 10 %, at every corner), bound each crossing by one `div_clk`
+period with clock latencies ignored instead of a clock group, and give the APB ports 30 % of the
+period at each side; the routed controller meets setup and hold at the flow's slow and fast
+corners with a 5 % derate (section 4).
 
 **Bring-up by software.**
 1. Release `rst_n` with `refclk` running.
 2. Write NDIV = N (8 to 13; the output is N × 250 MHz).
-3. Write CTRL = 0x3 (start and relock), or 0x7 to trim the duty cycle after lock (the duty trim's
-   bench is not built: section 10).
+3. Write CTRL = 0x3 (start and relock), or 0x7 to trim the duty cycle after lock (the trim is
+   characterised at 3.0 GHz: section 10).
 4. Poll STATUS until `locked` (bit 0) is 1, or one of `cal_fail`, `ring_fail`, `lock_fail` (bits 2
    to 4) is 1. The sequence reaches a verdict within 32 + 226 + 4096 = 4354 cycles (17.4 µs) of
    the start, plus 48 a dead-ring retry; with `trim_en`, `trim_done` follows within 1344 cycles more.
