@@ -148,6 +148,11 @@ def test_rtl_gives_the_rules_codes_for_the_same_decisions(tmp_path):
         want = trim.trim_from_sequences(*c["d"])
         assert (g["c0"], g["c1"], g["trim"], g["fail"]) == \
             (want["c0"], want["c1"], want["final"], want["fail"]), (c, g, want)
+        # the trial codes in the order the RTL drove them: the rule's seven trials of each pass
+        # come first under that pass's chop (whatever the RTL drives after them may follow)
+        for k in (0, 1):
+            assert g[f"codes{k}"][:7] == want[f"trials{k}"], (c["name"], k, g[f"codes{k}"],
+                                                              want[f"trials{k}"])
     # the set covers both flags and codes on both sides of the middle
     fl = {trim.trim_from_sequences(*c["d"])["fail"] for c in cases}
     assert fl == {0, 1}

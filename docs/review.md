@@ -127,4 +127,4 @@ bench, no fault and no OpenROAD run.
 | L3 the rebuilt detector's preamplifier has a resistor tail and no enable: 6.8 uA at tt and 9.7 uA at ff_hot with the clock stopped (0.03 and 0.5 before), against R23's 10 uA for the whole IP with en low | listed (`dcd-off-current`) for the off-state work (R23), which adds the enables; the datasheet's power and reset lines say so |
 | L4 the bench's chains were measured after two periods from all nodes at 0, settled at tt but not at ss: at ss_hot the duty moved 0.14 to 0.19 % with eight, so the figure understated the residue; and the decisions are taken on the bench's chain with a stand-in of the detector's input as load (+0.09 % of mean at ss_hot against the detector's own chain) | mended in part: six settling periods (the bench at ss_hot: 0.3220 after two, 0.3710 after six, 0.3710 after ten; the note on the bench's chains); the load's stand-in is the detector's complement inverter at its size (N/P 6/8) with the chopper's diffusions as 0.3 fF, its remaining +0.09 % of mean not mended |
 | L5 the committed datasheet was a partial one from a logic-only run, every analog row "not in this run" and the flow and duty rows "not built yet"; the README's table had no duty or flow rows | mended: the datasheet generated from the CI run of this change, and the README's table given the duty and flow rows with their run |
-| also seen | the detector's threshold is bisected on the first comparator clock from reset (the 24-clock check ran at tt without mismatch only); the flow report logs max-slew and max-capacitance violators without counting them (none in the runs); the Icarus test of the trim rule compares final codes and flags, not the trial sequence |
+| also seen | the detector's threshold is bisected on the first comparator clock from reset (the 24-clock check ran at tt without mismatch only); the flow report logs max-slew and max-capacitance violators without counting them (none in the runs); the Icarus test of the trim rule compared final codes and flags, not the trial sequence (mended: it compares each pass's seven trial codes in order as well) |
