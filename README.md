@@ -30,7 +30,7 @@ clocked detector trims `ck_wr`. It is a pre-layout design on the ASAP7 predictiv
 The datasheet, [docs/datasheet.md](docs/datasheet.md) (pins, registers, start-up, integration, every row by corner with its margin, jitter by source), is generated from a signoff run by `make datasheet`.
 
 Figures of the schematic (pre-layout, ASAP7 models, wire loads estimated) from the project's own
-benches in the signoff run of CI (`.ci/run`) on a clean clone of commit cbe5365, the last before this table's, which changed only documents, plots and the pending list's text (2026-12-22, SIGNOFF OPEN, 48.9 minutes wall on 8 cores, 298.5 core-minutes of user time with another signoff run beside it), each naming its bench; "model" marks
+benches in the signoff run of CI (`.ci/run`) on a clean clone of commit 9e604de, the last before this table's, which changed only documents and the pending list's text (2026-12-22, SIGNOFF OPEN, 50.7 minutes wall on 8 cores, 315.4 core-minutes of user time in signoff run; an earlier CI run of cbe5365 gave every figure the same), each naming its bench; "model" marks
 a figure of the edge model fitted to the schematic's block benches at that corner. Jitter and
 phase noise are estimates from simulated sensitivities (the ring's impulse response to charge
 kicks, `.noise` of the regulator and the pump) and device noise, not a transient measurement.
@@ -111,16 +111,16 @@ time; the `divider` bench has no share in the plan, listed `divider-share`):
 
 | bench | share | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| `ring` | 10 | 8.6 | 7.2 | 5.2 | 6.1 | 5.4 |
-| `model` | 8 | 2.8 | 2.8 | 2.5 | 2.5 | 2.1 |
-| `cbtg` | 4 | 3.6 | 3.7 | 3.5 | 3.4 | 2.9 |
-| `loop` | 45 at tt, 10 elsewhere | 27.2 (whole loop) | 12.2 | 11.2 | 30.8 | 12.4 |
-| `quad` | 8 | 2.6 | 2.7 | 2.9 | 3.4 | 3.6 |
-| `wires` | 10 | 5.9 | 6.0 | 5.6 | 6.8 | 6.1 |
-| `divider` | - | 3.5 | 3.5 | 2.3 | 2.5 | 2.0 |
-| `dcc` | 8 | 6.2 | 6.3 | 6.1 | 6.8 | 6.6 |
-| `logic` (no corner) | 5 | 1.6 | | | | |
-| `flow` (no corner) | 15 | 4.3 | | | | |
+| `ring` | 10 | 10.1 | 8.3 | 6.8 | 7.6 | 6.9 |
+| `model` | 8 | 2.8 | 2.9 | 2.4 | 2.6 | 2.0 |
+| `cbtg` | 4 | 3.8 | 4.1 | 3.7 | 3.7 | 3.2 |
+| `loop` | 45 at tt, 10 elsewhere | 33.7 (whole loop) | 15.0 | 13.6 | 35.2 | 15.3 |
+| `quad` | 8 | 2.8 | 2.8 | 3.0 | 3.7 | 3.9 |
+| `wires` | 10 | 7.1 | 6.7 | 6.1 | 7.4 | 6.7 |
+| `divider` | - | 2.7 | 3.6 | 2.2 | 2.4 | 1.8 |
+| `dcc` | 8 | 7.1 | 7.1 | 6.5 | 7.5 | 7.3 |
+| `logic` (no corner) | 5 | 2.2 | | | | |
+| `flow` (no corner) | 15 | 4.6 | | | | |
 
 Read with the table:
 - **The whole transistor loop locks at tt** from a start -662 ppm off with a +100 ps phase
@@ -132,7 +132,7 @@ Read with the table:
   decks no longer disturb their own start: six refresh swaps of the gate run under the preset's
   hold, and the reference is held high through the alignment (the notes on the whole loop's start
   and on the loop decks' reference gap).
-- The whole transistor loop runs at tt only (R10: the bench took 27.2 minutes at tt for 213 ns in this run); at every
+- The whole transistor loop runs at tt only (R10: the bench took 33.7 minutes at tt for 213 ns in this run); at every
   corner, tt included, the specification's two-run form stands in: a settling run of pllcore on
   transistors with the ring and divider behavioural and fitted at the corner, and ten reference
   cycles of the whole deck on transistors started in lock with a 100 ps step. Every start carries
@@ -153,14 +153,16 @@ Read with the table:
   edge noise. The phase buffers' own noise is not in it.
 - The gate's rows hold from 40 ns after a 1 ns supply ramp; the power-up before it and the body
   terminal are open items (`cbtg-power-up`, `cbtg-body-voltage`).
-- CI took 48.9 minutes wall on 8 cores (signoff run 48.3: spec 33.4, faults 14.9; R19: 60 at
-  most, 30 as the target) and 298.5 core-minutes of user time (R19: 240 at most), with a release
-  run of signoff beside it at nice 19 on the same cores, which slowed the CI's runs (the `dcc`
-  bench's chains took about twice the CPU seconds they took outside CI): the CPU figure is not a
-  clean one and stays listed (`ci-time`). The run before took 84 minutes wall on a busier machine;
-  wall time varies about five times between machines. The whole loop at tt (27.2 minutes) and the
-  ten-cycle run at ff_cold (30.8) set the floor. The `cbtg` bench runs two threads for 2.9 to 3.7
-  minutes a corner, over its 4 core-minutes (`ci-cbtg-share`).
+- CI took 50.7 minutes wall on 8 cores (signoff run 50.0: spec 38.0, faults 12.0; R19: 60 at
+  most, 30 as the target) and 315.4 core-minutes of user time in signoff run, over R19's 240
+  (listed, `ci-time`): under CI's own pool the runs take about twice the CPU seconds that the same
+  runs take on a lightly loaded machine (the `dcc` bench's chains 575 to 655 s a corner against
+  268 s at ss_hot outside CI; not traced), and this change added the `dcc` bench and its fault
+  (the `dcc` bench again at every corner) and the `flow` bench and its fault. The run before
+  took 84 minutes wall on a busier machine; wall time varies about five times between machines.
+  The whole loop at tt (33.7 minutes) and the ten-cycle run at ff_cold (35.2) set the floor. The
+  `cbtg` bench runs two threads for 3.2 to 4.1 minutes a corner, over its 4 core-minutes
+  (`ci-cbtg-share`).
 - Quadrature (`quad` bench: the ring and its eight buffers with their loads at an ideal vreg, 3.0
   GHz in the band that the committed fit's search picks, delvtrand of sigma 30 mV/sqrt(nfin) on
   every device from seeds 1 to 16, each seed a short run from the run without mismatch's state):

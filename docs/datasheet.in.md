@@ -322,7 +322,7 @@ wanted). A new N written while locked is not applied on its own (section 6).
 
 *Tuning curves of the eight bands at tt: the ring with its regulator, phase buffers and their
 loads, frequency against vc over 0.20 to 0.50 V (`ring` bench, schematic; the CI run of
-2026-12-21, SIGNOFF OPEN, recorded in the README's results). The shaded bands mark the output
+2026-12-22, SIGNOFF OPEN, recorded in the README's results). The shaded bands mark the output
 range 2.0 to 3.25 GHz and the vc window.*
 
 ![lock transient at tt](img/lock_tt.png)

@@ -3,7 +3,7 @@
 
 # mirquad: 2.0 to 3.25 GHz ring PLL with quadrature outputs and duty trim (ASAP7, pre-layout)
 
-**Figures of:** the signoff run of CI (.ci/run) on a clean clone of commit cbe5365, 2026-12-22, SIGNOFF OPEN, 48.9 minutes wall on 8 cores; run folder `build/signoff/mirquad`, report.json written 2026-12-22 00:50 UTC; commit: cbe5365.
+**Figures of:** the signoff run of CI (.ci/run) on a clean clone of commit 9e604de, 2026-12-22, SIGNOFF OPEN, 50.7 minutes wall on 8 cores; run folder `build/signoff/mirquad`, report.json written 2026-12-22 02:04 UTC; commit: 9e604de.
 
 **State.** A pre-layout design: every analog block is a transistor schematic on the ASAP7
 predictive FinFET models (BSIM-CMG), simulated in ngspice with estimated wire loads and ideal
@@ -454,7 +454,7 @@ wanted). A new N written while locked is not applied on its own (section 6).
 
 *Tuning curves of the eight bands at tt: the ring with its regulator, phase buffers and their
 loads, frequency against vc over 0.20 to 0.50 V (`ring` bench, schematic; the CI run of
-2026-12-21, SIGNOFF OPEN, recorded in the README's results). The shaded bands mark the output
+2026-12-22, SIGNOFF OPEN, recorded in the README's results). The shaded bands mark the output
 range 2.0 to 3.25 GHz and the vc window.*
 
 ![lock transient at tt](img/lock_tt.png)
@@ -519,7 +519,7 @@ Parts not built and design items open:
 - `vhold-vf`: C2's node is 7.9 mV (tt), 20.7 mV (ss_cold) and 24.1 mV (ss_hot) below VDD/2 at the close in the fit's hold run (schematic)
 - `cbtg-power-up`: in the first 40 ns after a 1 ns supply ramp the gate's boosted nodes reach 1.28 VDD against another terminal and a p+ diffusion is ...
 - `cbtg-body-voltage`: the gate rows judge gate, drain and source pairs only
-- `ci-cbtg-share`: the cbtg bench takes 2.9 to 3.7 minutes wall a corner in the last CI run
+- `ci-cbtg-share`: the cbtg bench takes 3.2 to 4.1 minutes wall a corner in the last CI run
 - `ci-time`: R19 holds the whole CI to 240 core-minutes of CPU time (the user time of signoff run) and 60 minutes wall on 8 cores
 - `model-agreement-start`: the transistors are compared with the model on the start that the model settles soonest from (a -600 ppm start with the phase step of ...
 - `top-offset-numerics`: the top-level ring's offset from the fitted ring

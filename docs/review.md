@@ -27,7 +27,7 @@ prints the figure; "not built yet" names the bench that will answer it (listed i
 | R16 the lock test passes a loop that never closes | every start carries a frequency error (-600 ppm, the preset off the lock voltage) as well as a phase step; the judgement asks the final frequency within 100 ppm and 10 % of the start's error, the error within 25 ps, the drift within 2 ps | pytest cases with a free-running clock (`tests/test_measure.py`); the loop bench's own start; at review, the loop bench on a copy with the loop never closed | answered: the loop bench at tt on a copy with `tests/faults/loop_never_closed.patch` (cp_en held low in the loop decks, `--whole no`): the settling run kept -725 ppm of its -612 ppm start, its error reaching 235 ps, and the ten-cycle run's charge was -1.7 fC where the errors asked +25.0 fC: settle_locked 0, cycles_sign 0, locked 0. (Before the pump's enable moved to the bias, the same run with the pump's enable tied low kept -580 ppm of -524 ppm.) |
 | R17 the lock transient is not the planned loop's | the pump's enable charge measured and modelled (q_enable); the pump's 40 ns UP dead time after the close removed by enabling the pump with the bias (the note on the pump's enable); the loop decks' start held at its preset (the note on the loop runs' start); the decks' own start disturbances removed: six refresh swaps of the gate under the preset's hold and the reference held high through the alignment, the start read over four divider periods, the top-level ring's offset carried in the fits (the notes on the loop decks' reference gap and on the whole loop's start) | `loop` bench: `model_err_pct` against the whole loop at tt and the settling run elsewhere; the model's trajectory written beside the transistors' (settle.csv, loop.csv); `*_q_start_fc`, the charge around the enable beyond the fitted one | answered: in the CI run the model follows the whole loop at tt within 2.7 % and the settling runs within 1.4 to 3.3 %; the undershoot and the slow tail were the decks' start (the refresh's start-up draw at the release or the enable, 2 to 4 fC), not the loop |
 | R18 the duty trim cannot close at the extreme corners | the corrector widened (`cells/dcc.sp`: 12 fF, 7 kohm always-on paths, legs scaled by 0.72; the chain amplifies its input's duty error 1.7 to 2 times, so the range asked is more than 6 %: the note on the trim's range); the detector given a resistively loaded 192-fin preamplifier ahead of a 16-fin StrongARM, and its latch's state-dependent load (a 2 to 4 mV hysteresis that the chop could not cancel) removed; the complement inverter balanced, N/P 6/8 (the note on the detector's decision offset) | detector at ff_cold with +21 mV on one preamplifier input; `dcc` bench per seed | answered: the comparator's offset sigma 3.4 mV at tt, 3.8 at ss_hot, 3.1 at ff_cold (seeded runs of `python -m mirquad.dcd offset`, schematic; R18 asks under 5); the systematic threshold without mismatch within 0.05 % of 50 % in both chop states at the five corners; at ff_cold +21 mV on one input moves the two chop states' thresholds to -1.448 and +1.455 %, whose mean (+0.004 %) the two passes take. Row duty_cycle met at every corner, see the README's table for the CI run's figures; the trim's LSB is over 0.3 % at the ss corners (`dcc-lsb`) |
-| R19 CI time | ring bench in one start-up a corner, segments at their own steps, its regulator preset after the ring starts (the note on the ring bench's CI time); fits without noise in the loop bench; the two-run form off tt, its two runs side by side; static bits through resistors; no preset search; a corner's loop runs start at the numerics that the corner needs; the whole loop 20 ns past the model's window; the cbtg and model benches' runs side by side (the note on CI time) | each bench prints its wall time; README table from the CI run | in part: the last CI run (this change's, with the dcc and flow benches and their faults) took 48.9 minutes wall on 8 cores, inside the 60-minute limit (84 in the run before, on a busier machine), and 298.5 core-minutes of user time against R19's 240, measured with a release run of signoff beside it on the same cores, so not a clean figure (`ci-time`); the whole loop at tt (27.2 minutes) and the ten-cycle run at ff_cold (30.8) set the floor; the note on CI time gives the cut that would lower it (a preset of the gate's bootstrap nodes); the `cbtg` bench is over its share (`ci-cbtg-share`); wall times in the README |
+| R19 CI time | ring bench in one start-up a corner, segments at their own steps, its regulator preset after the ring starts (the note on the ring bench's CI time); fits without noise in the loop bench; the two-run form off tt, its two runs side by side; static bits through resistors; no preset search; a corner's loop runs start at the numerics that the corner needs; the whole loop 20 ns past the model's window; the cbtg and model benches' runs side by side (the note on CI time) | each bench prints its wall time; README table from the CI run | in part: the last CI run (this change's, with the dcc and flow benches and their faults) took 50.7 minutes wall on 8 cores, inside the 60-minute limit (84 in the run before, on a busier machine), and 315.4 core-minutes of user time, over R19's 240 (`ci-time`); the whole loop at tt (33.7 minutes) and the ten-cycle run at ff_cold (35.2) set the wall floor; the note on CI time gives the cut that would lower it (a preset of the gate's bootstrap nodes); the `cbtg` bench is over its share (`ci-cbtg-share`); wall times in the README |
 
 ## Second review of the plan (cases read from the plan, nothing simulated by that review)
 

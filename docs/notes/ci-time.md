@@ -97,12 +97,14 @@ the loop at ss_cold, ss_hot and ff_hot 22.8 to 26.0 minutes (16.0 to 18.4 before
 (47.8) and at ff_cold 58.4 (53.1). This is not a new attempt at the limit; the floor and the cut
 above stand.
 
-**With the dcc and flow benches and their faults (the CI run of that change).** A clean clone's
-CI took 48.9 minutes wall on 8 cores: spec 2,003 s, faults 893 s (four faults now: the dcc bench
-again at five corners and the flow bench again add most of the faults' time). The user time of
-`signoff run`, which `make signoff` now prints, was 17,909 s (298.5 core-minutes) against R19's
-240, but a release run of signoff ran beside it at nice 19 on the same cores, and the CI's runs
-took about twice their CPU seconds (the dcc bench's chains 507 to 588 s a corner against 268 s at
-ss_hot outside CI), so that figure is not a clean one. Every bench ran in about half its wall time
-of the run before (the loop at tt 27.2 minutes, at ff_cold 30.8; the ring 5.2 to 8.6 a corner):
-the machine, not the design, since no bench's deck changed but the corrector's and the detector's.
+**With the dcc and flow benches and their faults (the CI runs of that change).** A clean clone's
+CI, alone on the machine, took 50.7 minutes wall on 8 cores: spec 2,281 s, faults 718 s (four
+faults now: the dcc bench again at five corners and the flow bench again add most of the faults'
+time). The user time of `signoff run`, which `make signoff` now prints, was 18,925 s (315.4
+core-minutes) against R19's 240. Under CI's pool the runs take about twice the CPU seconds that
+the same runs take on a lightly loaded machine (the dcc bench's chains 575 to 655 s a corner
+against 268 s at ss_hot outside CI; not traced). An earlier CI run of the same change, with a
+release run beside it at nice 19, took 48.9 minutes and 298.5 core-minutes, with every figure the
+same. Every bench ran in about half to two thirds of its wall time of the run before (the loop
+at tt 33.7 minutes, at ff_cold 35.2; the ring 6.8 to 10.1 a corner): the machine, not the
+design, since no bench's deck changed but the corrector's and the detector's.
