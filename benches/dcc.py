@@ -44,7 +44,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
-from mirquad import kit, measure, mismatch, raw, ringnoise, spice, trim  # noqa: E402
+from mirquad import dcd, kit, measure, mismatch, raw, ringnoise, spice, trim  # noqa: E402
 
 T = 1.0 / 3.0e9                 # the clock's period
 EDGE = 15e-12                   # the ideal clock's edges, as in the development deck
@@ -67,52 +67,6 @@ class DccError(RuntimeError):
 
 
 # ---------------------------------------------------------------- measurement
-def duty_mean(t, v, vdd, t0, periods, period=None):
-    """ck_wr's duty and mean over `periods` whole periods, from its first rising VDD/2 crossing
-    at or after t0 to the rising crossing `periods` later.
-
-    duty: the time spent above VDD/2 (each rising crossing to the one falling crossing before
-    the next rising one) over the window's length, a fraction.
-    mean: the trapezoidal integral of v over the window (its ends interpolated) over the
-    window's length, as a fraction of vdd.
-    Raises DccError for too few edges, a period that holds no falling crossing or more than one,
-    periods that differ by more than 5 % from each other or from `period` (s) when given (a
-    glitch through VDD/2), or a non-positive vdd or period count."""
-    if not vdd > 0 or not isinstance(periods, int) or periods < 1:
-        raise DccError(f"duty_mean needs vdd > 0 and a whole number of periods >= 1, not "
-                       f"{vdd!r}, {periods!r}")
-    try:
-        r = measure.crossings(t, v, vdd / 2, "rise")
-        f = measure.crossings(t, v, vdd / 2, "fall")
-    except measure.MeasureError as e:
-        raise DccError(f"duty_mean: {e}") from None
-    r = r[r >= t0]
-    if r.size < periods + 1:
-        raise DccError(f"{r.size} rising crossings after {t0 * 1e9:.4f} ns, {periods + 1} "
-                       "needed")
-    r = r[:periods + 1]
-    p = np.diff(r)
-    ref = period if period is not None else float(np.mean(p))
-    if np.any(np.abs(p - ref) > 0.05 * ref):
-        raise DccError("periods of " + ", ".join(f"{x * 1e12:.1f}" for x in p) + " ps between "
-                       f"the rising crossings from {r[0] * 1e9:.4f} ns, not {ref * 1e12:.1f} ps")
-    high = 0.0
-    for a, b in zip(r[:-1], r[1:]):
-        ff = f[(f > a) & (f < b)]
-        if ff.size != 1:
-            raise DccError(f"{ff.size} falling crossings between the rising ones at "
-                           f"{a * 1e9:.4f} and {b * 1e9:.4f} ns (one expected)")
-        high += ff[0] - a
-    a, b = r[0], r[-1]
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    inside = (t > a) & (t < b)
-    tt = np.concatenate(([a], t[inside], [b]))
-    vv = np.concatenate(([np.interp(a, t, v)], v[inside], [np.interp(b, t, v)]))
-    mean = float(np.sum(np.diff(tt) * (vv[1:] + vv[:-1]) / 2) / (b - a))
-    return mean / vdd, high / (b - a)
-
-
 def worst_error(duties):
     """The worst |duty - 50 %| (in %) of {key: duty fraction} and its key (the first on a
     tie). An empty set, NaN or a duty outside 0..1 raises."""
@@ -200,8 +154,8 @@ def run_chains(corner, workdir, name, chains, copies):
         if key not in v:
             raise DccError(f"{name}: {key} missing from the rawfile")
         try:
-            out[n] = duty_mean(v["time"], v[key], vdd, t0m, PERIODS, T)
-        except DccError as e:
+            out[n] = dcd.wave_mean(v["time"], v[key], vdd, t0m, PERIODS, T)
+        except dcd.DcdError as e:
             raise DccError(f"{name}, chain {n} (seed {s}, duty in {din}, code {code}): "
                            f"{e}") from None
     return out, time.time() - t0
@@ -244,7 +198,6 @@ class ChainCache:
 
 # ---------------------------------------------------------------- the trim loop
 def default_detector(corner, offsets, workdir):
-    from mirquad import dcd
     return dcd.Detector(corner, offsets=offsets, workdir=workdir)
 
 

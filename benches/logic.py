@@ -125,6 +125,83 @@ def read_results(xml_path, jsonl_path):
     return plan, cases
 
 
+class GateRules:
+    """The gate enable's contract (the architecture, section Controller; the design review,
+    R20), judged at each reference edge from the controller's registered outputs and its state
+    code (STATUS[11:8]; IDLE 0, POWERUP 1):
+      close and cp_en never high while gate_en is low;
+      gate_en low while en is low (reset, IDLE) and in IDLE;
+      in POWERUP, at every start and every relock, gate_en low for its first T_GATE cycles
+      with the hold on through them, then high; it rises only there, after T_GATE cycles of
+      the hold;
+      high in every other state.
+    step(out, state) takes one edge (out: the outputs by name, a value of None unknown and
+    left to the x/z check; state None for a reset edge, read as IDLE). Breaches go to `bad`
+    (the first five, each with its edge), rises and POWERUP entries are counted."""
+
+    T_GATE = 16
+    S_IDLE, S_POWERUP = 0, 1
+    NAMES = ("en", "gate_en", "hold", "close", "cp_en")
+
+    def __init__(self):
+        self.bad = []
+        self.n_bad = 0
+        self.rises = 0
+        self.powerups = 0
+        self.edge = 0
+        self._prev = None             # (state, gate_en) at the edge before
+        self._k = 0                   # edges since POWERUP was entered
+        self._held = 0                # POWERUP edges with the hold on and gate_en low, in a row
+
+    def _rule(self, ok, what):
+        if not ok:
+            self.n_bad += 1
+            if len(self.bad) < 5:
+                self.bad.append(f"{what} at edge {self.edge}")
+
+    def step(self, out, state):
+        self.edge += 1
+        if any(k not in out for k in self.NAMES):
+            raise BenchError(f"the gate rules need {self.NAMES}, got {sorted(out)}")
+        st = self.S_IDLE if state is None else int(state)
+        prev_st, prev_g = self._prev if self._prev else (None, None)
+        if st == self.S_POWERUP:
+            if prev_st != self.S_POWERUP:
+                self.powerups += 1
+                self._k, self._held = 0, 0
+            else:
+                self._k += 1
+        if any(out[k] is None for k in self.NAMES):
+            # an unknown bit fails the case through the x/z check; the count goes on
+            if st == self.S_POWERUP and out["hold"]:
+                self._held += 1
+            self._prev = (st, None)
+            return
+        g, en, hold = out["gate_en"], out["en"], out["hold"]
+        self._rule(not ((out["close"] or out["cp_en"]) and not g),
+                   f"close {out['close']} / cp_en {out['cp_en']} high with gate_en low")
+        self._rule(not (g and not en), "gate_en high with en low (reset or IDLE)")
+        self._rule(not (g and st == self.S_IDLE), "gate_en high in IDLE")
+        if st == self.S_POWERUP:
+            want = int(self._k >= self.T_GATE)
+            self._rule(g == want, f"gate_en {g} at POWERUP's cycle {self._k} (want {want})")
+            if self._k < self.T_GATE:
+                self._rule(bool(hold), f"hold low at POWERUP's cycle {self._k}, before the "
+                           "gate's refresh")
+        elif st != self.S_IDLE:
+            self._rule(bool(g), f"gate_en low in state {st}")
+        if g and prev_g == 0:
+            self.rises += 1
+            self._rule(st == self.S_POWERUP and self._held >= self.T_GATE,
+                       f"gate_en rose in state {st} after {self._held} cycles of the hold in "
+                       f"POWERUP (want {self.T_GATE})")
+        if st == self.S_POWERUP and hold and not g:
+            self._held += 1
+        elif st != self.S_POWERUP:
+            self._held = 0
+        self._prev = (st, g)
+
+
 def figures(plan, cases):
     """failures, cases, reset_unknown and cycles from read_results' answer; the reset case's
     count must be there."""
@@ -155,17 +232,19 @@ def _kill_children_after(seconds, flag):
     return t
 
 
-def run(workdir):
-    """Build and run; the results (plan, cases)."""
+def run(workdir, rtl=None):
+    """Build rtl/ (or the folder `rtl`, a copy with a deliberate test bug) and run; the
+    results (plan, cases)."""
     for p in (ROOT, HERE):
         if p not in sys.path:
             sys.path.insert(0, p)
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise BenchError("iverilog/vvp not found")
     from cocotb_tools.runner import get_runner
-    sources = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
+    rtl = os.path.abspath(rtl or os.path.join(ROOT, "rtl"))
+    sources = sorted(glob.glob(os.path.join(rtl, "*.sv")))
     if not any(os.path.basename(s) == "mirquad_ctrl.sv" for s in sources):
-        raise BenchError("rtl/mirquad_ctrl.sv not found")
+        raise BenchError(f"{rtl}/mirquad_ctrl.sv not found")
     os.makedirs(workdir, exist_ok=True)
     build = os.path.join(workdir, "sim_build")
     xml = os.path.join(workdir, "results.xml")
@@ -197,12 +276,14 @@ def run(workdir):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--dir", default=None)
+    ap.add_argument("--rtl", default=None, help="the RTL's folder (default rtl/); the tests "
+                    "point it at a copy carrying a deliberate test bug")
     a = ap.parse_args()
     workdir = os.path.abspath(a.dir or os.environ.get("SIGNOFF_DIR") or
                               os.path.join(ROOT, "build", "logic"))
     t0 = time.time()
     try:
-        plan, cases = run(workdir)
+        plan, cases = run(workdir, a.rtl)
         fig = figures(plan, cases)
     except BenchError as e:
         print(f"logic: {e}", file=sys.stderr)

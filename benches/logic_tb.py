@@ -8,8 +8,13 @@ edges that the plant gives back (1 ps resolution). The APB master changes its in
 falling edge of refclk: a setup phase, then an access phase whose PSLVERR and PRDATA are read
 before the rising edge that takes it. Every case is self-checking: it collects its checks,
 appends one JSON line to $LOGIC_RESULTS with its result, simulated cycles and the failed
-checks, and fails the cocotb test if any failed. Cases (the architecture, section Controller;
-the design review, R5 to R8; the second review's cases 1 and 2):
+checks, and fails the cocotb test if any failed. Every case that runs the bench's clock also
+judges the gate enable at each reference edge (logic.GateRules, on the outputs and seq's
+state code: close and cp_en never high with gate_en low; gate_en low in reset and IDLE; at
+every start and relock low for POWERUP's first 16 cycles with the hold on, then high; high in
+every other state; R20); the reset case checks it at its reset value. Cases (the
+architecture, section Controller; the design review, R5 to R8; the second review's cases 1
+and 2):
 
   reset          every output bit of mirquad_ctrl 0 or 1 right after reset with div_clk stopped,
                  then running (the count of x/z bits is the bench's reset_unknown), and the
@@ -84,9 +89,9 @@ FITS = {c: model.load_fit(os.path.join(ROOT, "fits", f"{c}.json")) for c in CORN
 # outputs at their reset values (the contract: IDLE's codes, the hold off, icp = cp_table[0],
 # N = 12);
 # trim and dcd_chop are compared with their values at the case's own first reset
-RESET = {"prdata": 0, "pready": 1, "pslverr": 0, "en": 0, "band": 0, "icp": cptable.TABLE[0],
-         "nsel": 4, "hold": 0, "hsel": 0, "close": 0, "cp_en": 0, "ring_rst": 0, "dcd_clk": 0,
-         **{k: 0 for k in STATUS_PINS}}
+RESET = {"prdata": 0, "pready": 1, "pslverr": 0, "en": 0, "gate_en": 0, "band": 0,
+         "icp": cptable.TABLE[0], "nsel": 4, "hold": 0, "hsel": 0, "close": 0, "cp_en": 0,
+         "ring_rst": 0, "dcd_clk": 0, **{k: 0 for k in STATUS_PINS}}
 HL = str.maketrans("HLhl", "1010")          # weak drives read as their values
 RESULTS = os.environ.get("LOGIC_RESULTS", os.path.join(os.getcwd(), "logic_results.jsonl"))
 PLAN = []
@@ -141,6 +146,8 @@ class Bench:
         self.apb_err = []
         self.reset_vals = None
         self.watch = None
+        self.gate = lb.GateRules()            # judged in every case (R20)
+        self.monitors.append(Bench._gate_step)
 
     # ---- the driver
     async def run(self):
@@ -202,6 +209,15 @@ class Bench:
 
     def h_in(self, name):
         return getattr(self.dut, name)
+
+    def _gate_step(self):
+        """The gate enable's rules at a reference edge; none while the reference is stopped
+        (the controller sees no edge)."""
+        if not self.ref_on:
+            return
+        s = str(self.dut.u_seq.st.value)
+        state = None if lb.unknown_bits(s) else int(s.translate(HL), 2)
+        self.gate.step(self.out, state)
 
     def _read(self):
         for k, h in self.h.items():
@@ -378,6 +394,10 @@ def case(name, limit_us):
 
 def _end(c, b):
     c.check(not b.unknown, f"x or z on {sorted({k for _, k in b.unknown})[:6]}")
+    c.check(b.gate.edge > 0, "the gate enable was judged at no reference edge")
+    c.check(not b.gate.bad, f"gate_en: {b.gate.n_bad} breaches: " + "; ".join(b.gate.bad))
+    c.info.update({"gate_en_rises": b.gate.rises, "powerups": b.gate.powerups,
+                   "gate_edges": b.gate.edge})
     if b.watch is not None:
         c.check(not b.watch.bad, "; ".join(b.watch.bad))
     c.check(not b.apb_err, b.apb_err[0] if b.apb_err else "")

@@ -44,6 +44,12 @@ fresh fit moved from it, so a green run never holds a stale one) and runs:
   whole   (tt only, the whole transistor loop: R10) the top level from the same start as the
           settling run (START_PPM, the preset carrying ring.top_ratio), aligned and closed to
           RUN_MARGIN_WHOLE_NS past the model's lock window end; whole_*.
+  ioff    (every corner) the IP's off current (R23; mirquad.ioff): the whole top level with en
+          and gate_en low, the hold off, close and cp_en low, the reference running at 250 MHz
+          and the ring stopped (vreg 0), 64 reference periods from every node at 0; ioff_ua is
+          the supply current averaged over the last 16 whole periods (64 ns from 192 ns), once
+          its two halves agree; ioff_first_ua, ioff_second_ua (the halves) and ioff_vreg_mv
+          beside it. A short run beside the others, one more ngspice thread.
   Each run prints *_q_start_fc beside its figures: the charge that the deck puts on the filter
   around the enable beyond the fitted enable charge (start_charge; information).
   It prints form (1 where the whole loop ran, 2 for the two-run form alone), locked (the
@@ -70,7 +76,8 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from mirquad import fit as fitting  # noqa: E402
-from mirquad import kit, loopcheck, loopdeck, measure, model, raw, spice, tuning  # noqa: E402
+from mirquad import ioff, kit, loopcheck, loopdeck, measure, model, raw, spice  # noqa: E402
+from mirquad import tuning  # noqa: E402
 
 F_REF = loopdeck.F_REF
 T_REF = loopdeck.T_REF
@@ -229,6 +236,8 @@ NUMERICS_TRIED = (None, "chgtol=1e-16", loopdeck.NUMERICS[0], loopdeck.NUMERICS[
 START_TRY = {"ff_cold": 1}   # where a corner's runs start in NUMERICS_TRIED: the defaults
                              # stopped at ff_cold in the settling and the ten-cycle run of every
                              # CI run so far, minutes lost each time
+IOFF_NUMERICS = ("chgtol=1e-16", None, loopdeck.NUMERICS[0], loopdeck.NUMERICS[1])
+# the off current's run (ioff_run) tries these in turn, from chgtol 1e-16 (see there)
 _FIRST_TRY = dict(START_TRY)  # corner: 1 also once a run of this process stopped at the
                               # defaults there; the gate's pairs, four times slower, are never
                               # where a run starts
@@ -463,6 +472,35 @@ def whole_run(corner, fit, workdir, start, figs):
                  "whole_wall_s": time.time() - t0})
 
 
+def ioff_run(corner, workdir, figs):
+    """The IP's off current (see the module's text): the deck written from the top level's
+    own ports (a pin that mirquad.ioff does not know fails the run with its name)."""
+    t0 = time.time()
+    wd = os.path.join(workdir, "ioff")
+    ports = fitting.cell("mirquad")["ports"]
+    os.makedirs(wd, exist_ok=True)
+    kit.write(loopdeck.KIT_CELLS, wd)
+    # its own order of numerics, and what it finds is not taught to the loop's runs
+    # (_FIRST_TRY): at tt the defaults stopped it at 87 ns (timestep too small at the
+    # reference's fall), chgtol 1e-16 ran it (6 core-minutes)
+    for k, num in enumerate(IOFF_NUMERICS):
+        try:
+            spice.run(ioff.deck(corner, numerics=num, ports=ports), wd, name="ioff",
+                      timeout=3600)
+            break
+        except spice.SimError as e:
+            if k == len(IOFF_NUMERICS) - 1 or not tuning.stalled(os.path.join(wd, "ioff.log")):
+                raise
+            log(f"ioff: {e}; timestep too small with numerics {num}, run again with "
+                f"{IOFF_NUMERICS[k + 1]}")
+    f = ioff.read(os.path.join(wd, "ioff.raw"), ioff.supplies(ports))
+    log(f"off current: {f['ioff_ua']:.4g} uA ({f['ioff_first_ua']:.4g} then "
+        f"{f['ioff_second_ua']:.4g} uA over the window's halves), vreg at most "
+        f"{f['ioff_vreg_mv']:.2f} mV")
+    figs.update(f)
+    figs["ioff_wall_s"] = time.time() - t0
+
+
 def measure_top_ratio(corner, fit, workdir):
     """ring.top_ratio of a fit (`make fits`): the whole transistor deck preset as the loop
     bench presets it, at the model's lock voltage, runs to its alignment (the divider's period
@@ -519,14 +557,16 @@ def loop_bench(corner, workdir, whole):
 
     from concurrent.futures import ThreadPoolExecutor
     # two ngspice runs at once (R19): at tt the whole loop beside the two-run form (the settling
-    # run, then the ten cycles); elsewhere the settling run beside the ten-cycle run
-    with ThreadPoolExecutor(2) as pool:
+    # run, then the ten cycles); elsewhere the settling run beside the ten-cycle run; and the
+    # off current's short run beside them, one more thread (it ends long before either)
+    with ThreadPoolExecutor(3) as pool:
+        jobs = [pool.submit(ioff_run, corner, workdir, figs)]
         if whole:
-            jobs = [pool.submit(two_run),
-                    pool.submit(whole_run, corner, fit, workdir, start, figs)]
+            jobs += [pool.submit(two_run),
+                     pool.submit(whole_run, corner, fit, workdir, start, figs)]
         else:
-            jobs = [pool.submit(settle_run, corner, fit, workdir, start, figs),
-                    pool.submit(cycles_run, corner, fit, workdir, start, figs)]
+            jobs += [pool.submit(settle_run, corner, fit, workdir, start, figs),
+                     pool.submit(cycles_run, corner, fit, workdir, start, figs)]
         for j in jobs:
             j.result()
     locked = figs["settle_locked"] and figs["cycles_count"] and figs["cycles_sign"]
@@ -598,7 +638,7 @@ def main():
             figs = loop_bench(corner, workdir, whole)
     except (spice.SimError, raw.RawError, fitting.FitError, model.FitError, model.ModelError,
             measure.MeasureError, loopdeck.DeckError, loopcheck.LoopCheckError, BenchError,
-            kit.KitError) as e:
+            kit.KitError, ioff.IoffError) as e:
         log(f"{a.bench} at {corner} failed: {e}")
         return 1
     figs["wall_s"] = time.time() - t0

@@ -10,7 +10,7 @@ committed fit's curve (fits/<corner>.json, a generated file), checked by the run
 and corrected once when that run is more than 0.3 % off; then seeds 1 to 16 (delvtrand on every
 device of the ring and the buffers, sigma 30 mV / sqrt(nfin), the limits file's header), each
 started from the run without mismatch at a rising crossing of ph0, settled for 2 periods and
-measured over 4, at 200 points a period. One ngspice run at a time. Prints, as `name = value`:
+measured over 4, at 300 points a period. One ngspice run at a time. Prints, as `name = value`:
 
   f_ghz         the run without mismatch (after the correction, if one was made)
   band          the band run (ring.band of the committed fit)

@@ -1,7 +1,8 @@
 * cbtg_clk: refresh clock of the bootstrapped gate cbtg (the architecture, Blocks; the design review,
 *   R4 and R14).
 * Ports: ref (the reference, full rail, through a kit inverter at the top level), close (VDD level:
-*   1 = the gate conducts), pa (the refresh state: toggles at each falling edge of ref, so each
+*   1 = the gate conducts), gen (VDD level, the controller's gate_en: 0 parks pa and pb at 0 while
+*   ref keeps running, R20), pa (the refresh state: toggles at each falling edge of ref, so each
 *   bootstrap capacitor of cbtg serves one reference cycle and is swapped 2 ns away from the pump
 *   pulses at the rising edge), pb (close, taken while ref is high and held while it is low, so the
 *   gate never opens or closes in the middle of a swap), vdd, vss.
@@ -9,16 +10,20 @@
 *   flip-flop of transmission gates with its own qb as input gives q, buffered to pa (2 fins: pa
 *   drives the first stage of cbtg's delay chain and its loads); a latch of transmission gates,
 *   transparent while ref is high, gives pb (2 fins: pb drives two NAND inputs and a delay in cbtg).
+*   The outputs are NOR gates with genb (not gen): while gen is low pa = pb = 0, the gate's parked
+*   state, whatever the flip-flop does; when gen rises pa takes q at once (the gate's phases wait
+*   about 1 ns more: cbtg's gena), and the first refresh swap comes at the next falling edge of ref
+*   or at once.
 *   All devices lvt 1 fin but the output buffers: the clock runs at 250 MHz with edges of tens of ps.
 * Rule (the architecture, Blocks; R14): every node is between vss and vdd; NMOS bodies at vss,
 *   PMOS wells at vdd; no junction is forward-biased and no device sees more than VDD. The figures of
 *   cbtg's bench include these 32 devices.
 * Budget: part of the 0.3 mW of PFD/CP/gate/hold/bias; a few uW (estimated from its node
 *   capacitance at 250 MHz; not measured alone).
-* Devices: 32 FinFETs (36 fins), 2 capacitors of 1 fF, 11 wire loads.
+* Devices: 38 FinFETs (54 fins), 2 capacitors of 1 fF, 14 wire loads.
 * Measured: with cbtg in its bench (benches/cbtg.py; see cbtg's header for the figures). Not run
 *   alone: no separate timing or power run of this cell.
-.subckt cbtg_clk ref close pa pb vdd vss
+.subckt cbtg_clk ref close gen pa pb vdd vss
 * ---- clock phases -----------------------------------------------------------------------------
 NK1n ck ref vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ ck = not ref: drives the transmission gates of the master, the slave and the latch
 NK1p ck ref vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ ck
@@ -54,11 +59,18 @@ NI6n cf cb vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-
 NI6p cf cb vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper inverter
 NT6n cf ck c vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper gate, closed while ref is low
 NT6p cf ckb c vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper gate
-* ---- outputs ----------------------------------------------------------------------------------
-NOAn pa qb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ pa = q: drives the first delay stage and two gates in cbtg
-NOAp pa qb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ pa
-NOBn pb cb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ pb = close as latched while ref was last high
-NOBp pb cb vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ pb
+* ---- outputs: gated by gen (R20): with gen low pa and pb are held at 0, the gate's parked state
+* ---- (its phase logic holds every capacitor idle), whatever the flip-flop and ref do -----------
+NGBn genb gen vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ genb = not gen: one input of each output NOR
+NGBp genb gen vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ inverter
+NOAn pa qb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ pa = NOR(qb, genb) = q and gen: drives the first delay stage and two gates in cbtg
+NOAg pa genb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ holds pa at 0 while gen is low
+NOAp pax qb vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ NOR pull-up stack: 4 fins a device, so the stack of two drives pa as the 2-fin inverter did
+NOAq pa genb pax vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ NOR pull-up stack
+NOBn pb cb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ pb = NOR(cb, genb): close as latched while ref was last high, and gen
+NOBg pb genb vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ holds pb at 0 while gen is low
+NOBp pbx cb vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ NOR pull-up stack, as NOAp
+NOBq pb genb pbx vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07 $ NOR pull-up stack
 * ---- wire loads -------------------------------------------------------------------------------
 Cw_ck ck vss {cw*cscale}
 Cw_ckb ckb vss {cw*cscale}
@@ -71,4 +83,7 @@ Cw_q q vss {cw*cscale}
 Cw_c c vss {cw*cscale}
 Cw_cb cb vss {cw*cscale}
 Cw_cf cf vss {cw*cscale}
+Cw_genb genb vss {cw*cscale}
+Cw_pax pax vss {cw*cscale}
+Cw_pbx pbx vss {cw*cscale}
 .ends cbtg_clk

@@ -1,6 +1,8 @@
 * dcd: clocked, chopped duty detector of mirquad on ck_wr.
 * ck    ck_wr (3.0 GHz); clk  slow comparator clock from the controller (62.5 MHz or slower)
 * chop  VDD level: 0 compares ck against its complement, 1 swaps them ahead of the averagers
+* en    VDD level, the top level's en: low opens the preamplifier's tail, the cell's only static
+*       path (R23); the StrongARM draws nothing with clk low and the rest is CMOS logic
 * dout  1 when the mean of ck is above its threshold (about VDD/2) with chop = 0; inverted sense
 *       with chop = 1 (the controller XORs with chop, so offsets after the chopper cancel
 *       between its two passes: averagers, preamplifier, comparator)
@@ -13,22 +15,30 @@
 * Measured (schematic; `python -m mirquad.dcd offset|thresholds|common|power CORNER [--seeds A B]`,
 * seeds 0 up; the step response and the hysteresis on scratch decks):
 *   comparator offset (preamplifier and StrongARM, va - vb), seeded delvtrand 30 mV/sqrt(nfin):
-*     sigma 3.40 mV at tt (64 seeds), 3.84 mV at ss_hot, 3.13 mV at ff_cold (32 seeds each);
+*     sigma 3.40 mV at tt (64 seeds), 3.84 mV at ss_hot, 3.13 mV at ff_cold (32 seeds each),
+*     before the tail's enable switch; with it, 3.43 mV at tt (seeds 0 to 63, mean +0.07 mV),
+*     3.83 mV at ss_hot and 3.15 mV at ff_cold (seeds 0 to 31);
 *     Pelgrom on the preamplifier's pair alone 3.06 mV, so the StrongARM adds about 1.5 mV at tt.
 *     (With 8-fin StrongARM inputs and a 2-fin latch: 3.83 mV at tt, 4.60 mV at ss_hot.)
 *   without mismatch, threshold on ck_wr's mean less 0.5, chop 0 / 1 (the corrector at code 64
-*     ahead; cause in the note on the dcd's decision offset): tt -0.012 / -0.024 %, ff_cold
+*     ahead; cause in the note on the dcd's decision offset): tt -0.012 / -0.024 % (the same
+*     with the enable switch), ff_cold
 *     +0.008 / -0.004 %, ss_hot -0.021 / -0.040 %, ss_cold -0.036 / -0.051 %, ff_hot +0.041 /
 *     +0.025 %; the comparator's own threshold on va - vb within +-0.13 mV in both chop states.
 *   with the detector's mismatch (16 seeds, tt): part ahead of the chop (not cancelled, mostly
 *     the complement inverter) sigma 0.058 %, mean -0.046 %, worst 0.153 %; part after
 *     it (cancelled by the two passes) sigma 0.199 %; each chop state 0.21 % sigma.
-*   power at tt, 3 GHz ck, clk 62.5 MHz: 8.9 uW from vdd (the preamplifier 5.5 uW, 7.9 uA)
+*   power at tt, 3 GHz ck, clk 62.5 MHz: 8.9 uW from vdd (the preamplifier 5.5 uW, 7.9 uA;
+*     8.93 uW with the enable switch)
 *     and 2.7 uW that the ck pin draws from its driver (1.3 fC a period).
 *   averager step response at tt: 1.9 % left at 200 ns, under 0.15 % at 300 ns (the trim waits
 *     384 ns a step).
-* 41 transistors, 7 ideal resistors, 4 ideal capacitors.
-.subckt dcd ck clk chop dout vdd vss
+*   enable switch in the tail (development deck of the preamplifier alone, va = vb = VDD/2):
+*     4 mV across it, tail current -1.0 % (ss_hot, ff_hot) against the tail to vss; off with
+*     en low, 0.16 nA at tt, 2.7 nA at ss_hot, 6.9 nA at ff_hot through it (va = vb at 0.735 V);
+*     the dcc bench at tt with it: worst |duty - 50 %| after the trim 0.230 % (0.23 before).
+* 42 transistors, 7 ideal resistors, 4 ideal capacitors.
+.subckt dcd ck clk chop en dout vdd vss
 * complements of the clock and of chop
 Nckn ckb ck vss vss nmos_slvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=3.92e-07 pdej=3.92e-07 $ complement of ck, N/P 6/8: mean(ckb) = VDD - mean(ck) within 0.045 % duty at the five corners (3/2 gave +0.13 %, 2/4 +0.38 % at tt: not chopped)
 NckP ckb ck vdd vdd pmos_slvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=5e-07 pdej=5e-07 $ P/N 8/6 from the detector's threshold runs by size; 6/8 rather than 3/4 (also balanced): its mismatch is ahead of the chop, 0.06 % sigma against 0.09 %
@@ -60,11 +70,13 @@ Cb2 vb vss {30f*cscale} $ as Ca2
 * tables, Vds 0.35); gain gm*RL = 38 * 4u * 70k ~ 10.6 at tt, ~8 at ss_hot.
 * The tail is a resistor: the cell has no bias port. I ~ (VDD/2 - Vgs)/Rt, and the output common
 * mode VDD - I*RL does not move with rscale (Rt and RL scale together): ~0.42 V at tt.
+* A switch from en in series with the tail's foot stops the tail with the IP off (R23).
 Npa pa va pt vss nmos_slvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=1.044e-05 pdej=1.044e-05 $ preamplifier input, va side: 192 fins for 3.1 mV sigma the pair
 Npb pb vb pt vss nmos_slvt l=20n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=1.044e-05 pdej=1.044e-05 $ as Npa
 Rla vdd pa {70k*rscale} $ load: 4 uA gives 0.28 V of drop, gain ~10
 Rlb vdd pb {70k*rscale} $ as Rla
-Rt pt vss {34k*rscale} $ tail: (0.35 - 0.08) V / 34k ~ 8 uA, both sides
+Rt pt ptf {34k*rscale} $ tail: (0.35 - 0.08) V / 34k ~ 8 uA, both sides
+Nten ptf en vss vss nmos_rvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07 $ tail enable: ~0.45 kOhm on (Vgs = VDD) against Rt's 34k, 4 mV and -1 % of tail current; rvt for its off leakage (7 nA at ff_hot; 8 slvt fins leaked 50 times as much); 8 rvt fins moved the bias 2 %
 * StrongARM comparator on the preamplifier's outputs: pb rises when va > vb
 Ntail tl clk vss vss nmos_slvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07 $ clocked tail
 Ninp dp pb tl vss nmos_slvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=9.32e-07 pdej=9.32e-07 $ input pair 16 fins: 10.6 mV sigma the pair, divided by the preamplifier's gain (~1 to 1.3 mV at the averagers)
@@ -110,6 +122,7 @@ Cw_tl tl vss {cw*cscale}
 Cw_pa pa vss {cw*cscale}
 Cw_pb pb vss {cw*cscale}
 Cw_pt pt vss {cw*cscale}
+Cw_ptf ptf vss {cw*cscale}
 Cw_ia ia vss {cw*cscale}
 Cw_ib ib vss {cw*cscale}
 Cw_dp dp vss {cw*cscale}

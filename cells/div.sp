@@ -1,8 +1,9 @@
 * div: feedback divider, three div23 cells in the modular 2/3 chain. N = 8 + 4*n2 + 2*n1 + n0
 *   (8..13 used; the register never asks for 14 or 15).
 * Ports: ck (45-degree phase buffer output, full rail, 2 to 3.6 GHz in the window), n0 n1 n2
-*   (program bits at VDD level), out (div_clk: to the PFD's div input and the controller),
-*   vdd, vss.
+*   (program bits at VDD level), en (the IP's enable: low resets every cell's Q1, so the chain
+*   stops with every clock low and draws leakage alone; the note on the divider's stopped
+*   state), out (div_clk: to the PFD's div input and the controller), vdd, vss.
 * out is the last cell's Q1 (its buffered output): one rising edge every N input periods, high for
 *   one period of the second cell's output, 4 input periods at N = 8 and 13 (duty 4/N: 50.0 % at
 *   N = 8, 30.8 % at N = 13). The rising edge is the timing edge (PFD and controller).
@@ -27,10 +28,13 @@
 * Start: the chain has no DC operating point at every corner (nodes held by leakage alone):
 *   decks that hold it start the transient from zero (uic); .nodeset on z1 and zm did not help
 *   (tried at ss_cold).
-.subckt div ck n0 n1 n2 out vdd vss
-X0 ck n0 mo1 mo0 o0  vdd vss div23 $ first cell: input clock, swallows one input period (n0)
-X1 o0 n1 mo2 mo1 o1  vdd vss div23 $ second cell: swallows one period of o0 = 2 input periods (n1)
-X2 o1 n2 vdd mo2 out vdd vss div23 $ last cell: modin high, swallows 4 input periods (n2)
+.subckt div ck n0 n1 n2 en out vdd vss
+Nrn rst en vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ rst = not en: static, rvt for its leakage
+Nrp rst en vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ rst inverter pull-up
+X0 ck n0 mo1 mo0 o0  rst vdd vss div23 $ first cell: input clock, swallows one input period (n0)
+X1 o0 n1 mo2 mo1 o1  rst vdd vss div23 $ second cell: swallows one period of o0 = 2 input periods (n1)
+X2 o1 n2 vdd mo2 out rst vdd vss div23 $ last cell: modin high, swallows 4 input periods (n2)
+Cw_rst rst vss {cw*cscale}
 Cw_o0  o0  vss {cw*cscale}
 Cw_o1  o1  vss {cw*cscale}
 Cw_mo0 mo0 vss {cw*cscale}

@@ -1,7 +1,7 @@
 * div23: 2/3 cell of the modular divider chain, true single-phase clock (TSPC) logic.
 * Ports: ck (input clock, full rail), p (program bit, 1 = may divide by 3), modin (from the next
 *   cell's modout; tie high in the last cell), modout (to the previous cell's modin), out (Q1,
-*   buffered: clocks the next cell), vdd, vss.
+*   buffered: clocks the next cell), rst (VDD level, high while the IP is off: Q1 to 0), vdd, vss.
 * Function, on rising ck edges. State Q1 (out) and M (modout):
 *   Q1' = NOR(Q1, M & p)     (FF1)      M' = Q1 & modin     (FFm)
 *   A cycle is Q1 = 1 for one ck period, then 0 for one (divide by 2) or, when modin was high at
@@ -26,7 +26,7 @@
 * Budget: chain of three cells <= 0.6 mW at 3 GHz, tt (architecture power budget).
 * Devices: 42. Measured in the chain only (development deck div_tb): figures in the header of
 *   the chain, subcircuit div.
-.subckt div23 ck p modin modout out vdd vss
+.subckt div23 ck p modin modout out rst vdd vss
 * --- FF1: x1 = !(Q1 | M & p) while ck = 0; z1 = Q1 after the edge -------------------------
 N1b  t1a out  vdd vdd pmos_rvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ Q1 pull-up, 3 fins: stack of three
 N1c  t1b modout t1a vdd pmos_rvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=2.3e-07 pdej=2.3e-07 $ M pull-up (parallel with p), 3 fins: stack of three
@@ -41,6 +41,7 @@ N1j  t1i ck   vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1
 N1k  z1  y1   vdd vdd pmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ z1 pull-up: drives the output inverter, 2 fins
 N1l  z1  y1   t1l vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ z1 pull-down, stack of two: 2 fins
 N1m  t1l ck   vss vss nmos_rvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.76e-07 pdej=1.76e-07 $ clocked foot
+Nrs  z1  rst  vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ reset (rst high while the IP is off): pulls Q1 low against the keeper alone (ck is low then), so out falls and the next cell's clock stops low, where every TSPC node is driven; 1 fin rvt: its off leakage on z1 is under 1 % of the keeper's hold
 N1n  q1b z1   vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static copy of Q1 (inverted), 1+1 fins: loads z1 lightly
 N1o  q1b z1   vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ as above
 Nk1a z1  q1b  tk1a vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ keeper of z1 (weak inverter back from q1b), stack of two 1-fin rvt: holds Q1 while ck = 0 against leakage, 1/4 of the stage-3 drive

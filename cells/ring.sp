@@ -22,8 +22,10 @@
 * Each tap: a base inverter of 56+56 fins, a latch inverter of 28+28 (half the base), and for each
 * band bit a leg of 28/64/128 fins with a latch leg of half its size, both behind that tap's own
 * pair of switches (NMOS gated by the bit, PMOS by its complement made at vreg level): no leg node is
-* shared between taps, and the latch scales with the band (R7). An ideal 65 fF tap capacitor and
-* the input gates of the two buffers on the tap (80 fins each) make the rest of its load. Every tap
+* shared between taps, and the latch scales with the band (R7). An ideal tap capacitor and the
+* input gates of the two buffers on the tap make the rest of its load: 65 fF and two phbuf pairs
+* (80 fins each) on the odd taps, 37.1 fF and two phbufq pairs (320 fins each) on the even taps
+* (below). Every tap
 * carries the same reset devices (one gated, the others held off). Against the first ring (35 uW
 * at 3.0 GHz: too small, R12): 9 to 30 times its fins, 13 times its tap capacitor, 27 times its
 * power.
@@ -314,14 +316,20 @@ Na3b_rd a3b vss vss vss nmos_slvt l=20n nfin=40 asej=3.672e-14 adej=3.672e-14 ps
 Na3b_ru vreg vss a3b vss nmos_slvt l=20n nfin=40 asej=3.672e-14 adej=3.672e-14 psej=2.228e-06 pdej=2.228e-06 $ off copy of a0b's reset pull-up: the same load on every tap
 * tap capacitors: with the devices' own load and the buffers' input gates (2 x 80 fins a tap)
 * they set the stage delay: band 0 at the lower reach tap and band 7 at the upper one keep
-* about the same margin at ff_hot and ss_cold (scaled by cscale)
-Cd_a0 a0 vss {65f*cscale}
+* about the same margin at ff_hot and ss_cold (scaled by cscale). The even taps (a0, a2, a0b,
+* a2b) feed the quadrature buffers (phbufq, 2 x 320 fins a tap: 480 fins more than the odd taps'
+* phbuf pairs), so their capacitor is 27.9 fF less (0.058 fF a gate fin at the taps' bias, from
+* two runs at 0 and 15 fF less with three-times buffers): at tt, band 3, vreg 0.407 V the ring
+* runs at 3.0038 GHz against 3.0025 with eight phbuf (+0.04 %; mirquad.mismatch.quadrature, 8
+* periods); at ss_hot the quad bench's run at the fit's vreg read +1.3 % (the pair's gate follows
+* its bias), so the fits are to be redone
+Cd_a0 a0 vss {37.1f*cscale}
 Cd_a1 a1 vss {65f*cscale}
-Cd_a2 a2 vss {65f*cscale}
+Cd_a2 a2 vss {37.1f*cscale}
 Cd_a3 a3 vss {65f*cscale}
-Cd_a0b a0b vss {65f*cscale}
+Cd_a0b a0b vss {37.1f*cscale}
 Cd_a1b a1b vss {65f*cscale}
-Cd_a2b a2b vss {65f*cscale}
+Cd_a2b a2b vss {37.1f*cscale}
 Cd_a3b a3b vss {65f*cscale}
 * wire: ring taps 1.0 fF, ring-local nets 0.15 fF, each times its group's factor
 Cw_a0 a0 vss {ctap*wtap*cscale}

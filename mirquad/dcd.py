@@ -32,9 +32,10 @@ Interface (stable; the dcc bench calls it):
         memory for that object only; nothing is written for later runs).
     det.decide_mean(mean, chop) -> (d, dout)
         the same decision from a mean that the caller measured (wave_mean on its own run)
-    wave_mean(t, v, vdd, t0, periods) -> (mean / vdd, duty)   ck_wr's mean and duty from a
-        waveform, over `periods` whole periods from the first rising VDD/2 crossing at or
-        after t0
+    wave_mean(t, v, vdd, t0, periods, period=None) -> (mean / vdd, duty)   ck_wr's mean and
+        duty from a waveform, over `periods` whole periods from the first rising VDD/2
+        crossing at or after t0; periods more than 5 % apart (or from `period`) refused (the
+        dcc bench reads its chains with it too)
     decide(corner, duty_in, code, chop, offsets=None, workdir=None) -> Decision  (one-off)
     DcdError: raised for any run or measurement that cannot give a decision; never a guess.
 
@@ -80,7 +81,7 @@ from collections import namedtuple
 
 import numpy as np
 
-from mirquad import kit, mismatch, raw, spice
+from mirquad import kit, measure, mismatch, raw, spice
 
 INSTANCES = {"Xdcc": "dcc", "Xob": "outbuf", "Xdcd": "dcd"}
 PERIOD = 1.0 / 3.0e9
@@ -102,14 +103,6 @@ Decision = namedtuple("Decision", "d dout mean duty threshold cpu_s")
 
 class DcdError(RuntimeError):
     """A run or a measurement that cannot give a decision."""
-
-
-def _crossings(t, v, level, rising):
-    """Interpolated times where v crosses level upward (rising) or downward."""
-    a, b = v[:-1] - level, v[1:] - level
-    idx = np.nonzero((a < 0) & (b >= 0) if rising else (a > 0) & (b <= 0))[0]
-    frac = a[idx] / (a[idx] - b[idx])
-    return t[idx] + frac * (t[idx + 1] - t[idx])
 
 
 def _series(t, v):
@@ -138,30 +131,48 @@ def window_mean(t, v, a, b):
     return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (b - a))
 
 
-def _window(t, v, vdd, t0, periods):
+def _window(t, v, vdd, t0, periods, period=None):
     """The first rising VDD/2 crossing at or after t0 and the one `periods` periods later,
-    and the falling crossings between them."""
+    and the falling crossings between them (mirquad.measure.crossings). Raises DcdError for
+    too few edges, a period with no falling crossing or more than one, or periods that differ
+    by more than 5 % from their mean or from `period` (s) when given (a glitch through
+    VDD/2)."""
     if not (isinstance(periods, int) and periods >= 1):
         raise DcdError(f"periods must be a whole number >= 1, not {periods!r}")
     if not (np.isfinite(vdd) and vdd > 0):
         raise DcdError(f"vdd must be positive, not {vdd!r}")
+    if period is not None and not (np.isfinite(period) and period > 0):
+        raise DcdError(f"period must be positive, not {period!r}")
     t, v = _series(t, v)
-    rise = _crossings(t, v, vdd / 2, True)
+    try:
+        rise = measure.crossings(t, v, vdd / 2, "rise")
+        fall = measure.crossings(t, v, vdd / 2, "fall")
+    except measure.MeasureError as e:
+        raise DcdError(str(e)) from None
     rise = rise[rise >= t0]
     if rise.size < periods + 1:
         raise DcdError(f"{rise.size} rising crossings after {t0:.4g} s; {periods + 1} needed")
     r = rise[:periods + 1]
-    fall = _crossings(t, v, vdd / 2, False)
+    p = np.diff(r)
+    ref = period if period is not None else float(np.mean(p))
+    if np.any(np.abs(p - ref) > 0.05 * ref):
+        raise DcdError("periods of " + ", ".join(f"{x * 1e12:.1f}" for x in p) + " ps between "
+                       f"the rising crossings from {r[0] * 1e9:.4f} ns, not "
+                       f"{ref * 1e12:.1f} ps within 5 %")
     fall = fall[(fall > r[0]) & (fall < r[-1])]
     if fall.size != periods or np.any(fall <= r[:-1]) or np.any(fall >= r[1:]):
         raise DcdError("the waveform does not cross VDD/2 once each way in each period")
     return t, v, r, fall
 
 
-def wave_mean(t, v, vdd, t0, periods):
+def wave_mean(t, v, vdd, t0, periods, period=None):
     """(mean / vdd, duty) of a clock over `periods` whole periods from its first rising VDD/2
-    crossing at or after t0; duty is the high time at VDD/2 over the window's length."""
-    t, v, r, fall = _window(t, v, vdd, t0, periods)
+    crossing at or after t0 to the rising crossing `periods` later; duty is the high time at
+    VDD/2 (each rising crossing to the falling one after it) over the window's length, mean
+    the trapezoidal integral of v over the window (its ends interpolated) over its length.
+    Raises DcdError as _window does (too few edges, a glitch, periods more than 5 % apart or
+    from `period`, a garbled waveform, vdd <= 0)."""
+    t, v, r, fall = _window(t, v, vdd, t0, periods, period)
     mean = window_mean(t, v, r[0], r[-1]) / vdd
     duty = float(np.sum(fall - r[:-1]) / (r[-1] - r[0]))
     return mean, duty
@@ -221,7 +232,7 @@ class Detector:
                   "Cwire ck 0 {10f*cscale}",
                   "Xld 0 vdd ck nc BUFx4_ASAP7_75t_R",
                   f"Vclk clk 0 {clk}", f"Vchop chop 0 {chop}",
-                  f"Xdcd ck clk chop dout vdd 0 {self.cells['Xdcd']}"]
+                  f"Xdcd ck clk chop vdd dout vdd 0 {self.cells['Xdcd']}"]
         lines += ic
         lines += [".options method=trap",
                   f".tran {STEP_PS}p {stop * 1e9:.4f}n 0 {STEP_PS}p",
@@ -257,7 +268,8 @@ class Detector:
             return m, d, 0.0
         body = self._body(duty_in, code, "0", "0", [], DECIDE_STOP, ["ck"])
         data, cpu = self._run(f"ck_{duty_in:.4f}_{code}", body, ["ck"])
-        m, d = wave_mean(data["time"], data["v(ck)"], self.vdd, DECIDE_T0, DECIDE_PERIODS)
+        m, d = wave_mean(data["time"], data["v(ck)"], self.vdd, DECIDE_T0, DECIDE_PERIODS,
+                         PERIOD)
         self._chain[key] = (m, d, cpu)
         return m, d, cpu
 
@@ -275,7 +287,7 @@ class Detector:
         t = data["time"]
         out = {}
         for c, (t0, n) in enumerate(PROBE_WINDOWS):
-            _, v, r, _ = _window(t, data["v(ck)"], self.vdd, t0, n)
+            _, v, r, _ = _window(t, data["v(ck)"], self.vdd, t0, n, PERIOD)
             a, b = r[0], r[-1]
             if c == 0 and b >= PROBE_SWITCH or c == 1 and a <= PROBE_SWITCH + 0.2e-9:
                 raise DcdError("probe window overlaps the chop switch")
@@ -297,7 +309,7 @@ class Detector:
             "Vdd vdd 0 {vdd}", f"Vck ck 0 PULSE(0 {{vdd}} 20p 15p 15p {PERIOD / 2 - 15e-12:.6g} "
             f"{PERIOD:.9g})", f"Vchop chop 0 {{{int(chop)}*vdd}}",
             f"Vclk clk 0 PWL(0 0 {e:.4f}n 0 {e + 0.02:.4f}n {{vdd}})",
-            f"Xdcd ck clk chop dout vdd 0 {self.cells['Xdcd']}",
+            f"Xdcd ck clk chop vdd dout vdd 0 {self.cells['Xdcd']}",
             f".ic v(xdcd.va1)={{vdd/2+({dv / 2:.9g})}} v(xdcd.va)={{vdd/2+({dv / 2:.9g})}}",
             f"+ v(xdcd.vb1)={{vdd/2-({dv / 2:.9g})}} v(xdcd.vb)={{vdd/2-({dv / 2:.9g})}}",
             ".options method=trap",
@@ -413,7 +425,7 @@ def power_uw(corner, workdir=None):
         "Vdd vdd 0 {vdd}",
         f"Vck ck 0 PULSE(0 {{vdd}} 20p 15p 15p {PERIOD / 2 - 15e-12:.6g} {PERIOD:.9g})",
         "Vclk clk 0 PULSE(0 {vdd} 0.5n 20p 20p 7.98n 16n)", "Vchop chop 0 0",
-        "Xdcd ck clk chop dout vdd 0 dcd",
+        "Xdcd ck clk chop vdd dout vdd 0 dcd",
         ".ic v(xdcd.va1)={vdd/2} v(xdcd.va)={vdd/2} v(xdcd.vb1)={vdd/2} v(xdcd.vb)={vdd/2}",
         ".options method=trap", f".tran {STEP_PS}p 16.6n 0 {STEP_PS}p",
         ".control", "set filetype=binary", "run", "write run.raw i(vdd) i(vck)",

@@ -406,11 +406,13 @@ def chain_body(f_hz, n, vtap, vdd, step_ps, t_ns, name):
         lines += [f"Rs{side} {src} {tap} {R_SRC}",
                   f"Ct_{tap} {tap} 0 {{65f*cscale}}",
                   f"Cw_{tap} {tap} 0 {{ctap*wtap*cscale}}"]
-    lines += ["Xb045 a1 a1b ph45 vdd 0 phbuf",
-              "Xb225 a1b a1 ph225 vddb 0 phbuf",
+    lines += ["* the buffers' tail bias from the bias cell, on its own supply and enable",
+              "Vddi vddi 0 {vdd}", "Ven en 0 {vdd}", "Xbias en 0 0 0 ibuf vddi 0 bias",
+              "Xb045 a1 a1b en ibuf ph45 vdd 0 phbuf",
+              "Xb225 a1b a1 en ibuf ph225 vddb 0 phbuf",
               "Cw_ph45 ph45 0 {cw*cscale}",
               "Cw_ph225 ph225 0 {cw*cscale}",
-              "Xdiv ph45 nsel0 nsel1 nsel2 div_clk vdd 0 div",
+              "Xdiv ph45 nsel0 nsel1 nsel2 vdd div_clk vdd 0 div",
               "Cw_div div_clk 0 {cw*cscale}",
               "Xpfd ref div_clk pfd_rst up upb dn dnb vddb 0 pfd"]
     lines += [f"Cw_{x} {x} 0 {{cw*cscale}}" for x in ("up", "upb", "dn", "dnb")]

@@ -576,7 +576,7 @@ def pump_enable_net():
 
 def _pump_lines(code, out_node="out"):
     en = pump_enable_net()
-    lines = ["Xbias en iref_cp iref_ldo iref_dcd vdd 0 bias",
+    lines = ["Xbias en iref_cp iref_ldo iref_dcd ibuf vdd 0 bias",
              "Cw_icp iref_cp 0 {cw*cscale}", "Cw_ildo iref_ldo 0 {cw*cscale}",
              "Cw_idcd iref_dcd 0 {cw*cscale}",
              f"Xcp up upb dn dnb {en} icp0 icp1 icp2 icp3 iref_cp {out_node} vdd 0 cp"]
@@ -754,9 +754,10 @@ def _ring_path():
         if miss:
             raise FitError(f"cells/{c}.sp has no node {', '.join(miss)}: the divider path "
                            f"{JITTER_PATH[c]} in mirquad.fit must follow the cell")
-    pb = ("xb045", dict(zip(cells["phbuf"]["ports"], ["a1", "a1b", "ph45", "vdd", "0"])))
+    pb = ("xb045", dict(zip(cells["phbuf"]["ports"],
+                            ["a1", "a1b", "en", "ibuf", "ph45", "vdd", "0"])))
     dv = ("xdiv", dict(zip(cells["div"]["ports"],
-                           ["ph45", "nsel0", "nsel1", "nsel2", "div_clk", "vdd", "0"])))
+                           ["ph45", "nsel0", "nsel1", "nsel2", "vdd", "div_clk", "vdd", "0"])))
     insts = [t for t in cells["div"]["lines"] if t[0].startswith("x") and t[-1] == "div23"]
     if len(insts) != 3:
         raise FitError(f"cells/div.sp holds {len(insts)} div23 cells, 3 expected")
@@ -768,7 +769,7 @@ def _ring_path():
             raise FitError("cells/div.sp: the 2/3 cells do not form one clock chain")
         t = by_ck[ck]
         order.append(t)
-        ck = t[5]          # ports of div23: ck p modin modout out vdd vss
+        ck = t[5]          # ports of div23: ck p modin modout out rst vdd vss
     out = [(f"b045.{n}", "phbuf", n, [pb]) for n in JITTER_PATH["phbuf"]]
     for t in order:
         ports = dict(zip(cells["div23"]["ports"], t[1:-1]))
@@ -785,15 +786,18 @@ def _ring_body(hold_src, band0, vdd):
              f"Vvr1 vr1 0 pwl(0 0 0.4n {hold_src:.6f})", "Vvr2 vrs vr1 dc 0",
              f"Rvreg vrs vreg {R_VREG}",
              "Xring band0 band1 band2 ring_rst a0 a1 a2 a3 a0b a1b a2b a3b vreg 0 ring",
-             "Xb000 a0 a0b ph0 vdd 0 phbuf", "Xb045 a1 a1b ph45 vdd 0 phbuf",
-             "Xb090 a2 a2b ph90 vdd 0 phbuf", "Xb135 a3 a3b ph135 vdd 0 phbuf",
-             "Xb180 a0b a0 ph180 vdd 0 phbuf", "Xb225 a1b a1 ph225 vdd 0 phbuf",
-             "Xb270 a2b a2 ph270 vdd 0 phbuf", "Xb315 a3b a3 ph315 vdd 0 phbuf",
-             "Xdiv ph45 nsel0 nsel1 nsel2 div_clk vdd 0 div",
+             # the buffers' tail bias (ibuf) from the bias cell on a steady supply and enable
+             # of its own, so that it stands at its operating point from the first instant
+             "Vddi vddi 0 {vdd}", "Ven en 0 {vdd}", "Xbias en 0 0 0 ibuf vddi 0 bias",
+             "Xb000 a0 a0b en ibuf ph0 vdd 0 phbufq", "Xb045 a1 a1b en ibuf ph45 vdd 0 phbuf",
+             "Xb090 a2 a2b en ibuf ph90 vdd 0 phbufq", "Xb135 a3 a3b en ibuf ph135 vdd 0 phbuf",
+             "Xb180 a0b a0 en ibuf ph180 vdd 0 phbufq", "Xb225 a1b a1 en ibuf ph225 vdd 0 phbuf",
+             "Xb270 a2b a2 en ibuf ph270 vdd 0 phbufq", "Xb315 a3b a3 en ibuf ph315 vdd 0 phbuf",
+             "Xdiv ph45 nsel0 nsel1 nsel2 vdd div_clk vdd 0 div",
              "Xdcc ph225 trim0 trim1 trim2 trim3 trim4 trim5 trim6 ckd vdd 0 dcc",
              "Xob ckd ck_wr vdd 0 outbuf",
              "Xdcc_dummy ph135 trim0 trim1 trim2 trim3 trim4 trim5 trim6 ckd_dummy vdd 0 dcc",
-             "Xdiv_dummy ph315 0 vdd mod_dummy div23_out_dummy vdd 0 div23",
+             "Xdiv_dummy ph315 0 vdd mod_dummy div23_out_dummy 0 vdd 0 div23",
              "* div_clk: 3 fF for the PFD's div input and the controller's counter",
              "Cdiv div_clk 0 {3f*cscale}",
              "Cw_vreg vreg 0 {cw*cscale}"]

@@ -7,22 +7,24 @@ computes from a transient run:
 
   ron           the gate's on-resistance at every time point, (v(vf) - v(vc)) / i, where i is the
                 current through the gate from vf to vc (a 0 V source in series with its vc port)
-  terminal      the worst |Vgs|, |Vgd| or |Vds| of any device (the 1.1*VDD rule: terminals are
-                gate, drain and source; the body's junctions are held by the forward-bias rule)
+  terminal      the worst |Vgs|, |Vgd| or |Vds| of any device, and |Vgb| where the device has no
+                channel (the 1.1*VDD rule with the body read as the design review's R20 reads it;
+                the body's junctions are held by the forward-bias rule)
   forward       the most forward bias of any junction: an NMOS n+ source or drain below its body
                 (which must be vss, the p-substrate: an NMOS whose body is another node cannot be
                 built in this kit and raises GateError), a PMOS p+ source or drain above its
                 n-well, and an n-well below vss
-  gate_body     the worst |Vgb| (information only)
+  gate_body     the worst |Vgb|, channel or not (information only)
 
 It also builds and runs the gate's two decks through mirquad.spice, so that they work inside
 signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and outside it:
 
   run_ron          the gate with its refresh clock at a list of vf levels (Ron through the cycle,
                    the capacitance on vc, terminal and junction figures)
-  run_hold         a cold start with the hold on, close low until the search ends, then closed
-  regulator_input  the regulator's input capacitance, for a cold start run on its own
-and the two functions that the loop model's bench calls, fit() and hold().
+  run_seq          the controller's order from a supply ramp (reset, IDLE, POWERUP with the hold,
+                   gen, the refresh under the hold, a reach slot, the close), at a given ramp
+  regulator_input  the regulator's input capacitance, for the sequence runs
+and the two functions that the loop model's bench calls, fit() and hold_fit().
 
 Every function raises GateError (a ValueError) rather than return a figure from input that
 cannot give one: a garbled or missing netlist line, a node or current the run did not write,
@@ -228,9 +230,37 @@ def _windows_mask(t, windows):
     return m
 
 
-def terminal_stress(devices, data, windows=None):
+# The body terminal (the design review, R20): gate to body counts only where the device has no
+# channel; a gate over its channel counts against the channel's terminals (source and drain). A
+# channel is taken as present where the gate stands VT_CHANNEL or more beyond the nearer channel
+# terminal (an NMOS gate above the lower of source and drain, a PMOS gate below the higher): with
+# less, the device is off and its gate-to-body voltage counts as a pair ('gb'). VT_CHANNEL is
+# where the channel carries ten times its off current, a decade of weak inversion: one fin each of
+# nmos_lvt, _rvt and _slvt at Vds = 50 mV, tt, carry 0.81 nA together at Vgs = 0, 5.3 nA at
+# 0.05 V, 35 nA at 0.10 V and 0.21 uA at 0.15 V; the three PMOS cards 0.90, 5.9, 37 and 197 nA
+# (own dc sweeps). The closed gate's P connect switch NSPA sits at about 0.15 V (it carries only
+# gp's leakage), so a VT_CHANNEL of 0.15 V would count its boosted-down gate (-0.45 V) against
+# its well (vdd): 1.65 VDD.
+VT_CHANNEL = 0.06
+
+
+def channel_on(kind, vg, vd, vs, vt=None):
+    """True where a device has a channel (the rule above): arrays of gate, drain and source
+    voltages, kind 'n' or 'p'; vt defaults to VT_CHANNEL."""
+    vt = VT_CHANNEL if vt is None else vt
+    vg, vd, vs = (np.asarray(x, float) for x in (vg, vd, vs))
+    if kind == "n":
+        return vg - np.minimum(vd, vs) >= vt
+    if kind == "p":
+        return np.maximum(vd, vs) - vg >= vt
+    raise GateError(f"device kind {kind!r} is neither 'n' nor 'p'")
+
+
+def terminal_stress(devices, data, windows=None, body=True):
     """The worst terminal-pair voltage over the windows: (volts, device path, pair, time).
-    pair is 'gs', 'gd' or 'ds'. Ties go to the first device in the list."""
+    pair is 'gs', 'gd', 'ds', or 'gb' (gate to body, counted only at the instants where the
+    device has no channel: channel_on; body=False leaves it out). Ties go to the first device
+    in the list."""
     t = data["time"]
     m = _windows_mask(t, windows) if windows is not None else _mask(t, None)
     best = (-1.0, None, None, None)
@@ -242,8 +272,12 @@ def terminal_stress(devices, data, windows=None):
         return cache[n]
 
     for d in devices:
-        for pair, a, b in (("gs", d.g, d.s), ("gd", d.g, d.d), ("ds", d.d, d.s)):
-            x = np.abs(v(a) - v(b))
+        pairs = [("gs", np.abs(v(d.g) - v(d.s))), ("gd", np.abs(v(d.g) - v(d.d))),
+                 ("ds", np.abs(v(d.d) - v(d.s)))]
+        if body:
+            off = ~channel_on(d.kind, v(d.g), v(d.d), v(d.s))
+            pairs.append(("gb", np.where(off, np.abs(v(d.g) - v(d.b)), 0.0)))
+        for pair, x in pairs:
             k = int(np.argmax(x))
             if x[k] > best[0]:
                 best = (float(x[k]), d.path, pair, float(t[m][k]))
@@ -284,8 +318,8 @@ def forward_bias(devices, data, windows=None, ground=GROUND):
 
 
 def gate_body(devices, data, windows=None):
-    """The worst |Vg - Vb| over the windows: (volts, device path). Information only: the
-    architecture's fix puts a boosted node on NMOS gates over the substrate."""
+    """The worst |Vg - Vb| over the windows, channel or not: (volts, device path). Information
+    only (terminal_stress counts it where the device has no channel)."""
     t = data["time"]
     m = _windows_mask(t, windows) if windows is not None else _mask(t, None)
     best = (-1.0, None)
@@ -383,17 +417,57 @@ RAMP_GAP_NS = 0.2
 V_TEST = 0.020           # vc is pulled V_TEST below vf through R_TEST: about 7 uA through the gate
 R_TEST = "2k"
 LEVELS_BENCH = (0.35, 0.15, 0.20, 0.25, 0.35, 0.45, 0.50, 0.55)
-# Cold start (the design review, R11): the hold on from power-up, the first count at 160 ns
-# (power-up 128 ns and 8 settle cycles), the search closes at 768 ns: hold falls, close rises one
-# cycle later (break before make); then I_TEST flows into vc through the gate into the filter.
+# Cold start (the design review, R11), times from POWERUP's start: the hold on from it, the first
+# count at 160 ns (power-up 128 ns and 8 settle cycles), the search closes at 768 ns: hold falls,
+# close rises one cycle later (break before make); then I_TEST flows into vc through the gate
+# into the filter.
 T_FIRST_NS = 160.0
 T_CLOSE_NS = 768.0
 T_CLOSED_NS = 772.0      # close rises here (a rising edge of ref)
 I_TEST = 20e-6
-T_SETTLED_NS = 40.0      # stress and junction figures of the cold start count from here
-W_AFTER_NS = (773.0, 777.0)    # the first reference cycle after close, its swap at 774 ns
+W_AFTER_NS = (773.0, 777.0)    # the first reference cycle after close, its swap 774 ns in
 W_STEADY_NS = (789.0, 793.0)   # four cycles later
 T_HOLD_STOP_NS = 794.0
+
+# The controller's order from a supply ramp (the design review, R20; the architecture, section
+# Controller), each edge at a rising edge of ref, times from POWERUP's start T_PU:
+#   reset and IDLE   the supply ramps from 0 in ramp_ns; en, gen, hold and close low; the reference
+#                    starts 1 ns after the ramp; vf sinks (nothing holds it); IDLE_NS of it after
+#                    the ramp's end
+#   POWERUP          en and the hold on (hsel 00, VDD/2) at T_PU; gen rises T_GATE_NS later (the
+#                    controller's T_GATE, 16 reference cycles), and the refresh runs under the hold
+#   first count      T_FIRST_NS (the figures of R11)
+#   reach slot       hsel 10 (0.68 VDD, the window's upper edge) over REACH_NS, then back to VDD/2:
+#                    the third band's slot, so that C2 (behind R2, 171 to 226 ns) has settled
+#                    enough by the close for the current through the gate to keep its direction
+#                    in the first cycle after it (with the slot in the last band's place, 448 to
+#                    608 ns, vf stood 17 mV over vc at the close at tt and the current reversed
+#                    inside that cycle)
+#   close            the hold off at T_CLOSE_NS, close one cycle later; I_TEST into vc after it
+# so the stretch with close low from gen's rise to the close is the long close low (the search),
+# 704 ns. RAMPS_NS are the two supply ramps; the 1 us ramp's run stops SEQ_SHORT_NS after T_PU (its
+# ramp, IDLE, POWERUP, gen's rise and the first refresh cycles: what differs from the 1 ns run),
+# so it adds little to the bench's time.
+RAMPS_NS = (1.0, 1000.0)
+IDLE_NS = 16.0
+T_GATE_NS = 64.0
+REACH_NS = (288.0, 448.0)
+SEQ_SHORT_NS = 112.0
+# The 1 us ramp's run takes a maximum step of SEQ_SLOW_MAXSTEP_PS: nothing switches through its
+# ramp (the reference starts after it), and the truncation control (chgtol, NUMERICS) still
+# shortens the step at every edge of the refresh after gen rises.
+SEQ_SLOW_MAXSTEP_PS = MAXSTEP_PS
+WINDOW_V = (0.15, 0.55)        # vf's window: the refresh may start once vf is inside it
+
+
+def seq_times(ramp_ns):
+    """(ref_ns, t_pu_ns) of a sequence run: the reference's first rising edge and POWERUP's
+    start, in ns."""
+    if not ramp_ns > 0:
+        raise GateError(f"supply ramp {ramp_ns!r} ns")
+    ref_ns = ramp_ns + 1.0
+    return ref_ns, ref_ns + IDLE_NS
+
 
 DRIVER = ("Nrf1 ref rfs {vss} {vss} nmos_lvt l=20n nfin=2 {j2}\n"
           "Nrf2 ref rfs vdd vdd pmos_lvt l=20n nfin=2 {j2}\n")
@@ -425,8 +499,8 @@ def gate_devices(text=None):
     for name in ("cbtg", "cbtg_clk"):
         if name not in cells:
             raise GateError(f"the netlist holds no subcircuit {name}")
-    devs = flatten(cells, [("xg", ["vf", "vcg", "close", "pa", "pb", "vdd", "0"], "cbtg"),
-                           ("xclk", ["ref", "close", "pa", "pb", "vdd", "0"], "cbtg_clk")])
+    devs = flatten(cells, [("xg", ["vf", "vcg", "close", "gen", "pa", "pb", "vdd", "0"], "cbtg"),
+                           ("xclk", ["ref", "close", "gen", "pa", "pb", "vdd", "0"], "cbtg_clk")])
     check_bodies(devs)
     return devs
 
@@ -437,7 +511,7 @@ def _bias_regulator():
     regulator-input run share."""
     return f"""Ven ens 0 pwl(0 0 {RAMP_NS}n {{vdd}})
 Ren ens en {R_BIT}
-Xbias en iref_cp iref_ldo iref_dcd vdd 0 bias
+Xbias en iref_cp iref_ldo iref_dcd ibuf vdd 0 bias
 Rbcp iref_cp 0 {R_IREF}
 Rbdcd iref_dcd 0 {R_IREF}
 Cw_icp iref_cp 0 {{cw*cscale}}
@@ -451,20 +525,22 @@ Cring vreg 0 {C_RING}
 """
 
 
-def _common(j1, j2, regulator=True, c_ldo=None):
-    """Supply, reference, the gate with its clock, the filter, and the regulator with its bias
-    (or, regulator=False, the capacitor C_LDO standing for its input): the lines both decks share."""
+def _common(j1, j2, regulator=True, c_ldo=None, ramp_ns=RAMP_NS, ref_ns=2.0):
+    """Supply (ramped from 0 in ramp_ns), reference (first rising edge at ref_ns), the gate with
+    its clock, the filter, and the regulator with its bias (or, regulator=False, the capacitor
+    C_LDO standing for its input): the lines the decks share. The gate's enable gen is the node
+    gen: each deck drives it."""
     reg = ("* bias block and regulator; the ring stands as a resistor and a capacitor\n" +
            _bias_regulator()) if regulator else f"""* the regulator's input, as measured at this corner (regulator_input)
 Cldo vc 0 {c_ldo:.6g}
 """
-    return f"""Vdd vdd 0 pwl(0 0 {RAMP_NS}n {{vdd}})
-* reference: ideal pulse into a bench inverter; ref rises at 4k ns, falls at 4k + 2 ns
-Vrf rfs 0 pulse(0 {{vdd}} 2n 20p 20p 1.98n {PERIOD_NS}n)
+    return f"""Vdd vdd 0 pwl(0 0 {ramp_ns:g}n {{vdd}})
+* reference: ideal pulse into a bench inverter; ref rises at {ref_ns:g} + 4k ns, falls 2 ns later
+Vrf rfs 0 pulse(0 {{vdd}} {ref_ns:g}n 20p 20p 1.98n {PERIOD_NS}n)
 {DRIVER.format(vss='0', j2=j2)}Cw_ref ref 0 {{cw*cscale}}
 {reg}* the gate and its clock; the filter lf (R2, C2, C1 on vf; C3 on vc)
-Xclk ref close pa pb vdd 0 cbtg_clk
-Xg vf vcg close pa pb vdd 0 cbtg
+Xclk ref close gen pa pb vdd 0 cbtg_clk
+Xg vf vcg close gen pa pb vdd 0 cbtg
 Vam vcg vc 0
 Vamc vc vc3 0
 Xlf vf vc3 0 lf
@@ -473,6 +549,7 @@ Cw_vc vc 0 {{cw*wgate*cscale}}
 Cw_pa pa 0 {{cw*wgate*cscale}}
 Cw_pb pb 0 {{cw*wgate*cscale}}
 Cw_close close 0 {{cw*cscale}}
+Cw_gen gen 0 {{cw*cscale}}
 """
 
 
@@ -480,13 +557,13 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
 
 
-def _control(name, tstop_ns, save, numerics):
+def _control(name, tstop_ns, save, numerics, maxstep_ps=MAXSTEP_PS):
     chgtol, trtol = numerics
     lines = [f".options method=gear chgtol={chgtol} trtol={trtol}",
              ".control",
              "set filetype=binary",
              "save " + " ".join(save),
-             f"tran 2p {tstop_ns:g}n 0 {MAXSTEP_PS}p uic",
+             f"tran 2p {tstop_ns:g}n 0 {maxstep_ps:g}p uic",
              f"write {name}.raw",
              f"echo {spice.SENTINEL}",
              ".endc"]
@@ -530,9 +607,11 @@ def ron_deck(corner, levels, devices, wires=None, numerics=NUMERICS[0]):
     for (ramp, _), v0, v1 in zip(wins[1:], levels, levels[1:]):
         pts += [(ramp, v0), (ramp + 0.5, v1)]
     tstop = ron_stop_ns(levels)
-    body = _common(j1, j2) + f"""* close high (static) through R_BIT; vf at each level; the test pull on vc
+    body = _common(j1, j2) + f"""* close and gen high (static) through R_BIT; vf at each level; the test pull on vc
 Vcl cls 0 pwl(0 0 {RAMP_NS}n {{vdd}})
 Rcl cls close {R_BIT}
+Vgn gns 0 pwl(0 0 {RAMP_NS}n {{vdd}})
+Rgn gns gen {R_BIT}
 Vvf vf 0 {_pwl(pts)}
 Vtst vt 0 {_pwl([(t, v - V_TEST) for t, v in pts])}
 Rtst vc vt {R_TEST}
@@ -560,19 +639,115 @@ Rcl cls close {R_BIT}
 """
 
 
-def hold_deck(corner, devices, wires=None, numerics=NUMERICS[0], c_ldo=None):
-    """The cold start: hold on from power-up (hsel 00, VDD/2), close low until T_CLOSED_NS, the
-    hold released at T_CLOSE_NS; then I_TEST into vc."""
+def seq_deck(corner, devices, ramp_ns, stop_ns, wires=None, numerics=NUMERICS[0], c_ldo=None,
+             maxstep_ps=MAXSTEP_PS):
+    """The controller's order from a supply ramp of ramp_ns (seq_times, the constants above),
+    run to stop_ns after POWERUP's start at a maximum step of maxstep_ps."""
     j1, j2 = _junc(1), _junc(2)
-    tc, tcl = T_CLOSE_NS, T_CLOSED_NS
-    body = _common(j1, j2, regulator=False, c_ldo=c_ldo) + f"""* hold from power-up, released at {tc:g} ns; close rises at {tcl:g} ns (break before make)
-{_hold_and_close(f"pwl(0 0 {RAMP_NS}n {{vdd}} {tc}n {{vdd}} {tc + 0.02}n 0)",
-                 f"pwl(0 0 {tcl}n 0 {tcl + 0.02}n {{vdd}})")}* after close: the test current into vc, through the gate into the filter
-Itst 0 vc pwl(0 0 {tcl + 0.2}n 0 {tcl + 0.5}n {I_TEST})
-{_control("hold", T_HOLD_STOP_NS, _save_list(devices, ["v(vf)", "v(vc)", "v(vcg)", "i(vam)"]), numerics)}
+    ref_ns, tp = seq_times(ramp_ns)
+    r = ramp_ns
+    tc, tcl = tp + T_CLOSE_NS, tp + T_CLOSED_NS
+    tg = tp + T_GATE_NS
+    h0, h1 = tp + REACH_NS[0], tp + REACH_NS[1]
+
+    def step(t, v0="0", v1="{vdd}"):
+        return f"pwl(0 0 {r:g}n {v0} {t:g}n {v0} {t + 0.02:g}n {v1})"
+    hold_src = f"pwl(0 0 {r:g}n 0 {tp:g}n 0 {tp + 0.02:g}n {{vdd}} {tc:g}n {{vdd}} {tc + 0.02:g}n 0)"
+    hsel1 = f"pwl(0 0 {h0:g}n 0 {h0 + 0.02:g}n {{vdd}} {h1:g}n {{vdd}} {h1 + 0.02:g}n 0)"
+    body = _common(j1, j2, regulator=False, c_ldo=c_ldo, ramp_ns=r, ref_ns=ref_ns)
+    body += f"""* the controller's order: reset and IDLE to {tp:g} ns (all low), POWERUP's hold from {tp:g} ns,
+* gen from {tg:g} ns, the reach slot's tap {h0:g} to {h1:g} ns, the hold off at {tc:g} ns, close at {tcl:g} ns
+{_hold_and_close(hold_src, step(tcl))}Vgn gns 0 {step(tg)}
+Rgn gns gen {R_BIT}
+Vs1b hs1b 0 {hsel1}
+Rs1b hs1b hsel1 {R_BIT}
+* after close: the test current into vc, through the gate into the filter
+Itst 0 vc pwl(0 0 {tcl + 0.2:g}n 0 {tcl + 0.5:g}n {I_TEST})
+{_control("seq", tp + stop_ns, _save_list(devices, ["v(vf)", "v(vc)", "v(vcg)", "i(vam)"]), numerics,
+          maxstep_ps)}
 """
-    return spice.assemble(body, corner, wires, title="cbtg cold start: the hold from power-up, "
-                          "close low through the search, then closed")
+    # hsel1 comes from the reach source, not the static one of _hold_and_close
+    body = body.replace("Vs1 hs1 0 0\nRs1 hs1 hsel1 {R_BIT}\n".replace("{R_BIT}", R_BIT), "")
+    if "Rs1 hs1" in body:
+        raise GateError("the sequence deck could not take over hsel1")
+    return spice.assemble(body, corner, wires, title=f"cbtg from a {r:g} ns supply ramp in the "
+                          "controller's order")
+
+
+def time_into_window(t, v, t_start, t_end, window=WINDOW_V):
+    """The time (s) from t_start until v is inside window and stays inside up to t_end; inf if
+    v is outside it at t_end. The crossing is interpolated between time points."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.shape != v.shape or t.ndim != 1 or t.size < 2:
+        raise GateError("time_into_window: t and v must be 1-D arrays of one length")
+    lo, hi = window
+    if not (hi > lo and t_end > t_start and t[0] <= t_start and t_end <= t[-1]):
+        raise GateError(f"time_into_window: window {window} or span ({t_start:g}, {t_end:g}) "
+                        f"against the run ({t[0]:g}, {t[-1]:g})")
+    if not np.all(np.isfinite(v)):
+        raise GateError("time_into_window: NaN or inf in the waveform")
+    m = (t >= t_start) & (t <= t_end)
+    tt, vv = t[m], v[m]
+    out = (vv < lo) | (vv > hi)
+    if out[-1]:
+        return math.inf
+    if not out.any():
+        return 0.0
+    k = int(np.nonzero(out)[0][-1])            # the last point outside
+    edge = lo if vv[k] < lo else hi
+    t_cross = np.interp(edge, sorted((vv[k], vv[k + 1])),
+                        (tt[k], tt[k + 1]) if vv[k] < vv[k + 1] else (tt[k + 1], tt[k]))
+    return float(t_cross - t_start)
+
+
+def seq_figures(data, devices, vdd, ramp_ns, full=True):
+    """From a sequence run (seq_deck): the worst terminal pair (body by the rule), junction and
+    gate-to-body voltage over the whole run from t = 0, vf's time into WINDOW_V from POWERUP's
+    start, and, for a full run, vf and vc against VDD/2 at the first count and at the close and
+    Ron over the first cycle after close and a later one."""
+    t = data["time"]
+    _, tp = seq_times(ramp_ns)
+    stop = tp + (T_HOLD_STOP_NS if full else SEQ_SHORT_NS)
+    if t[-1] < stop * 1e-9 * 0.999:
+        raise GateError(f"the {ramp_ns:g} ns ramp's run stops at {t[-1]:.3g} s, not {stop:g} ns")
+    vh = vdd / 2
+    vf, vc = voltage(data, "vf"), voltage(data, "vc")
+    out = {"v_hold": vh, "vdd": vdd, "ramp_ns": ramp_ns}
+    w = [(0.0, t[-1])]
+    out["stress"] = terminal_stress(devices, data, w)
+    out["forward"] = forward_bias(devices, data, w)
+    out["gate_body"] = gate_body(devices, data, w)
+    t_end = tp + (T_CLOSE_NS if full else SEQ_SHORT_NS)
+    out["t_window"] = time_into_window(t, vf, tp * 1e-9, min(t_end * 1e-9, t[-1]))
+    if not full:
+        return out
+    for tag, tn in (("first", T_FIRST_NS), ("close", T_CLOSE_NS)):
+        out[f"vf_err_{tag}"] = float(np.interp((tp + tn) * 1e-9, t, vf) - vh)
+        out[f"vc_err_{tag}"] = float(np.interp((tp + tn) * 1e-9, t, vc) - vh)
+    if "i(vam)" not in data:
+        raise GateError("the sequence run wrote no i(vam)")
+    for tag, (a, b) in (("after", W_AFTER_NS), ("steady", W_STEADY_NS)):
+        a, b = (tp + a) * 1e-9, (tp + b) * 1e-9
+        m = (t >= a - 0.1e-9) & (t <= b + 0.1e-9)
+        r = ron(voltage(data, "vcg")[m], vf[m], -data["i(vam)"][m])
+        out[tag] = window_stats(t[m], r, (a, b))
+    return out
+
+
+def run_seq(corner, workdir, ramp_ns, full=True, wires=None, c_ldo=None):
+    """Run the sequence deck from a supply ramp of ramp_ns in workdir and return seq_figures();
+    full=False stops SEQ_SHORT_NS after POWERUP's start."""
+    if c_ldo is None:
+        c_ldo = regulator_input(corner, os.path.join(workdir, "cin"), wires)
+    if not c_ldo > 0:
+        raise GateError(f"regulator input capacitance {c_ldo!r}")
+    devs = gate_devices()
+    stop = T_HOLD_STOP_NS if full else SEQ_SHORT_NS
+    step = MAXSTEP_PS if full else SEQ_SLOW_MAXSTEP_PS
+    data = _run(lambda num: seq_deck(corner, devs, ramp_ns, stop, wires, num, c_ldo, step),
+                workdir, "seq")
+    return seq_figures(data, devs, spice.corner_values(corner)["vdd"], ramp_ns, full)
 
 
 def _junc(nfin):
@@ -699,51 +874,6 @@ Vvc vc 0 {_pwl(pts)}
     return c
 
 
-def hold_figures(data, devices, vdd):
-    """From a cold-start run: vf and vc against VDD/2 at the first count and at the close
-    (signed, v - v_hold), Ron over the first cycle after close and over a later one, and the
-    worst terminal pair, junction and gate-to-body voltage from T_SETTLED_NS to the end (the
-    close-low stretch, the close and the cycles after it) and over the start-up before it."""
-    t = data["time"]
-    if t[-1] < T_HOLD_STOP_NS * 1e-9 * 0.999:
-        raise GateError(f"the cold-start run stops at {t[-1]:.3g} s")
-    vh = vdd / 2
-    vf, vc = voltage(data, "vf"), voltage(data, "vc")
-    out = {"v_hold": vh}
-    for tag, tn in (("first", T_FIRST_NS), ("close", T_CLOSE_NS)):
-        out[f"vf_err_{tag}"] = float(np.interp(tn * 1e-9, t, vf) - vh)
-        out[f"vc_err_{tag}"] = float(np.interp(tn * 1e-9, t, vc) - vh)
-    if "i(vam)" not in data:
-        raise GateError("the cold-start run wrote no i(vam)")
-    # current flows from vc through the gate into vf: Ron = (vc - vf) / (-i)
-    for tag, w in (("after", W_AFTER_NS), ("steady", W_STEADY_NS)):
-        a, b = w[0] * 1e-9, w[1] * 1e-9
-        m = (t >= a - 0.1e-9) & (t <= b + 0.1e-9)
-        r = ron(voltage(data, "vcg")[m], vf[m], -data["i(vam)"][m])
-        out[tag] = window_stats(t[m], r, (a, b))
-    run_w = [(T_SETTLED_NS * 1e-9, t[-1])]
-    start_w = [(RAMP_NS * 1e-9, T_SETTLED_NS * 1e-9)]
-    out["stress"] = terminal_stress(devices, data, run_w)
-    out["forward"] = forward_bias(devices, data, run_w)
-    out["gate_body"] = gate_body(devices, data, run_w)
-    out["stress_start"] = terminal_stress(devices, data, start_w)
-    out["forward_start"] = forward_bias(devices, data, start_w)
-    out["vdd"] = vdd
-    return out
-
-
-def run_hold(corner, workdir, wires=None, c_ldo=None):
-    """Run the cold-start deck in workdir and return hold_figures(); c_ldo is the regulator's
-    input capacitance (F) at the corner, measured first by regulator_input() if not given."""
-    if c_ldo is None:
-        c_ldo = regulator_input(corner, os.path.join(workdir, "cin"), wires)
-    if not c_ldo > 0:
-        raise GateError(f"regulator input capacitance {c_ldo!r}")
-    devs = gate_devices()
-    data = _run(lambda num: hold_deck(corner, devs, wires, num, c_ldo), workdir, "hold")
-    return hold_figures(data, devs, spice.corner_values(corner)["vdd"])
-
-
 def c_vc(ron_result, corner, wires=None):
     """The capacitance that R3 drives: C3 and the regulator's input as the Ron run measured them
     (their charge over each vc step), and the wire on vc of the top level (cw * wgate * cscale)."""
@@ -786,8 +916,11 @@ def hold_fit_deck(corner, devices, c_ldo, wires=None, numerics=NUMERICS[0]):
                         "Vrf rfs 0 dc 0")
     if "Vrf rfs 0 dc 0" not in body:
         raise GateError("the hold fit's deck could not hold the reference")
-    body += f"""* hold from power-up, close low throughout
-{_hold_and_close(f"pwl(0 0 {RAMP_NS}n {{vdd}})", "0")}"""
+    body += f"""* hold from power-up, close low throughout; gen with the supply (the reference is held, so
+* nothing refreshes either way)
+{_hold_and_close(f"pwl(0 0 {RAMP_NS}n {{vdd}})", "0")}Vgn gns 0 pwl(0 0 {RAMP_NS}n {{vdd}})
+Rgn gns gen {R_BIT}
+"""
     chgtol, trtol = numerics
     body += "\n".join([f".options method=gear chgtol={chgtol} trtol={trtol}", ".control",
                        "set filetype=binary", "save v(vf) v(vc) v(xlf.vz)",
@@ -814,11 +947,3 @@ def hold_fit(corner, workdir, wires=None):
             out[f"{key}_err_{tag}"] = float(np.interp(tn * 1e-9, t, voltage(data, node)) - vh)
     out["vz_err_close"] = float(np.interp(T_CLOSE_NS * 1e-9, t, voltage(data, "xlf.vz")) - vh)
     return out
-
-
-def hold(corner, workdir, wires=None):
-    """The cold start's distances of vf and vc from the hold voltage VDD/2 (signed, v - v_hold,
-    volts) at the first count (160 ns) and at the close (768 ns), schematic."""
-    h = run_hold(corner, workdir, wires)
-    return {k: h[k] for k in ("v_hold", "vf_err_first", "vc_err_first", "vf_err_close",
-                              "vc_err_close")}

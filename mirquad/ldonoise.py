@@ -65,7 +65,7 @@ def deck(corner, load_a, vc_op, r_load, c_load, wires=None):
 Ven en_s 0 {{vdd}}
 Ren en_s en {R_SRC}
 Cw_en en 0 {{cw*cscale}}
-Xbias en iref_cp iref_ldo iref_dcd vdd 0 bias
+Xbias en iref_cp iref_ldo iref_dcd ibuf vdd 0 bias
 Rbcp iref_cp 0 {{25k*rscale}}
 Rbdcd iref_dcd 0 {{25k*rscale}}
 Cw_icp iref_cp 0 {{cw*cscale}}
@@ -101,7 +101,7 @@ def op_deck(corner, vc_op, r_load, wires=None):
     body = f"""Vdd vdd 0 {{vdd}}
 Ven en_s 0 {{vdd}}
 Ren en_s en {R_SRC}
-Xbias en iref_cp iref_ldo iref_dcd vdd 0 bias
+Xbias en iref_cp iref_ldo iref_dcd ibuf vdd 0 bias
 Rbcp iref_cp 0 {{25k*rscale}}
 Rbdcd iref_dcd 0 {{25k*rscale}}
 Vvc vc_s 0 dc {vc_op:.6g}

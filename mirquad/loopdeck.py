@@ -184,7 +184,7 @@ def preset(corner, code, v0, r_ring, workdir, wires=None):
     lines += level("en", "en", True) + bits("icp", "icp", code, 4)
     lines += ["Vcpen cp_en 0 dc 0", "Vup up 0 dc 0", "Vupb upb 0 dc {vdd}", "Vdn dn 0 dc 0",
               "Vdnb dnb 0 dc {vdd}", f"Vvf vf 0 dc {v0:.6f}", f"Vvc vc 0 dc {v0:.6f}",
-              "Xbias en iref_cp iref_ldo iref_dcd vdd 0 bias",
+              "Xbias en iref_cp iref_ldo iref_dcd ibuf vdd 0 bias",
               f"Xcp up upb dn dnb {fit.pump_enable_net()} icp0 icp1 icp2 icp3 iref_cp vf vdd 0 cp",
               "Xldo vc en iref_ldo vreg vdd 0 ldo",
               f"Rring vreg 0 {r_ring:.6g}",
@@ -293,6 +293,9 @@ def _common(code, ref_src):
     lines += bits("icp", "icp", code, 4)
     lines += level("hold", "hold", False) + bits("hsel", "hsel", 0, 2)
     lines += level("close", "close", True)
+    # the gate's enable (the controller's gate_en): high, the decks start with the gate closed
+    # and its refresh running
+    lines += level("gate_en", "gate_en", True)
     return lines
 
 
@@ -332,7 +335,7 @@ def whole(corner, band, code, v0, step, t_a, run_after, tmax, ops, wires=None, t
               f"Rcpen cpen_s cp_en {R_BIT}",
               "Vdcdclk dcdclk_s 0 pulse(0 {vdd} 3n 15p 15p 8n 16n)",
               f"Rdcdclk dcdclk_s dcd_clk {R_CLK}"]
-    lines += ["Xdut refclk en band0 band1 band2 icp0 icp1 icp2 icp3 nsel0 nsel1 nsel2",
+    lines += ["Xdut refclk en gate_en band0 band1 band2 icp0 icp1 icp2 icp3 nsel0 nsel1 nsel2",
               "+ hold hsel0 hsel1 close cp_en ring_rst trim0 trim1 trim2 trim3 trim4 trim5 trim6",
               "+ dcd_clk dcd_chop ph0 ph90 ph180 ph270 ck_wr div_clk dcd_out vdd 0 mirquad"]
     lines += output_loads()
@@ -463,8 +466,8 @@ def settle(corner, code, v0, step, t_r1, run_after, table, r_ring, tmax, ops, wi
     lines += [f"Vcpen cpen_s 0 pwl(0 0 {(t_en - 10e-12) * 1e9:.6f}n 0 "
               f"{(t_en + 10e-12) * 1e9:.6f}n {{vdd}})",
               f"Rcpen cpen_s cp_en {R_BIT}",
-              "Xcore refclk en icp0 icp1 icp2 icp3 hold hsel0 hsel1 close cp_en div_clk",
-              "+ vf vc vreg iref_dcd vdd 0 pllcore",
+              "Xcore refclk en gate_en icp0 icp1 icp2 icp3 hold hsel0 hsel1 close cp_en div_clk",
+              "+ vf vc vreg iref_dcd ibuf vdd 0 pllcore",
               "* the duty detector's bias input (its next stage): a diode NMOS",
               "Ndcd iref_dcd iref_dcd 0 0 nmos_slvt l=20n nfin=4 " + _junction(4),
               "* behavioural ring and divider, fitted at the corner (the two-run form)",

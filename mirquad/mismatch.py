@@ -146,8 +146,15 @@ def copies(seed, instances, text=None):
 
 
 # ---------------------------------------------------------------- quadrature
-GROUP_CELLS = ("ring", "phbuf")   # the ring group's cells that take a draw
+GROUP_CELLS = ("ring", "phbuf")   # the ring group's cells that take a draw ("phbuf": all eight
+                                  # buffers, phbufq on the quadrature outputs among them)
 BUFS = ("Xb000", "Xb045", "Xb090", "Xb135", "Xb180", "Xb225", "Xb270", "Xb315")
+
+
+def buffer_cell(inst):
+    """The cell of a buffer instance (mirquad.ringnoise.buffer_cell)."""
+    from mirquad import ringnoise
+    return ringnoise.buffer_cell(inst)
 
 
 def group_copies(seed, cells=GROUP_CELLS, text=None):
@@ -160,7 +167,7 @@ def group_copies(seed, cells=GROUP_CELLS, text=None):
         return [], "ring", {}
     inst = {"Xring": "ring"} if "ring" in cells else {}
     if "phbuf" in cells:
-        inst.update({b: "phbuf" for b in BUFS})
+        inst.update({b: buffer_cell(b) for b in BUFS})
     extra, names, _ = copies(seed, inst, text)
     return extra, names.pop("Xring", "ring"), names
 
@@ -212,9 +219,9 @@ def quadrature(corner, band, vreg, workdir, seed=None, offsets=None, wires=None,
     text = cell_source()
     extra, ringname, bufmap = group_copies(seed, cells, text)
     for inst, offs in (offsets or {}).items():
-        cell = "ring" if inst == "Xring" else "phbuf"
         if inst != "Xring" and inst not in BUFS:
             raise MismatchError(f"unknown instance {inst}")
+        cell = "ring" if inst == "Xring" else buffer_cell(inst)
         new = f"{cell}_off_{inst.lower()}"
         extra += with_offsets(subckt_text(text, cell), new, offs)
         if inst == "Xring":

@@ -4,8 +4,8 @@ Controller and Model).
 
 Its parts are the model's (mirquad.model: Params, Curve, ring_f's band law, Network), driven
 by the controller's registered outputs, which change only at reference edges and hold between
-them. The controller's codes at each reference edge are: en, band, icp, nsel, hold, hsel,
-close, cp_en, ring_rst, trim, dcd_clk, dcd_chop. The plant gives back div_clk's edges and
+them. The controller's codes at each reference edge are: en, gate_en, band, icp, nsel, hold,
+hsel, close, cp_en, ring_rst, trim, dcd_clk, dcd_chop. The plant gives back div_clk's edges and
 dcd_out's decisions, each at its own instant (resolved to 1 ps, the simulator's step).
 
   hold (SW2)    hold = 1 ties vf and vc to the tap of hsel: 00 or 11 the fit's v_hold (VDD/2),
@@ -14,13 +14,15 @@ dcd_out's decisions, each at its own instant (resolved to 1 ps, the simulator's 
                 30 kohm for vc (7.5 kohm at VDD/2: with C3 vc settles with about 13 ns, and vf
                 behind R2 C2 with (R2 + 0.3 kohm) C2, as the cell's header and the fit's hold
                 section give). hold = 0: no current.
-  loop switch   close = 1 joins vc to vf through the gate's R3; close = 0 leaves vc alone (on
-                the hold if held, else floating on C3).
+  loop switch   close = 1 with gate_en = 1 joins vc to vf through the gate's R3; close = 0
+                leaves vc alone (on the hold if held, else floating on C3). With gate_en = 0 the
+                gate's bootstrap domain is parked and no boost runs: the switch stays open
+                whatever close says (R20).
   network       x = [vz, vf, vc, vreg] (model.Network, with the hold's conductances and the open
                 switch added to its matrix):
                   C2 dvz/dt = (vf - vz)/R2
-                  C1 dvf/dt = i + (v_tap - vf) hold/R_f - (vf - vz)/R2 - (vf - vc) close/R3
-                  C3 dvc/dt = (v_tap - vc) hold/R_c + (vf - vc) close/R3
+                  C1 dvf/dt = i + (v_tap - vf) hold/R_f - (vf - vz)/R2 - (vf - vc) sw/R3
+                  C3 dvc/dt = (v_tap - vc) hold/R_c + (vf - vc) sw/R3,  sw = close gate_en
   regulator     dvreg/dt = 2 pi f_p (alpha vc + offset - vreg) with en = 1; with en = 0 the
                 regulator is off and vreg falls to 0 with the same pole.
   ring          f = s f(band, vreg): band b of the fit by its curve (model.Curve); a band that
@@ -83,8 +85,8 @@ TAPS = {0: None, 1: 0.31, 2: 0.68, 3: None}   # hsel -> tap share of VDD (None: 
 TRIM_MID = 64              # the corrector's code at about 50 %
 DCD_TAU = 42e-9            # the detector's averager (the design review, R5)
 T_DCD_PS = 1000            # comparator decision to dcd_out
-CONTROLS = ("en", "band", "icp", "nsel", "hold", "hsel", "close", "cp_en", "ring_rst", "trim",
-            "dcd_clk", "dcd_chop")
+CONTROLS = ("en", "gate_en", "band", "icp", "nsel", "hold", "hsel", "close", "cp_en",
+            "ring_rst", "trim", "dcd_clk", "dcd_chop")
 WIDTHS = {"band": 3, "icp": 4, "nsel": 3, "hsel": 2, "trim": 7}
 
 
@@ -182,8 +184,9 @@ class Plant:
         self.phi = 0.0
         self.n = 12
         self.target = float(self.n)
-        self.ctl = {"en": 0, "band": 0, "icp": 0, "nsel": 4, "hold": 0, "hsel": 0, "close": 0,
-                    "cp_en": 0, "ring_rst": 0, "trim": TRIM_MID, "dcd_clk": 0, "dcd_chop": 0}
+        self.ctl = {"en": 0, "gate_en": 0, "band": 0, "icp": 0, "nsel": 4, "hold": 0, "hsel": 0,
+                    "close": 0, "cp_en": 0, "ring_rst": 0, "trim": TRIM_MID, "dcd_clk": 0,
+                    "dcd_chop": 0}
         self.up = self.dn = False
         self.t_rst = None
         self.pending = []                 # divider edges at the PFD (ps), in time order
@@ -223,7 +226,8 @@ class Plant:
 
     def net(self):
         c = self.ctl
-        key = (c["hold"], c["hsel"] if c["hold"] else 0, c["close"], c["en"])
+        closed = c["close"] and c["gate_en"]      # no boost with the gate parked (R20)
+        key = (c["hold"], c["hsel"] if c["hold"] else 0, closed, c["en"])
         nw = self._nets.get(key)
         if nw is None:
             if c["hold"]:
@@ -234,7 +238,7 @@ class Plant:
                 g_c = 1.0 / (R_DIV_VC * kk * (1 - kk) * self.rscale)
             else:
                 v_tap, g_f, g_c = 0.0, 0.0, 0.0
-            nw = PlantNetwork(self.p, g_f, g_c, v_tap, bool(c["close"]), bool(c["en"]))
+            nw = PlantNetwork(self.p, g_f, g_c, v_tap, bool(closed), bool(c["en"]))
             self._nets[key] = nw
         return nw
 

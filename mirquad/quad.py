@@ -17,7 +17,7 @@ mismatch checks it: more than F_CORRECT from 3.0 GHz, vreg is corrected once fro
 frequency and the curve's slope there, and the run is made again; more than F_TOL off after that
 fails. A seed's run, at the same vreg, runs at its own frequency; more than F_SEED_TOL off fails.
 
-Runs, one ngspice run at a time, each at the phase rule's step, STEP_POINTS points a period of
+Runs, one ngspice run at a time, each at STEP_POINTS points a period (the phase rule and more) of
 3.0 GHz:
   nominal  no mismatch, from all nodes at 0 (no .ic; VDD and vreg ramp, rst held, R7); nothing
            is kept before START_NS, then PERIODS periods are measured: the systematic error
@@ -45,7 +45,11 @@ from mirquad import kit, measure, mismatch, raw, ringnoise, spice
 
 F_OUT = 3.0e9
 SEEDS = tuple(range(1, 17))
-STEP_POINTS = 200        # the phase rule: 200 points a period
+# The phase rule asks 200 points a period; 300 are taken: the quadrature buffers' faster output
+# edges (phbufq) put a seed 0.4 % off 3.0 GHz at ff_cold (seed 14) 0.175 degree apart between the
+# window's halves at 200 (the grid sliding under its edges, read by linear interpolation), 0.017
+# at 300 and 0.019 at 400, its pairs within 0.04 degree of each other
+STEP_POINTS = 300
 F_CORRECT = 0.003        # the nominal run's frequency this far off 3.0 GHz corrects vreg once
 F_TOL = 0.005            # off by more than this after the correction fails
 # A seed runs at its own frequency at the nominal vreg (mismatch moves it: seed 2 at tt runs

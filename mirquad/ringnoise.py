@@ -45,7 +45,10 @@ its wall time (about 2.5 minutes of one core: the kick run is most of it). From 
 python3 -m mirquad.ringnoise --corner ss_hot --band 5 --vreg 0.40 --scale-to 3e9.
 
 The ring group: the ring, its eight phase buffers at VDD (their own source vddb, so that their
-power is read apart from their loads'), each loaded with its next stage
+power is read apart from their loads'; phbufq on ph0, ph90, ph180, ph270, phbuf on the others,
+R24), their tail bias from the bias cell (its output ibuf; the cell on a steady supply and enable
+of its own, vddi and en, so that its operating point stands from the first instant: its loop
+takes about 100 ns to start), each loaded with its next stage
 (ph0, ph90, ph180, ph270 with 5 fF of wire and a kit BUFx2 input; ph45 and ph315 with a 2/3
 divider cell; ph135 and ph225 with the duty-cycle corrector at its middle code; or, loads="buf"
 (the default of phase_noise, lighter to run), 5 fF and a kit BUFx2 on all eight: the buffers
@@ -83,6 +86,15 @@ class NoiseError(RuntimeError):
 
 
 # ---------------------------------------------------------------- decks
+QUAD_BUFS = ("Xb000", "Xb090", "Xb180", "Xb270")   # phbufq: the quadrature outputs (R24)
+
+
+def buffer_cell(name):
+    """The cell of a buffer instance of the ring group: phbufq for the four quadrature outputs,
+    phbuf for the 45, 135, 225 and 315-degree ones."""
+    return "phbufq" if name in QUAD_BUFS else "phbuf"
+
+
 def group_lines(band, vreg, ring="ring", phbuf=None, loads="next", vreg_pwl=None):
     """Netlist lines of the ring group (see the module's text). `phbuf` maps a buffer's
     instance name to the subcircuit it uses (mismatch copies); default phbuf for all.
@@ -101,20 +113,25 @@ def group_lines(band, vreg, ring="ring", phbuf=None, loads="next", vreg_pwl=None
     for i in range(3):
         bit = (int(band) >> i) & 1
         out += [f"Vb{i} b{i}_s 0 {{{bit}*vdd}}", f"Rb{i} b{i}_s b{i} {{1k*rscale}}"]
+    # the buffers' tail bias from the bias cell (ibuf), on a steady supply and enable of its own
+    # so that its operating point stands from the first instant (its loop takes about 100 ns to
+    # start); its other outputs sink into vss
+    out += ["Vddi vddi 0 {vdd}", "Ven en 0 {vdd}",
+            "Xbias en 0 0 0 ibuf vddi 0 bias"]
     out.append(f"Xring b0 b1 b2 rst a0 a1 a2 a3 a0b a1b a2b a3b vreg 0 {ring}")
     bufs = [("Xb000", "a0", "a0b", "ph0"), ("Xb045", "a1", "a1b", "ph45"),
             ("Xb090", "a2", "a2b", "ph90"), ("Xb135", "a3", "a3b", "ph135"),
             ("Xb180", "a0b", "a0", "ph180"), ("Xb225", "a1b", "a1", "ph225"),
             ("Xb270", "a2b", "a2", "ph270"), ("Xb315", "a3b", "a3", "ph315")]
     for name, p, n, o in bufs:
-        out.append(f"{name} {p} {n} {o} vddb 0 {phbuf.get(name, 'phbuf')}")
+        out.append(f"{name} {p} {n} en ibuf {o} vddb 0 {phbuf.get(name, buffer_cell(name))}")
     quad = ["ph0", "ph90", "ph180", "ph270"]
     rest = ["ph45", "ph135", "ph225", "ph315"]
     for p in quad + (rest if loads == "buf" else []):
         out += [f"Cl_{p} {p} 0 {{5f*cscale}}", f"Xl_{p} 0 vdd {p} nc_{p} BUFx2_ASAP7_75t_R"]
     if loads == "next":
-        out += ["Xdiv45 ph45 0 vdd md45 dv45 vdd 0 div23",
-                "Xdiv315 ph315 0 vdd md315 dv315 vdd 0 div23",
+        out += ["Xdiv45 ph45 0 vdd md45 dv45 0 vdd 0 div23",
+                "Xdiv315 ph315 0 vdd md315 dv315 0 vdd 0 div23",
                 "Xdcc225 ph225 0 0 0 0 0 0 vdd dc225 vdd 0 dcc",
                 "Xdcc135 ph135 0 0 0 0 0 0 vdd dc135 vdd 0 dcc"]
         for n in ("md45", "dv45", "md315", "dv315", "dc225", "dc135"):
@@ -284,6 +301,11 @@ def noise_deck(band, vreg, points, freqs, ring="ring"):
     out = ["Vreg vreg 0 {:.6g}".format(vreg), "Vrst rst 0 0"]
     for i in range(3):
         out.append(f"Vb{i} b{i} 0 {{{(int(band) >> i) & 1}*vdd}}")
+    # the buffers' tail bias from the bias cell (ibuf), on a steady supply and enable of its own
+    # so that its operating point stands from the first instant (its loop takes about 100 ns to
+    # start); its other outputs sink into vss
+    out += ["Vddi vddi 0 {vdd}", "Ven en 0 {vdd}",
+            "Xbias en 0 0 0 ibuf vddi 0 bias"]
     out.append(f"Xring b0 b1 b2 rst a0 a1 a2 a3 a0b a1b a2b a3b vreg 0 {ring}")
     for tp in TAPS:
         out.append(f"Vt_{tp} {tp} 0 dc {points[0][tp]:.6g}")

@@ -15,7 +15,7 @@ PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 SENTINEL = "MIRQUAD_DECK_DONE"
 # Leaf cells in the order of the signoff configuration; the upper levels are included after them.
-LEAVES = ["bias", "pfd", "cp", "lf", "cbtg", "cbtg_clk", "vhold", "ldo", "ring", "phbuf",
+LEAVES = ["bias", "pfd", "cp", "lf", "cbtg", "cbtg_clk", "vhold", "ldo", "ring", "phbuf", "phbufq",
           "div23", "dcc", "outbuf", "dcd"]
 UPPER = ["div", "mirquad"]
 # Wire loads of the architecture: 0.15 fF a local net, 1.0 fF a ring tap net, each times its

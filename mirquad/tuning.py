@@ -102,7 +102,7 @@ LOAD_TOL = 0.05
 MAX_PRESETS = 3
 # nodes that the preset sets: the regulator's and the bias block's, and their outputs
 PRESET_PREFIXES = ("xldo.", "xbias.")
-PRESET_NETS = ("vreg", "vring", "iref_ldo", "iref_cp", "iref_dcd")
+PRESET_NETS = ("vreg", "vring", "iref_ldo", "iref_cp", "iref_dcd", "ibuf")
 
 
 def step_for(f_hz, points=50):
@@ -220,21 +220,21 @@ def ring_group(bits, trim=64, ramp=True):
     hi = f"pwl(0 0 {RAMP_NS}n {{vdd}})" if ramp else "{vdd}"
     lines = ["* ring group: regulator with its bias, ring, phase buffers, next stages' inputs",
              f"Vvdd vdd 0 {hi}", f"Vddb vddb 0 {hi}",
-             "Xbias en iref_cp iref_ldo iref_dcd vdd 0 bias",
+             "Xbias en iref_cp iref_ldo iref_dcd ibuf vdd 0 bias",
              "Xldo vc en iref_ldo vreg vdd 0 ldo",
              # vring: vreg through an ammeter, the ring's current for the start-up's preset
              "Vring vreg vring dc 0",
              "Xring band0 band1 band2 ring_rst a0 a1 a2 a3 a0b a1b a2b a3b vring 0 ring",
-             "Xb000 a0 a0b ph0 vdd 0 phbuf", "Xb045 a1 a1b ph45 vdd 0 phbuf",
-             "Xb090 a2 a2b ph90 vdd 0 phbuf", "Xb135 a3 a3b ph135 vdd 0 phbuf",
-             "Xb180 a0b a0 ph180 vdd 0 phbuf", "Xb225 a1b a1 ph225 vdd 0 phbuf",
-             "Xb270 a2b a2 ph270 vdd 0 phbuf", "Xb315 a3b a3 ph315 vdd 0 phbuf",
+             "Xb000 a0 a0b en ibuf ph0 vdd 0 phbufq", "Xb045 a1 a1b en ibuf ph45 vdd 0 phbuf",
+             "Xb090 a2 a2b en ibuf ph90 vdd 0 phbufq", "Xb135 a3 a3b en ibuf ph135 vdd 0 phbuf",
+             "Xb180 a0b a0 en ibuf ph180 vdd 0 phbufq", "Xb225 a1b a1 en ibuf ph225 vdd 0 phbuf",
+             "Xb270 a2b a2 en ibuf ph270 vdd 0 phbufq", "Xb315 a3b a3 en ibuf ph315 vdd 0 phbuf",
              # next stages: the inputs that the phase buffers drive in the top level
-             "Xd045 ph45 nsel0 vdd mo045 o045 vdd 0 div23",
-             "Xd315 ph315 0 vdd mo315 o315 vdd 0 div23",
+             "Xd045 ph45 nsel0 vdd mo045 o045 0 vdd 0 div23",
+             "Xd315 ph315 0 vdd mo315 o315 0 vdd 0 div23",
              "Xc225 ph225 trim0 trim1 trim2 trim3 trim4 trim5 trim6 ckd vdd 0 dcc",
              "Xc135 ph135 trim0 trim1 trim2 trim3 trim4 trim5 trim6 ckd135 vdd 0 dcc"]
-    for n in ("vreg", "iref_cp", "iref_dcd", "ph45", "ph135", "ph225", "ph315", "mo045",
+    for n in ("vreg", "iref_cp", "iref_dcd", "ibuf", "ph45", "ph135", "ph225", "ph315", "mo045",
               "o045", "mo315", "o315", "ckd", "ckd135"):
         lines.append(f"Cw_{n} {n} 0 {{cw*cscale}}")
     for p in QUAD:
@@ -423,10 +423,10 @@ def preset_body(v0, r_load, name):
     body = ["* bias block and regulator alone, the ring's mean current drawn by Rload",
             f"Vvdd vdd 0 pwl(0 0 {RAMP_NS}n {{vdd}})",
             *vc_source(vc),
-            "Xbias en iref_cp iref_ldo iref_dcd vdd 0 bias",
+            "Xbias en iref_cp iref_ldo iref_dcd ibuf vdd 0 bias",
             "Xldo vc en iref_ldo vreg vdd 0 ldo",
             f"Rload vreg 0 {r_load:.6g}"]
-    body += [f"Cw_{n} {n} 0 {{cw*cscale}}" for n in ("vreg", "iref_cp", "iref_dcd")]
+    body += [f"Cw_{n} {n} 0 {{cw*cscale}}" for n in ("vreg", "iref_cp", "iref_dcd", "ibuf")]
     body += bit("en", "en", f"pwl(0 0 {RAMP_NS}n {{vdd}})")
     body += [".options klu abstol=1e-10 vntol=1e-5",
              f".tran {PRESET_STEP_PS / 10:.4g}p {PRESET_NS:.4f}n 0 {PRESET_STEP_PS:.4g}p uic",

@@ -29,6 +29,7 @@ module mirquad_ctrl (
   input  logic        dcd_out,
   // to the analog core
   output logic        en,
+  output logic        gate_en,
   output logic [2:0]  band,
   output logic [3:0]  icp,
   output logic [2:0]  nsel,
@@ -124,7 +125,8 @@ module mirquad_ctrl (
     .bc_go(bc_go), .bc_stop(bc_stop),
     .ld_locked(ld_locked), .ld_lost(ld_lost), .ref_lost(ref_lost_s),
     .tr_done(tr_done), .tr_fail(tr_fail), .tr_run(tr_run), .tr_clear(tr_clear),
-    .en(en), .hold(hold), .close(close), .cp_en(cp_en), .ring_rst(seq_ring_rst), .nsel(nsel),
+    .en(en), .gate_en(gate_en), .hold(hold), .close(close), .cp_en(cp_en),
+    .ring_rst(seq_ring_rst), .nsel(nsel),
     .locked(locked_q), .lost_evt(lost_evt),
     .cal_fail(cal_fail), .ring_fail(ring_fail), .lock_fail(lock_fail),
     .trim_fail(trim_fail), .trim_done(trim_done), .state(state));

@@ -7,7 +7,10 @@
 //   POWERUP  32 cycles (128 ns, the architecture, section Budgets): en, hold on from its start
 //            so the filter precharges (R11), ring_rst for the first 8 (R7). Also the start of a
 //            relock: the ring is reset before each search (R7) and the filter is held again for
-//            as long as at a cold start, before the first count (R11).
+//            as long as at a cold start, before the first count (R11). gate_en stays low for
+//            the first T_GATE = 16 cycles: the hold brings vf from wherever it sat into the
+//            gate's flat range (0.15 to 0.55 V) before the gate's bootstrap domain and its
+//            refresh clock start (R20).
 //   SEARCH   bandcal; cal_fail or ring_fail: FAIL with the loop never closed (R6, R7).
 //   CLOSE    hold off for one cycle, then close (break before make), then cp_en in ACQUIRE one
 //            edge later, the PFD held cleared until then.
@@ -22,6 +25,9 @@
 //   OPEN     opening the loop over three cycles: cp_en off, then close off, then hold on;
 //            then POWERUP (relock) or FAIL (lock_fail).
 //   FAIL     hold at VDD/2, loop open; until CTRL.start is written 0.
+// gate_en (1: the gate's bootstrap domain and its refresh clock run; 0: parked) is low in reset,
+// in IDLE and for POWERUP's first T_GATE cycles at every start and relock, high in every other
+// state; close and cp_en are high only in states where it is high (CLOSE's second cycle on).
 // The `locked` output here is locked_q in mirquad_ctrl, which gates it with refmon's ref_lost.
 // CTRL.start = 0 returns to IDLE from any state at the next edge.
 module seq (
@@ -48,6 +54,7 @@ module seq (
   output logic       tr_clear,
   // to the core (registered)
   output logic       en,
+  output logic       gate_en,
   output logic       hold,
   output logic       close,
   output logic       cp_en,
@@ -68,6 +75,7 @@ module seq (
                          S_OPEN = 4'd8, S_FAIL = 4'd9;
   localparam logic [11:0] T_POWERUP   = 12'd32;
   localparam logic [11:0] T_RING_RST  = 12'd8;
+  localparam logic [11:0] T_GATE      = 12'd16;   // the hold alone, before the gate's refresh
   localparam logic [11:0] ACQ_TIMEOUT = 12'd4095;   // last cycle of 4096
 
   logic [3:0]  st, ns;
@@ -122,6 +130,7 @@ module seq (
       to_fail   <= 1'b0;
       trim_ran  <= 1'b0;
       en        <= 1'b0;
+      gate_en   <= 1'b0;               // the gate parked in reset and IDLE (R20)
       hold      <= 1'b0;               // off in reset and IDLE: its dividers draw current
       close     <= 1'b0;
       cp_en     <= 1'b0;
@@ -139,6 +148,7 @@ module seq (
       to_fail <= to_fail_nx;
 
       en       <= (ns != S_IDLE);
+      gate_en  <= (ns != S_IDLE) && !(ns == S_POWERUP && tmr_nx < T_GATE);
       hold     <= (ns == S_POWERUP) || (ns == S_SEARCH) || (ns == S_FAIL) ||
                   (ns == S_OPEN && tmr_nx == 12'd2);
       close    <= (ns == S_CLOSE && tmr_nx == 12'd1) || (ns == S_OPEN && tmr_nx == 12'd0) ||

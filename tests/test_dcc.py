@@ -1,5 +1,6 @@
-"""The dcc bench's own readings (benches/dcc.py): ck_wr's duty and mean on waveforms with a known
-answer (tight enough to catch a factor of 2 and a swapped edge), the worst error picked in both
+"""The dcc bench's own readings (benches/dcc.py): ck_wr's duty and mean as the bench reads its
+chains (mirquad.dcd.wave_mean, with the chain's period) on waveforms with a known answer
+(tight enough to catch a factor of 2 and a swapped edge), the worst error picked in both
 orders, and the trim loop with a stand-in detector and stand-in chain runs (its decisions and
 codes against mirquad.trim's rule); a missing or garbled run, or a detector that cannot decide,
 fails. The detector here is a stand-in of the tests only; the bench takes mirquad.dcd's."""
@@ -9,7 +10,7 @@ import os
 import numpy as np
 import pytest
 
-from mirquad import trim
+from mirquad import dcd, trim
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 _spec = importlib.util.spec_from_file_location("dcc_bench", os.path.join(ROOT, "benches", "dcc.py"))
@@ -40,7 +41,7 @@ def clock(duty, edge=10e-12, periods=6, t_first=50e-12, step=0.5e-12, vdd=VDD):
 @pytest.mark.parametrize("duty", [0.40, 0.50, 0.56])
 def test_duty_and_mean_of_a_known_clock(duty):
     t, v = clock(duty)
-    mean, d = dcc.duty_mean(t, v, VDD, 0.2e-9, 2)
+    mean, d = dcd.wave_mean(t, v, VDD, 0.2e-9, 2)
     assert d == pytest.approx(duty, abs=2e-4)
     # symmetric linear edges: the mean equals the duty at VDD/2
     assert mean == pytest.approx(duty, abs=5e-4)
@@ -48,13 +49,13 @@ def test_duty_and_mean_of_a_known_clock(duty):
 
 def test_a_factor_of_two_and_a_swapped_edge_are_seen():
     t, v = clock(0.40)
-    mean, d = dcc.duty_mean(t, v, VDD, 0.2e-9, 2)
+    mean, d = dcd.wave_mean(t, v, VDD, 0.2e-9, 2)
     # the complement reads 60 %, not 40 %: high time is rising to falling, not falling to rising
-    mi, di = dcc.duty_mean(t, VDD - v, VDD, 0.2e-9, 2)
+    mi, di = dcd.wave_mean(t, VDD - v, VDD, 0.2e-9, 2)
     assert di == pytest.approx(0.60, abs=2e-4) and abs(di - d) > 0.19
     assert mi == pytest.approx(0.60, abs=5e-4)
     # a factor of 2 in vdd (the mean's scale, the crossing level) does not pass unnoticed
-    m2, _ = dcc.duty_mean(t, 2 * v, VDD, 0.2e-9, 2)
+    m2, _ = dcd.wave_mean(t, 2 * v, VDD, 0.2e-9, 2)
     assert m2 == pytest.approx(0.80, abs=1e-3)
 
 
@@ -63,18 +64,18 @@ def test_the_window_starts_at_the_first_rise_after_t0():
     t, a = clock(0.40)
     _, b = clock(0.60)
     v = np.where(t < 50e-12 + 3 * TP - 5e-12, a, b)
-    _, d = dcc.duty_mean(t, v, VDD, 1.1e-9, 2)
+    _, d = dcd.wave_mean(t, v, VDD, 1.1e-9, 2)
     assert d == pytest.approx(0.60, abs=2e-4)
-    _, d = dcc.duty_mean(t, v, VDD, 0.2e-9, 2)
+    _, d = dcd.wave_mean(t, v, VDD, 0.2e-9, 2)
     assert d == pytest.approx(0.40, abs=2e-4)
 
 
 def test_too_few_edges_fail():
     t, v = clock(0.5, periods=2)
-    with pytest.raises(dcc.DccError):
-        dcc.duty_mean(t, v, VDD, 0.2e-9, 3)
-    with pytest.raises(dcc.DccError):
-        dcc.duty_mean(t, np.zeros_like(t), VDD, 0.0, 1)
+    with pytest.raises(dcd.DcdError):
+        dcd.wave_mean(t, v, VDD, 0.2e-9, 3)
+    with pytest.raises(dcd.DcdError):
+        dcd.wave_mean(t, np.zeros_like(t), VDD, 0.0, 1)
 
 
 def test_a_glitch_fails():
@@ -83,16 +84,16 @@ def test_a_glitch_fails():
     v = v.copy()
     assert v[g].min() > 0.6
     v[g] = 0.0
-    with pytest.raises(dcc.DccError):
-        dcc.duty_mean(t, v, VDD, 0.2e-9, 3)
+    with pytest.raises(dcd.DcdError):
+        dcd.wave_mean(t, v, VDD, 0.2e-9, 3)
     # one period measured against the clock's period: the glitch's short period fails too
-    with pytest.raises(dcc.DccError):
-        dcc.duty_mean(t, v, VDD, 0.45e-9, 1, TP)
+    with pytest.raises(dcd.DcdError):
+        dcd.wave_mean(t, v, VDD, 0.45e-9, 1, TP)
     # and a clean period passes against it, while a wrong period fails
     t, v = clock(0.5)
-    assert dcc.duty_mean(t, v, VDD, 0.2e-9, 1, TP)[1] == pytest.approx(0.5, abs=2e-4)
-    with pytest.raises(dcc.DccError):
-        dcc.duty_mean(t, v, VDD, 0.2e-9, 1, TP / 2)
+    assert dcd.wave_mean(t, v, VDD, 0.2e-9, 1, TP)[1] == pytest.approx(0.5, abs=2e-4)
+    with pytest.raises(dcd.DcdError):
+        dcd.wave_mean(t, v, VDD, 0.2e-9, 1, TP / 2)
 
 
 @pytest.mark.parametrize("bad", ["nan", "short", "backwards"])
@@ -106,15 +107,15 @@ def test_a_garbled_waveform_fails(bad):
     else:
         t = t.copy()
         t[200], t[201] = t[201], t[200]
-    with pytest.raises(dcc.DccError):
-        dcc.duty_mean(t, v, VDD, 0.2e-9, 2)
+    with pytest.raises(dcd.DcdError):
+        dcd.wave_mean(t, v, VDD, 0.2e-9, 2)
 
 
 @pytest.mark.parametrize("vdd, periods", [(0.0, 2), (-0.7, 2), (0.7, 0), (0.7, 1.5)])
 def test_bad_arguments_fail(vdd, periods):
     t, v = clock(0.5)
-    with pytest.raises(dcc.DccError):
-        dcc.duty_mean(t, v, vdd, 0.2e-9, periods)
+    with pytest.raises(dcd.DcdError):
+        dcd.wave_mean(t, v, vdd, 0.2e-9, periods)
 
 
 # ---- the worst error

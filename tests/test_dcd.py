@@ -194,3 +194,24 @@ def test_power_refuses_a_missing_rawfile(monkeypatch, tmp_path):
                         spice.SENTINEL)
     with pytest.raises(DcdError):
         dcd.power_uw("tt", workdir=str(tmp_path))
+
+
+def test_the_cell_has_its_enable_in_series_with_the_tail():
+    """dcd's ports (the architecture's table with en, the top level's, after chop), the enable
+    switch between the tail resistor and vss, and the top level's instance on its en (R23)."""
+    from mirquad import fit
+    sub = fit.cell("dcd")
+    assert sub["ports"] == ["ck", "clk", "chop", "en", "dout", "vdd", "vss"]
+    tail = [t for t in sub["lines"] if t[0] == "rt"]
+    assert len(tail) == 1
+    foot = tail[0][2] if tail[0][1] == "pt" else tail[0][1]
+    assert foot not in ("vss", "pt")
+    sw = [(n, nodes) for n, nodes, _ in fit.devices(sub) if nodes[1] == "en"]
+    assert len(sw) == 1, sw
+    n, (d, g, s, b) = sw[0]
+    assert {d, s} == {foot, "vss"} and b == "vss" and n.startswith("n")
+    top = fit.cell("mirquad")
+    inst = [t for t in top["lines"] if t[0] == "xdcd"]
+    assert len(inst) == 1 and inst[0][-1] == "dcd"
+    pins = dict(zip(sub["ports"], inst[0][1:-1]))
+    assert pins["en"] == "en" and "en" in top["ports"]

@@ -209,3 +209,167 @@ def test_the_cells_are_buildable_as_written():
     n = sum(1 for line in text.splitlines() if line.strip().upper().startswith("N"))
     assert len(devs) == n > 100
     assert all(d.b == "0" for d in devs if d.kind == "n")
+
+
+# ---- the body terminal (the design review, R20) -----------------------------------------------
+def test_channel_on_by_the_rule_for_both_kinds():
+    vt = gate.VT_CHANNEL
+    # NMOS: the gate against the lower of drain and source
+    assert gate.channel_on("n", [0.5 + vt], [0.5], [0.9]).tolist() == [True]
+    assert gate.channel_on("n", [0.5 + vt - 0.01], [0.9], [0.5]).tolist() == [False]
+    # PMOS: the gate against the higher of drain and source (a swapped sign would flip these)
+    assert gate.channel_on("p", [0.7 - vt], [0.2], [0.7]).tolist() == [True]
+    assert gate.channel_on("p", [0.7 - vt + 0.01], [0.7], [0.2]).tolist() == [False]
+    with pytest.raises(gate.GateError, match="neither"):
+        gate.channel_on("x", [0.0], [0.0], [0.0])
+
+
+def test_gate_to_body_counts_only_without_a_channel():
+    # a: NMOS on (gate 1.4 over a channel at 0.7): its 1.4 V to the substrate does not count,
+    #    its worst pair is Vgs = 0.7
+    # b: NMOS off (gate 0.93 over source and drain at 0.9): gate to body 0.93 counts
+    data = _data(ga=1.4, sa=0.7, da=0.7, gb=0.93, sb=0.9, db=0.9)
+    a = _dev("a", "da", "ga", "sa", "0", "n")
+    b = _dev("b", "db", "gb", "sb", "0", "n")
+    for devs in ([a, b], [b, a]):
+        v, who, pair, _ = gate.terminal_stress(devs, data)
+        assert (who, pair) == ("b", "gb") and v == pytest.approx(0.93)
+    v, who, pair, _ = gate.terminal_stress([a], data)
+    assert (who, pair) == ("a", "gs") and v == pytest.approx(0.7)
+    # body=False leaves the body out: b's worst pair is then 0.03
+    v, who, pair, _ = gate.terminal_stress([b], data, body=False)
+    assert pair in ("gs", "gd") and v == pytest.approx(0.03)
+
+
+def test_gate_to_body_of_an_off_pmos_on_its_well():
+    # PMOS off with gate at -0.3, source and drain at -0.4, well at vdd 0.7: gb 1.0 counts; the
+    # same device with its gate at -1.0 has a channel, and its gate sees 0.6 to the channel
+    data = _data(g=-0.3, s=-0.4, d=-0.4, w=0.7, g2=-1.0)
+    v, who, pair, _ = gate.terminal_stress([_dev("p", "d", "g", "s", "w", "p")], data)
+    assert pair == "gb" and v == pytest.approx(1.0)
+    v, who, pair, _ = gate.terminal_stress([_dev("p2", "d", "g2", "s", "w", "p")], data)
+    assert pair in ("gs", "gd") and v == pytest.approx(0.6)
+
+
+def test_gate_to_body_counts_at_the_off_instants_only():
+    # the gate steps from 1.4 (on, source 0.7) to 0.72 (off) at 0.5 ns: gb counts 0.72, not 1.4
+    t = np.linspace(0, 1e-9, 11)
+    data = {"time": t, "v(g)": np.where(t < 0.5e-9, 1.4, 0.72), "v(s)": np.full(11, 0.7),
+            "v(d)": np.full(11, 0.7)}
+    v, _, pair, when = gate.terminal_stress([_dev("n", "d", "g", "s", "0", "n")], data)
+    assert pair == "gb" and v == pytest.approx(0.72) and when >= 0.5e-9
+
+
+# ---- the sequence from a supply ramp --------------------------------------------------------------
+def test_time_into_window_known_answer():
+    # vf rises from 0 at 1 V/ns from t = 10 ns: it enters 0.15 V at 10.15 ns and stays (clipped)
+    t = np.linspace(0, 100e-9, 1001)
+    v = np.clip((t - 10e-9) * 1e9, 0, 0.35)
+    assert gate.time_into_window(t, v, 10e-9, 90e-9) == pytest.approx(0.15e-9, abs=1e-12)
+    # from above: 0.9 falling at 0.01 V/ns from 10 ns enters 0.55 V at 45 ns
+    v = np.maximum(0.9 - np.maximum(t - 10e-9, 0) * 1e7, 0.35)
+    assert gate.time_into_window(t, v, 10e-9, 90e-9) == pytest.approx(35e-9, rel=1e-3)
+    # one that leaves the window again counts from its last entry
+    v = np.full(t.size, 0.35)
+    v[(t > 40e-9) & (t < 50e-9)] = 0.6
+    assert gate.time_into_window(t, v, 0, 90e-9) > 40e-9
+    # never inside at the end: inf; inside throughout: 0
+    assert gate.time_into_window(t, np.zeros(t.size), 0, 90e-9) == math.inf
+    assert gate.time_into_window(t, np.full(t.size, 0.3), 0, 90e-9) == 0.0
+
+
+@pytest.mark.parametrize("t, v, span", [
+    (np.linspace(0, 1e-9, 5), np.array([0.3, np.nan, 0.3, 0.3, 0.3]), (0, 1e-9)),
+    (np.linspace(0, 1e-9, 5), np.full(4, 0.3), (0, 1e-9)),
+    (np.linspace(0, 1e-9, 5), np.full(5, 0.3), (0, 2e-9)),
+    (np.linspace(0, 1e-9, 5), np.full(5, 0.3), (0.8e-9, 0.2e-9)),
+])
+def test_time_into_window_refuses_garbled_input(t, v, span):
+    with pytest.raises(gate.GateError):
+        gate.time_into_window(t, v, *span)
+
+
+def test_seq_times_follow_the_controller():
+    ref, tp = gate.seq_times(1.0)
+    assert (ref, tp) == (2.0, 2.0 + gate.IDLE_NS)
+    ref, tp = gate.seq_times(1000.0)
+    assert ref == 1001.0 and tp > 1000.0
+    assert gate.T_GATE_NS == 16 * gate.PERIOD_NS
+    with pytest.raises(gate.GateError):
+        gate.seq_times(0)
+
+
+def test_the_sequence_deck_follows_the_order():
+    devs = gate.gate_devices()
+    deck = gate.seq_deck("tt", devs, 1.0, gate.T_HOLD_STOP_NS, c_ldo=40e-15)
+    _, tp = gate.seq_times(1.0)
+    line = {ln.split()[0]: ln for ln in deck.splitlines() if ln[:1] in "VR" and len(ln.split()) > 2}
+    # gen rises 16 cycles after the hold, close one cycle after the hold falls
+    assert f"{tp:g}n 0 {tp + 0.02:g}n {{vdd}}" in line["Vho"]
+    assert f"{tp + gate.T_GATE_NS:g}n 0" in line["Vgn"]
+    assert f"{tp + gate.T_CLOSED_NS:g}n 0" in line["Vcl"]
+    assert f"{tp + gate.T_CLOSE_NS + 0.02:g}n 0)" in line["Vho"]
+    assert "Vs1b" in line and "Vs1" not in line
+    assert "Xg vf vcg close gen pa pb vdd 0 cbtg" in deck
+
+
+def _seq_data(stop_ns, ramp=1.0):
+    devs = gate.gate_devices()
+    _, tp = gate.seq_times(ramp)
+    t = np.linspace(0, (tp + stop_ns) * 1e-9, 20001)
+    data = {"time": t}
+    for n in gate.nodes_of(devs):
+        data[f"v({n})"] = np.zeros(t.size)
+    data["v(vdd)"] = np.full(t.size, 0.7)
+    data["v(vf)"] = np.full(t.size, 0.35)
+    data["v(vc)"] = np.full(t.size, 0.35)
+    data["v(vcg)"] = np.full(t.size, 0.351)
+    data["i(vam)"] = np.full(t.size, -1e-6)
+    return devs, data
+
+
+def test_seq_figures_known_answers_and_missing_input():
+    devs, data = _seq_data(gate.T_HOLD_STOP_NS)
+    out = gate.seq_figures(data, devs, 0.7, 1.0, full=True)
+    assert out["t_window"] == 0.0
+    assert out["vf_err_first"] == pytest.approx(0.0, abs=1e-12)
+    assert out["after"][2] == pytest.approx(1000.0)          # (0.351 - 0.35) / 1 uA
+    assert out["stress"][0] == pytest.approx(0.7)             # vdd against nodes at 0
+    # a short run is refused as a full one; a missing node or current fails
+    devs, short = _seq_data(gate.SEQ_SHORT_NS)
+    with pytest.raises(gate.GateError, match="stops"):
+        gate.seq_figures(short, devs, 0.7, 1.0, full=True)
+    assert "after" not in gate.seq_figures(short, devs, 0.7, 1.0, full=False)
+    del data["i(vam)"]
+    with pytest.raises(gate.GateError, match="i\\(vam\\)"):
+        gate.seq_figures(data, devs, 0.7, 1.0, full=True)
+    devs, data = _seq_data(gate.SEQ_SHORT_NS)
+    del data["v(xg.gni)"]
+    with pytest.raises(gate.GateError, match="gni"):
+        gate.seq_figures(data, devs, 0.7, 1.0, full=False)
+
+
+def _bench():
+    import importlib.util
+    import os
+    path = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                        "benches", "cbtg.py")
+    spec = importlib.util.spec_from_file_location("cbtg_bench", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_the_bench_takes_the_worst_of_both_ramps_in_either_order():
+    b = _bench()
+    one = ("ramp1ns", (0.80, "xg.a", "gs", 1e-9))
+    two = ("ramp1us", (0.91, "xg.b", "gb", 2e-6))
+    for parts in ([one, two], [two, one]):
+        name, x = b.worst(parts)
+        assert name == "ramp1us" and x[0] == 0.91
+    with pytest.raises(gate.GateError):
+        b.worst([])
+    with pytest.raises(gate.GateError):
+        b.worst([one, ("ron", (float("nan"), "x", "gs", 0.0))])
+    with pytest.raises(gate.GateError):
+        b.worst([one, ("ron", None)])

@@ -23,7 +23,7 @@ T = 4000
 
 def ctl(**kw):
     c = dict(en=0, band=0, icp=0, nsel=4, hold=0, hsel=0, close=0, cp_en=0, ring_rst=0,
-             trim=64, dcd_clk=0, dcd_chop=0)
+             trim=64, dcd_clk=0, dcd_chop=0, gate_en=1)
     c.update(kw)
     return c
 

@@ -231,8 +231,11 @@ def test_a_seed_deck_carries_its_copies_and_the_state():
     ic = [".ic v(a0)=0.3", "+ v(a0b)=0.1"]
     body = quad.deck_body(3, 0.407, 2e-9, 1.6e-12, "s.raw", seed=5, ic=ic)
     assert ".subckt ring_s5_xring" in body
-    assert sum(x.startswith(".subckt phbuf_s5_") for x in body.splitlines()) == 8
-    assert " ring_s5_xring" in body and "phbuf_s5_xb270" in body
+    subs = [x.split()[1] for x in body.splitlines() if x.startswith(".subckt phbuf")]
+    # the quadrature outputs' buffers are phbufq (R24), the others phbuf, one copy each
+    assert sorted(subs) == sorted([f"phbufq_s5_xb{k}" for k in ("000", "090", "180", "270")] +
+                                  [f"phbuf_s5_xb{k}" for k in ("045", "135", "225", "315")])
+    assert " ring_s5_xring" in body and "phbufq_s5_xb270" in body and "phbuf_s5_xb315" in body
     assert ".ic v(a0)=0.3" in body and "Vrst rst_s 0 0" in body and "pwl" not in body
     assert body.rstrip().endswith(".endc") and "echo MIRQUAD_DECK_DONE" in body
     nom = quad.deck_body(3, 0.407, 2e-9, 1.6e-12, "n.raw", tstart=1e-9, write_all=True)
@@ -245,7 +248,8 @@ def test_a_draw_on_one_cell_leaves_the_other_nominal():
     assert ".subckt ring_s5_xring" in ring and "phbuf_s5_" not in ring
     buf = quad.deck_body(3, 0.407, 2e-9, 1.6e-12, "s.raw", seed=5, cells=("phbuf",))
     assert "ring_s5_xring" not in buf
-    assert sum(x.startswith(".subckt phbuf_s5_") for x in buf.splitlines()) == 8
+    assert sum(x.startswith((".subckt phbuf_s5_", ".subckt phbufq_s5_"))
+               for x in buf.splitlines()) == 8
     for bad in ((), ("ring", "dcc"), ("nokit",)):
         with pytest.raises(QuadError):
             quad.deck_body(3, 0.407, 2e-9, 1.6e-12, "s.raw", seed=5, cells=bad)

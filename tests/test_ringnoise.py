@@ -2,6 +2,7 @@
 high-pass and the jitter integral, each on a signal with a known answer; bad input raises."""
 import math
 import os
+import re
 import subprocess
 
 import numpy as np
@@ -215,3 +216,23 @@ echo MIRQUAD_DECK_DONE
     assert fl[0] / fl[1] == pytest.approx(10.0, rel=0.05)
     assert np.all(w > 0)
     assert fl[0] > w[0]   # at 10 kHz the 1/f part leads
+
+
+def test_group_places_the_quadrature_buffers_and_their_bias():
+    lines = rn.group_lines(3, 0.4)
+    bufs = {ln.split()[0]: ln.split() for ln in lines if re.match(r"Xb\d{3} ", ln)}
+    assert sorted(bufs) == ["Xb000", "Xb045", "Xb090", "Xb135", "Xb180", "Xb225", "Xb270",
+                            "Xb315"]
+    for name, t in bufs.items():
+        # inp inn en ibias out vdd vss cell: every buffer on en and the bias cell's line
+        assert t[3:5] == ["en", "ibuf"] and t[6:8] == ["vddb", "0"], t
+        want = "phbufq" if name in ("Xb000", "Xb090", "Xb180", "Xb270") else "phbuf"
+        assert t[-1] == want, t
+    assert bufs["Xb090"][1:3] == ["a2", "a2b"] and bufs["Xb270"][1:3] == ["a2b", "a2"]
+    assert "Xbias en 0 0 0 ibuf vddi 0 bias" in lines
+    assert "Ven en 0 {vdd}" in lines and "Vddi vddi 0 {vdd}" in lines
+    # a mismatch copy given for one buffer replaces that buffer's cell alone
+    one = rn.group_lines(3, 0.4, phbuf={"Xb090": "phbufq_s1_xb090"})
+    assert [ln for ln in one if ln.startswith("Xb090 ")][0].endswith(" phbufq_s1_xb090")
+    assert [ln for ln in one if ln.startswith("Xb000 ")][0].endswith(" phbufq")
+    assert rn.buffer_cell("Xb045") == "phbuf" and rn.buffer_cell("Xb180") == "phbufq"

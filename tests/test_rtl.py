@@ -139,7 +139,7 @@ def test_top_ports():
         "penable": ("input", 1), "pwrite": ("input", 1), "paddr": ("input", 8),
         "pwdata": ("input", 32), "prdata": ("output", 32), "pready": ("output", 1),
         "pslverr": ("output", 1), "div_clk": ("input", 1), "dcd_out": ("input", 1),
-        "en": ("output", 1), "band": ("output", 3), "icp": ("output", 4), "nsel": ("output", 3),
+        "en": ("output", 1), "gate_en": ("output", 1), "band": ("output", 3), "icp": ("output", 4), "nsel": ("output", 3),
         "hold": ("output", 1), "hsel": ("output", 2), "close": ("output", 1),
         "cp_en": ("output", 1), "ring_rst": ("output", 1), "trim": ("output", 7),
         "dcd_clk": ("output", 1), "dcd_chop": ("output", 1), "locked": ("output", 1),

@@ -3,7 +3,7 @@ bias_tb: bias outputs into diode NMOS loads, supply current, VDD sweep, enable, 
 Vdd vdd 0 {vdd}
 Ven enin 0 0
 Xen 0 vdd enin en INVx1_ASAP7_75t_R
-X1 en icp ildo idcd vdd 0 bias
+X1 en icp ildo idcd ibuf vdd 0 bias
 * loads: diode NMOS as in the destination blocks (stack of two slvt), each through a 0 V meter
 Vmcp icp lcp 0
 Nl1 lcp lcp l1 0 nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
@@ -17,7 +17,7 @@ Nl6 l5 ldcd 0 0 nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-
 * start-up copy: its own supply ramps 0 -> vdd in 100 ns from all nodes at 0, en follows the supply
 Vdd2 vdd2 0 pwl(0 0 10n 0 110n {vdd})
 Xen2 0 vdd2 0 en2 INVx1_ASAP7_75t_R
-X2 en2 icp2 ildo2 idcd2 vdd2 0 bias
+X2 en2 icp2 ildo2 idcd2 ibuf2 vdd2 0 bias
 Vm2 icp2 l2cp 0
 Nl7 l2cp l2cp l7 0 nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07
 Nl8 l7 l2cp 0 0 nmos_slvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=2.84e-07 pdej=2.84e-07

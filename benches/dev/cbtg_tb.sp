@@ -4,7 +4,8 @@ cbtg_tb: the bootstrapped gate at one vf level with its refresh running, opened 
 * checks); this deck is for the waveforms of one level. vf is held at vv by a source through
 * 100 ohm, vc is pulled 20 mV below it through 2 kohm onto C3 (in lf) and 40 fF standing for the
 * regulator's input (measured by the bench: 36 to 41 fF over the corners), the reference comes
-* through a bench inverter; close is high, low from 60 to 100 ns, high again.
+* through a bench inverter; gen is high from the supply ramp; close is high, low from 60 to 100 ns,
+* high again.
 * Ron = (vf - vc) / i(vam), the current through the gate's vc port. Step control as in the bench
 * (the note on the gate bench's time step: the finer of its two settings).
 .param vv=0.35
@@ -15,15 +16,18 @@ Nrf2 ref rfs vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.
 Cw_ref ref 0 {cw*cscale}
 Vcl cls 0 pwl(0 0 4n {vdd} 60n {vdd} 60.02n 0 100n 0 100.02n {vdd})
 Rcl cls close {1k*rscale}
+Vgn gns 0 pwl(0 0 4n {vdd})
+Rgn gns gen {1k*rscale}
+Cw_gen gen 0 {cw*cscale}
 Cw_close close 0 {cw*cscale}
-Xclk ref close pa pb vdd 0 cbtg_clk
+Xclk ref close gen pa pb vdd 0 cbtg_clk
 Cw_pa pa 0 {cw*wgate*cscale}
 Cw_pb pb 0 {cw*wgate*cscale}
 Vvf vfs 0 pwl(0 0 4n {vv})
 Rvf vfs vf {100*rscale}
 Xlf vf vc3 0 lf
 Vamc vc vc3 0
-Xg vf vcg close pa pb vdd 0 cbtg
+Xg vf vcg close gen pa pb vdd 0 cbtg
 Vam vcg vc 0
 Rt vc vt 2k
 Vt vt 0 pwl(0 0 4n {vv-0.02})

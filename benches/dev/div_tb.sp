@@ -19,7 +19,7 @@ Vb2 b2in 0 {vdd*(1-kb2)}
 Xb0 0 vdd b0in n0 INVx1_ASAP7_75t_R
 Xb1 0 vdd b1in n1 INVx1_ASAP7_75t_R
 Xb2 0 vdd b2in n2 INVx1_ASAP7_75t_R
-Xdut ck n0 n1 n2 out vddd 0 div
+Xdut ck n0 n1 n2 vddd out vddd 0 div
 Cwire out 0 2f
 Xpfd 0 vdd out pfdin INVx1_ASAP7_75t_R
 .options method=trap

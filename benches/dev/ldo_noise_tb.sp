@@ -6,7 +6,7 @@ ldo noise deck: output noise density at vreg (.noise), vc 0.35 V, 0.39 V and VDD
 * noise parameters apply. Default sparse solver: KLU breaks .noise. Densities are printed at 10 k,
 * 100 k, 1 M, 10 M and 100 MHz.
 Vdd vdd 0 {vdd}
-Xbias vdd icp iref idcd vdd 0 bias
+Xbias vdd icp iref idcd ibuf vdd 0 bias
 Rbcp icp 0 {25k*rscale}
 Rbdcd idcd 0 {25k*rscale}
 Vvc vcs 0 dc 0.35 ac 1

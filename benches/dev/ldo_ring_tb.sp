@@ -11,7 +11,7 @@ ldo with the ring: the regulator supplies the present ring (cells/ring.sp) and i
 .include kitcells.sp
 Vdd vdd 0 pwl(0 0 1n {vdd})
 Vddb vddb 0 pwl(0 0 1n {vdd})
-Xbias vdd icp iref idcd vdd 0 bias
+Xbias vdd icp iref idcd ibuf vdd 0 bias
 Rbcp icp 0 {25k*rscale}
 Rbdcd idcd 0 {25k*rscale}
 Ven ens 0 pwl(0 0 1n {vdd})
@@ -27,14 +27,14 @@ Rb2 b2s b2 {1k*rscale}
 Vrst rsts 0 pwl(0 0 1n {vdd} 70n {vdd} 70.02n 0)
 Rrst rsts rst {1k*rscale}
 Xring b0 b1 b2 rst a0 a1 a2 a3 a0b a1b a2b a3b vring 0 ring
-Xp0 a0 a0b ph0 vddb 0 phbuf
-Xp1 a1 a1b ph45 vddb 0 phbuf
-Xp2 a2 a2b ph90 vddb 0 phbuf
-Xp3 a3 a3b ph135 vddb 0 phbuf
-Xp4 a0b a0 ph180 vddb 0 phbuf
-Xp5 a1b a1 ph225 vddb 0 phbuf
-Xp6 a2b a2 ph270 vddb 0 phbuf
-Xp7 a3b a3 ph315 vddb 0 phbuf
+Xp0 a0 a0b vdd ibuf ph0 vddb 0 phbufq
+Xp1 a1 a1b vdd ibuf ph45 vddb 0 phbuf
+Xp2 a2 a2b vdd ibuf ph90 vddb 0 phbufq
+Xp3 a3 a3b vdd ibuf ph135 vddb 0 phbuf
+Xp4 a0b a0 vdd ibuf ph180 vddb 0 phbufq
+Xp5 a1b a1 vdd ibuf ph225 vddb 0 phbuf
+Xp6 a2b a2 vdd ibuf ph270 vddb 0 phbufq
+Xp7 a3b a3 vdd ibuf ph315 vddb 0 phbuf
 Cl0 ph0 0 {5f*cscale}
 Cl1 ph45 0 {5f*cscale}
 Cl2 ph90 0 {5f*cscale}

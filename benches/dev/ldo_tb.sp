@@ -6,7 +6,7 @@ ldo development deck: law, alpha, dropout, top of vreg, quiescent current, enabl
 * ring's switched capacitance I/(V f) at 0.35 V and 3 GHz).
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
-Xbias vdd icp iref idcd vdd 0 bias
+Xbias vdd icp iref idcd ibuf vdd 0 bias
 Rbcp icp 0 {25k*rscale}
 Rbdcd idcd 0 {25k*rscale}
 Ven ens 0 {vdd}

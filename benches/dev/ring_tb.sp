@@ -28,15 +28,19 @@ Rb2 b2s b2 {1k*rscale}
 Vrst rsts 0 pwl(0 0 0.3n {vdd} {trst} {vdd} {trst+20p} 0)
 Rrst rsts rst {1k*rscale}
 Xring b0 b1 b2 rst a0 a1 a2 a3 a0b a1b a2b a3b vreg 0 ring
+* the buffers' tail bias from the bias cell, on a steady supply and enable of its own (it
+* stands at its operating point from the first instant); phbufq on the quadrature taps
+Ven en 0 {vdd}
+Xbias en 0 0 0 ibuf vdda 0 bias
 * buffer k takes a_k (k = 0..3) or its complement (k = 4..7)
-Xp0 a0 a0b ph0 vddb 0 phbuf
-Xp1 a1 a1b ph45 vddb 0 phbuf
-Xp2 a2 a2b ph90 vddb 0 phbuf
-Xp3 a3 a3b ph135 vddb 0 phbuf
-Xp4 a0b a0 ph180 vddb 0 phbuf
-Xp5 a1b a1 ph225 vddb 0 phbuf
-Xp6 a2b a2 ph270 vddb 0 phbuf
-Xp7 a3b a3 ph315 vddb 0 phbuf
+Xp0 a0 a0b en ibuf ph0 vddb 0 phbufq
+Xp1 a1 a1b en ibuf ph45 vddb 0 phbuf
+Xp2 a2 a2b en ibuf ph90 vddb 0 phbufq
+Xp3 a3 a3b en ibuf ph135 vddb 0 phbuf
+Xp4 a0b a0 en ibuf ph180 vddb 0 phbufq
+Xp5 a1b a1 en ibuf ph225 vddb 0 phbuf
+Xp6 a2b a2 en ibuf ph270 vddb 0 phbufq
+Xp7 a3b a3 en ibuf ph315 vddb 0 phbuf
 * quadrature outputs: 5 fF of wire and one kit BUFx2 input each
 Cl0 ph0 0 {5f*cscale}
 Cl2 ph90 0 {5f*cscale}
@@ -47,8 +51,8 @@ Xl2 0 vdd ph90 y2 BUFx2_ASAP7_75t_R
 Xl4 0 vdd ph180 y4 BUFx2_ASAP7_75t_R
 Xl6 0 vdd ph270 y6 BUFx2_ASAP7_75t_R
 * 45 and 315 degrees: a 2/3 cell's clock input; 135 and 225 degrees: the corrector's input
-Xd45 ph45 0 vdd md45 dv45 vdd 0 div23
-Xd315 ph315 0 vdd md315 dv315 vdd 0 div23
+Xd45 ph45 0 vdd md45 dv45 0 vdd 0 div23
+Xd315 ph315 0 vdd md315 dv315 0 vdd 0 div23
 Xc225 ph225 0 0 0 0 0 0 vdd dc225 vdd 0 dcc
 Xc135 ph135 0 0 0 0 0 0 vdd dc135 vdd 0 dcc
 Cw1 md45 0 {cw*cscale}

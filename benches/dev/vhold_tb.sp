@@ -1,5 +1,5 @@
 vhold_tb: hold switch settling of vf and vc from 0 V, and leakage when released
-* Settling: lf + vhold + cbtg held open (close = 0, pa = pb = 0); vf, vc and C2's node start at
+* Settling: lf + vhold + cbtg held open and parked (close = gen = 0, pa = pb = 0); vf, vc and C2's node start at
 * 0 V (.ic) and hold rises at 1 ns. For each code hsel1 hsel0 = 00, 01, 10, 11 the deck prints the tap as
 * reached (op), the nominal k VDD, and the errors of vf, vc and C2's node (xlf.vz) 150 ns after hold
 * rises and 768 ns after (power-up 128 ns plus a 640 ns search, when the loop closes).
@@ -15,12 +15,12 @@ Vs0 s0 0 {vdd*(1-c0)}
 Xs0 0 vdd s0 hsel0 INVx1_ASAP7_75t_R
 Vs1 s1 0 {vdd*(1-c1)}
 Xs1 0 vdd s1 hsel1 INVx1_ASAP7_75t_R
-* gate open: close = 0, pa = pb = 0
+* gate open and parked: close = gen = 0, pa = pb = 0
 Vcl cls 0 {vdd}
 Xcl 0 vdd cls close INVx1_ASAP7_75t_R
 Xpz 0 vdd cls p0 INVx1_ASAP7_75t_R
 Xlf vf vc 0 lf
-Xg vf vc close p0 p0 vdd 0 cbtg
+Xg vf vc close p0 p0 p0 vdd 0 cbtg
 Xh hold hsel0 hsel1 vf vc vdd 0 vhold
 Cldo vc 0 {30f*cscale}   $ regulator input on vc
 * leakage copy, released

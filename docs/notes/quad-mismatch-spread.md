@@ -1,4 +1,139 @@
-# Quadrature: the 16-seed spread is over the row at tt and ss, led by the phase buffers
+# Quadrature: the 16-seed spread; the biased buffers meet the row at tt and ff, not at ss
+
+## The biased buffers (R23, R24)
+
+**Now.** The cells here: every phase buffer's tail biased from the bias cell (its output ibuf, a
+shared gate line, V/Rc), an enable that turns the tails off and holds node o at 0, and the four
+quadrature buffers (ph0, ph90, ph180, ph270) a variant at four times the fins and current
+(cells/phbufq.sp), the even taps' capacitors 27.9 fF less. The `quad` bench (schematic, the ring
+group at an ideal vreg with the bias cell, 3.0 GHz in the band of the committed fit, delvtrand of
+sigma 30 mV / sqrt(nfin) on every device of the ring and the eight buffers, seeds 1 to 16, at 300
+points a period; run outside signoff with `--corner C`, two corners at once beside other jobs):
+
+| corner | band | f at the fit's vreg (GHz) | f after the correction (GHz) | systematic (deg) | sigma a pair (deg) | worst of 64 pairs (deg) | worst seed | wall (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 3.0077 (+0.21 % on the old 3.0015) | (none) | 0.015 | 0.80 | 2.33 | 11 (ph180 - ph90) | 271 |
+| ss_cold | 7 | 3.0448 (+1.45 %) | 2.9986 | 0.009 | 0.90 | 2.67 | 11 (ph180 - ph90) | 310 |
+| ss_hot | 6 | 3.0419 (+1.35 %) | 2.9985 | 0.006 | 0.89 | 2.58 | 11 (ph180 - ph90) | 301 |
+| ff_cold | 1 | 2.9504 (-1.70 %) | 3.0008 | 0.021 | 0.75 | 2.06 | 6 (ph90 - ph0) | 305 |
+| ff_hot | 1 | 2.9505 (-1.69 %) | 3.0000 | 0.020 | 0.71 | 1.96 | 6 (ph90 - ph0) | 339 |
+
+Before the rebuild (the same bench at 200 points a period, section below): 3.12, 3.68, 4.05, 2.34
+and 2.47 degrees.
+
+Row quadrature (2.5 degrees) is met at tt, ff_cold and ff_hot and missed at ss_cold (2.67) and
+ss_hot (2.58), by seed 11 at both. The architecture's budget (sigma 0.7 degree a pair, worst 2.0) is
+met nowhere but ff_hot's worst. The fits are not redone: at the fit's vreg the run without mismatch
+read +0.2 % (tt), +1.4 % (ss), -1.7 % (ff) against the same runs before the rebuild (the pair's gate
+capacitance follows its bias, and the trim of the even taps was set at tt), so the bench corrected
+vreg once at every corner but tt; the committed fits are to be redone (`make fits`), and the ring
+tables at the other corners (tools/sweep.py). The table at tt is redone (tables/ring_tt.tsv, all
+eight buffers on 5 fF and a kit BUFx2): the frequency moved -0.50 to +0.87 % against the table
+before (-0.12 to -0.24 % at vreg 0.400 V; the largest moves at vreg 0.33 V and at band 7's vc = VDD
+point), and the eight buffers draw 2.99 to 3.93 mW from VDD over the table (1.17 to 1.61 before;
+3.63 mW at band 3, vreg 0.400 V); the band plan for N = 12 stays band 3, vc 0.360 V (0.359 before).
+
+**Shares at tt and ss_hot** (one sigma of delvtrand on one device of the 90-degree buffer at a
+time, from the bench's nominal state, 2 periods of settling and 4 measured, at 200 points a
+period; the change of ph90 - ph0, degree a sigma; scratch script build/phbuf/shares.py):
+
+| device (phbufq) | fins | tt | ss_hot |
+|---|---|---|---|
+| Nta: tail, rail side | 256 | 0.100 | 0.115 |
+| Ntb: tail, pair side | 256 | 0.183 | 0.209 |
+| N1: pair, inp | 320 | 0.127 | 0.137 |
+| N2: pair, inn | 320 | 0.079 | 0.097 |
+| N3a: mirror diode, top | 160 | 0.140 | 0.136 |
+| N3b: mirror diode, foot | 160 | 0.071 | 0.073 |
+| N4a: mirror output, top | 160 | 0.174 | 0.207 |
+| N4b: mirror output, foot | 160 | 0.079 | 0.102 |
+| N5: first inverter, pull-down | 80 | 0.166 | 0.243 |
+| N6: first inverter, pull-up | 80 | 0.103 | 0.133 |
+| N7: output, pull-down | 48 | 0.018 | 0.028 |
+| N8: output, pull-up | 48 | 0.048 | 0.071 |
+| Nei: enable inverter (two devices) and Noff | 1 | 0.000 | 0.000 |
+| the buffer (root sum of squares) | | 0.41 | 0.49 |
+
+The ring's share (the bench with `--cells ring`, 16 seeds): sigma 0.65 degree a pair at tt (worst
+1.52, seed 8) and 0.53 at ss_hot (worst 1.26, seed 11), as before the rebuild (0.66 and 0.53): the
+ring is unchanged but for its even taps' capacitors. A pair of quadrature outputs takes two buffers:
+0.58 degree a pair from the buffers at tt and 0.69 at ss_hot (sqrt 2 times a buffer), which with the
+ring's 0.65 and 0.53 gives 0.87 and 0.87 against the 0.80 and 0.89 that the seeds read. At ss_hot
+the stages after the pair still carry most of a buffer's variance: the mirror 0.28, the first
+inverter 0.28, the tail 0.24, the pair 0.17 degree.
+
+**Power and off state (tt).** The eight buffers at 3.0 GHz (tt, band 3, vreg 0.407 V, no mismatch,
+mirquad.mismatch.quadrature over 8 periods after 3 ns, schematic): 3.31 mW from VDD at 3.0038 GHz
+(four phbuf and four phbufq; the ring 0.957 mW from vreg), against 1.37 mW for eight phbuf with the
+tail's gate at vss at 3.0025 GHz: +1.94 mW, over the architecture's 2.7 mW line for the buffers
+(three times, attempt A: 2.70 mW). The bias cell's branch for the line draws 5 + 32.5 uA (26 uW).
+With en low and vreg at 0 (an .op of the ring group, en at 0, the bias cell on its own supply;
+build/phbuf/offcur.py): the eight buffers draw 1.79 uA at tt, 0.39 at ss_cold, 19.6 at ss_hot, 0.85
+at ff_cold and 37.1 uA at ff_hot (leakage; the line ibuf sits at VDD, node o of the 90-degree buffer
+at 0.7 mV at tt and 12 mV at ss_hot, ph90 at 0); the bias cell 0.026 uA at tt (0.43 at ff_hot), the
+next stages 0.037 uA. The cold corners' .op needs `.options rshunt` (1e12 ohm at ss_cold, 1e10 at
+ff_cold, which moves tt's figure by 0.3 %) to converge with every node off. The IP's whole figure
+with en low is the top level's.
+
+**What moved.** At tt, band 3, vreg 0.407 V, no mismatch (the same scratch runs), the phases after
+ph0 read, before and after: ph45 40.72 and 45.11 degrees, ph135 130.80 and 135.18, ph225 220.80 and
+225.18, ph315 310.73 and 315.11 (each +4.38: the quadrature buffers' delay fell against the others',
+as R24 foresaw 3 to 5 degrees; the divider and the corrector take them as they are); ph90, ph180 and
+ph270 within 0.012 degree of 90, 180, 270. The duty of ph0 and ph90 is 46.4 % (47.1 before), of
+ph225, the corrector's input, 46.4 % (47.2). The ring's frequency at that point is 3.0038 GHz
+against 3.0025 (+0.04 %), its power 0.957 mW against 0.955. The quad bench now takes 300 points a
+period (below, attempt C).
+
+## Attempts on the biased buffers
+
+Each run with the quad bench as above but at 200 points a period (the step that the cells
+before had; attempt C's ff_cold failed the bench's settling check there, seed 14 0.175 degree
+between its window's halves, a grid artefact of the sharper edges: 0.017 at 300 points and 0.019
+at 400, pairs within 0.04 degree, so the bench now takes 300); power at tt from one run without
+mismatch at vreg 0.407 V (band 3; eight phbuf with the tail's gate at vss: 1.369 mW at 3.0025
+GHz). Wall times with two corners at once beside other jobs.
+
+**Attempt A: the design review's form (R24).** Tails on ibuf (phbuf 2 x 64 fins, 0.26 mA at tt;
+the diode 2 x 8 fins at 32.5 uA), phbufq at three times phbuf (tail 2 x 192, pair 240, mirror 2 x
+120, inverters 60 + 60 and 36 + 36), the even taps 46.4 fF (18.6 less). tt 2.49 degrees (sigma
+0.857, seed 11, ph180 - ph90), ss_hot 2.77 (sigma 0.976, seed 11, ph180 - ph90); 3.0030 GHz at
+0.407 V (+0.02 %); eight buffers 2.70 mW (+1.33). Shares at ss_hot (degree a sigma): tail 0.13
+and 0.23, pair 0.16 and 0.11, mirror 0.15, 0.08, 0.24, 0.12, first inverter 0.28 and 0.15, output
+0.03 and 0.09: 0.56 a buffer; at tt 0.48. The mirrored tail, in weak inversion at the headroom
+the pair leaves it, carries a share the gate at vss did not (the note on the phase buffer's tail
+bias). Other corners not run: ss_hot failed.
+
+**Attempt B: the tail's area twice and a longer mirror in phbufq.** As A with the tails at 2 x
+128 and 2 x 384 fins (diode 2 x 16), and phbufq's mirror a stack of three 120-fin devices a side
+(lower gm/I). tt 2.39 (sigma 0.874), ss_hot 2.68 (sigma 1.033, seed 7, ph90 - ph0): sigma rose at
+both; the systematic error rose to 0.037 degree at tt (0.011 in A). The three-high mirror holds
+d1 0.09 V under t with the whole tail current on one side (tt, DC), so the pair's diode side
+nears triode, as the four-high mirror of the earlier attempt 3 below did. Power as A within 3 %
+(the tails' DC current +3 %). Not adopted.
+
+**Attempt C: phbufq at four times** (the cells here): as A with phbufq's every signal device at
+four times phbuf's fins (tail 2 x 256, pair 320, mirror 2 x 160, inverters 80 + 80 and 48 + 48)
+and the even taps 37.1 fF (27.9 less). At 200 points: tt 2.32 (sigma 0.802, seed 11, ph180 -
+ph90), ss_hot 2.58 (sigma 0.893, seed 11), ss_cold 2.69 (sigma 0.904, seed 11), ff_hot 1.98
+(sigma 0.709, seed 6, ph90 - ph0), ff_cold stopped at seed 14 (above). 3.0038 GHz at 0.407 V
+(+0.04 %); eight buffers 3.31 mW (+1.94). Shares above. Adopted: the lowest figures, with the
+power over the 2.7 mW line.
+
+**Attempt D (a fourth): the tails' area four times again.** As C with the tails at 2 x 256
+(phbuf) and 2 x 1024 (phbufq) fins, the diode 2 x 32: the bench failed at ss_hot and ss_cold
+(seed 1 not settled, 0.21 degree between the halves), the ring 3.5 to 3.9 % fast at the fit's vreg
+and the systematic error 0.09 to 0.15 degree (the note on the phase buffer's tail bias). Not
+adopted.
+
+**What is left.** The worst seed is 11 at tt, ss_hot and ss_cold, on ph180 - ph90: its draw holds
+2.2 sigma on the 90-degree buffer's first inverter and 2.4 to 2.5 sigma on two ring devices that
+drive tap a2 (below). With the buffers at about 0.41 (tt) to 0.49 degree (ss_hot) each, the ring's
+share (0.65 a pair at tt, 0.53 at ss_hot) is now about as large as the buffers' (0.58 and 0.69): the
+next step is the ring's share (twice its fins and tap capacitance, about 1.9 mW, below) or phase
+averaging at the outputs; a larger buffer buys little (sigma^2 x power: five times in place of four
+would take about 6 % off sigma at ss_hot, an estimate, not run).
+
+## Before the rebuild: eight phbuf with the tail's gate at vss
 
 **Seen.** The `quad` bench (schematic, the ring group at an ideal vreg, 3.0 GHz in the band
 that the search picks, delvtrand of sigma 30 mV / sqrt(nfin) on every device of the ring and
@@ -34,7 +169,7 @@ worst at every corner, holds -14.8 mV (2.2 sigma) on the 90-degree buffer's firs
 NMOS and 2.4 to 2.5 sigma on two devices that drive tap a2, that buffer's input. The ring
 alone is near the whole budget at tt (0.66 against 0.7).
 
-**What would fix it (not built; cells unchanged).** The worst of 64 pairs ran 2.6 to 3.1 times
+**What would fix it (not built then).** The worst of 64 pairs ran 2.6 to 3.1 times
 sigma, so the row needs sigma at most about 0.8 degree a pair at every corner, and the budget
 asks 0.7. With the ring as it is (0.66 at tt, 0.53 at ss_hot), the buffers' share must come to
 about 0.45 a pair at tt and 0.6 at ss_hot for the row (a fifth of their variance at both),
@@ -64,7 +199,7 @@ corners at once, beside other jobs), within its 8 core-minutes.
 ## Attempts
 
 Three changes of the buffer, each run with the quad bench (16 seeds, as above) at ss_hot and then
-tt, on a copy of the project whose cells/phbuf.sp held the change; the cells here are unchanged.
+tt, on a copy of the project whose cells/phbuf.sp held the change; the cells then were unchanged.
 Beside each: the frequency of the run without mismatch at the committed fit's vreg, before the
 bench's correction (tt 3.0015 GHz and ss_hot 3.0014 with the cell as it is); the eight buffers'
 power from VDD in one run without mismatch at tt at that vreg (1.369 mW as it is, at 3.0017
@@ -145,101 +280,4 @@ at ss_hot, 0.75 a pair, about 0.92 with the ring, a worst of about 2.4 to 2.9 (2
 times sigma, as above); with the mirror's share cut to about 0.15 as well, a buffer near 0.46
 gives 0.84 a pair with the ring and a worst of 2.2 to 2.6, so the row is marginal with the
 pair kept; the budget needs the pair itself (more fins, so a new tap load and a new ring
-fit) or the ring's share down (the list above). The diff of attempt 3, as run (the cell, then
-the lines that place it):
-
-```
---- a/cells/phbuf.sp
-+++ b/cells/phbuf.sp
-@@ -66,3 +66,47 @@
- Cw_o o vss {cw*cscale}
- Cw_o2 o2 vss {cw*cscale}
- .ends phbuf
-+
-+* phbufq: the quadrature phase buffer (ph0, ph90, ph180, ph270): phbuf with its input pair kept
-+* (80 fins a side, so the taps a0, a2, a0b and a2b keep the ring's tap load) and the stages after
-+* the pair sized for matching. Per-device sensitivities of the 90-degree buffer at ss_hot (one
-+* sigma on one device at a time, 3.0 GHz) with a four-fold tail, a 2 x 80-fin mirror and phbuf's
-+* inverters gave 0.59 degree a buffer: the pair 0.35, the mirror 0.30 (its top devices most), the
-+* first inverter's pull-down 0.26 and pull-up 0.13, the output pull-up 0.21, the tail 0.03. Here:
-+* - tail 64 fins a device (4 x 16, the same density): node o slews about 2.6 times faster (the
-+*   current is held below four-fold by the pair's headroom);
-+* - mirror a stack of four 40-fin devices a side: the gate area of the 2 x 80 stack, at twice the
-+*   channel length, so its gm/I and its share at the input fall;
-+* - first inverter 40-fin pull-down (it pulls o2 down for the rising output edge that the quad
-+*   bench reads, so both its threshold and its drive count) and 20-fin pull-up;
-+* - output inverter 24-fin pull-up (the rising edge into the fixed load) and 12-fin pull-down.
-+* Ports as phbuf.
-+.subckt phbufq inp inn out vdd vss
-+Nta t1 vss vdd vdd pmos_slvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=3.524e-06 pdej=3.524e-06 $ tail, rail side of a stack of two, gate at 0: 4 x phbuf's 16 fins
-+Ntb t vss t1 vdd pmos_slvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=3.524e-06 pdej=3.524e-06 $ tail, pair side of the stack
-+N1  d1 inp t vdd pmos_slvt l=20n nfin=80 asej=7.344e-14 adej=7.344e-14 psej=4.388e-06 pdej=4.388e-06 $ input pair, as phbuf's (the ring's tap load kept)
-+N2  o inn t vdd pmos_slvt l=20n nfin=80 asej=7.344e-14 adej=7.344e-14 psej=4.388e-06 pdej=4.388e-06 $ input pair, matched to N1
-+N3a d1 d1 d3 vss nmos_slvt l=20n nfin=40 asej=3.672e-14 adej=3.672e-14 psej=2.228e-06 pdej=2.228e-06 $ mirror diode, top of a stack of four: four times phbuf's channel length lowers gm/I
-+N3b d3 d1 d5 vss nmos_slvt l=20n nfin=40 asej=3.672e-14 adej=3.672e-14 psej=2.228e-06 pdej=2.228e-06 $ mirror diode, second of the stack
-+N3c d5 d1 d7 vss nmos_slvt l=20n nfin=40 asej=3.672e-14 adej=3.672e-14 psej=2.228e-06 pdej=2.228e-06 $ mirror diode, third of the stack
-+N3d d7 d1 vss vss nmos_slvt l=20n nfin=40 asej=3.672e-14 adej=3.672e-14 psej=2.228e-06 pdej=2.228e-06 $ mirror diode, foot of the stack
-+N4a o d1 d4 vss nmos_slvt l=20n nfin=40 asej=3.672e-14 adej=3.672e-14 psej=2.228e-06 pdej=2.228e-06 $ mirror output, as the diode
-+N4b d4 d1 d6 vss nmos_slvt l=20n nfin=40 asej=3.672e-14 adej=3.672e-14 psej=2.228e-06 pdej=2.228e-06 $ mirror output, second of the stack
-+N4c d6 d1 d8 vss nmos_slvt l=20n nfin=40 asej=3.672e-14 adej=3.672e-14 psej=2.228e-06 pdej=2.228e-06 $ mirror output, third of the stack
-+N4d d8 d1 vss vss nmos_slvt l=20n nfin=40 asej=3.672e-14 adej=3.672e-14 psej=2.228e-06 pdej=2.228e-06 $ mirror output, foot of the stack
-+N5  o2 o vss vss nmos_slvt l=20n nfin=40 asej=3.672e-14 adej=3.672e-14 psej=2.228e-06 pdej=2.228e-06 $ first inverter pull-down: 40 fins (it sets the fall of o2, so the rising output edge)
-+N6  o2 o vdd vdd pmos_slvt l=20n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=1.148e-06 pdej=1.148e-06 $ first inverter pull-up, as phbuf's
-+N7  out o2 vss vss nmos_slvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=7.16e-07 pdej=7.16e-07 $ output pull-down, as phbuf's
-+N8  out o2 vdd vdd pmos_slvt l=20n nfin=24 asej=2.203e-14 adej=2.203e-14 psej=1.364e-06 pdej=1.364e-06 $ output pull-up: 24 fins drive the rising edge into the fixed load
-+Cw_t t vss {cw*cscale}
-+Cw_t1 t1 vss {cw*cscale}
-+Cw_d1 d1 vss {cw*cscale}
-+Cw_d3 d3 vss {cw*cscale}
-+Cw_d4 d4 vss {cw*cscale}
-+Cw_d5 d5 vss {cw*cscale}
-+Cw_d6 d6 vss {cw*cscale}
-+Cw_d7 d7 vss {cw*cscale}
-+Cw_d8 d8 vss {cw*cscale}
-+Cw_o o vss {cw*cscale}
-+Cw_o2 o2 vss {cw*cscale}
-+.ends phbufq
-```
-
-```
---- a/mirquad/ringnoise.py
-+++ b/mirquad/ringnoise.py
-@@ -107,7 +107,8 @@
-             ("Xb180", "a0b", "a0", "ph180"), ("Xb225", "a1b", "a1", "ph225"),
-             ("Xb270", "a2b", "a2", "ph270"), ("Xb315", "a3b", "a3", "ph315")]
-     for name, p, n, o in bufs:
--        out.append(f"{name} {p} {n} {o} vddb 0 {phbuf.get(name, 'phbuf')}")
-+        dflt = 'phbufq' if o in ('ph0', 'ph90', 'ph180', 'ph270') else 'phbuf'
-+        out.append(f"{name} {p} {n} {o} vddb 0 {phbuf.get(name, dflt)}")
-     quad = ["ph0", "ph90", "ph180", "ph270"]
-     rest = ["ph45", "ph135", "ph225", "ph315"]
-     for p in quad + (rest if loads == "buf" else []):
---- a/mirquad/quad.py
-+++ b/mirquad/quad.py
-@@ -223,7 +223,7 @@
-     if seed is not None:
-         inst = {"Xring": "ring"} if "ring" in cells else {}
-         if "phbuf" in cells:
--            inst.update({b: "phbuf" for b in BUFS})
-+            inst.update({b: ("phbufq" if b in ("Xb000", "Xb090", "Xb180", "Xb270") else "phbuf") for b in BUFS})
-         try:
-             extra, names, _ = mismatch.copies(seed, inst, text)
-         except mismatch.MismatchError as e:
---- a/mirquad/mismatch.py
-+++ b/mirquad/mismatch.py
-@@ -198,12 +198,12 @@
-     if seed is not None:
-         inst = {"Xring": "ring"} if "ring" in cells else {}
-         if "phbuf" in cells:
--            inst.update({b: "phbuf" for b in bufs})
-+            inst.update({b: ("phbufq" if b in ("Xb000", "Xb090", "Xb180", "Xb270") else "phbuf") for b in bufs})
-         extra, names, _ = copies(seed, inst, text)
-         ringname = names.pop("Xring", "ring")
-         bufmap = names
-     for inst, offs in (offsets or {}).items():
--        cell = "ring" if inst == "Xring" else "phbuf"
-+        cell = "ring" if inst == "Xring" else ("phbufq" if inst in ("Xb000", "Xb090", "Xb180", "Xb270") else "phbuf")
-         if inst != "Xring" and inst not in bufs:
-             raise MismatchError(f"unknown instance {inst}")
-         new = f"{cell}_off_{inst.lower()}"
-```
+fit) or the ring's share down (the list above).
