@@ -49,33 +49,35 @@
 * 0.50 V by 20 mV and the law's points, band 7 also at vc = VDD; ring power from vreg, buffer
 * power from VDD). Read at the law's points (vc 0.20 V, VDD/2, 0.50 V), f in GHz:
 *   corner   vreg   b0    b1    b2    b3    b4    b5    b6    b7
-*   tt      0.328  1.01  1.33  1.68  1.92  2.20  2.39  2.62  2.77
-*           0.402  1.56  2.04  2.58  2.94  3.37  3.65  3.99  4.22
-*           0.477  2.06  2.69  3.39  3.87  4.42  4.80  5.24  5.54
-*   ss_hot  0.316  0.83  1.09  1.39  1.59  1.82  1.98  2.17  2.30
-*           0.382  1.15  1.51  1.91  2.19  2.51  2.73  2.99  3.16
-*           0.466  1.52  2.00  2.53  2.89  3.32  3.61  3.95  4.18
-*   ss_cold 0.316  0.67  0.88  1.13  1.29  1.49  1.62  1.78  1.89
-*           0.382  1.08  1.42  1.81  2.07  2.38  2.60  2.85  3.02
-*           0.466  1.57  2.06  2.62  3.00  3.45  3.76  4.12  4.37
-*   ff_cold 0.339  1.36  1.77  2.23  2.53  2.89  3.12  3.40  3.59
-*           0.423  2.16  2.81  3.52  4.00  4.55  4.92  5.35  5.64
-*           0.489  2.72  3.53  4.42  5.01  5.70  6.16  6.69  7.06
-*   ff_hot  0.339  1.56  2.03  2.54  2.88  3.28  3.54  3.84  4.05
-*           0.423  2.17  2.81  3.52  3.99  4.53  4.89  5.31  5.59
-*           0.489  2.61  3.37  4.21  4.77  5.41  5.84  6.34  6.67
+*   tt      0.328  1.01  1.32  1.68  1.91  2.19  2.38  2.60  2.76
+*           0.402  1.56  2.04  2.57  2.93  3.36  3.64  3.98  4.21
+*           0.477  2.06  2.69  3.40  3.88  4.43  4.81  5.25  5.55
+*   ss_hot  0.316  0.84  1.11  1.41  1.61  1.84  2.00  2.19  2.32
+*           0.382  1.17  1.53  1.94  2.22  2.54  2.76  3.02  3.19
+*           0.466  1.55  2.03  2.57  2.94  3.37  3.66  4.00  4.23
+*   ss_cold 0.316  0.68  0.89  1.14  1.31  1.51  1.64  1.80  1.91
+*           0.382  1.10  1.44  1.83  2.10  2.42  2.63  2.88  3.06
+*           0.466  1.60  2.10  2.67  3.05  3.51  3.82  4.19  4.44
+*   ff_cold 0.339  1.32  1.72  2.17  2.47  2.82  3.05  3.33  3.52
+*           0.423  2.12  2.74  3.45  3.92  4.47  4.83  5.27  5.56
+*           0.489  2.67  3.46  4.35  4.94  5.63  6.09  6.63  6.99
+*   ff_hot  0.339  1.52  1.98  2.48  2.82  3.20  3.46  3.76  3.97
+*           0.423  2.12  2.75  3.45  3.91  4.45  4.80  5.22  5.50
+*           0.489  2.55  3.30  4.14  4.69  5.34  5.76  6.26  6.60
 * Band plan (the same sweep; the search at the VDD/2 hold as the controller makes it):
 *   corner   b0 at vc 0.20 / 0.31*VDD   b7 at vc 0.50 / 0.68*VDD   b7 at vc=VDD   overlap   N = 12: band, vc, Kvco from vc
-*   tt       1.01 / 1.08 GHz            5.54 / 5.34 GHz            6.98 GHz       54-89 %   3, 0.359 V, 6.5 GHz/V
-*   ss_hot   0.83 / 0.84                4.18 / 3.90                5.05           48-88 %   6, 0.335 V, 6.0
-*   ss_cold  0.67 / 0.69                4.37 / 4.00                5.50           58-90 %   7, 0.330 V, 8.5
-*   ff_cold  1.36 / 1.50                7.06 / 7.06                9.03           54-90 %   1, 0.401 V, 5.6
-*   ff_hot   1.56 / 1.67                6.67 / 6.67                8.25           43-87 %   1, 0.410 V, 4.2
-*   Limits 2.0 / 1.93 and 3.25 / 3.36 GHz: least margins 13 % below 1.93 GHz (ff_hot) and 16 %
+*   tt       1.01 / 1.07 GHz            5.55 / 5.35 GHz            7.05 GHz       54-89 %   3, 0.360 V, 6.5 GHz/V
+*   ss_hot   0.84 / 0.86                4.23 / 3.95                5.13           48-88 %   6, 0.330 V, 6.2
+*   ss_cold  0.68 / 0.70                4.44 / 4.06                5.62           59-90 %   7, 0.326 V, 8.7
+*   ff_cold  1.32 / 1.46                6.99 / 6.99                9.01           55-89 %   1, 0.413 V, 5.5
+*   ff_hot   1.52 / 1.62                6.60 / 6.59                8.20           43-87 %   1, 0.426 V, 4.2
+*   (the tables after the phase buffers' biased rebuild, run again at every corner with the buffers'
+*   bias line at its operating point: the note on the ring group's decks and the bias line)
+*   Limits 2.0 / 1.93 and 3.25 / 3.36 GHz: least margins 16 % below 1.93 GHz (ff_hot) and 18 %
 *   above 3.36 GHz (ss_hot). Frequency rises with vreg in every band and with the code at every
 *   vreg at every corner. Every N*250 MHz, N = 8..13, lies inside the window of the band that the
-*   search picks, with at least 90 mV of vc to spare (ff_hot; 20 mV asked). 3.0 GHz falls at vreg
-*   0.38 to 0.44 V.
+*   search picks, with at least 74 mV of vc to spare (ff_hot, N = 12; 20 mV asked). 3.0 GHz falls
+*   at vreg 0.38 to 0.45 V.
 * Power at 3.0 GHz, tt (mirquad.mismatch run, band 3 at vreg 0.407 V): ring 0.96 mW from vreg
 *   (2.35 mA); 0.98 to 1.12 mW at the other corners at their 3.0 GHz points (the tables).
 * Jitter, estimated (mirquad.ringnoise: 32 charge kicks into a0 for the impulse sensitivity,

@@ -406,8 +406,8 @@ def chain_body(f_hz, n, vtap, vdd, step_ps, t_ns, name):
         lines += [f"Rs{side} {src} {tap} {R_SRC}",
                   f"Ct_{tap} {tap} 0 {{65f*cscale}}",
                   f"Cw_{tap} {tap} 0 {{ctap*wtap*cscale}}"]
-    lines += ["* the buffers' tail bias from the bias cell, on its own supply and enable",
-              "Vddi vddi 0 {vdd}", "Ven en 0 {vdd}", "Xbias en 0 0 0 ibuf vddi 0 bias",
+    lines += ["* the buffers' tail bias line at the bias cell's operating point (mirquad.biasop)",
+              "Vibuf ibuf 0 dc {ibuf_op}", "Ven en 0 {vdd}",
               "Xb045 a1 a1b en ibuf ph45 vdd 0 phbuf",
               "Xb225 a1b a1 en ibuf ph225 vddb 0 phbuf",
               "Cw_ph45 ph45 0 {cw*cscale}",

@@ -786,9 +786,9 @@ def _ring_body(hold_src, band0, vdd):
              f"Vvr1 vr1 0 pwl(0 0 0.4n {hold_src:.6f})", "Vvr2 vrs vr1 dc 0",
              f"Rvreg vrs vreg {R_VREG}",
              "Xring band0 band1 band2 ring_rst a0 a1 a2 a3 a0b a1b a2b a3b vreg 0 ring",
-             # the buffers' tail bias (ibuf) from the bias cell on a steady supply and enable
-             # of its own, so that it stands at its operating point from the first instant
-             "Vddi vddi 0 {vdd}", "Ven en 0 {vdd}", "Xbias en 0 0 0 ibuf vddi 0 bias",
+             # the buffers' tail bias line (ibuf) at the bias cell's operating point from the
+             # first instant (mirquad.biasop)
+             "Vibuf ibuf 0 dc {ibuf_op}", "Ven en 0 {vdd}",
              "Xb000 a0 a0b en ibuf ph0 vdd 0 phbufq", "Xb045 a1 a1b en ibuf ph45 vdd 0 phbuf",
              "Xb090 a2 a2b en ibuf ph90 vdd 0 phbufq", "Xb135 a3 a3b en ibuf ph135 vdd 0 phbuf",
              "Xb180 a0b a0 en ibuf ph180 vdd 0 phbufq", "Xb225 a1b a1 en ibuf ph225 vdd 0 phbuf",

@@ -113,11 +113,10 @@ def group_lines(band, vreg, ring="ring", phbuf=None, loads="next", vreg_pwl=None
     for i in range(3):
         bit = (int(band) >> i) & 1
         out += [f"Vb{i} b{i}_s 0 {{{bit}*vdd}}", f"Rb{i} b{i}_s b{i} {{1k*rscale}}"]
-    # the buffers' tail bias from the bias cell (ibuf), on a steady supply and enable of its own
-    # so that its operating point stands from the first instant (its loop takes about 100 ns to
-    # start); its other outputs sink into vss
-    out += ["Vddi vddi 0 {vdd}", "Ven en 0 {vdd}",
-            "Xbias en 0 0 0 ibuf vddi 0 bias"]
+    # the buffers' tail bias line (ibuf) at the bias cell's operating point from the first
+    # instant (mirquad.biasop: from every node at 0 the cell takes about 30 ns to settle); en
+    # high, the buffers' enable
+    out += ["Vibuf ibuf 0 dc {ibuf_op}", "Ven en 0 {vdd}"]
     out.append(f"Xring b0 b1 b2 rst a0 a1 a2 a3 a0b a1b a2b a3b vreg 0 {ring}")
     bufs = [("Xb000", "a0", "a0b", "ph0"), ("Xb045", "a1", "a1b", "ph45"),
             ("Xb090", "a2", "a2b", "ph90"), ("Xb135", "a3", "a3b", "ph135"),

@@ -129,5 +129,11 @@ def check_output(stdout, where="ngspice output"):
 
 
 def assemble(body, corner, wires=None, title="mirquad deck"):
-    """A whole deck: title, header lines, then the body (circuit and control block)."""
-    return "\n".join([title] + header_lines(corner, wires) + [body, ".end", ""])
+    """A whole deck: title, header lines, then the body (circuit and control block). A body that
+    names {ibuf_op} gets it as a .param: the buffers' bias line at the bias cell's operating
+    point at this corner (mirquad.biasop)."""
+    head = [title] + header_lines(corner, wires)
+    if "{ibuf_op}" in body:
+        from mirquad import biasop
+        head.append(f".param ibuf_op={biasop.level(corner, wires):.6f}")
+    return "\n".join(head + [body, ".end", ""])

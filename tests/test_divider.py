@@ -173,7 +173,7 @@ def test_chain_deck_holds_the_top_levels_loads_and_starts_from_zero():
     assert "Xdiv ph45 nsel0 nsel1 nsel2 vdd div_clk vdd 0 div" in body
     assert "Xb045 a1 a1b en ibuf ph45 vdd 0 phbuf" in body
     assert "Xb225 a1b a1 en ibuf ph225 vddb 0 phbuf" in body
-    assert "Xbias en 0 0 0 ibuf vddi 0 bias" in body
+    assert "Vibuf ibuf 0 dc {ibuf_op}" in body
     assert "Xpfd ref div_clk pfd_rst up upb dn dnb vddb 0 pfd" in body
     # N = 13: n0 = 1, n1 = 0, n2 = 1
     assert re.search(r"^V_nsel0 nsel0_s 0 \{vdd\}$", body, re.M)

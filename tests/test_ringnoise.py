@@ -229,8 +229,8 @@ def test_group_places_the_quadrature_buffers_and_their_bias():
         want = "phbufq" if name in ("Xb000", "Xb090", "Xb180", "Xb270") else "phbuf"
         assert t[-1] == want, t
     assert bufs["Xb090"][1:3] == ["a2", "a2b"] and bufs["Xb270"][1:3] == ["a2b", "a2"]
-    assert "Xbias en 0 0 0 ibuf vddi 0 bias" in lines
-    assert "Ven en 0 {vdd}" in lines and "Vddi vddi 0 {vdd}" in lines
+    assert "Vibuf ibuf 0 dc {ibuf_op}" in lines
+    assert "Ven en 0 {vdd}" in lines
     # a mismatch copy given for one buffer replaces that buffer's cell alone
     one = rn.group_lines(3, 0.4, phbuf={"Xb090": "phbufq_s1_xb090"})
     assert [ln for ln in one if ln.startswith("Xb090 ")][0].endswith(" phbufq_s1_xb090")

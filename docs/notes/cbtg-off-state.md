@@ -56,3 +56,68 @@ gate to well; 1.53 to 1.55 VDD on the 1 ns run, 1.13 to 1.31 VDD on the 1 us run
 windows: xclk's genb coupled below vss at a ref edge), Ron spread 1.66 to 2.85 %, poles 110.0 to
 229.7 MHz, vf into its window 0.47 to 1.06 ns after POWERUP's start, wall 242 to 722 s (CPU 348
 to 952 s) a corner. Not met: gate_stress and gate_junctions.
+
+## Second round, on a copy of the cell: the start's boost, genb, and what still stands
+
+Not adopted in this change: neither row passes with it, it moves the closed gate's worst
+instants (which the model's fit reads, refitted in this change on the cell without it), and
+ss_cold and ff_cold were not run with it. The cell in `cells/` is the first round's.
+
+**Seen.** Five failures stood after the off state (each corner; tt figures): NSPA/NSPB gate to
+well at each closed break and in the Ron run at vf 0.15 V (1.54 / 1.74 VDD); gate to drain
+1.16 VDD on NLVB at the P half's first recharge after gen; 187 mV on NPGN's p+ source over gni's
+well at 0.34 ns of the 1 ns ramp; 130 mV on NXTA's drain (a top) over gni at the first boost and
+make after gen; xclk's genb 44 mV below vss at ref edges in the Ron run.
+
+**Cause and fix (on the copy).**
+- genb: its one-fin pull-down let the output NORs' coupling at each edge of pa and pb pull it
+  below vss. NGBn now has 4 fins: the Ron run's worst junction falls from 44 mV (genb) to
+  31 mV (NXKB's drain at 42.3 ns, tt).
+- The first make: through the start each N capacitor boosted while connected, but its bottom
+  stepped to vf through the transmission gates in tens of ps, and NSWA could not pass the top's
+  charge to gni as fast. Through the start (st) the N bottoms' transmission gates now stay off
+  (dna = da and not st, its complement dnab) and the bottom rises to vf through three rvt fins
+  in series (NSBA1-3, gate sca = st and A connected) over about a nanosecond. The P half boosts
+  through da/db as before. tt, short runs (the 1 ns ramp's order to 112 ns after POWERUP's
+  start, schematic): 130 mV at 82.47 ns before, 43 mV at 82.55 ns after.
+
+**Tried and left out** (tt, the same short runs unless named; schematic):
+- da and db held low through the start for both halves, the weak boost on the N bottoms (two
+  rvt fins in series): 72 mV at the first make, and the P tops, left floating off their rails,
+  stood 56 mV over vdd (NUVA's drain, 94.47 ns).
+- pbn parked at VDD while gen is low (NBN4 with a gate to vf opened by gen), so that NSPA/NSPB
+  are off and the parked gp does not hold the P bottoms at VDD: NLVB still 1.156 VDD. The
+  bottoms sit at 0.70 V while parked either way: the tops rise with the supply and couple them
+  up, and NLVA/NLVB's gates npa/npb, coupled up to 0.675 V by rab/rbb (held at VDD while gen is
+  low), are off. At the first recharge the P capacitor holds about 0.35 V, its bottom returns
+  to 0.15 to 0.22 V, and the kick takes npb to -0.65 V over it.
+- The 1 ns ramp (NPGN): 32 slvt fins for 16: 169 mV. CRES's plate to vf through an NMOS whose
+  gate is gni (4 slvt fins), so CRES does not load gni while gni is low: 68 mV at 0.18 ns
+  (qa's 130 mV at 0.45 ns went too); with rvt 1-fin transmission gate gated by vdd/vss instead:
+  64 mV; with 32 fins for NPGN as well: 55 mV; with 6 fF from gni to vdd as well: 42 mV. In
+  the full tt bench the plate's switch moved the closed gate: ron_var 2.35 % (2.16 % with the
+  6 fF) against 1.92 %, cycle means unchanged (the switch's resistance sits in the swap's
+  charge path through CRES), and the 1 ns run showed 96 to 98 mV on NXQA's drain at 470.3 ns
+  (the reach slot's return). A PMOS in vdd's well in series with NPGN's source (gate vss, 16
+  slvt fins), with the plate switch: 73 mV at 0.24 ns. Left out: with the switch gone gni again
+  lags a 1 ns ramp by the capacitive division ahead of NPGN's conduction (gni at 0.31 of vdd at
+  0.05 ns with CRES floating; CRES's 30 fF on vf makes it worse).
+
+**Check.** `signoff sim signoff/mirquad.toml cbtg` at tt and ss_hot with this cell (benches/cbtg.py;
+schematic); the other corners were not run again. The closed gate against the cell before:
+tt ron_var 1.75 % (1.92), cycle means 0.62 % (0.62), mean 637.6 ohm (637.6), poles 164.5 to
+167.4 MHz (164.4 to 167.6), from the means 165.5 to 166.5 MHz (the same); ss_hot 1.93 % (1.99),
+1.17 % (1.22), 869.7 ohm (870), 110.0 to 112.2 MHz (the same), 110.6 to 111.9 MHz (110.6 to
+112.0). Runs of the Ron deck alone at tt put the change of the worst instants on genb's 4 fins
+(1.82 %) and the start's boost (1.75 %); every level's mean is within 0.02 ohm of the cell
+before. Stress (1 ns / 1 us / Ron run): tt 1.514 / 1.154 / 1.740 VDD, ss_hot 1.543 / 1.258 /
+1.817 VDD (NSPA gate to well; NLVB, NLVA on the 1 us run). Forward bias: tt 187 / 43 / 32 mV,
+ss_hot 156 / 47 / 29 mV (NPGN's source in the 1 ns ramp; NXTA's drain at gen's rise, NUVA's
+drain on the 1 us run at ss_hot; NXKB/NXKA's drain in the Ron run). Wall 350 and 317 s (CPU 506
+and 470 s). Not met: gate_stress and gate_junctions.
+At ff_hot (the Ron deck alone and a short 1 ns run, not the bench): ron_var 2.66 % against
+2.48 % (genb's 4 fins alone: 2.72 %; the lowest instant 584.4 against 585.6 ohm, every level's
+mean within 0.4 ohm), the Ron run's worst junction 37 mV (58 before, genb); at gen's rise 53 mV
+on NXTB's drain at 102.2 ns (over 50: B's first make in the start), 130 mV on NPGN in the ramp.
+The worst instants move with genb's drive and with the N boost's two added gate delays (dna):
+the fit's Ron spread reads them.
