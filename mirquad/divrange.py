@@ -153,12 +153,15 @@ RING_I_EXP = 4.0     # the ring's current goes about as vreg^3.6 to vreg^4.3 (th
 WINDOW_NS = 1.0      # the hi point's window, at the step rule's step, once vreg has settled
 
 
-def ring_ic(levels, vc_v):
+def ring_ic(levels, vc_v, vdd):
     """.ic lines of a point's first part: the preset's levels {node: V}, vc and its source at
-    the point's vc, and the tap pair a0, a0b as the ring's rst leaves them (a0 low, a0b at
-    vreg); every other node starts at 0 (uic)."""
+    the point's vc, the supplies vdd and vddb at VDD (without them uic starts the supplies at 0
+    and their first step couples the buffers' bias line, 1 pF to vdd in the bias cell, up by
+    VDD: the tails stay off for tens of ns), and the tap pair a0, a0b as the ring's rst leaves
+    them (a0 low, a0b at vreg); every other node starts at 0 (uic)."""
     vals = dict(levels)
-    vals.update({"vc": vc_v, "vcs": vc_v, "a0": 0.0, "a0b": levels["vreg"]})
+    vals.update({"vc": vc_v, "vcs": vc_v, "vdd": vdd, "vddb": vdd, "a0": 0.0,
+                 "a0b": levels["vreg"]})
     items = [f"v({k})={v:.10g}" for k, v in sorted(vals.items())]
     return [".ic " + items[0]] + ["+ " + x for x in items[1:]]
 
@@ -245,7 +248,8 @@ def _first_part(corner, workdir, name, vc_v, band, t_len, levels, info, wires, t
     """Run a point's first part (ring_start_body), twice more at half the step if it stops
     with "timestep too small". Returns (data, ic of its end, step)."""
     def deck_of(step):
-        body = ring_start_body(vc_v, band, t_len, step, name, ring_ic(levels, vc_v))
+        body = ring_start_body(vc_v, band, t_len, step, name,
+                               ring_ic(levels, vc_v, spice.corner_values(corner)["vdd"]))
         return spice.assemble(body, corner, wires,
                               title=f"divider bench, ring group at band {band}, vc {vc_v} V")
 

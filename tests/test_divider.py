@@ -198,10 +198,11 @@ def test_chain_deck_holds_the_top_levels_loads_and_starts_from_zero():
 
 
 def test_ring_point_start_and_preset_decks():
-    ic = divrange.ring_ic({"vreg": 0.2256, "vring": 0.2256, "xldo.g": 0.31}, 0.0)
+    ic = divrange.ring_ic({"vreg": 0.2256, "vring": 0.2256, "xldo.g": 0.31}, 0.0, 0.7)
     assert ic[0].startswith(".ic ") and all(x.startswith("+ ") for x in ic[1:])
     text = "\n".join(ic)
     assert "v(a0)=0" in text and "v(a0b)=0.2256" in text and "v(vc)=0" in text
+    assert "v(vdd)=0.7" in text and "v(vddb)=0.7" in text
     body = divrange.ring_start_body(0.0, 0, 6.0, 8.0, "r", ic)
     assert re.search(r"^\.tran 8p 6\.0000n 0 8p uic$", body, re.M)
     assert "V_band0 band0_s 0 0" in body and "write r_end.raw all" in body

@@ -64,7 +64,8 @@ are those that the benches put on each pin; a figure of this datasheet holds at 
 | pin | dir | level | load / drive | meaning |
 |---|---|---|---|---|
 | `refclk` | in | VDD CMOS, 250 MHz | the PFD's reference input and the gate's refresh clock (`cbtg_clk`), 0.15 fF of wire; the benches drive it through 200 Ω with 15 ps edges, 50 % duty | the reference; its rising edge is the timing edge, its falling edge swaps the gate's bootstrap capacitors |
-| `en` | in | VDD | static | bias, regulator and pump on (high); low: the bias, pump and regulator off, vreg pulled to 0 |
+| `en` | in | VDD | static | bias, regulator, pump, phase buffers, divider and duty detector on (high); low: all of them off, vreg pulled to 0, the phase outputs and `div_clk` low, no static current but leakage |
+| `gate_en` | in | VDD | static | the bootstrapped gate's refresh runs (high); low: the gate parked (no boost, every plate on a rail, the loop switch off). Raise it only with the hold on and vf inside 0.15 to 0.55 V (the controller: 16 cycles into POWERUP); `close` only while it is high |
 | `band0..band2` | in | VDD | static | ring band, 0 (slowest) to 7; `band0` the LSB |
 | `icp0..icp3` | in | VDD | static | pump current, code × 5 µA (the controller's table keeps 30 to 50 µA); `icp0` the LSB |
 | `nsel0..nsel2` | in | VDD | static | divider ratio N = 8 + nsel (8 to 13 used; the chain also makes 14 and 15, which the register refuses); `nsel0` the LSB |
@@ -100,7 +101,7 @@ check, which run on `div_clk` (each crossing is a two-flop synchroniser or a Gra
 | `pslverr` | out | 1 | the access is refused (section 6), combinational in the access phase |
 | `div_clk` | in | 1 | from the macro |
 | `dcd_out` | in | 1 | from the macro, asynchronous (synchronised inside) |
-| `en`, `band[2:0]`, `icp[3:0]`, `nsel[2:0]`, `hold`, `hsel[1:0]`, `close`, `cp_en`, `ring_rst`, `trim[6:0]`, `dcd_clk`, `dcd_chop` | out | | to the macro's pins of the same names (section 2.1) |
+| `en`, `gate_en`, `band[2:0]`, `icp[3:0]`, `nsel[2:0]`, `hold`, `hsel[1:0]`, `close`, `cp_en`, `ring_rst`, `trim[6:0]`, `dcd_clk`, `dcd_chop` | out | | to the macro's pins of the same names (section 2.1) |
 | `locked` | out | 1 | lock (STATUS bit 0), and low at once while the reference is missing |
 | `lock_lost` | out | 1 | sticky loss of lock (STATUS bit 1) |
 | `cal_fail`, `ring_fail`, `lock_fail`, `trim_fail`, `trim_done` | out | 1 each | STATUS bits 2 to 6 (sections 6 and 8) |
@@ -209,9 +210,9 @@ the state and never glitches.
 
 | step | state | cycles | the macro's inputs | what happens |
 |---|---|---|---|---|
-| reset | IDLE | `rst_n` low; released at the second edge | `en` 0, `hold` 0, `close` 0, `cp_en` 0, band 0, `icp` 10, `nsel` 4 (N = 12), `trim` 64 | everything off, no static current but leakage (except the phase buffers and the duty detector's preamplifier: section 8) |
+| reset | IDLE | `rst_n` low; released at the second edge | `en` 0, `gate_en` 0, `hold` 0, `close` 0, `cp_en` 0, band 0, `icp` 10, `nsel` 4 (N = 12), `trim` 64 | everything off, the gate parked, no static current but leakage (section 8) |
 | wait | IDLE | until CTRL.start = 1 | as in reset | a start clears `cal_fail`, `ring_fail`, `lock_fail`, `trim_fail`, `trim_done` (not `lock_lost`) |
-| power-up | POWERUP | 32 (128 ns) | `en` 1, `hold` 1 at VDD/2, `ring_rst` 1 for the first 8 | bias, regulator and pump come up; the hold precharges the filter |
+| power-up | POWERUP | 32 (128 ns) | `en` 1, `hold` 1 at VDD/2, `ring_rst` 1 for the first 8, `gate_en` 1 from the 17th | bias, regulator and pump come up; the hold precharges the filter and brings vf into the gate's window before the gate's refresh starts |
 | search, bits 2, 1, 0 | SEARCH | 3 × (8 + 32) = 120 | `hold` 1 at VDD/2, `close` 0, `cp_en` 0, band = trial | each bit from the MSB: set it, settle 8 cycles, count divider edges over W = 32 cycles, keep the bit if the count ≤ 32 |
 | search, b against b + 1 | SEARCH | 40 (none if bit 0 gave band 7) | | count the neighbour too and keep the band whose count is nearer 32 (ties to b); `N` was copied to `nsel` at the search's start |
 | reach check | SEARCH | 32 + 32 = 64, only at band 0 or 7 | `hsel` 01 (band 0, 0.31 VDD) or 10 (band 7, 0.68 VDD) | count again with vc at the window's edge; band 0 still over 32 or band 7 still under it: `cal_fail`, FAIL with the loop never closed |
@@ -253,11 +254,12 @@ to 3.6 ps of jitter. Give the macro its own well-decoupled, quiet VDD; no bench 
 ripple or noise.
 
 **Power.** The row `power` gives the locked loop at 3.0 GHz at tt (every block with its loads,
-the corrector included). With `en` low the IP is not quiet: the phase buffers' tails conduct with
-the taps at 0 V, 2.95 to 5.0 mA for the eight over the corners (the design review, R23; their
-enable is not built), the duty detector's preamplifier draws 6.8 µA at tt and 9.7 µA at ff_hot
-through its resistor tail (no enable; the design review of this change, schematic), and the
-hold's dividers draw 0.6 mA while `hold` is 1 (from power-up to the close, and in FAIL).
+the corrector included). With `en` and `gate_en` low (reset and IDLE) the IP draws leakage alone:
+the row `ioff` and the figure `ioff_ua` at every corner (the `loop` bench's off-current run: the
+whole top level, the reference running, the ring stopped) in section 4; the phase buffers' tails
+are off with node o at 0, the duty detector's tail is switched off, the divider's cells are reset
+so that it stops with every clock low, and the gate is parked. The hold's dividers draw 0.6 mA
+while `hold` is 1 (from power-up to the close, and in FAIL).
 
 **Reference clock.** 250 MHz, full-rail CMOS at VDD, 50 % duty. The rising edge is the PFD's; the
 falling edge swaps the gate's bootstrap capacitors, which must happen at least 1 ns from any
@@ -342,16 +344,19 @@ parasitics).*
 
 ## 10. Not built, not met
 
-Parts of the design review's third reading (R20 to R25) not built, with what they mean for a user
+Parts of the design review's third reading (R20 to R25) not built or not met, with what they mean for a user
 (the design review, findings R20 to R25, from that review's schematic runs):
-- R20: with the PLL off (reset, IDLE) and at power-up the bootstrapped gate's devices see up to
-  1.33 to 1.42 VDD, over the 1.1 VDD rule; its off state is not built. The gate's rows in section 4
-  hold from 40 ns after a 1 ns supply ramp only.
+- R20: the gate's off state is built (`gate_en`), but its rows, judged from t = 0 at a 1 ns and a
+  1 µs supply ramp with gate to body counted where a device has no channel, are not met: the P
+  half's connect switches reach 1.5 to 1.85 VDD gate to well, and a 1 ns ramp forward-biases a p+
+  source by 150 to 220 mV (section 4); a 1 µs ramp still reads 110 to 150 mV, so no ramp rate
+  shown here keeps the gate within its rules.
 - R21: the regulator's supply rejection (section 8) and its clamp (R9: the divider misses at
   ss_cold at 1.1 times the ring's top).
 - R22: an N written while locked is not applied (section 6).
-- R23: the phase buffers draw 3 to 5 mA with `en` low, the duty detector 7 to 10 µA (section 8).
-- R24: the quadrature row is not met (section 4); the buffers' biased tail is not built.
+- R24: the quadrature row is not met at ss (section 4) with the buffers' biased tail and the
+  quadrature buffers at four times; their tail current follows the bias's V/R (-22 % at ss_hot,
+  +39 % at ff_hot), and the eight buffers draw 3.3 mW at tt.
 - R25: the reach check moves vf and C2 as well as vc, so the loop closes from a frequency step
   after it; the search may end in band 6 or 7 at ss_cold and ss_hot for N = 12.
 

@@ -21,3 +21,11 @@ ring tables were run again on it at every corner.
 
 **Check.** `make fits` at every corner on the fixed decks, and the ring tables, in this change
 (the README's run).
+
+**Also seen (the divider bench).** Its ring points start from the regulator's preset by .ic with
+the supplies held (no ramp); with uic the supplies' nodes start at 0 and step to VDD at the first
+point, and the bias cell's 1 pF from ibuf to vdd carried ibuf up by VDD (1.01 V at tt): every
+buffer's tail stayed off and the phases stood still ("the ring has not run within 16 ns" at band
+7). The point's .ic now holds vdd and vddb at VDD (mirquad.divrange.ring_ic); the divider bench
+at tt then passed (signoff sim, schematic: 0.328 GHz at band 0, vc 0; 6.60 GHz at band 7,
+vc = VDD; N = 8 and 13 right at both).
