@@ -254,11 +254,15 @@ to 3.6 ps of jitter. Give the macro its own well-decoupled, quiet VDD; no bench 
 ripple or noise.
 
 **Power.** The row `power` gives the locked loop at 3.0 GHz at tt (every block with its loads,
-the corrector included). With `en` and `gate_en` low (reset and IDLE) the IP draws leakage alone:
-the row `ioff` and the figure `ioff_ua` at every corner (the `loop` bench's off-current run: the
-whole top level, the reference running, the ring stopped) in section 4; the phase buffers' tails
-are off with node o at 0, the duty detector's tail is switched off, the divider's cells are reset
-so that it stops with every clock low, and the gate is parked. The hold's dividers draw 0.6 mA
+the corrector included). With `en` and `gate_en` low after power-up (reset and IDLE) the row `ioff`
+and the figure `ioff_ua` at every corner (the `loop` bench's off-current run: the whole top level
+from every node at 0, the reference running, the ring stopped) give the IP's supply current in
+section 4: the phase buffers' tails are off with node o at 0, the duty detector's tail is switched
+off, the divider's cells are reset so that it stops with every clock low, and the gate is parked;
+about 1 µA of it is the gate's refresh clock switching with the reference. After a stop (CTRL.start
+= 0 from a running loop) the design review of this change found the parked gate alone drawing 2.6
+to 12 µA at tt and up to 17 µA at ff_hot, and its park overstressing the gate (section 10); no
+bench here runs that state. The hold's dividers draw 0.6 mA
 while `hold` is 1 (from power-up to the close, and in FAIL).
 
 **Reference clock.** 250 MHz, full-rail CMOS at VDD, 50 % duty. The rising edge is the PFD's; the
@@ -350,7 +354,10 @@ Parts of the design review's third reading (R20 to R25) not built or not met, wi
   1 µs supply ramp with gate to body counted where a device has no channel, are not met: the P
   half's connect switches reach 1.5 to 1.85 VDD gate to well, and a 1 ns ramp forward-biases a p+
   source by 150 to 220 mV (section 4); a 1 µs ramp still reads 110 to 150 mV, so no ramp rate
-  shown here keeps the gate within its rules.
+  shown here keeps the gate within its rules. At a stop (CTRL.start = 0 from a running loop) or a
+  relock the gate's park does not complete at a high vf: the design review of this change read up to
+  1.42 VDD and 280 mV of forward bias for up to 300 ns, and a parked current of 2.6 to 17 µA
+  afterwards; in LOST the gate keeps refreshing with vf free.
 - R21: the regulator's supply rejection (section 8) and its clamp (R9: the divider misses at
   ss_cold at 1.1 times the ring's top).
 - R22: an N written while locked is not applied (section 6).

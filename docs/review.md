@@ -28,10 +28,10 @@ prints the figure; "not built yet" names the bench that will answer it (listed i
 | R17 the lock transient is not the planned loop's | the pump's enable charge measured and modelled (q_enable); the pump's 40 ns UP dead time after the close removed by enabling the pump with the bias (the note on the pump's enable); the loop decks' start held at its preset (the note on the loop runs' start); the decks' own start disturbances removed: six refresh swaps of the gate under the preset's hold and the reference held high through the alignment, the start read over four divider periods, the top-level ring's offset carried in the fits (the notes on the loop decks' reference gap and on the whole loop's start) | `loop` bench: `model_err_pct` against the whole loop at tt and the settling run elsewhere; the model's trajectory written beside the transistors' (settle.csv, loop.csv); `*_q_start_fc`, the charge around the enable beyond the fitted one | answered: in the CI run the model follows the whole loop at tt within 2.7 % and the settling runs within 1.4 to 3.3 %; the undershoot and the slow tail were the decks' start (the refresh's start-up draw at the release or the enable, 2 to 4 fC), not the loop |
 | R18 the duty trim cannot close at the extreme corners | the corrector widened (`cells/dcc.sp`: 12 fF, 7 kohm always-on paths, legs scaled by 0.72; the chain amplifies its input's duty error 1.7 to 2 times, so the range asked is more than 6 %: the note on the trim's range); the detector given a resistively loaded 192-fin preamplifier ahead of a 16-fin StrongARM, and its latch's state-dependent load (a 2 to 4 mV hysteresis that the chop could not cancel) removed; the complement inverter balanced, N/P 6/8 (the note on the detector's decision offset) | detector at ff_cold with +21 mV on one preamplifier input; `dcc` bench per seed | answered: the comparator's offset sigma 3.4 mV at tt, 3.8 at ss_hot, 3.1 at ff_cold (seeded runs of `python -m mirquad.dcd offset`, schematic; R18 asks under 5); the systematic threshold without mismatch within 0.05 % of 50 % in both chop states at the five corners; at ff_cold +21 mV on one input moves the two chop states' thresholds to -1.448 and +1.455 %, whose mean (+0.004 %) the two passes take. Row duty_cycle met at every corner, see the README's table for the CI run's figures; the trim's LSB is over 0.3 % at the ss corners (`dcc-lsb`) |
 | R19 CI time | ring bench in one start-up a corner, segments at their own steps, its regulator preset after the ring starts (the note on the ring bench's CI time); fits without noise in the loop bench; the two-run form off tt, its two runs side by side; static bits through resistors; no preset search; a corner's loop runs start at the numerics that the corner needs; the whole loop 20 ns past the model's window; the cbtg and model benches' runs side by side (the note on CI time) | each bench prints its wall time; README table from the CI run | in part: the last CI run (this change's, with the dcc and flow benches and their faults) took 50.7 minutes wall on 8 cores, inside the 60-minute limit (84 in the run before, on a busier machine), and 315.4 core-minutes of user time, over R19's 240 (`ci-time`); the whole loop at tt (33.7 minutes) and the ten-cycle run at ff_cold (35.2) set the wall floor; the note on CI time gives the cut that would lower it (a preset of the gate's bootstrap nodes); the `cbtg` bench is over its share (`ci-cbtg-share`); wall times in the README |
-| R20 the gate overstressed whenever the PLL is off and at power-up | an off state on `gen` (the controller's `gate_en`: low in reset, IDLE and the first 16 cycles of POWERUP, while the hold brings vf into the window): no phase or kick runs, gni, the N tops, qa/qb, ka/kb and fz are parked on their rails by PMOS driven from a level shifter in gni's domain (no threshold's drop), gp and pk parked at VDD, the refresh clock stopped with pa and pb low; a start mode for the first reference cycles after gen rises; the body rule in the stress figure (gate to body where the device has no channel) (`cells/cbtg.sp`, `cells/cbtg_clk.sp`, `rtl/seq.sv`; the note on the gate's off state) | `cbtg` bench: the controller's order from a supply ramp at 1 ns and at 1 us (reset, IDLE with the hold off, hold on, gen, refresh, a reach slot's move, close, a long close low), rows gate_stress and gate_junctions from t = 0 with the body pairs | in part: the off state holds the parked gate within 1.06 VDD from the ramp to gen's rise (1.33 before) and vf is inside its window within about 1 ns of POWERUP's start (T_GATE 64 ns); the rows, now judged from t = 0 at both ramps with the body pairs, are not met at any corner: the P half's connect switches reach 1.53 to 1.85 VDD gate to well and the 1 ns ramp 151 to 218 mV forward (`mirquad:spec:gate_stress`, `mirquad:spec:gate_junctions`; figures by corner in the README); `cbtg-power-up` and `cbtg-body-voltage` folded into those two rows. Not run: gen falling after a relock's refresh; the loop decks from the parked state (they start with gate_en high) |
+| R20 the gate overstressed whenever the PLL is off and at power-up | an off state on `gen` (the controller's `gate_en`: low in reset, IDLE and the first 16 cycles of POWERUP, while the hold brings vf into the window): no phase or kick runs, gni, the N tops, qa/qb, ka/kb and fz are parked on their rails by PMOS driven from a level shifter in gni's domain (no threshold's drop), gp and pk parked at VDD, the refresh clock stopped with pa and pb low; a start mode for the first reference cycles after gen rises; the body rule in the stress figure (gate to body where the device has no channel) (`cells/cbtg.sp`, `cells/cbtg_clk.sp`, `rtl/seq.sv`; the note on the gate's off state) | `cbtg` bench: the controller's order from a supply ramp at 1 ns and at 1 us (reset, IDLE with the hold off, hold on, gen, refresh, a reach slot's move, close, a long close low), rows gate_stress and gate_junctions from t = 0 with the body pairs | in part: the power-up park holds the gate within 1.06 VDD from the ramp to gen's rise (1.33 before; the park after a stop or at a relock fails, review finding M1) and vf is inside its window within about 1 ns of POWERUP's start (T_GATE 64 ns); the rows, now judged from t = 0 at both ramps with the body pairs, are not met at any corner: the P half's connect switches reach 1.53 to 1.85 VDD gate to well and the 1 ns ramp 151 to 218 mV forward (`mirquad:spec:gate_stress`, `mirquad:spec:gate_junctions`; figures by corner in the README); `cbtg-power-up` and `cbtg-body-voltage` folded into those two rows. Not run: gen falling after a relock's refresh; the loop decks from the parked state (they start with gate_en high) |
 | R21 the regulator passes the supply above the loop's bandwidth | not built (the next change: VDD fed forward or the output decap with the second pole moved out) | supply rejection at 10 MHz, 250 MHz and 1 GHz at every corner; the spur with 10 mV of 250 MHz on VDD; the model's jitter with supply noise | not built yet (`ldo-psrr`) |
 | R22 a new N written while locked is accepted and never applied | not built (the next change: a legal write of N outside IDLE, FAIL and LOST is a relock request) | `logic` bench cases of an N change while locked, 12 to 9 and 9 to 13 | not built yet (`ctrl-relock-n`) |
-| R23 the phase buffers draw 3 to 5 mA with the PLL off | `phbuf` and `phbufq` with `en`: the tail off and node o held at 0 (out low) while en is low; the detector's tail behind an en switch; the divider's cells reset while en is low, so the chain stops with every clock low (its power-up state drew 2.7 uA at tt, 12.9 at ff_hot: the note on the divider's stopped state) (`cells/phbuf.sp`, `cells/phbufq.sp`, `cells/dcd.sp`, `cells/div.sp`, `cells/div23.sp`) | `loop` bench: `ioff_ua`, the whole top level with en and gate_en low and the reference running, every corner (project row ioff, <= 10 uA at tt) | answered: `ioff_ua` at every corner in the loop bench (README: the CI run); a development run of the whole top level at tt read 5.72 uA (10.87 uA with the divider's power-up state before its reset; 3,864 uA on the cells before this change) |
+| R23 the phase buffers draw 3 to 5 mA with the PLL off | `phbuf` and `phbufq` with `en`: the tail off and node o held at 0 (out low) while en is low; the detector's tail behind an en switch; the divider's cells reset while en is low, so the chain stops with every clock low (its power-up state drew 2.7 uA at tt, 12.9 at ff_hot: the note on the divider's stopped state) (`cells/phbuf.sp`, `cells/phbufq.sp`, `cells/dcd.sp`, `cells/div.sp`, `cells/div23.sp`) | `loop` bench: `ioff_ua`, the whole top level with en and gate_en low and the reference running, every corner (project row ioff, <= 10 uA at tt) | in part: `ioff_ua` at every corner in the loop bench (README: the CI run), the off state after power-up only; after a stop the parked gate alone draws 2.6 to 12 uA at tt (review findings M2, M3: `cbtg-park-current`, `ioff-start-state`); a development run of the whole top level at tt read 5.72 uA (10.87 uA with the divider's power-up state before its reset; 3,864 uA on the cells before this change) |
 | R24 the buffers' tail follows the corner; the stages after the pair carry most of the spread | every tail from the bias cell's new output (ibuf: V/Rc mirrored to a shared PMOS diode line, 1 pF to vdd); the four quadrature buffers a variant at four times the fins and current (`cells/phbufq.sp`), the even taps' capacitors 65 to 37.1 fF for their extra gate load (`cells/ring.sp`); three attempts recorded (the note on the quadrature's mismatch spread) | `quad` bench at every corner; the one-sigma shares of each buffer device at tt and ss_hot in the note | not met after three new recorded attempts: worst of 16 seeds 2.33 degrees at tt, 2.67 at ss_cold, 2.58 at ss_hot, 2.06 at ff_cold, 1.96 at ff_hot (quad bench, development runs; the CI run's in the README); one quadrature buffer's one-sigma share 0.41 degree at tt and 0.49 at ss_hot, the ring's 0.53 to 0.65 a pair; the tail follows the bias's V/Rc, -22 % at ss_hot and +39 % at ff_hot (`phbuf-tail-corner`); the eight buffers 3.31 mW at tt (`phbuf-power`) (`mirquad:spec:quadrature`) |
 | R25 the reach slot drags the filter and cannot fail from the inner side | not built (the next change: vf's divider kept at VDD/2 in `vhold`; the slot only from the outer side) | the model's cold start at ff_hot, N = 9; the `logic` bench's case of a slot skipped | not built yet (`reach-close`, `reach-slot-side`, `band-ss_cold`) |
 
@@ -130,7 +130,29 @@ bench, no fault and no OpenROAD run.
 |---|---|
 | L1 the corrector's reach is an RC delay fixed in picoseconds, so its reach in duty shrinks as the period grows: at 2.0 to 2.5 GHz at ff_cold and ff_hot its end codes miss 50 % for a 44 or 56 % input (48.29 and 50.96 % at 2.0 GHz, ff_cold, worst of seeds 1 to 8), and the `dcc` bench runs 3.0 GHz only | listed (`dcc-range-frequency`); the datasheet states the trim at 3.0 GHz only. The mend (a coarse range bit set from nsel, or legs whose reach tracks the period) is a corrector redesign not made here |
 | L2 the bench's source is an ideal clock through a kit BUFx2, not the IP's path: the 225-degree phase buffer gives 45.2 to 47.7 % from ideal 50 % taps, so -6 % at the taps reaches the corrector as about 41 %, which the worst seed trims only to 47.4 % at ff (3.0 GHz) | listed (`dcc-bench-source`), with the datasheet's statement; the buffer's systematic duty goes with the phase buffers' biased rebuild (R24) |
-| L3 the rebuilt detector's preamplifier has a resistor tail and no enable: 6.8 uA at tt and 9.7 uA at ff_hot with the clock stopped (0.03 and 0.5 before), against R23's 10 uA for the whole IP with en low | listed (`dcd-off-current`) for the off-state work (R23), which adds the enables; the datasheet's power and reset lines say so |
+| L3 the rebuilt detector's preamplifier has a resistor tail and no enable: 6.8 uA at tt and 9.7 uA at ff_hot with the clock stopped (0.03 and 0.5 before), against R23's 10 uA for the whole IP with en low | mended in the off-state change: an en switch in series with the tail (0.068 uA at tt with the IP off; offset sigma 3.43 / 3.83 / 3.15 mV at tt / ss_hot / ff_cold, unchanged) |
 | L4 the bench's chains were measured after two periods from all nodes at 0, settled at tt but not at ss: at ss_hot the duty moved 0.14 to 0.19 % with eight, so the figure understated the residue; and the decisions are taken on the bench's chain with a stand-in of the detector's input as load (+0.09 % of mean at ss_hot against the detector's own chain) | mended in part: six settling periods (the bench at ss_hot: 0.3220 after two, 0.3710 after six, 0.3710 after ten; the note on the bench's chains); the load's stand-in is the detector's complement inverter at its size (N/P 6/8) with the chopper's diffusions as 0.3 fF, its remaining +0.09 % of mean not mended |
 | L5 the committed datasheet was a partial one from a logic-only run, every analog row "not in this run" and the flow and duty rows "not built yet"; the README's table had no duty or flow rows | mended: the datasheet generated from the CI run of this change, and the README's table given the duty and flow rows with their run |
 | also seen | the detector's threshold is bisected on the first comparator clock from reset (the 24-clock check ran at tt without mismatch only); the flow report logs max-slew and max-capacitance violators without counting them (none in the runs); the Icarus test of the trim rule compared final codes and flags, not the trial sequence (mended: it compares each pass's seven trial codes in order as well) |
+
+## Review of the off-state and biased-buffer change, held on this change
+
+One reading of the change that gave the gate its off state on `gate_en`, the phase buffers their
+enable and tail bias with the quadrature buffers at four times, the detector and the divider
+their enables, and the loop bench its off-current run; it read the diff, the design documents,
+the cells' headers and the notes, and ran its own short decks of the gate and its clock (17
+ngspice runs of 30 to 110 s, one at a time, mostly tt, also ss_cold and ff_hot; the gate closed
+and refreshing on an ideal vf, then the controller's stop or relock edge), a .op of the bias line
+with all eight tails, and pytest on the gate's and the off current's tests; it ran no bench, no
+signoff run and no fault. Nothing was mended after it: each finding needs a change to the gate's
+cell, the controller or the off-current run, and then the benches and CI again.
+
+| finding | state |
+|---|---|
+| M1 the gate's park does not work when gate_en falls, which it does at every stop (CTRL.start = 0 takes any state to IDLE at one edge: gate_en, close and cp_en fall together with the hold off and vf at the lock voltage, where C2 holds it) and at every relock: the park's level shifter (NXD, NXP, NYN) cannot flip with only VDD - vf of drive while NXP stays on, so x and gni hang near vf + VDD. The review's runs (gate decks on an ideal vf, schematic): a stop at vf 0.50 V leaves NXQA's p+ drain 204 mV forward over gni's well for 52 ns at tt and 281 mV for 303 ns at ss_cold; at vf 0.35 V 1.26 VDD on NPK, at 0.20 V 1.42 VDD on NGP2 (gate, drain and source pairs, no body rule); a relock at vf 0.35 V 1.15 VDD on NXP and 143 mV. The bench's order has no fall of gate_en, so rows gate_stress and gate_junctions do not see it | listed (`cbtg-gen-fall`): the mend is the stop through OPEN in the controller (the loop opened onto the hold until vf is at VDD/2, then gate_en low), a shifter that flips without fighting NXP, and a fall of gate_en in the bench's order at vf 0.2, 0.35 and 0.5 V; not built |
+| M2 after a stop the parked gate draws 2.6 to 12 uA at tt and up to 17.4 uA at ff_hot from vdd (NGP1/NGP2, NSPA/NSPB with their gates at pbn = vf, NLVA/NLVB), gp parked at 0.43 to 0.66 V rather than VDD: IDLE after a stop is over the 10 uA of R23 at tt from the gate alone (the review's runs, steady 100 ns after the fall) | listed (`cbtg-park-current`): pbn, and with it the P connect switches' gates, at VDD while gen is low (the variant that the gate's note tried for stress); not built |
+| M3 the off-current run starts from every node at 0 with vf at 0, which hides M2's path (the gate 0.014 uA there) and the divider's stopped state differs from its power-up state (the note on the divider's stopped state); the refresh clock's 0.9 to 1.0 uA in it is switching current from the reference, not leakage | listed (`ioff-start-state`): the row ioff and R23's entry hold for the off state reached from power-up only; the run from a stop (the locked preset, then the controller's stop edge) and the reference gated by gen in the refresh clock are not built |
+| M4 the body rule's channel threshold (mirquad/gate.py, 0.06 V past the nearer of source and drain) counts deep-subthreshold devices as having a channel (about 5 nA a fin): at 0.15 V or 0.25 V the closed gate reads 1.29 to 1.73 VDD gate to body where 0.06 V gives 1.18 to 1.58 | listed (`gate-body-threshold`): the rows fail either way; a threshold from the device's threshold voltage (0.2 to 0.25 V) is the reading the rule asks for, not changed in this change |
+| M5 in LOST the controller keeps the gate closed and refreshing (close, cp_en and gate_en high until a new start) while vf is free: the refresh's window (0.15 to 0.55 V) is held only when it starts; at vf 0.03 V the P connect switches stand 1.16 VDD gate to drain every cycle (the review's runs, tt) | listed (`ctrl-lost-window`): LOST to open the loop onto the hold as FAIL does, with a logic case; not built |
+| also seen | the ring group's ideal source on the bias line equals the bias cell's line with all eight tails on it within 5 uV (tt 0.33960 V, ff_hot 0.38129 V); with the reference stopped while closed the boost decays (gni 1.048 to 0.909 V over 1 us) with no stress over 1.01 VDD and no forward bias |
+

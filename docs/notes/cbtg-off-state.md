@@ -121,3 +121,20 @@ mean within 0.4 ohm), the Ron run's worst junction 37 mV (58 before, genb); at g
 on NXTB's drain at 102.2 ns (over 50: B's first make in the start), 130 mV on NPGN in the ramp.
 The worst instants move with genb's drive and with the N boost's two added gate delays (dna):
 the fit's Ron spread reads them.
+
+## The park's leakage into the loop (found in the CI run of the first cell)
+
+**Seen.** In the CI run of the off-state change the settling run (pllcore on transistors) settled
+with a static phase error of 31.9 ps at ss_hot and 21.1 ps at ff_hot (0.9 and -0.6 ps at tt and
+ss_cold; 0.9 to 3.3 ps at every corner before the off state): row lock_corners failed at ss_hot
+(the lock test's 25 ps) and the model's agreement rose to 30.5 and 26.8 %.
+
+**Cause.** NPGN, the park's 16-fin PMOS from gni to vdd, was slvt. Off while the gate runs (gate
+and source at gni), it leaks from gni to vdd, and gni's charge comes back through the boost
+capacitors, whose bottoms sit on vf: a DC draw on the filter that the pump must make up with a
+static phase error. The gate's Ron deck at ss_hot, vf 0.35 V (the net current from vf and vc over
+40 to 120 ns, schematic): 0.25 uA more than the gate before the off state.
+
+**Fix.** NPGN lvt (16 fins): 0.04 to 0.06 uA more than before the off state in the same deck.
+Its weaker drive at a low supply leaves gni further behind a 1 ns ramp (row gate_junctions, not
+met either way). **Check.** The CI run of this change (README).
