@@ -361,9 +361,9 @@ Parts of the design review's third reading (R20 to R25) not built or not met, wi
 - R21: the regulator's supply rejection (section 8) and its clamp (R9: the divider misses at
   ss_cold at 1.1 times the ring's top).
 - R22: an N written while locked is not applied (section 6).
-- R24: the quadrature row is not met at ss (section 4) with the buffers' biased tail and the
-  quadrature buffers at four times; their tail current follows the bias's V/R (-22 % at ss_hot,
-  +39 % at ff_hot), and the eight buffers draw 3.3 mW at tt.
+- R24: the quadrature row is met (section 4) with the buffers' biased tail and the quadrature
+  buffers at four times, at ss_cold by 0.004 degree; their tail current follows the bias's V/R
+  (-22 % at ss_hot, +39 % at ff_hot), and the eight buffers draw 3.3 mW at tt.
 - R25: the reach check moves vf and C2 as well as vc, so the loop closes from a frequency step
   after it; the search may end in band 6 or 7 at ss_cold and ss_hot for N = 12.
 

@@ -21,7 +21,7 @@ prints the figure; "not built yet" names the bench that will answer it (listed i
 | R10 CI time of the transistor loop | preset start within 2 mV of lock, 50 to 100 ps phase step; the whole loop at tt only, the two-run form at every corner (R19) | `loop` bench prints `sim_ns` and `wall_s` | answered |
 | R11 hold must settle the filter before the first count | hold from power-up; low source impedance (`cells/vhold.sp`) | `cbtg` bench with `vhold` and the filter: distance of vf and vc from the hold voltage at the first count | answered: the `cbtg` bench's cold start prints `vf_hold_err_mv` and `vc_hold_err_mv` (at the first count) and their values at close at every corner, and the model's cold start (`model` bench, `lock_us`) carries the step at close that the fit's hold run measures. The hold's development deck (schematic, tt, ss_hot, ff_hot, ff_cold) puts vc within 2 mV of its tap in 33 to 78 ns, but vf only within 21 to 71 mV at 150 ns: C2 sits behind R2 (171 ns), whatever drives vf; vf is within 1 to 9 mV at 768 ns, when the loop closes after a cold start (the note on vf's settling), a step that the model's cold start must carry |
 | R12 jitter: ring too small, regulator noise at full gain | ring scaled (base 56 fins, legs 28/64/128, 65 fF taps: 0.96 mW at 3.0 GHz, tt); regulator rebuilt with alpha = 0.5 (vreg = (vc + Vb)/2 by matched pairs, Vb = 0.65 VDD filtered), Kvco from vc 4.2 to 8.5 GHz/V; filter R2 1.7 kohm, C2 100 pF (the note on the pump's range); pump table from the band plan | before resizing at ss_hot: regulator `.noise` and the ring's kicks (mirquad.ldonoise, mirquad.ringnoise; ring 2.90 ps); after: the `model` bench's `jitter_ps` by source at every corner, estimated | answered: 2.6 ps at ss_hot and ss_cold (model, estimated from the schematic's sensitivities and device noise), row jitter met; the regulator's noise (3.2 to 3.8 nV/rtHz) stays over its 3 nV target (`ldo-noise`) |
-| R13 quadrature: 2-fin buffer inputs | phase buffers with 80-fin pairs and mirrors, their gates the taps' load; the ring scaled (R12) | sensitivities at tt after resizing (+30 mV on a buffer input: +2.35 before, +1.95 degrees after; on a ring pull-down +0.30 / -0.60 before, +0.16 / -0.30 after); four seeds at tt (mirquad.mismatch): 0.64 degree rms an adjacent pair, worst 1.25 | not met: see R24 (the biased buffers and three new attempts; `mirquad:spec:quadrature`). Before them the `quad` bench read 3.12 degrees at tt, 3.68 ss_cold, 4.05 ss_hot, 2.34 ff_cold, 2.47 ff_hot |
+| R13 quadrature: 2-fin buffer inputs | phase buffers with 80-fin pairs and mirrors, their gates the taps' load; the ring scaled (R12) | sensitivities at tt after resizing (+30 mV on a buffer input: +2.35 before, +1.95 degrees after; on a ring pull-down +0.30 / -0.60 before, +0.16 / -0.30 after); four seeds at tt (mirquad.mismatch): 0.64 degree rms an adjacent pair, worst 1.25 | answered: see R24 (the biased buffers; row quadrature met at every corner). Before them the `quad` bench read 3.12 degrees at tt, 3.68 ss_cold, 4.05 ss_hot, 2.34 ff_cold, 2.47 ff_hot |
 | R14 the gate can't be built in this kit; oxide overstress | NMOS bodies on vss, negative nodes on p+ only, boosted nodes held within 1.1 VDD (cells/cbtg.sp, cbtg_clk.sp; the note on R14) | `cbtg` bench: `stress_max_vdd` and `fwd_max_mv` over the refresh cycle and a long close low, every corner (project rows gate_stress, gate_junctions) | answered from 40 ns after the supply ramp before the off state: at most 1.049 VDD and 38 mV. Since R20 the rows judge from t = 0 at a 1 ns and a 1 us ramp with the body pairs, and are not met (see R20: `mirquad:spec:gate_stress`, `mirquad:spec:gate_junctions`) |
 | R15 no junction areas | one rule from the fin count (mirquad/junction.py: A = nfin 27 nm x 34 nm, P = 2 (nfin 27 nm + 34 nm)) on every device of every cell and the kit cells the decks include | `tests/test_junctions.py` over `cells/`; every bench rerun | answered |
 | R16 the lock test passes a loop that never closes | every start carries a frequency error (-600 ppm, the preset off the lock voltage) as well as a phase step; the judgement asks the final frequency within 100 ppm and 10 % of the start's error, the error within 25 ps, the drift within 2 ps | pytest cases with a free-running clock (`tests/test_measure.py`); the loop bench's own start; at review, the loop bench on a copy with the loop never closed | answered: the loop bench at tt on a copy with `tests/faults/loop_never_closed.patch` (cp_en held low in the loop decks, `--whole no`): the settling run kept -725 ppm of its -612 ppm start, its error reaching 235 ps, and the ten-cycle run's charge was -1.7 fC where the errors asked +25.0 fC: settle_locked 0, cycles_sign 0, locked 0. (Before the pump's enable moved to the bias, the same run with the pump's enable tied low kept -580 ppm of -524 ppm.) |
@@ -32,7 +32,7 @@ prints the figure; "not built yet" names the bench that will answer it (listed i
 | R21 the regulator passes the supply above the loop's bandwidth | not built (the next change: VDD fed forward or the output decap with the second pole moved out) | supply rejection at 10 MHz, 250 MHz and 1 GHz at every corner; the spur with 10 mV of 250 MHz on VDD; the model's jitter with supply noise | not built yet (`ldo-psrr`) |
 | R22 a new N written while locked is accepted and never applied | not built (the next change: a legal write of N outside IDLE, FAIL and LOST is a relock request) | `logic` bench cases of an N change while locked, 12 to 9 and 9 to 13 | not built yet (`ctrl-relock-n`) |
 | R23 the phase buffers draw 3 to 5 mA with the PLL off | `phbuf` and `phbufq` with `en`: the tail off and node o held at 0 (out low) while en is low; the detector's tail behind an en switch; the divider's cells reset while en is low, so the chain stops with every clock low (its power-up state drew 2.7 uA at tt, 12.9 at ff_hot: the note on the divider's stopped state) (`cells/phbuf.sp`, `cells/phbufq.sp`, `cells/dcd.sp`, `cells/div.sp`, `cells/div23.sp`) | `loop` bench: `ioff_ua`, the whole top level with en and gate_en low and the reference running, every corner (project row ioff, <= 10 uA at tt) | in part: `ioff_ua` at every corner in the loop bench (README: the CI run), the off state after power-up only; after a stop the parked gate alone draws 2.6 to 12 uA at tt (review findings M2, M3: `cbtg-park-current`, `ioff-start-state`); a development run of the whole top level at tt read 5.72 uA (10.87 uA with the divider's power-up state before its reset; 3,864 uA on the cells before this change) |
-| R24 the buffers' tail follows the corner; the stages after the pair carry most of the spread | every tail from the bias cell's new output (ibuf: V/Rc mirrored to a shared PMOS diode line, 1 pF to vdd); the four quadrature buffers a variant at four times the fins and current (`cells/phbufq.sp`), the even taps' capacitors 65 to 37.1 fF for their extra gate load (`cells/ring.sp`); three attempts recorded (the note on the quadrature's mismatch spread) | `quad` bench at every corner; the one-sigma shares of each buffer device at tt and ss_hot in the note | not met after three new recorded attempts: worst of 16 seeds 2.33 degrees at tt, 2.67 at ss_cold, 2.58 at ss_hot, 2.06 at ff_cold, 1.96 at ff_hot (quad bench, development runs; the CI run's in the README); one quadrature buffer's one-sigma share 0.41 degree at tt and 0.49 at ss_hot, the ring's 0.53 to 0.65 a pair; the tail follows the bias's V/Rc, -22 % at ss_hot and +39 % at ff_hot (`phbuf-tail-corner`); the eight buffers 3.31 mW at tt (`phbuf-power`) (`mirquad:spec:quadrature`) |
+| R24 the buffers' tail follows the corner; the stages after the pair carry most of the spread | every tail from the bias cell's new output (ibuf: V/Rc mirrored to a shared PMOS diode line, 1 pF to vdd); the four quadrature buffers a variant at four times the fins and current (`cells/phbufq.sp`), the even taps' capacitors 65 to 37.1 fF for their extra gate load (`cells/ring.sp`); three attempts recorded (the note on the quadrature's mismatch spread) | `quad` bench at every corner; the one-sigma shares of each buffer device at tt and ss_hot in the note | answered: row quadrature met at every corner in the CI run of this change (the README's table: 2.20, 2.50, 2.45, 1.98, 1.89 degrees worst of 16 seeds; ss_cold 0.004 degree inside), after development runs with the bias line still settling read 2.33 to 2.67 (the note on the ring group's decks and the bias line); three attempts and each device's one-sigma share at tt and ss_hot in the note on the quadrature's mismatch spread. Open: the tail follows the bias's V/Rc, -22 % at ss_hot and +39 % at ff_hot (`phbuf-tail-corner`), and the eight buffers draw 3.31 mW at tt (`phbuf-power`) |
 | R25 the reach slot drags the filter and cannot fail from the inner side | not built (the next change: vf's divider kept at VDD/2 in `vhold`; the slot only from the outer side) | the model's cold start at ff_hot, N = 9; the `logic` bench's case of a slot skipped | not built yet (`reach-close`, `reach-slot-side`, `band-ss_cold`) |
 
 ## Second review of the plan (cases read from the plan, nothing simulated by that review)
