@@ -51,7 +51,7 @@ set_output_delay -clock refclk -min 0    $soc_out
 # levels' settling there get half a reference period: the core's next use of a changed control is
 # at the following reference edge (the PFD, the pump's enable) or far later (the band's settle,
 # the trim's 96-cycle step). Hold: 0.
-set core_out [get_ports {en band[*] icp[*] nsel[*] hold hsel[*] close cp_en ring_rst trim[*]
+set core_out [get_ports {en gate_en band[*] icp[*] nsel[*] hold hsel[*] close cp_en ring_rst trim[*]
                          dcd_clk dcd_chop}]
 set_output_delay -clock refclk -max 2000 $core_out
 set_output_delay -clock refclk -min 0    $core_out
