@@ -30,7 +30,7 @@ clocked detector trims `ck_wr`. It is a pre-layout design on the ASAP7 predictiv
 The datasheet, [docs/datasheet.md](docs/datasheet.md) (pins, registers, start-up, integration, every row by corner with its margin, jitter by source), is generated from a signoff run by `make datasheet`.
 
 Figures of the schematic (pre-layout, ASAP7 models, wire loads estimated) from the project's own
-benches in the signoff run of CI (`.ci/run`) on a clean clone of commit 9e604de, the last before this table's, which changed only documents and the pending list's text (2026-12-22, SIGNOFF OPEN, 50.7 minutes wall on 8 cores, 315.4 core-minutes of user time in signoff run; an earlier CI run of cbe5365 gave every figure the same), each naming its bench; "model" marks
+benches in the signoff run of CI (`.ci/run`) on a clean clone of commit 1b9b6ef (2026-12-22, SIGNOFF OPEN, 57.6 minutes wall on 8 cores, 406.8 core-minutes of user time in signoff run), each naming its bench; "model" marks
 a figure of the edge model fitted to the schematic's block benches at that corner. Jitter and
 phase noise are estimates from simulated sensitivities (the ring's impulse response to charge
 kicks, `.noise` of the regulator and the pump) and device noise, not a transient measurement.
@@ -38,66 +38,70 @@ Corners: tt (25 C, 0.70 V), ss_cold, ss_hot, ff_cold, ff_hot.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench, source |
 |---|---|---|---|---|---|---|---|
-| range_low: band 0 at vc 0.20 V | <= 2.0 GHz | 1.00 | 0.66 | 0.82 | 1.33 | 1.52 | `ring`, schematic |
-| range_high: band 7 at vc 0.50 V | >= 3.25 GHz | 5.48 | 4.28 | 4.06 | 7.01 | 6.59 | `ring`, schematic |
-| band_overlap | >= 15 % | 57.8 | 61.2 | 52.1 | 57.2 | 50.4 | `ring`, schematic |
+| range_low: band 0 at vc 0.20 V | <= 2.0 GHz | 0.99 | 0.67 | 0.83 | 1.29 | 1.48 | `ring`, schematic |
+| range_high: band 7 at vc 0.50 V | >= 3.25 GHz | 5.50 | 4.34 | 4.11 | 6.94 | 6.51 | `ring`, schematic |
+| band_overlap | >= 15 % | 58.3 | 61.6 | 52.6 | 57.6 | 50.8 | `ring`, schematic |
 | tuning_monotonic, ring_starts (R7) | 1 | 1 | 1 | 1 | 1 | 1 | `ring`, schematic |
-| reach_tap_low / reach_tap_high (project) | <= 1.93 / >= 3.36 GHz | 1.08 | 0.70 | 0.87 | 1.48 | 1.66 | `ring` |
-| | | 5.25 | 3.91 | 3.78 | 7.00 | 6.59 | (upper tap) |
-| search_reach margin (R6, project) | >= 20 mV | 108 | 120 | 115 | 97 | 89 | `ring`, schematic |
-| Kvco from vc at 3.0 GHz, band the ring bench's search picks | (4 to 9 GHz/V planned) | 6.53 | 7.62 | 6.15 | 5.90 | 4.61 | `ring`, schematic |
-| band picked for N = 12: the ring bench's search on its curves at VDD/2 | | 3 | 7 | 7 | 1 | 1 | `ring`, schematic |
-| ... and the fit's search on its run at the hold (the loop's band) | | 3 | 7 | 6 | 1 | 1 | `model`, schematic |
-| bandwidth_low / bandwidth_high: -3 dB, least / most of the four R/C extremes | >= 3 / <= 15 MHz | 8.50 | 8.74 | 8.70 | 11.09 | 8.73 | `model`, model |
-| | | 8.54 | 8.79 | 8.77 | 11.36 | 8.77 | |
-| crossover (nominal R, C) | (5.5 MHz planned) | 5.08 | 5.03 | 4.95 | 6.63 | 5.33 | `model`, model |
-| phase_margin, least of the four R/C extremes | >= 45 deg | 59.2 | 58.5 | 57.9 | 55.9 | 59.0 | `model`, model |
-| jitter, 10 kHz to 100 MHz (row at ss only) | <= 5 ps | 2.01 | 2.63 | 2.60 | 1.44 | 1.59 | `model`, model, estimated |
-| ... of it: ring | (2 ps budget) | 0.87 | 0.87 | 0.97 | 0.73 | 0.92 | |
-| ... regulator | (1.5 ps) | 1.05 | 1.50 | 1.47 | 0.62 | 0.73 | |
-| ... R2 / R3 | (2 ps) | 1.07 | 1.42 | 1.24 | 0.70 | 0.71 | |
-| | | 0.70 | 0.93 | 0.87 | 0.45 | 0.50 | |
-| ... pump / divider | (1 ps) | 0.73 | 1.02 | 1.15 | 0.66 | 0.63 | |
-| | | 0.15 | 0.19 | 0.25 | 0.11 | 0.13 | |
-| cold_start_lock (stretch): power-up, search, acquisition | <= 1.5 us | 1.48 | 1.93 | 1.82 | 1.30 | 1.28 | `model`, model |
+| reach_tap_low / reach_tap_high (project) | <= 1.93 / >= 3.36 GHz | 1.08 | 0.71 | 0.88 | 1.44 | 1.62 | `ring` |
+| | | 5.26 | 3.96 | 3.82 | 6.94 | 6.51 | (upper tap) |
+| search_reach margin (R6, project) | >= 20 mV | 108 | 115 | 111 | 85 | 75 | `ring`, schematic |
+| Kvco from vc at 3.0 GHz, band the ring bench's search picks | (4 to 9 GHz/V planned) | 6.61 | 7.87 | 6.91 | 5.90 | 4.61 | `ring`, schematic |
+| band picked for N = 12: the ring bench's search on its curves at VDD/2 |  | 3 | 7 | 7 | 1 | 1 | `ring`, schematic |
+| ... and the fit's search on its run at the hold (the loop's band) |  | 3 | 7 | 6 | 1 | 1 | `model`, schematic |
+| bandwidth_low / bandwidth_high: -3 dB, least / most of the four R/C extremes | >= 3 / <= 15 MHz | 8.54 | 8.75 | 8.32 | 11.13 | 8.73 | `model`, model |
+| | | 8.58 | 8.81 | 8.39 | 11.41 | 8.77 | |
+| crossover (nominal R, C) | (5.5 MHz planned) | 5.09 | 5.04 | 4.77 | 6.66 | 5.33 | `model`, model |
+| phase_margin, least of the four R/C extremes | >= 45 deg | 59.2 | 58.5 | 58.4 | 55.9 | 59.0 | `model`, model |
+| jitter, 10 kHz to 100 MHz (row at ss only) | <= 5 ps | 2.02 | 2.64 | 2.56 | 1.43 | 1.58 | `model`, model, estimated |
+| ... of it: ring | (2 ps budget) | 0.87 | 0.88 | 1.00 | 0.72 | 0.90 |  |
+| ... regulator | (1.5 ps) | 1.05 | 1.50 | 1.43 | 0.62 | 0.72 |  |
+| ... R2 / R3 | (2 ps) | 1.07 | 1.42 | 1.21 | 0.70 | 0.71 |  |
+| | | 0.70 | 0.93 | 0.85 | 0.46 | 0.49 | |
+| ... pump / divider | (1 ps) | 0.73 | 1.02 | 1.13 | 0.66 | 0.62 |  |
+| | | 0.15 | 0.20 | 0.24 | 0.11 | 0.13 | |
+| cold_start_lock (stretch): power-up, search, acquisition | <= 1.5 us | 1.48 | 1.88 | 1.78 | 1.32 | 1.31 | `model`, model |
 | fits_current (project): fit parameters moved from fits/ | 0 | 0 | 0 | 0 | 0 | 0 | `model` |
-| gate_flatness: Ron's worst instant over 0.15 to 0.55 V | <= 5 % | 1.81 | 1.56 | 1.67 | 2.86 | 2.35 | `cbtg`, schematic |
-| third_pole_low / third_pole_high | >= 100 / <= 250 MHz | 164 | 128 | 111 | 223 | 196 | `cbtg`, schematic |
-| | | 167 | 130 | 113 | 229 | 201 | |
-| gate_stress (project, R14): worst g/d/s pair, from 40 ns | <= 1.1 VDD | 1.040 | 1.049 | 1.028 | 1.045 | 1.035 | `cbtg`, schematic |
-| gate_junctions (project, R14): most forward bias, from 40 ns | <= 50 mV | 33 | 29 | 31 | 35 | 38 | `cbtg`, schematic |
-| (not a row) power-up, first 40 ns: worst pair / forward bias | (1.1 VDD / 0) | 1.28 | 1.28 | 1.28 | 1.27 | 1.26 | `cbtg`: `cbtg-power-up` |
-| | | 391 | 406 | 394 | 408 | 388 | |
-| (not a row) NMOS gate to body (vss) | | 1.94 | 1.95 | 1.95 | 1.93 | 1.93 | `cbtg`: `cbtg-body-voltage` |
-| vf / vc from the hold voltage at the first count (R11), mV | (2 mV planned) | -24.4 | -30.3 | -34.8 | -15.3 | -16.9 | `cbtg`, schematic |
-| | | 0.2 | -0.4 | -1.8 | 1.3 | 0.9 | |
+| gate_flatness: Ron's worst instant over 0.15 to 0.55 V | <= 5 % | 1.90 | 1.65 | 1.77 | 2.85 | 2.22 | `cbtg`, schematic |
+| third_pole_low / third_pole_high | >= 100 / <= 250 MHz | 165 | 128 | 111 | 223 | 196 | `cbtg`, schematic |
+| | | 168 | 130 | 113 | 230 | 200 | |
+| gate_stress (project, R14, R20): worst pair from t = 0, body by R20's rule: worst of the 1 ns ramp, the 1 us ramp and the Ron run | <= 1.1 VDD | 1.739 | 1.687 | 1.817 | 1.729 | 1.845 | `cbtg`, schematic (pending) |
+| ... the 1 ns ramp's run / the 1 us ramp's run |  | 1.538 | 1.551 | 1.546 | 1.530 | 1.534 |  |
+| | | 1.155 | 1.193 | 1.267 | 1.133 | 1.313 | |
+| gate_junctions (project, R14, R20): most forward bias from t = 0 | <= 50 mV | 249 | 281 | 211 | 253 | 184 | `cbtg`, schematic (pending) |
+| ... the 1 ns ramp / the 1 us ramp / the Ron run |  | 249 | 281 | 211 | 253 | 184 |  |
+| | | 131 | 115 | 129 | 142 | 154 | |
+| | | 44 | 35 | 37 | 60 | 58 | |
+| vf / vc from the hold voltage at the first count (R11), mV | (2 mV planned) | -24.3 | -30.2 | -34.7 | -15.2 | -16.9 | `cbtg`, schematic |
+| | | 0.2 | -0.4 | -1.7 | 1.3 | 0.9 | |
+| (not a row) vf inside 0.15 to 0.55 V after POWERUP's start, ns (gate_en rises at 64) |  | 0.69 | 0.98 | 1.06 | 0.47 | 0.50 | `cbtg`, schematic |
 | lock_tt, lock_corners: `locked` (the whole loop at tt and the two-run form; the two-run form elsewhere) | 1 | 1 | 1 | 1 | 1 | 1 | `loop`, schematic |
 | settle_locks (project): settling run (pllcore on transistors, fitted ring and divider) | 1 | 1 | 1 | 1 | 1 | 1 | `loop`, schematic |
-| its start's frequency error, ppm | (-600 planned; >= 300 by size) | -612 | -592 | -605 | -527 | -589 | |
+| its start's frequency error, ppm | (-600 planned; >= 300 by size) | -614 | -593 | -606 | -606 | -600 |  |
+| its mean phase error once settled, ps | (25 ps in the lock test) | 0.6 | -0.9 | 2.5 | 0.3 | -1.5 |  |
 | cycles_count / cycles_sign (project): ten cycles on transistors started in lock | 1 | 1 | 1 | 1 | 1 | 1 | `loop`, schematic |
 | | | 1 | 1 | 1 | 1 | 1 | |
-| cycles_start (project): the ten-cycle run's start, ppm | <= 300 | 102 | 25 | 70 | 5 | 30 | `loop`, schematic |
-| top_offset (project): top-level ring against the fitted ring, read at that start, ppm | <= 5000 | 2141 | 2158 | 2073 | 102 | 1976 | `loop`, schematic |
-| (not a row) charge around the enable beyond the fitted one, settling run / ten-cycle run, fC | | -0.17 | -0.16 | -0.18 | -0.23 | -0.24 | `loop`, schematic |
-| | | -0.19 | -0.18 | -0.16 | -0.26 | -0.21 | |
-| (not a row) settling run's agreement with the model, % of the step | | 1.9 | 3.1 | 3.3 | 1.4 | 3.0 | `loop` |
-| the whole loop at tt: its start, ppm / settling time, ns | (-600 planned) | -662 | - | - | - | - | `loop`, schematic |
-| | | 85 | - | - | - | - | |
-| model_agreement: largest model-transistor gap, % of the phase step | <= 20 % | 2.0 | 3.1 | 3.3 | 1.4 | 3.0 | `loop` (whole loop at tt, settling run elsewhere) |
-| reference_spur: largest 250 MHz sideband of ck_wr | <= -32 dBc | -70.9 | -49.6 | -54.6 | -48.3 | -51.7 | `loop` (whole loop at tt, ten-cycle run elsewhere: reads high) |
-| power (tt only): the locked loop, every block with its loads | <= 16 mW | 3.76 | - | - | - | - | `loop`, schematic |
-| quadrature: worst adjacent pair over 16 seeds, 3.0 GHz, untrimmed | <= 2.5 deg | 3.12 | 3.68 | 4.05 | 2.34 | 2.47 | `quad`, schematic (pending) |
-| ... with no mismatch (R3) | (0.3 deg) | 0.0003 | 0.0005 | 0.0002 | 0.0019 | 0.0005 | `quad`, schematic |
-| ... sigma an adjacent pair | (0.7 deg) | 1.03 | 1.21 | 1.42 | 0.89 | 0.95 | `quad`, schematic |
-| range_low_wires2x / range_high_wires2x: wire loads doubled | <= 2.0 / >= 3.25 GHz | 0.99 | 0.66 | 0.82 | 1.32 | 1.51 | `wires`, schematic |
-| | | 5.45 | 4.25 | 4.04 | 7.00 | 6.59 | |
+| cycles_start (project): the ten-cycle run's start, ppm | <= 300 | 23 | 90 | 30 | 65 | 13 | `loop`, schematic |
+| top_offset (project): top-level ring against the fitted ring, read at that start, ppm | <= 5000 | 2028 | 1787 | 1884 | 58 | 2028 | `loop`, schematic |
+| (not a row) charge around the enable beyond the fitted one, settling run / ten-cycle run, fC |  | -0.20 | -0.15 | -0.27 | -0.26 | -0.46 | `loop`, schematic |
+| | | -0.21 | -0.16 | -0.24 | -0.29 | -0.41 | |
+| the whole loop at tt: its start, ppm / settling time, ns | (-600 planned) | -570 | - | - | - | - | `loop`, schematic |
+| | | 81 | - | - | - | - | |
+| model_agreement: largest model-transistor gap, % of the phase step | <= 20 % | 3.0 | 2.5 | 2.6 | 2.2 | 4.1 | `loop` (whole loop at tt, settling run elsewhere) |
+| reference_spur: largest 250 MHz sideband of ck_wr | <= -32 dBc | -67.5 | -49.4 | -52.9 | -48.6 | -53.1 | `loop` (whole loop at tt, ten-cycle run elsewhere: reads high) |
+| power (tt only): the locked loop, every block with its loads | <= 16 mW | 6.00 | - | - | - | - | `loop`, schematic |
+| ioff (project, R23): the IP's supply current with en and gate_en low after power-up, uA (row at tt) | <= 10 uA | 5.71 | 2.47 | 41.61 | 3.63 | 75.83 | `loop`, schematic |
+| quadrature: worst adjacent pair over 16 seeds, 3.0 GHz, untrimmed | <= 2.5 deg | 2.20 | 2.50 | 2.45 | 1.98 | 1.89 | `quad`, schematic |
+| ... with no mismatch (R3) | (0.3 deg) | 0.0004 | 0.0005 | 0.0003 | 0.0008 | 0.0005 | `quad`, schematic |
+| ... sigma an adjacent pair | (0.7 deg) | 0.76 | 0.83 | 0.83 | 0.73 | 0.69 | `quad`, schematic |
+| range_low_wires2x / range_high_wires2x: wire loads doubled | <= 2.0 / >= 3.25 GHz | 0.98 | 0.67 | 0.83 | 1.28 | 1.47 | `wires`, schematic |
+| | | 5.47 | 4.31 | 4.08 | 6.93 | 6.52 | |
 | third_pole_low_wires2x / third_pole_high_wires2x | >= 100 / <= 250 MHz | 165 | 128 | 111 | 224 | 196 | `wires`, schematic |
-| | | 167 | 130 | 113 | 228 | 200 | |
-| quadrature_wires2x (stretch) | <= 2.5 deg | 3.10 | 3.68 | 4.03 | 2.35 | 2.47 | `wires`, schematic |
+| | | 167 | 130 | 113 | 229 | 200 | |
+| quadrature_wires2x (stretch) | <= 2.5 deg | 2.21 | 2.49 | 2.43 | 1.96 | 1.88 | `wires`, schematic |
 | divider_range (project, R9): the chain with the 45-degree buffer divides right, N = 8 and 13 | 1 | 1 | 0 | 1 | 1 | 1 | `divider`, schematic (ss_cold pending) |
-| ... at the ring's lowest (band 0, vc = 0) / 1.1 times its highest (band 7, vc = VDD), GHz | | 0.33 | 0.16 | 0.41 | 0.38 | 0.71 | |
-| | | 7.22 | 5.73 | 5.06 | 9.40 | 8.37 | |
-| duty_cycle: worst \|duty - 50 %\| of ck_wr after the trim, inputs 44/50/56 % at the corrector, seeds 1 to 8, 3.0 GHz | <= 1 % | 0.23 | 0.42 | 0.37 | 0.25 | 0.18 | `dcc`, schematic |
+| ... at the ring's lowest (band 0, vc = 0) / 1.1 times its highest (band 7, vc = VDD), GHz |  | 0.33 | 0.17 | 0.41 | 0.36 | 0.69 |  |
+| | | 7.26 | 5.84 | 5.14 | 9.35 | 8.29 | |
+| duty_cycle: worst \|duty - 50 %\| of ck_wr after the trim, inputs 44/50/56 % at the corrector, seeds 1 to 8, 3.0 GHz | <= 1 % | 0.23 | 0.42 | 0.37 | 0.25 | 0.22 | `dcc`, schematic |
 | logic_bench / logic_cases / logic_reset: the controller around the model (no corner) | 0 / >= 6 / 0 | 0 / 46 / 0 | | | | | `logic`, RTL in Icarus and the model |
 | flow_violations: routing DRC, antenna, unrouted nets of the controller (no corner) | 0 | 0 | | | | | `flow`, routed layout |
 | slack_setup_slow / slack_hold_slow (SS 0.63 V 100 C, 5 % derate), ns | >= 0 | 0.225 / 0.050 | | | | | `flow`, routed layout |
@@ -111,28 +115,28 @@ time; the `divider` bench has no share in the plan, listed `divider-share`):
 
 | bench | share | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| `ring` | 10 | 10.1 | 8.3 | 6.8 | 7.6 | 6.9 |
-| `model` | 8 | 2.8 | 2.9 | 2.4 | 2.6 | 2.0 |
-| `cbtg` | 4 | 3.8 | 4.1 | 3.7 | 3.7 | 3.2 |
-| `loop` | 45 at tt, 10 elsewhere | 33.7 (whole loop) | 15.0 | 13.6 | 35.2 | 15.3 |
-| `quad` | 8 | 2.8 | 2.8 | 3.0 | 3.7 | 3.9 |
-| `wires` | 10 | 7.1 | 6.7 | 6.1 | 7.4 | 6.7 |
-| `divider` | - | 2.7 | 3.6 | 2.2 | 2.4 | 1.8 |
-| `dcc` | 8 | 7.1 | 7.1 | 6.5 | 7.5 | 7.3 |
-| `logic` (no corner) | 5 | 2.2 | | | | |
-| `flow` (no corner) | 15 | 4.6 | | | | |
+| `ring` | 10 | 12.3 | 10.5 | 8.4 | 7.3 | 6.4 |
+| `model` | 8 | 2.8 | 3.1 | 2.2 | 2.6 | 1.6 |
+| `cbtg` | 4 | 4.9 | 12.8 | 5.0 | 5.0 | 4.2 |
+| `loop` | 45 at tt, 10 elsewhere | 34.9 | 17.6 | 16.3 | 42.4 | 18.2 |
+| `quad` | 8 | 3.9 | 3.7 | 3.9 | 4.2 | 4.4 |
+| `wires` | 10 | 8.5 | 8.3 | 8.5 | 9.9 | 9.5 |
+| `divider` | - | 3.1 | 4.1 | 2.5 | 2.8 | 1.8 |
+| `dcc` | 8 | 9.0 | 11.9 | 6.3 | 6.7 | 6.7 |
+| `logic` (no corner) | 5 | 2.3 | | | | |
+| `flow` (no corner) | 15 | 4.8 | | | | |
 
 Read with the table:
-- **The whole transistor loop locks at tt** from a start -662 ppm off with a +100 ps phase
-  step, settled in 85 ns, and the model, started from the same measured error, follows it
-  within 2.0 % of the step. Its start is the planned one since the fits carry the top-level
+- **The whole transistor loop locks at tt** from a start -570 ppm off with a +100 ps phase
+  step, settled in 81 ns, and the model, started from the same measured error, follows it
+  within 3.0 % of the step. Its start is the planned one since the fits carry the top-level
   ring's offset from the fitted ring (about 0.2 % slower at the same vreg, 0.01 % at ff_cold:
   `ring.top_ratio`, measured on the whole deck by `make fits`; row top_offset reads it afresh;
   0.11 % of tt's 0.20 % is the decks' default step control, listed `top-offset-numerics`) and since the
   decks no longer disturb their own start: six refresh swaps of the gate run under the preset's
   hold, and the reference is held high through the alignment (the notes on the whole loop's start
   and on the loop decks' reference gap).
-- The whole transistor loop runs at tt only (R10: the bench took 33.7 minutes at tt for 213 ns in this run); at every
+- The whole transistor loop runs at tt only (R10: the bench took 34.9 minutes at tt, the whole loop's run and the off-current run beside it, in this run); at every
   corner, tt included, the specification's two-run form stands in: a settling run of pllcore on
   transistors with the ring and divider behavioural and fitted at the corner, and ten reference
   cycles of the whole deck on transistors started in lock with a 100 ps step. Every start carries
@@ -151,25 +155,38 @@ Read with the table:
   noise from its impulse sensitivity (charge kicks in one transient) and `.noise` at the cycle's
   bias points, the regulator's and the pump's `.noise`, R2 and R3 thermal noise, the divider's
   edge noise. The phase buffers' own noise is not in it.
-- The gate's rows hold from 40 ns after a 1 ns supply ramp; the power-up before it and the body
-  terminal are open items (`cbtg-power-up`, `cbtg-body-voltage`).
-- CI took 50.7 minutes wall on 8 cores (signoff run 50.0: spec 38.0, faults 12.0; R19: 60 at
-  most, 30 as the target) and 315.4 core-minutes of user time in signoff run, over R19's 240
-  (listed, `ci-time`): under CI's own pool the runs take about twice the CPU seconds that the same
-  runs take on a lightly loaded machine (the `dcc` bench's chains 575 to 655 s a corner against
-  268 s at ss_hot outside CI; not traced), and this change added the `dcc` bench and its fault
-  (the `dcc` bench again at every corner) and the `flow` bench and its fault. The run before
-  took 84 minutes wall on a busier machine; wall time varies about five times between machines.
-  The whole loop at tt (33.7 minutes) and the ten-cycle run at ff_cold (35.2) set the floor. The
-  `cbtg` bench runs two threads for 3.2 to 4.1 minutes a corner, over its 4 core-minutes
-  (`ci-cbtg-share`).
+- The gate's off state (R20): with `gate_en` low (reset, IDLE, the first 16 cycles of POWERUP)
+  no boost or kick runs and the bootstrap domain is parked on its rails; the `cbtg` bench follows
+  the controller's order from a 1 ns and a 1 us supply ramp and judges rows gate_stress and
+  gate_junctions from t = 0 with R20's body rule (gate to body where the device has no channel).
+  Both rows are missed at every corner (pending with their figures): the P half's connect switches
+  stand 1.69 to 1.84 VDD gate to well (2 VDD - vf with the well on vdd) and the 1 ns ramp
+  forward-biases the park's p+ over gni's well (184 to 281 mV worst of the runs). Two rounds of
+  attempts are in the note on the gate's off state, with a third lead (the switches' wells on
+  fz) analysed and not run. The park after a stop or a relock does not hold (the design review's
+  M1, `cbtg-gen-fall`).
+- The IP off (R23): the phase buffers, the detector and the divider stop with `en` low; the whole
+  top level with `en` and `gate_en` low, the reference running and the ring stopped draws 5.71 uA
+  at tt (row ioff, <= 10 uA), 2.47 at ss_cold, 41.6 at ss_hot, 3.63 at ff_cold and 75.8 at ff_hot
+  (`loop` bench, schematic, the off state after power-up; after a stop: `cbtg-park-current`,
+  `ioff-start-state`). The power at tt rose from 3.76 to 6.00 mW with the buffers' biased rebuild
+  (the eight buffers 3.31 mW, over the plan's 2.7: `phbuf-power`).
+- CI took 57.6 minutes wall on 8 cores (signoff run 56.0: spec 44.6, faults 11.4; R19: 60 at
+  most, 30 as the target), inside the 60, and 406.8 core-minutes of user time in signoff run, over
+  R19's 240 (listed, `ci-time`): this change added the gate bench's two supply ramps, the
+  off-current run beside the whole loop and the buffers at four times their fins. The whole loop
+  at tt (34.9 minutes) and the loop bench at ff_cold (42.4) set the floor. The `cbtg` bench takes
+  4.2 to 5.0 minutes a corner and 12.8 at ss_cold (its numerics retry), over its 4 core-minutes
+  (`ci-cbtg-share`). Wall time varies about five times between machines.
 - Quadrature (`quad` bench: the ring and its eight buffers with their loads at an ideal vreg, 3.0
   GHz in the band that the committed fit's search picks, delvtrand of sigma 30 mV/sqrt(nfin) on
   every device from seeds 1 to 16, each seed a short run from the run without mismatch's state):
-  the row is missed at tt and ss (sigma 0.89 to 1.42 degree a pair against the 0.7 budget), led by
-  the phase buffers' mirror and first inverter; three recorded attempts on copies reached 2.59
-  degrees at ss_hot at best and none was adopted (the note on the quadrature's mismatch spread;
-  pending). Doubled wires move it by under 0.02 degree (`docs/wires.md`).
+  met at every corner, 1.89 to 2.50 degrees worst of 16 seeds (sigma 0.69 to 0.83 degree a pair),
+  since the quadrature buffers are a variant at four times the fins and current
+  (`cells/phbufq.sp`) and every tail comes from the bias cell (R24; the note on the quadrature's
+  mismatch spread, with each device's one-sigma share). The tail still moves with the corner
+  (-22 % at ss_hot, +39 % at ff_hot: `phbuf-tail-corner`). Doubled wires move it by under 0.02
+  degree (`docs/wires.md`).
 - The controller (`rtl/`, `mirquad_ctrl`: start-up, the band search with b against b+1 and the
   reach check, the dead-ring retry, the lock detector on free-running counters across the
   divider's domain in Gray code, the acquisition time-out of 4096 cycles, APB3 registers, the pump
@@ -184,7 +201,7 @@ Read with the table:
   detector (`cells/dcd.sp`: a chopper, two averagers, a preamplifier and a StrongARM, offset sigma
   3.1 to 3.8 mV) with seeds 1 to 8 each, inputs of 44, 50 and 56 % duty at the corrector's input
   at 3.0 GHz, trimmed by the controller's rule (`mirquad/trim.py`, tested against
-  `rtl/dcc_trim.sv` in Icarus: two passes, chop 0 then 1, the rounded mean): worst 0.18 to 0.42 %
+  `rtl/dcc_trim.sv` in Icarus: two passes, chop 0 then 1, the rounded mean): worst 0.22 to 0.42 %
   after trim, no pass at an end code. Not covered: below about 2.6 GHz at ff the corrector's end
   codes miss a 44 or 56 % input (`dcc-range-frequency`), and the 225-degree phase buffer ahead of
   it adds -2.3 to -4.8 % of duty that the bench's source does not carry (`dcc-bench-source`), both
@@ -192,8 +209,8 @@ Read with the table:
   (`dcc-lsb`). Its fault, the upper trim legs' weights reversed, is caught.
 - The controller's flow (`flow` bench): `rtl/` through OpenROAD-flow-scripts' stock asap7 flow,
   slow and fast corners with a 5 % derate and the clock at the reference, routed with no
-  violation, 1,763 cells on a 25.9 um square die; setup slack 0.225 ns (slow) and 0.497 ns (fast),
-  hold 0.050 and 0.022 ns. Its fault, the flow's hold margin with its sign slipped, is caught.
+  violation, 1,756 cells; setup slack 0.225 ns (slow) and 0.496 ns (fast), hold 0.062
+  and 0.027 ns. Its fault, the flow's hold margin with its sign slipped, is caught.
 - The divider (`divider` bench, R9) divides right from the ring's lowest frequency to 1.1 times
   its highest at four corners; at ss_cold N = 13 divides by 12 at 5.73 GHz, past the first two
   cells' 5.6 GHz, and the regulator's clamp that R9 names is not built (`ldo-clamp`; the note on

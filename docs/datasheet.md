@@ -3,7 +3,7 @@
 
 # mirquad: 2.0 to 3.25 GHz ring PLL with quadrature outputs and duty trim (ASAP7, pre-layout)
 
-**Figures of:** the signoff run of CI (.ci/run) on a clean clone of commit 9e604de, 2026-12-22, SIGNOFF OPEN, 50.7 minutes wall on 8 cores; run folder `build/signoff/mirquad`, report.json written 2026-12-22 02:04 UTC; commit: 9e604de.
+**Figures of:** the signoff run of CI (.ci/run) on a clean clone of 1b9b6ef, 2026-12-22, SIGNOFF OPEN, 57.6 minutes wall, 406.8 core-minutes of user time; run folder `build/signoff/mirquad`, report.json written 2026-12-22 18:19 UTC; commit: 1b9b6ef.
 
 **State.** A pre-layout design: every analog block is a transistor schematic on the ASAP7
 predictive FinFET models (BSIM-CMG), simulated in ngspice with estimated wire loads and ideal
@@ -66,7 +66,8 @@ are those that the benches put on each pin; a figure of this datasheet holds at 
 | pin | dir | level | load / drive | meaning |
 |---|---|---|---|---|
 | `refclk` | in | VDD CMOS, 250 MHz | the PFD's reference input and the gate's refresh clock (`cbtg_clk`), 0.15 fF of wire; the benches drive it through 200 Ω with 15 ps edges, 50 % duty | the reference; its rising edge is the timing edge, its falling edge swaps the gate's bootstrap capacitors |
-| `en` | in | VDD | static | bias, regulator and pump on (high); low: the bias, pump and regulator off, vreg pulled to 0 |
+| `en` | in | VDD | static | bias, regulator, pump, phase buffers, divider and duty detector on (high); low: all of them off, vreg pulled to 0, the phase outputs and `div_clk` low, no static current but leakage |
+| `gate_en` | in | VDD | static | the bootstrapped gate's refresh runs (high); low: the gate parked (no boost, every plate on a rail, the loop switch off). Raise it only with the hold on and vf inside 0.15 to 0.55 V (the controller: 16 cycles into POWERUP); `close` only while it is high |
 | `band0..band2` | in | VDD | static | ring band, 0 (slowest) to 7; `band0` the LSB |
 | `icp0..icp3` | in | VDD | static | pump current, code × 5 µA (the controller's table keeps 30 to 50 µA); `icp0` the LSB |
 | `nsel0..nsel2` | in | VDD | static | divider ratio N = 8 + nsel (8 to 13 used; the chain also makes 14 and 15, which the register refuses); `nsel0` the LSB |
@@ -102,7 +103,7 @@ check, which run on `div_clk` (each crossing is a two-flop synchroniser or a Gra
 | `pslverr` | out | 1 | the access is refused (section 6), combinational in the access phase |
 | `div_clk` | in | 1 | from the macro |
 | `dcd_out` | in | 1 | from the macro, asynchronous (synchronised inside) |
-| `en`, `band[2:0]`, `icp[3:0]`, `nsel[2:0]`, `hold`, `hsel[1:0]`, `close`, `cp_en`, `ring_rst`, `trim[6:0]`, `dcd_clk`, `dcd_chop` | out | | to the macro's pins of the same names (section 2.1) |
+| `en`, `gate_en`, `band[2:0]`, `icp[3:0]`, `nsel[2:0]`, `hold`, `hsel[1:0]`, `close`, `cp_en`, `ring_rst`, `trim[6:0]`, `dcd_clk`, `dcd_chop` | out | | to the macro's pins of the same names (section 2.1) |
 | `locked` | out | 1 | lock (STATUS bit 0), and low at once while the reference is missing |
 | `lock_lost` | out | 1 | sticky loss of lock (STATUS bit 1) |
 | `cal_fail`, `ring_fail`, `lock_fail`, `trim_fail`, `trim_done` | out | 1 each | STATUS bits 2 to 6 (sections 6 and 8) |
@@ -136,49 +137,50 @@ built yet). The loop's figures hold at 3.0 GHz (N = 12) unless a row says otherw
 |---|---|---|---|---|---|---|---|---|---|
 | `lock_tt` (locked) | >= 1 | 1 (+0) | - | - | - | - | `loop` | schematic | within its limit |
 | `lock_corners` (locked) | >= 1 | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | `loop` | schematic | within its limit |
-| `reference_spur` (locked) | <= -32 dBc | -70.89 (+38.9 dBc) | -49.57 (+17.6 dBc) | -54.65 (+22.6 dBc) | -48.3 (+16.3 dBc) | -51.73 (+19.7 dBc) | `loop` | schematic | within its limit |
-| `reference_spur_stretch` (stretch) | <= -35 dBc | -70.89 (+35.9 dBc) | -49.57 (+14.6 dBc) | -54.65 (+19.6 dBc) | -48.3 (+13.3 dBc) | -51.73 (+16.7 dBc) | `loop` | schematic | within its limit |
-| `power` (locked) | <= 16 mW | 3.757 (+12.2 mW, +77 %) | - | - | - | - | `loop` | schematic | within its limit |
-| `model_agreement` (locked) | <= 20 % | 2.045 (+18 %) | 3.132 (+16.9 %) | 3.302 (+16.7 %) | 1.446 (+18.6 %) | 3.02 (+17 %) | `loop` | model vs schematic | within its limit |
+| `reference_spur` (locked) | <= -32 dBc | -67.54 (+35.5 dBc) | -49.43 (+17.4 dBc) | -52.88 (+20.9 dBc) | -48.55 (+16.6 dBc) | -53.15 (+21.1 dBc) | `loop` | schematic | within its limit |
+| `reference_spur_stretch` (stretch) | <= -35 dBc | -67.54 (+32.5 dBc) | -49.43 (+14.4 dBc) | -52.88 (+17.9 dBc) | -48.55 (+13.6 dBc) | -53.15 (+18.1 dBc) | `loop` | schematic | within its limit |
+| `power` (locked) | <= 16 mW | 6.005 (+10 mW, +62 %) | - | - | - | - | `loop` | schematic | within its limit |
+| `model_agreement` (locked) | <= 20 % | 3.009 (+17 %) | 2.527 (+17.5 %) | 2.644 (+17.4 %) | 2.166 (+17.8 %) | 4.126 (+15.9 %) | `loop` | model vs schematic | within its limit |
 | `logic_bench` (locked) | <= 0 | 0 (+0) | - | - | - | - | `logic` | RTL | within its limit |
 | `logic_cases` (locked) | >= 6 | 46 (+40) | - | - | - | - | `logic` | RTL | within its limit |
 | `logic_reset` (locked) | <= 0 | 0 (+0) | - | - | - | - | `logic` | RTL | within its limit |
 | `flow_violations` (locked) | <= 0 | 0 (+0) | - | - | - | - | `flow` | flow | within its limit |
-| `slack_setup_slow` (locked) | >= 0 ns | 0.2248 (+0.225 ns) | - | - | - | - | `flow` | flow | within its limit |
-| `slack_hold_slow` (locked) | >= 0 ns | 0.0501 (+0.0501 ns) | - | - | - | - | `flow` | flow | within its limit |
-| `slack_setup_fast` (locked) | >= 0 ns | 0.4965 (+0.496 ns) | - | - | - | - | `flow` | flow | within its limit |
-| `slack_hold_fast` (locked) | >= 0 ns | 0.0215 (+0.0215 ns) | - | - | - | - | `flow` | flow | within its limit |
-| `range_low` (locked) | <= 2 GHz | 0.9964 (+1 GHz, +50 %) | 0.6616 (+1.34 GHz, +67 %) | 0.8226 (+1.18 GHz, +59 %) | 1.329 (+0.671 GHz, +34 %) | 1.521 (+0.479 GHz, +24 %) | `ring` | schematic | within its limit |
-| `range_high` (locked) | >= 3.25 GHz | 5.48 (+2.23 GHz, +69 %) | 4.277 (+1.03 GHz, +32 %) | 4.06 (+0.81 GHz, +25 %) | 7.01 (+3.76 GHz, +116 %) | 6.588 (+3.34 GHz, +103 %) | `ring` | schematic | within its limit |
-| `band_overlap` (locked) | >= 15 % | 57.78 (+42.8 %) | 61.21 (+46.2 %) | 52.08 (+37.1 %) | 57.18 (+42.2 %) | 50.26 (+35.3 %) | `ring` | schematic | within its limit |
+| `slack_setup_slow` (locked) | >= 0 ns | 0.2249 (+0.225 ns) | - | - | - | - | `flow` | flow | within its limit |
+| `slack_hold_slow` (locked) | >= 0 ns | 0.0622 (+0.0622 ns) | - | - | - | - | `flow` | flow | within its limit |
+| `slack_setup_fast` (locked) | >= 0 ns | 0.4962 (+0.496 ns) | - | - | - | - | `flow` | flow | within its limit |
+| `slack_hold_fast` (locked) | >= 0 ns | 0.0272 (+0.0272 ns) | - | - | - | - | `flow` | flow | within its limit |
+| `range_low` (locked) | <= 2 GHz | 0.9926 (+1.01 GHz, +50 %) | 0.671 (+1.33 GHz, +66 %) | 0.8343 (+1.17 GHz, +58 %) | 1.29 (+0.71 GHz, +35 %) | 1.477 (+0.523 GHz, +26 %) | `ring` | schematic | within its limit |
+| `range_high` (locked) | >= 3.25 GHz | 5.496 (+2.25 GHz, +69 %) | 4.338 (+1.09 GHz, +33 %) | 4.107 (+0.857 GHz, +26 %) | 6.943 (+3.69 GHz, +114 %) | 6.509 (+3.26 GHz, +100 %) | `ring` | schematic | within its limit |
+| `band_overlap` (locked) | >= 15 % | 58.26 (+43.3 %) | 61.64 (+46.6 %) | 52.63 (+37.6 %) | 57.56 (+42.6 %) | 50.81 (+35.8 %) | `ring` | schematic | within its limit |
 | `tuning_monotonic` (locked) | >= 1 | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | `ring` | schematic | within its limit |
-| `range_low_wires2x` (locked) | <= 2 GHz | 0.9896 (+1.01 GHz, +51 %) | 0.6567 (+1.34 GHz, +67 %) | 0.8169 (+1.18 GHz, +59 %) | 1.321 (+0.679 GHz, +34 %) | 1.513 (+0.487 GHz, +24 %) | `wires` | schematic | within its limit |
-| `range_high_wires2x` (locked) | >= 3.25 GHz | 5.45 (+2.2 GHz, +68 %) | 4.247 (+0.997 GHz, +31 %) | 4.035 (+0.785 GHz, +24 %) | 7.001 (+3.75 GHz, +115 %) | 6.593 (+3.34 GHz, +103 %) | `wires` | schematic | within its limit |
-| `third_pole_low_wires2x` (locked) | >= 100 MHz | 164.5 (+64.5 MHz, +65 %) | 128.1 (+28.1 MHz, +28 %) | 110.9 (+10.9 MHz, +11 %) | 223.7 (+124 MHz, +124 %) | 196.4 (+96.4 MHz, +96 %) | `wires` | schematic | within its limit |
-| `third_pole_high_wires2x` (locked) | <= 250 MHz | 167.1 (+82.9 MHz, +33 %) | 129.9 (+120 MHz, +48 %) | 112.8 (+137 MHz, +55 %) | 228.5 (+21.5 MHz, +8.6 %) | 200.2 (+49.8 MHz, +20 %) | `wires` | schematic | within its limit |
-| `quadrature_wires2x` (stretch) | <= 2.5 deg | 3.103 (-0.603 deg, -24 %) | 3.682 (-1.18 deg, -47 %) | 4.033 (-1.53 deg, -61 %) | 2.347 (+0.153 deg, +6.1 %) | 2.469 (+0.0313 deg, +1.3 %) | `wires` | schematic | listed (`stretch-quadrature_wires2x`): stretch row, missed at tt, ss_cold and ss_hot |
-| `gate_flatness` (locked) | <= 15 % | 1.81 (+13.2 %) | 1.563 (+13.4 %) | 1.674 (+13.3 %) | 2.856 (+12.1 %) | 2.349 (+12.7 %) | `cbtg` | schematic | within its limit |
-| `third_pole_low` (locked) | >= 100 MHz | 164.4 (+64.4 MHz, +64 %) | 128.2 (+28.2 MHz, +28 %) | 111 (+11 MHz, +11 %) | 222.9 (+123 MHz, +123 %) | 196.1 (+96.1 MHz, +96 %) | `cbtg` | schematic | within its limit |
-| `third_pole_high` (locked) | <= 250 MHz | 167.4 (+82.6 MHz, +33 %) | 130.2 (+120 MHz, +48 %) | 112.9 (+137 MHz, +55 %) | 229.3 (+20.7 MHz, +8.3 %) | 200.7 (+49.3 MHz, +20 %) | `cbtg` | schematic | within its limit |
-| `quadrature` (locked) | <= 2.5 deg | 3.116 (-0.616 deg, -25 %) | 3.685 (-1.18 deg, -47 %) | 4.05 (-1.55 deg, -62 %) | 2.341 (+0.159 deg, +6.4 %) | 2.467 (+0.0327 deg, +1.3 %) | `quad` | schematic | listed (`mirquad:spec:quadrature`): not met after three recorded attempts |
-| `duty_cycle` (locked) | <= 1 % | 0.2298 (+0.77 %) | 0.4222 (+0.578 %) | 0.371 (+0.629 %) | 0.2466 (+0.753 %) | 0.1844 (+0.816 %) | `dcc` | schematic | within its limit |
-| `bandwidth_low` (locked) | >= 3 MHz | 8.501 (+5.5 MHz, +183 %) | 8.741 (+5.74 MHz, +191 %) | 8.701 (+5.7 MHz, +190 %) | 11.09 (+8.09 MHz, +270 %) | 8.733 (+5.73 MHz, +191 %) | `model` | model | within its limit |
-| `bandwidth_high` (locked) | <= 15 MHz | 8.539 (+6.46 MHz, +43 %) | 8.796 (+6.2 MHz, +41 %) | 8.772 (+6.23 MHz, +42 %) | 11.36 (+3.64 MHz, +24 %) | 8.774 (+6.23 MHz, +42 %) | `model` | model | within its limit |
-| `phase_margin` (locked) | >= 45 deg | 59.21 (+14.2 deg, +32 %) | 58.5 (+13.5 deg, +30 %) | 57.86 (+12.9 deg, +29 %) | 55.95 (+10.9 deg, +24 %) | 58.97 (+14 deg, +31 %) | `model` | model | within its limit |
-| `jitter` (locked) | <= 5 ps | - | 2.635 (+2.37 ps, +47 %) | 2.601 (+2.4 ps, +48 %) | - | - | `model` | model | within its limit |
-| `cold_start_lock` (stretch) | <= 1.5 us | 1.476 (+0.024 us, +1.6 %) | 1.928 (-0.428 us, -29 %) | 1.824 (-0.324 us, -22 %) | 1.296 (+0.204 us, +14 %) | 1.284 (+0.216 us, +14 %) | `model` | model | listed (`stretch-cold_start_lock`): stretch row, missed at the slow corners |
-| `reach_tap_high` (project) | >= 3.36 GHz | 5.252 (+1.89 GHz, +56 %) | 3.907 (+0.547 GHz, +16 %) | 3.778 (+0.418 GHz, +12 %) | 7.008 (+3.65 GHz, +109 %) | 6.586 (+3.23 GHz, +96 %) | `ring` | schematic | within its limit |
-| `reach_tap_low` (project) | <= 1.93 GHz | 1.083 (+0.847 GHz, +44 %) | 0.7023 (+1.23 GHz, +64 %) | 0.8708 (+1.06 GHz, +55 %) | 1.482 (+0.448 GHz, +23 %) | 1.662 (+0.268 GHz, +14 %) | `ring` | schematic | within its limit |
+| `range_low_wires2x` (locked) | <= 2 GHz | 0.9848 (+1.02 GHz, +51 %) | 0.6666 (+1.33 GHz, +67 %) | 0.8283 (+1.17 GHz, +59 %) | 1.282 (+0.718 GHz, +36 %) | 1.471 (+0.529 GHz, +26 %) | `wires` | schematic | within its limit |
+| `range_high_wires2x` (locked) | >= 3.25 GHz | 5.465 (+2.22 GHz, +68 %) | 4.312 (+1.06 GHz, +33 %) | 4.085 (+0.835 GHz, +26 %) | 6.933 (+3.68 GHz, +113 %) | 6.517 (+3.27 GHz, +101 %) | `wires` | schematic | within its limit |
+| `third_pole_low_wires2x` (locked) | >= 100 MHz | 164.6 (+64.6 MHz, +65 %) | 128.1 (+28.1 MHz, +28 %) | 110.8 (+10.8 MHz, +11 %) | 224 (+124 MHz, +124 %) | 196.2 (+96.2 MHz, +96 %) | `wires` | schematic | within its limit |
+| `third_pole_high_wires2x` (locked) | <= 250 MHz | 167.1 (+82.9 MHz, +33 %) | 130 (+120 MHz, +48 %) | 112.7 (+137 MHz, +55 %) | 228.7 (+21.3 MHz, +8.5 %) | 200 (+50 MHz, +20 %) | `wires` | schematic | within its limit |
+| `quadrature_wires2x` (stretch) | <= 2.5 deg | 2.206 (+0.294 deg, +12 %) | 2.488 (+0.0122 deg, +0.5 %) | 2.435 (+0.0655 deg, +2.6 %) | 1.964 (+0.536 deg, +21 %) | 1.879 (+0.621 deg, +25 %) | `wires` | schematic | within its limit |
+| `gate_flatness` (locked) | <= 15 % | 1.902 (+13.1 %) | 1.653 (+13.3 %) | 1.773 (+13.2 %) | 2.846 (+12.2 %) | 2.222 (+12.8 %) | `cbtg` | schematic | within its limit |
+| `third_pole_low` (locked) | >= 100 MHz | 164.5 (+64.5 MHz, +65 %) | 128.2 (+28.2 MHz, +28 %) | 110.9 (+10.9 MHz, +11 %) | 223.3 (+123 MHz, +123 %) | 196 (+96 MHz, +96 %) | `cbtg` | schematic | within its limit |
+| `third_pole_high` (locked) | <= 250 MHz | 167.6 (+82.4 MHz, +33 %) | 130.3 (+120 MHz, +48 %) | 112.9 (+137 MHz, +55 %) | 229.7 (+20.3 MHz, +8.1 %) | 200.3 (+49.7 MHz, +20 %) | `cbtg` | schematic | within its limit |
+| `quadrature` (locked) | <= 2.5 deg | 2.203 (+0.297 deg, +12 %) | 2.496 (+0.00424 deg, +0.2 %) | 2.446 (+0.0541 deg, +2.2 %) | 1.978 (+0.522 deg, +21 %) | 1.886 (+0.614 deg, +25 %) | `quad` | schematic | within its limit |
+| `duty_cycle` (locked) | <= 1 % | 0.2298 (+0.77 %) | 0.4222 (+0.578 %) | 0.371 (+0.629 %) | 0.2466 (+0.753 %) | 0.2191 (+0.781 %) | `dcc` | schematic | within its limit |
+| `bandwidth_low` (locked) | >= 3 MHz | 8.538 (+5.54 MHz, +185 %) | 8.751 (+5.75 MHz, +192 %) | 8.322 (+5.32 MHz, +177 %) | 11.13 (+8.13 MHz, +271 %) | 8.731 (+5.73 MHz, +191 %) | `model` | model | within its limit |
+| `bandwidth_high` (locked) | <= 15 MHz | 8.576 (+6.42 MHz, +43 %) | 8.806 (+6.19 MHz, +41 %) | 8.385 (+6.61 MHz, +44 %) | 11.41 (+3.59 MHz, +24 %) | 8.772 (+6.23 MHz, +42 %) | `model` | model | within its limit |
+| `phase_margin` (locked) | >= 45 deg | 59.16 (+14.2 deg, +31 %) | 58.48 (+13.5 deg, +30 %) | 58.37 (+13.4 deg, +30 %) | 55.88 (+10.9 deg, +24 %) | 58.98 (+14 deg, +31 %) | `model` | model | within its limit |
+| `jitter` (locked) | <= 5 ps | - | 2.643 (+2.36 ps, +47 %) | 2.562 (+2.44 ps, +49 %) | - | - | `model` | model | within its limit |
+| `cold_start_lock` (stretch) | <= 1.5 us | 1.48 (+0.02 us, +1.3 %) | 1.876 (-0.376 us, -25 %) | 1.784 (-0.284 us, -19 %) | 1.324 (+0.176 us, +12 %) | 1.308 (+0.192 us, +13 %) | `model` | model | listed (`stretch-cold_start_lock`): stretch row, missed at the slow corners |
+| `reach_tap_high` (project) | >= 3.36 GHz | 5.264 (+1.9 GHz, +57 %) | 3.963 (+0.603 GHz, +18 %) | 3.824 (+0.464 GHz, +14 %) | 6.94 (+3.58 GHz, +107 %) | 6.507 (+3.15 GHz, +94 %) | `ring` | schematic | within its limit |
+| `reach_tap_low` (project) | <= 1.93 GHz | 1.079 (+0.851 GHz, +44 %) | 0.7137 (+1.22 GHz, +63 %) | 0.8836 (+1.05 GHz, +54 %) | 1.441 (+0.489 GHz, +25 %) | 1.617 (+0.313 GHz, +16 %) | `ring` | schematic | within its limit |
 | `search_reach` (project) | >= 1 | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | `ring` | schematic | within its limit |
 | `ring_starts` (project) | >= 1 | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | `ring` | schematic | within its limit |
-| `gate_stress` (project) | <= 1.1 | 1.04 (+0.0599) | 1.049 (+0.0511) | 1.028 (+0.0715) | 1.045 (+0.0553) | 1.035 (+0.0646) | `cbtg` | schematic | within its limit |
-| `gate_junctions` (project) | <= 50 mV | 32.94 (+17.1 mV, +34 %) | 29.34 (+20.7 mV, +41 %) | 31.05 (+18.9 mV, +38 %) | 35.36 (+14.6 mV, +29 %) | 37.81 (+12.2 mV, +24 %) | `cbtg` | schematic | within its limit |
+| `gate_stress` (project) | <= 1.1 | 1.739 (-0.639) | 1.687 (-0.587) | 1.817 (-0.717) | 1.729 (-0.629) | 1.845 (-0.745) | `cbtg` | schematic | listed (`mirquad:spec:gate_stress`): not met at any corner since the rows judge from t = 0 with R20's body rule (gate to body where the device has no channel) |
+| `gate_junctions` (project) | <= 50 mV | 248.8 (-199 mV, -398 %) | 280.7 (-231 mV, -461 %) | 211.3 (-161 mV, -323 %) | 252.8 (-203 mV, -406 %) | 184.3 (-134 mV, -269 %) | `cbtg` | schematic | listed (`mirquad:spec:gate_junctions`): not met at any corner since the rows judge from t = 0 |
 | `fits_current` (project) | <= 0 | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) | `model` | model | within its limit |
 | `settle_locks` (project) | >= 1 | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | `loop` | schematic, fitted ring | within its limit |
 | `cycles_count` (project) | >= 1 | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | `loop` | schematic | within its limit |
 | `cycles_sign` (project) | >= 1 | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) | `loop` | schematic | within its limit |
-| `cycles_start` (project) | <= 300 ppm | 102.5 (+198 ppm, +66 %) | 25 (+275 ppm, +92 %) | 70 (+230 ppm, +77 %) | 5 (+295 ppm, +98 %) | 30 (+270 ppm, +90 %) | `loop` | schematic | within its limit |
-| `top_offset` (project) | <= 5000 ppm | 2141 (+2.86e+03 ppm, +57 %) | 2158 (+2.84e+03 ppm, +57 %) | 2073 (+2.93e+03 ppm, +59 %) | 102.5 (+4.9e+03 ppm, +98 %) | 1976 (+3.02e+03 ppm, +60 %) | `loop` | schematic | within its limit |
+| `cycles_start` (project) | <= 300 ppm | 22.5 (+277 ppm, +92 %) | 90.01 (+210 ppm, +70 %) | 30 (+270 ppm, +90 %) | 65 (+235 ppm, +78 %) | 12.5 (+287 ppm, +96 %) | `loop` | schematic | within its limit |
+| `top_offset` (project) | <= 5000 ppm | 2028 (+2.97e+03 ppm, +59 %) | 1787 (+3.21e+03 ppm, +64 %) | 1884 (+3.12e+03 ppm, +62 %) | 57.5 (+4.94e+03 ppm, +99 %) | 2028 (+2.97e+03 ppm, +59 %) | `loop` | schematic | within its limit |
+| `ioff` (project) | <= 10 uA | 5.714 (+4.29 uA, +43 %) | - | - | - | - | `loop` | schematic | within its limit |
 | `divider_range` (project) | >= 1 | 1 (+0) | 0 (-1) | 1 (+0) | 1 (+0) | 1 (+0) | `divider` | schematic | listed (`mirquad:spec:divider_range`): at ss_cold N = 13 divides by 12 at 1.1 times the ring's top |
 
 Each cell: the figure (its margin to the limit, signed, negative past it; then as a share of the limit where the unit is a physical one). "-": the row does not stand at that corner. Kinds: locked (the specification's rows, in the locked limits file), project (the project's own rows, in the sign-off configuration), stretch (printed, gates nothing). The state is read from the margins and the pending list; the run's own verdict on each row is signoff's, in its `spec/table.md`. Sources:
@@ -229,14 +231,15 @@ What each row holds:
 - `reach_tap_low` (`ring.f_tap_lo_ghz`): band 0 at the lower reach tap 0.31*VDD: N = 8 must count 31 of 32 there, one count to spare, so the reach check passes every frequency that range_low passes
 - `search_reach` (`ring.reach`): every N*250 MHz, N = 8..13, lies inside the window of the band that the search picks, with 20 mV to spare (R6)
 - `ring_starts` (`ring.started`): the ring oscillates after a supply ramp from all nodes at 0 with no .ic, in every band, 0 and 7 included (R7)
-- `gate_stress` (`cbtg.stress_max_vdd`): worst voltage between the gate, drain and source of any device of the bootstrapped gate and its refresh clock, at any instant of the refresh cycle and of a long close low, as a share of VDD (R14)
-- `gate_junctions` (`cbtg.fwd_max_mv`): most forward bias of any junction of the bootstrapped gate and its refresh clock at any instant of the refresh cycle and of a long close low (R14): a node held past its rail reads hundreds of mV; an edge that couples a node a few tens of mV past its rail for picoseconds conducts nothing (under 1e-17 A at these junction areas)
+- `gate_stress` (`cbtg.stress_max_vdd`): from t = 0 of the controller's order after a supply ramp of 1 ns and of 1 us (reset, IDLE, POWERUP, the refresh under the hold, a reach slot, the close, a long close low) and over the refresh cycle closed at every vf level: worst voltage between the gate, drain and source of any device of the bootstrapped gate and its refresh clock, and between gate and body where the device has no channel (R20), as a share of VDD (R14); the worst of both ramps
+- `gate_junctions` (`cbtg.fwd_max_mv`): from t = 0 of the controller's order after a supply ramp of 1 ns and of 1 us (reset, IDLE, POWERUP, the refresh under the hold, a reach slot, the close, a long close low) and over the refresh cycle closed at every vf level: most forward bias of any junction of the bootstrapped gate and its refresh clock (R14, R20), the worst of both ramps: a node held past its rail reads hundreds of mV; an edge that couples a node a few tens of mV past its rail for picoseconds conducts nothing (under 1e-17 A at these junction areas)
 - `fits_current` (`model.fit_moved`): parameters of the corner's fresh fit that moved from the committed fit (fits/<corner>.json, read by the controller's bench) past their tolerance
 - `settle_locks` (`loop.settle_locked`): two-run form, settling run: pllcore on transistors with the fitted ring and divider, from a preset with a phase step and a start frequency error that a dead loop can't hide (R16), locks (1 yes, 0 no)
 - `cycles_count` (`loop.cycles_count`): two-run form, ten reference cycles of the whole transistor loop started in lock: every divider period holds N = 12 output periods (1 yes, 0 no)
 - `cycles_sign` (`loop.cycles_sign`): two-run form, the same ten cycles: the filter's net charge has the sign, and the size within half, that the PFD's measured errors ask of the pump (1 yes, 0 no)
 - `cycles_start` (`loop.cycles_start_err_ppm`): two-run form, the ten-cycle run's start: the whole transistor loop's frequency at the preset that the fit, with its top-level offset ring.top_ratio, gives for 3.0 GHz, from the divider's period before the enable, within 300 ppm (0.9 MHz): the committed offset is current, so the whole loop's -600 ppm start is not hidden under it
 - `top_offset` (`loop.top_offset_ppm`): the top-level transistor ring's frequency against the fitted ring's at the same vreg, read afresh at the ten-cycle run's start, within 0.5 % (the fit measures the ring group on an ideal vreg source; the loop decks' presets carry the committed offset, so cycles_start alone would pass any offset that make fits folded away)
+- `ioff` (`loop.ioff_ua`, tt): the IP's whole supply current (every vdd pin of the top level mirquad) with en and gate_en low, the hold off, close and cp_en low, every other control at its reset and IDLE value, the reference running at 250 MHz and the ring stopped (vreg 0): the whole transistor top level from every node at 0, averaged over its last 16 whole reference periods (64 ns from 192 ns) once the two halves of that window agree within 5 % plus 50 nA (R23)
 - `divider_range` (`divider.div_ok`): the 45-degree phase buffer and the divider chain, with their loads in the top level, divide right (three output periods, each within a quarter input period of N) at the ring group's lowest frequency (band 0, vc = 0) and at 1.1 times its highest (band 7, vc = VDD, the regulator's top), N = 8 and 13, both frequencies measured at the corner (R9)
 
 ## 5. Jitter and phase noise (estimated)
@@ -245,15 +248,15 @@ Estimated: the edge model's linearised loop, fitted at each corner, with each so
 
 | source, ps rms, 10 kHz to 100 MHz at 3.0 GHz | design budget | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| ring (impulse sensitivity and .noise) | 2 | 0.87 | 0.87 | 0.97 | 0.73 | 0.92 |
-| regulator (.noise at vreg) | 1.5 | 1.05 | 1.50 | 1.47 | 0.62 | 0.73 |
-| R2, filter (thermal) |  | 1.07 | 1.42 | 1.24 | 0.70 | 0.71 |
-| R3, the gate's channel (thermal) |  | 0.70 | 0.93 | 0.87 | 0.45 | 0.50 |
-| pump (.noise) |  | 0.73 | 1.02 | 1.15 | 0.66 | 0.63 |
-| divider (edge jitter) |  | 0.15 | 0.19 | 0.25 | 0.11 | 0.13 |
-| R2 and R3, root sum of squares | 2 | 1.28 | 1.70 | 1.51 | 0.83 | 0.87 |
-| pump and divider, root sum of squares | 1 | 0.74 | 1.03 | 1.17 | 0.67 | 0.64 |
-| **total** (row jitter: <= 5 ps at ss_cold, ss_hot) | 3.4 | **2.01** | **2.63** | **2.60** | **1.44** | **1.59** |
+| ring (impulse sensitivity and .noise) | 2 | 0.87 | 0.88 | 1.00 | 0.72 | 0.90 |
+| regulator (.noise at vreg) | 1.5 | 1.05 | 1.50 | 1.43 | 0.62 | 0.72 |
+| R2, filter (thermal) |  | 1.07 | 1.42 | 1.21 | 0.70 | 0.71 |
+| R3, the gate's channel (thermal) |  | 0.70 | 0.93 | 0.85 | 0.46 | 0.49 |
+| pump (.noise) |  | 0.73 | 1.02 | 1.13 | 0.66 | 0.62 |
+| divider (edge jitter) |  | 0.15 | 0.20 | 0.24 | 0.11 | 0.13 |
+| R2 and R3, root sum of squares | 2 | 1.28 | 1.70 | 1.48 | 0.83 | 0.87 |
+| pump and divider, root sum of squares | 1 | 0.74 | 1.04 | 1.15 | 0.67 | 0.64 |
+| **total** (row jitter: <= 5 ps at ss_cold, ss_hot) | 3.4 | **2.02** | **2.64** | **2.56** | **1.43** | **1.58** |
 
 The loop at 3.0 GHz in the same runs (model, on the corner's fresh fit):
 
@@ -261,12 +264,12 @@ The loop at 3.0 GHz in the same runs (model, on the corner's fresh fit):
 |---|---|---|---|---|---|
 | band (search for N = 12 on the fit's run at the hold) | 3 | 7 | 6 | 1 | 1 |
 | pump code (5 uA a step) | 7 | 6 | 8 | 10 | 10 |
-| Icp at lock, uA | 35.8 | 23.9 | 32.2 | 68.0 | 68.6 |
-| Kvco from vc at 3.0 GHz, GHz/V | 6.61 | 8.39 | 6.12 | 5.65 | 4.42 |
-| vc at lock, V | 0.360 | 0.328 | 0.339 | 0.403 | 0.416 |
-| crossover (nominal R, C), MHz | 5.08 | 5.03 | 4.95 | 6.63 | 5.33 |
-| closed-loop -3 dB bandwidth (nominal R, C), MHz | 8.52 | 8.76 | 8.71 | 11.31 | 8.73 |
-| phase margin (nominal R, C), degrees | 60.5 | 58.5 | 57.9 | 59.7 | 60.3 |
+| Icp at lock, uA | 35.8 | 23.9 | 32.2 | 68.2 | 68.7 |
+| Kvco from vc at 3.0 GHz, GHz/V | 6.63 | 8.40 | 5.88 | 5.66 | 4.41 |
+| vc at lock, V | 0.361 | 0.324 | 0.334 | 0.415 | 0.431 |
+| crossover (nominal R, C), MHz | 5.09 | 5.04 | 4.77 | 6.66 | 5.33 |
+| closed-loop -3 dB bandwidth (nominal R, C), MHz | 8.56 | 8.76 | 8.34 | 11.36 | 8.73 |
+| phase margin (nominal R, C), degrees | 60.5 | 58.5 | 58.4 | 59.6 | 60.3 |
 
 ![phase noise by source at ss_hot](img/phase_noise_ss_hot.png)
 
@@ -341,9 +344,9 @@ the state and never glitches.
 
 | step | state | cycles | the macro's inputs | what happens |
 |---|---|---|---|---|
-| reset | IDLE | `rst_n` low; released at the second edge | `en` 0, `hold` 0, `close` 0, `cp_en` 0, band 0, `icp` 10, `nsel` 4 (N = 12), `trim` 64 | everything off, no static current but leakage (except the phase buffers and the duty detector's preamplifier: section 8) |
+| reset | IDLE | `rst_n` low; released at the second edge | `en` 0, `gate_en` 0, `hold` 0, `close` 0, `cp_en` 0, band 0, `icp` 10, `nsel` 4 (N = 12), `trim` 64 | everything off, the gate parked, no static current but leakage (section 8) |
 | wait | IDLE | until CTRL.start = 1 | as in reset | a start clears `cal_fail`, `ring_fail`, `lock_fail`, `trim_fail`, `trim_done` (not `lock_lost`) |
-| power-up | POWERUP | 32 (128 ns) | `en` 1, `hold` 1 at VDD/2, `ring_rst` 1 for the first 8 | bias, regulator and pump come up; the hold precharges the filter |
+| power-up | POWERUP | 32 (128 ns) | `en` 1, `hold` 1 at VDD/2, `ring_rst` 1 for the first 8, `gate_en` 1 from the 17th | bias, regulator and pump come up; the hold precharges the filter and brings vf into the gate's window before the gate's refresh starts |
 | search, bits 2, 1, 0 | SEARCH | 3 × (8 + 32) = 120 | `hold` 1 at VDD/2, `close` 0, `cp_en` 0, band = trial | each bit from the MSB: set it, settle 8 cycles, count divider edges over W = 32 cycles, keep the bit if the count ≤ 32 |
 | search, b against b + 1 | SEARCH | 40 (none if bit 0 gave band 7) | | count the neighbour too and keep the band whose count is nearer 32 (ties to b); `N` was copied to `nsel` at the search's start |
 | reach check | SEARCH | 32 + 32 = 64, only at band 0 or 7 | `hsel` 01 (band 0, 0.31 VDD) or 10 (band 7, 0.68 VDD) | count again with vc at the window's edge; band 0 still over 32 or band 7 still under it: `cal_fail`, FAIL with the loop never closed |
@@ -385,11 +388,16 @@ to 3.6 ps of jitter. Give the macro its own well-decoupled, quiet VDD; no bench 
 ripple or noise.
 
 **Power.** The row `power` gives the locked loop at 3.0 GHz at tt (every block with its loads,
-the corrector included). With `en` low the IP is not quiet: the phase buffers' tails conduct with
-the taps at 0 V, 2.95 to 5.0 mA for the eight over the corners (the design review, R23; their
-enable is not built), the duty detector's preamplifier draws 6.8 µA at tt and 9.7 µA at ff_hot
-through its resistor tail (no enable; the design review of this change, schematic), and the
-hold's dividers draw 0.6 mA while `hold` is 1 (from power-up to the close, and in FAIL).
+the corrector included). With `en` and `gate_en` low after power-up (reset and IDLE) the row `ioff`
+and the figure `ioff_ua` at every corner (the `loop` bench's off-current run: the whole top level
+from every node at 0, the reference running, the ring stopped) give the IP's supply current in
+section 4: the phase buffers' tails are off with node o at 0, the duty detector's tail is switched
+off, the divider's cells are reset so that it stops with every clock low, and the gate is parked;
+about 1 µA of it is the gate's refresh clock switching with the reference. After a stop (CTRL.start
+= 0 from a running loop) the design review of this change found the parked gate alone drawing 2.6
+to 12 µA at tt and up to 17 µA at ff_hot, and its park overstressing the gate (section 10); no
+bench here runs that state. The hold's dividers draw 0.6 mA
+while `hold` is 1 (from power-up to the close, and in FAIL).
 
 **Reference clock.** 250 MHz, full-rail CMOS at VDD, 50 % duty. The rising edge is the PFD's; the
 falling edge swaps the gate's bootstrap capacitors, which must happen at least 1 ns from any
@@ -474,16 +482,22 @@ parasitics).*
 
 ## 10. Not built, not met
 
-Parts of the design review's third reading (R20 to R25) not built, with what they mean for a user
+Parts of the design review's third reading (R20 to R25) not built or not met, with what they mean for a user
 (the design review, findings R20 to R25, from that review's schematic runs):
-- R20: with the PLL off (reset, IDLE) and at power-up the bootstrapped gate's devices see up to
-  1.33 to 1.42 VDD, over the 1.1 VDD rule; its off state is not built. The gate's rows in section 4
-  hold from 40 ns after a 1 ns supply ramp only.
+- R20: the gate's off state is built (`gate_en`), but its rows, judged from t = 0 at a 1 ns and a
+  1 µs supply ramp with gate to body counted where a device has no channel, are not met: the P
+  half's connect switches reach 1.5 to 1.85 VDD gate to well, and a 1 ns ramp forward-biases a p+
+  source by 150 to 220 mV (section 4); a 1 µs ramp still reads 110 to 150 mV, so no ramp rate
+  shown here keeps the gate within its rules. At a stop (CTRL.start = 0 from a running loop) or a
+  relock the gate's park does not complete at a high vf: the design review of this change read up to
+  1.42 VDD and 280 mV of forward bias for up to 300 ns, and a parked current of 2.6 to 17 µA
+  afterwards; in LOST the gate keeps refreshing with vf free.
 - R21: the regulator's supply rejection (section 8) and its clamp (R9: the divider misses at
   ss_cold at 1.1 times the ring's top).
 - R22: an N written while locked is not applied (section 6).
-- R23: the phase buffers draw 3 to 5 mA with `en` low, the duty detector 7 to 10 µA (section 8).
-- R24: the quadrature row is not met (section 4); the buffers' biased tail is not built.
+- R24: the quadrature row is met (section 4) with the buffers' biased tail and the quadrature
+  buffers at four times, at ss_cold by 0.004 degree; their tail current follows the bias's V/R
+  (-22 % at ss_hot, +39 % at ff_hot), and the eight buffers draw 3.3 mW at tt.
 - R25: the reach check moves vf and C2 as well as vc, so the loop closes from a frequency step
   after it; the search may end in band 6 or 7 at ss_cold and ss_hot for N = 12.
 
@@ -500,8 +514,8 @@ Every open item of the run's pending list:
 
 Rows on the pending list (not met, or their bench not built):
 
-- `mirquad:spec:quadrature` (locked row quadrature): not met after three recorded attempts
-- `stretch-quadrature_wires2x` (stretch row quadrature_wires2x): stretch row, missed at tt, ss_cold and ss_hot
+- `mirquad:spec:gate_stress` (project row gate_stress): not met at any corner since the rows judge from t = 0 with R20's body rule (gate to body where the device has no channel)
+- `mirquad:spec:gate_junctions` (project row gate_junctions): not met at any corner since the rows judge from t = 0
 - `mirquad:spec:divider_range` (project row divider_range): at ss_cold N = 13 divides by 12 at 1.1 times the ring's top
 - `stretch-cold_start_lock` (stretch row cold_start_lock): stretch row, missed at the slow corners
 
@@ -512,14 +526,11 @@ Parts not built and design items open:
 - `dcc-lsb`: the corrector's trim step is over the 0.3 % LSB target at the ss corners
 - `dcc-range-frequency`: the duty trim is characterised at 3.0 GHz only
 - `dcc-bench-source`: the dcc bench applies the 44/50/56 % inputs at the corrector's input (an ideal clock through a kit BUFx2)
-- `dcd-off-current`: the duty detector's preamplifier has a resistor tail and no enable
 - `ldo-clamp`: the regulator has no clamp (R9)
 - `ring-fring-hi`: the ring bench's fring_hi_ghz (band 7 at vc = VDD) reads 7 % (tt) and 11 % (ss_cold) under the settled values that the divider bench ...
 - `ldo-noise`: the regulator's output noise is 3.2 to 3.8 nV/rtHz white at ss_hot (.noise, schematic) against the 3 nV/rtHz of the design target (R12)
 - `vhold-vf`: C2's node is 7.9 mV (tt), 20.7 mV (ss_cold) and 24.1 mV (ss_hot) below VDD/2 at the close in the fit's hold run (schematic)
-- `cbtg-power-up`: in the first 40 ns after a 1 ns supply ramp the gate's boosted nodes reach 1.28 VDD against another terminal and a p+ diffusion is ...
-- `cbtg-body-voltage`: the gate rows judge gate, drain and source pairs only
-- `ci-cbtg-share`: the cbtg bench takes 3.2 to 4.1 minutes wall a corner in the last CI run
+- `ci-cbtg-share`: the cbtg bench (the Ron run beside the controller's order from a 1 ns and a 1 us supply ramp) takes 242 to 337 s wall and 348 to 474 s CPU ...
 - `ci-time`: R19 holds the whole CI to 240 core-minutes of CPU time (the user time of signoff run) and 60 minutes wall on 8 cores
 - `model-agreement-start`: the transistors are compared with the model on the start that the model settles soonest from (a -600 ppm start with the phase step of ...
 - `top-offset-numerics`: the top-level ring's offset from the fitted ring
@@ -531,3 +542,13 @@ Parts not built and design items open:
 - `divider-share`: the divider bench has no share in the architecture's core-minutes (3.6 to 8.9 minutes a corner outside signoff)
 - `status-w1c`: STATUS clears lock_lost by a write of 1 to bit 1 and refuses any other set bit with PSLVERR, so a read-and-write-back of the whole register ...
 - `band-ss_cold`: at ss_cold for N = 12 the search may end in band 6 or 7 (band 7 counts 32.4 at VDD/2, the count's phase decides)
+- `ctrl-relock-n`: not built (the design review, R22)
+- `ldo-psrr`: not built (the design review, R21)
+- `reach-slot-side`: not built (the design review, R25)
+- `phbuf-power`: the eight phase buffers draw 3.31 mW at 3.0 GHz at tt
+- `phbuf-tail-corner`: the buffers' tail current comes from the bias cell
+- `cbtg-gen-fall`: the gate's park does not work when gate_en falls
+- `cbtg-park-current`: after a stop the parked gate draws 2.6 to 12 uA at tt and up to 17.4 uA at ff_hot from vdd through NGP1/NGP2, the P connect switches (gates ...
+- `ioff-start-state`: the off-current run (loop bench, ioff_ua, row ioff) starts from every node at 0 with vf at 0, the off state after power-up
+- `gate-body-threshold`: R20's body rule as the gate bench reads it (mirquad/gate.py) takes a device as having a channel once its gate stands 0.06 V past the nearer ...
+- `ctrl-lost-window`: in LOST the controller keeps the loop closed and the gate refreshing with vf free, so the gate's window (0.15 to 0.55 V) holds only when ...

@@ -138,3 +138,16 @@ static phase error. The gate's Ron deck at ss_hot, vf 0.35 V (the net current fr
 **Fix.** NPGN lvt (16 fins): 0.04 to 0.06 uA more than before the off state in the same deck.
 Its weaker drive at a low supply leaves gni further behind a 1 ns ramp (row gate_junctions, not
 met either way). **Check.** The CI run of this change (README).
+
+## A third round: a lead analysed, not run
+
+Not built; no run was made of it (the session's time went to the CI run). The P half's connect
+switches NSPA/NSPB need not have their n-well on vdd: every p+ node they touch (lpa/lpb: 0 idle,
+vf - VDD boosted; gp: vf - VDD closed, vf open, VDD parked) stays at or below fz, since gp = fz -
+V(CZ) with V(CZ) >= 0 (fz: vf closed, gni = vf + VDD open, gni parked), and fz >= 0 always. With
+their wells on fz the off gate near vf - VDD at a break stands about VDD from the well (fz = vf),
+and the late-cycle gate 0.06 V short of a channel about VDD + 0.06 V (1.09 VDD at 0.7 V), where
+the well on vdd gives 2 VDD - vf. To check first: gp over fz in the 1 ns ramp while fz follows the
+lagging gni (the park's NGP1/NGP2 hold gp on vdd), and the open-to-close edge where fz falls
+before CZ carries gp down. The first recharge's NLVA/NLVB stress (the P bottoms coupled up while
+parked), the ramp's NPGN and the first make are untouched by it.
