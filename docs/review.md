@@ -154,5 +154,7 @@ cell, the controller or the off-current run, and then the benches and CI again.
 | M3 the off-current run starts from every node at 0 with vf at 0, which hides M2's path (the gate 0.014 uA there) and the divider's stopped state differs from its power-up state (the note on the divider's stopped state); the refresh clock's 0.9 to 1.0 uA in it is switching current from the reference, not leakage | listed (`ioff-start-state`): the row ioff and R23's entry hold for the off state reached from power-up only; the run from a stop (the locked preset, then the controller's stop edge) and the reference gated by gen in the refresh clock are not built |
 | M4 the body rule's channel threshold (mirquad/gate.py, 0.06 V past the nearer of source and drain) counts deep-subthreshold devices as having a channel (about 5 nA a fin): at 0.15 V or 0.25 V the closed gate reads 1.29 to 1.73 VDD gate to body where 0.06 V gives 1.18 to 1.58 | listed (`gate-body-threshold`): the rows fail either way; a threshold from the device's threshold voltage (0.2 to 0.25 V) is the reading the rule asks for, not changed in this change |
 | M5 in LOST the controller keeps the gate closed and refreshing (close, cp_en and gate_en high until a new start) while vf is free: the refresh's window (0.15 to 0.55 V) is held only when it starts; at vf 0.03 V the P connect switches stand 1.16 VDD gate to drain every cycle (the review's runs, tt) | listed (`ctrl-lost-window`): LOST to open the loop onto the hold as FAIL does, with a logic case; not built |
+| M6 gate_en reaches cbtg_clk's output gates and the park with no synchronisation to the refresh state q, which toggles on ref's edges; the flow's SDC times it as a level with 2000 ps of output delay on the 4000 ps refclk, so gen's edge may meet q's toggle and cut a runt refresh swap (a second review, of the last session's CI repairs, reading the cells, rtl/seq.sv and the SDC; not run) | listed (`cbtg-gen-sync`): gen sampled on the opposite ref phase in cbtg_clk, or a constraint against q's edge, is not built |
+| M7 the third round's lead (NSPA/NSPB wells on fz) fails its premise while parked: lpa/lpb and gp sit near VDD while fz follows the lagging gni (the same review) | listed: the note on the gate's off state says so; the lead needs a switched well (rows gate_stress, gate_junctions) |
 | also seen | the ring group's ideal source on the bias line equals the bias cell's line with all eight tails on it within 5 uV (tt 0.33960 V, ff_hot 0.38129 V); with the reference stopped while closed the boost decays (gni 1.048 to 0.909 V over 1 us) with no stress over 1.01 VDD and no forward bias |
 

@@ -151,3 +151,9 @@ the well on vdd gives 2 VDD - vf. To check first: gp over fz in the 1 ns ramp wh
 lagging gni (the park's NGP1/NGP2 hold gp on vdd), and the open-to-close edge where fz falls
 before CZ carries gp down. The first recharge's NLVA/NLVB stress (the P bottoms coupled up while
 parked), the ramp's NPGN and the first make are untouched by it.
+The lead fails its own premise in the off state (the design review of the session that wrote
+it, reading only): parked, lpa/lpb follow their tops to about VDD and NGP1/NGP2 hold gp on vdd,
+while fz sits on gni, which trails vdd by 0.15 to 0.28 V through a 1 ns ramp, so those p+ nodes
+would stand over a well on fz. It needs the well switched (on vdd while gen is low, on fz while
+it is high) or the P bottoms and gp parked at or below fz; the well's capacitance then rides on
+fz, which swings by VDD at each open and close.
