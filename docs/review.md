@@ -27,8 +27,8 @@ prints the figure; "not built yet" names the bench that will answer it (listed i
 | R16 the lock test passes a loop that never closes | every start carries a frequency error (-600 ppm, the preset off the lock voltage) as well as a phase step; the judgement asks the final frequency within 100 ppm and 10 % of the start's error, the error within 25 ps, the drift within 2 ps | pytest cases with a free-running clock (`tests/test_measure.py`); the loop bench's own start; at review, the loop bench on a copy with the loop never closed | answered: the loop bench at tt on a copy with `tests/faults/loop_never_closed.patch` (cp_en held low in the loop decks, `--whole no`): the settling run kept -725 ppm of its -612 ppm start, its error reaching 235 ps, and the ten-cycle run's charge was -1.7 fC where the errors asked +25.0 fC: settle_locked 0, cycles_sign 0, locked 0. (Before the pump's enable moved to the bias, the same run with the pump's enable tied low kept -580 ppm of -524 ppm.) |
 | R17 the lock transient is not the planned loop's | the pump's enable charge measured and modelled (q_enable); the pump's 40 ns UP dead time after the close removed by enabling the pump with the bias (the note on the pump's enable); the loop decks' start held at its preset (the note on the loop runs' start); the decks' own start disturbances removed: six refresh swaps of the gate under the preset's hold and the reference held high through the alignment, the start read over four divider periods, the top-level ring's offset carried in the fits (the notes on the loop decks' reference gap and on the whole loop's start) | `loop` bench: `model_err_pct` against the whole loop at tt and the settling run elsewhere; the model's trajectory written beside the transistors' (settle.csv, loop.csv); `*_q_start_fc`, the charge around the enable beyond the fitted one | answered: in the CI run the model follows the whole loop at tt within 2.7 % and the settling runs within 1.4 to 3.3 %; the undershoot and the slow tail were the decks' start (the refresh's start-up draw at the release or the enable, 2 to 4 fC), not the loop |
 | R18 the duty trim cannot close at the extreme corners | the corrector widened (`cells/dcc.sp`: 12 fF, 7 kohm always-on paths, legs scaled by 0.72; the chain amplifies its input's duty error 1.7 to 2 times, so the range asked is more than 6 %: the note on the trim's range); the detector given a resistively loaded 192-fin preamplifier ahead of a 16-fin StrongARM, and its latch's state-dependent load (a 2 to 4 mV hysteresis that the chop could not cancel) removed; the complement inverter balanced, N/P 6/8 (the note on the detector's decision offset) | detector at ff_cold with +21 mV on one preamplifier input; `dcc` bench per seed | answered: the comparator's offset sigma 3.4 mV at tt, 3.8 at ss_hot, 3.1 at ff_cold (seeded runs of `python -m mirquad.dcd offset`, schematic; R18 asks under 5); the systematic threshold without mismatch within 0.05 % of 50 % in both chop states at the five corners; at ff_cold +21 mV on one input moves the two chop states' thresholds to -1.448 and +1.455 %, whose mean (+0.004 %) the two passes take. Row duty_cycle met at every corner, see the README's table for the CI run's figures; the trim's LSB is over 0.3 % at the ss corners (`dcc-lsb`) |
-| R19 CI time | ring bench in one start-up a corner, segments at their own steps, its regulator preset after the ring starts (the note on the ring bench's CI time); fits without noise in the loop bench; the two-run form off tt, its two runs side by side; static bits through resistors; no preset search; a corner's loop runs start at the numerics that the corner needs; the whole loop 20 ns past the model's window; the cbtg and model benches' runs side by side (the note on CI time) | each bench prints its wall time; README table from the CI run | in part: the last CI run (this change's, with the dcc and flow benches and their faults) took 50.7 minutes wall on 8 cores, inside the 60-minute limit (84 in the run before, on a busier machine), and 315.4 core-minutes of user time, over R19's 240 (`ci-time`); the whole loop at tt (33.7 minutes) and the ten-cycle run at ff_cold (35.2) set the wall floor; the note on CI time gives the cut that would lower it (a preset of the gate's bootstrap nodes); the `cbtg` bench is over its share (`ci-cbtg-share`); wall times in the README |
-| R20 the gate overstressed whenever the PLL is off and at power-up | an off state on `gen` (the controller's `gate_en`: low in reset, IDLE and the first 16 cycles of POWERUP, while the hold brings vf into the window): no phase or kick runs, gni, the N tops, qa/qb, ka/kb and fz are parked on their rails by PMOS driven from a level shifter in gni's domain (no threshold's drop), gp and pk parked at VDD, the refresh clock stopped with pa and pb low; a start mode for the first reference cycles after gen rises; the body rule in the stress figure (gate to body where the device has no channel) (`cells/cbtg.sp`, `cells/cbtg_clk.sp`, `rtl/seq.sv`; the note on the gate's off state) | `cbtg` bench: the controller's order from a supply ramp at 1 ns and at 1 us (reset, IDLE with the hold off, hold on, gen, refresh, a reach slot's move, close, a long close low), rows gate_stress and gate_junctions from t = 0 with the body pairs | in part: the power-up park holds the gate within 1.06 VDD from the ramp to gen's rise (1.33 before; the park after a stop or at a relock fails, review finding M1) and vf is inside its window within about 1 ns of POWERUP's start (T_GATE 64 ns); the rows, now judged from t = 0 at both ramps with the body pairs, are not met at any corner: the P half's connect switches reach 1.53 to 1.85 VDD gate to well and the 1 ns ramp 151 to 218 mV forward (`mirquad:spec:gate_stress`, `mirquad:spec:gate_junctions`; figures by corner in the README); `cbtg-power-up` and `cbtg-body-voltage` folded into those two rows. Not run: gen falling after a relock's refresh; the loop decks from the parked state (they start with gate_en high); a third round's lead (the connect switches' wells on fz, analysed in the note on the gate's off state) |
+| R19 CI time | ring bench in one start-up a corner, segments at their own steps, its regulator preset after the ring starts (the note on the ring bench's CI time); fits without noise in the loop bench; the two-run form off tt, its two runs side by side; static bits through resistors; no preset search; a corner's loop runs start at the numerics that the corner needs; the whole loop 20 ns past the model's window; the cbtg and model benches' runs side by side (the note on CI time) | each bench prints its wall time; README table from the CI run | in part: the last CI run (of 1b9b6ef) took 57.6 minutes wall on 8 cores, inside the 60-minute limit (50.7 in the run of 9e604de), and 406.8 core-minutes of user time (315.4 before), over R19's 240 (`ci-time`); the whole loop at tt (33.7 minutes) and the ten-cycle run at ff_cold (35.2) set the wall floor; the note on CI time gives the cut that would lower it (a preset of the gate's bootstrap nodes); the `cbtg` bench is over its share (`ci-cbtg-share`); wall times in the README |
+| R20 the gate overstressed whenever the PLL is off and at power-up | an off state on `gen` (the controller's `gate_en`: low in reset, IDLE and the first 16 cycles of POWERUP, while the hold brings vf into the window): no phase or kick runs, gni, the N tops, qa/qb, ka/kb and fz are parked on their rails by PMOS driven from a level shifter in gni's domain (no threshold's drop), gp and pk parked at VDD, the refresh clock stopped with pa and pb low; a start mode for the first reference cycles after gen rises; the body rule in the stress figure (gate to body where the device has no channel) (`cells/cbtg.sp`, `cells/cbtg_clk.sp`, `rtl/seq.sv`; the note on the gate's off state) | `cbtg` bench: the controller's order from a supply ramp at 1 ns and at 1 us (reset, IDLE with the hold off, hold on, gen, refresh, a reach slot's move, close, a long close low), rows gate_stress and gate_junctions from t = 0 with the body pairs | in part: the power-up park holds the gate within 1.06 VDD from the ramp to gen's rise (1.33 before; the park after a stop or at a relock fails, review finding M1) and vf is inside its window within about 1 ns of POWERUP's start (T_GATE 64 ns); the rows, now judged from t = 0 at both ramps with the body pairs, are not met at any corner: the P half's connect switches reach 1.69 to 1.84 VDD gate to well and the 1 ns ramp 184 to 281 mV forward (the CI run of 1b9b6ef) (`mirquad:spec:gate_stress`, `mirquad:spec:gate_junctions`; figures by corner in the README); `cbtg-power-up` and `cbtg-body-voltage` folded into those two rows. Not run: gen falling after a relock's refresh; the loop decks from the parked state (they start with gate_en high); a third round's lead (the connect switches' wells on fz, analysed in the note on the gate's off state) |
 | R21 the regulator passes the supply above the loop's bandwidth | not built (the next change: VDD fed forward or the output decap with the second pole moved out) | supply rejection at 10 MHz, 250 MHz and 1 GHz at every corner; the spur with 10 mV of 250 MHz on VDD; the model's jitter with supply noise | not built yet (`ldo-psrr`) |
 | R22 a new N written while locked is accepted and never applied | not built (the next change: a legal write of N outside IDLE, FAIL and LOST is a relock request) | `logic` bench cases of an N change while locked, 12 to 9 and 9 to 13 | not built yet (`ctrl-relock-n`) |
 | R23 the phase buffers draw 3 to 5 mA with the PLL off | `phbuf` and `phbufq` with `en`: the tail off and node o held at 0 (out low) while en is low; the detector's tail behind an en switch; the divider's cells reset while en is low, so the chain stops with every clock low (its power-up state drew 2.7 uA at tt, 12.9 at ff_hot: the note on the divider's stopped state) (`cells/phbuf.sp`, `cells/phbufq.sp`, `cells/dcd.sp`, `cells/div.sp`, `cells/div23.sp`) | `loop` bench: `ioff_ua`, the whole top level with en and gate_en low and the reference running, every corner (project row ioff, <= 10 uA at tt) | in part: `ioff_ua` at every corner in the loop bench (README: the CI run), the off state after power-up only; after a stop the parked gate alone draws 2.6 to 12 uA at tt (review findings M2, M3: `cbtg-park-current`, `ioff-start-state`); a development run of the whole top level at tt read 5.72 uA (10.87 uA with the divider's power-up state before its reset; 3,864 uA on the cells before this change) |
